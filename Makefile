@@ -1,0 +1,44 @@
+# sisfeed: netlists from the schematics, benches, tests and the sign-off.
+#   make netlists            xschem netlists of every leaf cell into build/netlists/
+#   make sim BENCH=gain CORNER=tt   one sign-off bench at one corner (signoff sim)
+#   make block TB=benches/blocks/sisfeed_in_tb.sp CORNER=tt   a block bench (scripts/ngsim)
+#   make test                the project's own tests (post scripts, model)
+#   make signoff             the whole sign-off, every configuration in signoff/
+SHELL := bash
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
+NETLISTS := $(CELLS:%=build/netlists/%.spice)
+BENCH ?= gain
+CORNER ?= tt
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all netlists sim block test signoff clean
+all: netlists
+
+netlists: $(NETLISTS)
+
+# xschem writes the top cell's .subckt and .ends as comments; they are restored so that the
+# netlist can be included as it is. xschem -q can exit non-zero on a faulty schematic and still
+# write a netlist, so its exit code stops the build.
+build/netlists/%.spice: cells/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(@D) $< > $(@D)/$*.xschem.log 2>&1 || { cat $(@D)/$*.xschem.log; exit 1; }
+	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
+	sed -i -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $@
+	@grep -q '^\.subckt $* ' $@ || { echo "$@ has no .subckt $*"; exit 1; }
+
+sim: netlists
+	signoff sim signoff/sisfeed.toml $(BENCH) --corner $(CORNER)
+
+block: netlists
+	scripts/ngsim $(TB) $(CORNER)
+
+test: netlists
+	python3 -m pytest -q tests
+
+signoff: netlists
+	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
+
+clean:
+	rm -rf build

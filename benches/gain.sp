@@ -1,0 +1,31 @@
+* gain: closed-loop gain of sisfeed at 1 kHz in a chopping transient (rows gain_tt, gain)
+* sisfeed in its inverting 30 dB network; 20 mVp differential 1 kHz sine at VDD/2 common mode
+* through 0.1 Ohm a side; gain from the IP's pins, (OUTP-OUTN)/(VIP-VIN), at the fundamental over
+* one whole period after 0.1 ms (post/gain.py). The post fails unless the phase is 180 +- 5
+* degrees (design-review R3, R4).
+.include ../spice/sisfeed.spice
+.param fchop=512k fsig=1k vamp=10m rs=0.1 tclk=5n
+Vdd vdd 0 {vdd}
+* Source: common mode VDD/2, +-10 mV a side, 0.1 Ohm a side.
+Vcm cms 0 {vdd/2}
+Vsp sp cms sin(0 {vamp} {fsig})
+Vsn sn cms sin(0 {-vamp} {fsig})
+Rsp sp vip {rs}
+Rsn sn vin {rs}
+* Chopper clock: 0/VDD square at 512 kHz, 5 ns edges, through 1 kOhm.
+Vclk clks 0 pulse(0 {vdd} 0 {tclk} {tclk} {0.5/fchop-tclk} {1/fchop})
+Rclk clks clk 1k
+xdut vdd 0 vip vin clk outp outn sisfeed
+* The ADC's anti-alias filter, each side: 500 Ohm and 20 nF to ground (the ADC's own parts).
+Rlp outp lp 500
+Clp lp 0 20n
+Rln outn ln 500
+Cln ln 0 20n
+.control
+set wr_singlescale
+set wr_vecnames
+save vip vin outp outn
+tran 5n 1.1m 0 5n
+wrdata gain.txt v(vip) v(vin) v(outp) v(outn)
+.endc
+.end

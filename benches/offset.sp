@@ -1,0 +1,25 @@
+* offset: residual input offset of sisfeed, untrimmed, under mismatch (row offset)
+* Inputs at VDD/2 through 0.1 Ohm a side, chopping from a converged operating point; mean of
+* OUTP-OUTN over 20 chop periods after 100 us, divided by the network's noise gain
+* 1 + Rf/(Rin + Rs) (design-review R4). post/offset.py fails when the operating point came from
+* ngspice's transient fallback (design-review R10).
+.include ../spice/sisfeed.spice
+.param fchop=512k rs=0.1 tclk=5n
+* sisfeed_gain30: Rf = 19 units of 105.26 Ohm, Rin = 3 units in series, 5 in parallel.
+.param rf=2000 rin=63.16
+Vdd vdd 0 {vdd}
+Vcm cms 0 {vdd/2}
+Rsp cms vip {rs}
+Rsn cms vin {rs}
+Vclk clks 0 pulse(0 {vdd} 0 {tclk} {tclk} {0.5/fchop-tclk} {1/fchop})
+Rclk clks clk 1k
+xdut vdd 0 vip vin clk outp outn sisfeed
+Rlp outp lp 500
+Clp lp 0 20n
+Rln outn ln 500
+Cln ln 0 20n
+.save outp outn
+.tran 5n 139.0625u 0 5n
+.meas tran vout avg par('v(outp)-v(outn)') from=100u to=139.0625u
+.meas tran vos_uv param='vout/(1+rf/(rin+rs))*1e6'
+.end

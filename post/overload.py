@@ -1,0 +1,42 @@
+"""overload bench: settling of the load-capacitor voltage's chop-period mean after the step
+from 150 mV to 20 mV, and the check that no oscillation is left (against a run with no
+overload). Prints settle_us and the chop mean's peak-to-peak over the last 100 us."""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from post import common, measure  # noqa: E402
+
+CHOP = 1 / 512e3
+T_STEP, T_END, TAIL = 100e-6, 700e-6, 100e-6
+BAND = 1e-4  # 0.01% of the final value
+RIPPLE_FACTOR, RIPPLE_FLOOR = 1.25, 20e-6
+
+
+def evaluate(place):
+    table = measure.read_table(place / "overload.txt")
+    t = measure.vector(table, "time")
+    load = measure.vector(table, "v(lp)") - measure.vector(table, "v(ln)")
+    ends, means = measure.period_means(t, load, CHOP, 0.0, T_END)
+    final = measure.mean(t, load, T_END - TAIL, T_END)
+    tail = ends >= T_END - TAIL
+    common.figure("final_v", final)
+    common.figure("tail_mean_pp_uv", (means[tail].max() - means[tail].min()) * 1e6)
+    settle = measure.settle_time(ends, means, T_STEP, final, BAND * abs(final))
+    common.figure("settle_us", settle * 1e6)
+    outp, outn = measure.vector(table, "v(outp)"), measure.vector(table, "v(outn)")
+    routp, routn = measure.vector(table, "v(routp)"), measure.vector(table, "v(routn)")
+    for what, dut, ref in (("differential", outp - outn, routp - routn), ("common-mode", (outp + outn) / 2, (routp + routn) / 2)):
+        moved = measure.peak_to_peak(t, dut, T_END - TAIL, T_END)
+        ripple = measure.peak_to_peak(t, ref, T_END - TAIL, T_END)
+        common.figure(f"tail_pp_{what.split('-')[0]}_uv", moved * 1e6)
+        common.figure(f"ref_pp_{what.split('-')[0]}_uv", ripple * 1e6)
+        if moved > RIPPLE_FACTOR * ripple + RIPPLE_FLOOR:
+            raise measure.MeasureError(f"the {what} output moves {moved * 1e6:.0f} uV peak-to-peak over the last 100 us, "
+                                       f"against {ripple * 1e6:.0f} uV without overload: a sustained oscillation")
+
+
+if __name__ == "__main__":
+    common.main(evaluate)

@@ -1,0 +1,67 @@
+"""startup bench: the time from VDD reaching 90% until sisfeed has started, for good.
+
+Started means, on chop-period means (512 kHz): each bias current within 5% of its
+operating-point value, VCM and the output common mode within 50 mV of theirs, and the
+load-capacitor voltage within 1 mV of zero. Prints t_us; fails if the run ends unstarted.
+"""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from post import common, measure  # noqa: E402
+
+CHOP = 1 / 512e3
+CURRENT_SHARE, LEVEL_V, LOAD_V = 0.05, 0.05, 1e-3
+
+
+def currents(table):
+    names = [name for name in table if name.startswith("@") and name.endswith("[ids]")]
+    if not names:
+        raise measure.MeasureError("no bias current was written")
+    return names
+
+
+def evaluate(place):
+    op = measure.read_table(place / "startup_op.txt")
+    tran = measure.read_table(place / "startup.txt")
+    t = measure.vector(tran, "time")
+    vdd = measure.vector(tran, "v(vdd)")
+    op_vdd = float(measure.vector(op, "v(vdd)")[0])
+    if op_vdd < 2.5:
+        raise measure.MeasureError(f"the operating point was solved at {op_vdd:g} V, not at the full supply")
+    reached = np.nonzero(vdd >= 0.9 * op_vdd)[0]
+    if len(reached) == 0:
+        raise measure.MeasureError("the supply never reaches 90%")
+    t90 = t[reached[0]]
+    ends, _ = measure.period_means(t, vdd, CHOP, 0.0, t[-1])
+    bad_until = np.full(len(ends), False)
+    checks = []
+    for name in currents(op):
+        target = float(op[name][0])
+        if target <= 0:
+            raise measure.MeasureError(f"{name} is {target:g} A at the operating point: not a bias current")
+        _, means = measure.period_means(t, measure.vector(tran, name), CHOP, 0.0, t[-1])
+        checks.append((name, np.abs(means - target) > CURRENT_SHARE * target))
+    for name, signal, target in (
+            ("VCM", measure.vector(tran, "v(xdut.xamp.vcm)"), float(measure.vector(op, "v(xdut.xamp.vcm)")[0])),
+            ("output common mode", (measure.vector(tran, "v(outp)") + measure.vector(tran, "v(outn)")) / 2,
+             float((measure.vector(op, "v(outp)")[0] + measure.vector(op, "v(outn)")[0]) / 2))):
+        _, means = measure.period_means(t, signal, CHOP, 0.0, t[-1])
+        checks.append((name, np.abs(means - target) > LEVEL_V))
+    _, load = measure.period_means(t, measure.vector(tran, "v(lp)") - measure.vector(tran, "v(ln)"), CHOP, 0.0, t[-1])
+    checks.append(("load voltage", np.abs(load) > LOAD_V))
+    for name, outside in checks:
+        if outside[-1]:
+            raise measure.MeasureError(f"{name} is still outside its band at the end of the run: sisfeed never started")
+        bad_until |= outside
+    last = np.nonzero(bad_until)[0]
+    started = ends[last[-1] + 1] if len(last) else ends[0]
+    common.figure("t_us", max(started - t90, 0.0) * 1e6)
+
+
+if __name__ == "__main__":
+    common.main(evaluate)

@@ -1,0 +1,247 @@
+"""Tests of the benches' post scripts: each run on a folder written here with a known answer, with
+the worse of two states picked in both orders, and on missing or garbled input, which must fail."""
+
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def write_table(path, columns):
+    """A wrdata-style table: {name: real or complex array}; the first column is the scale."""
+    names, data = [], []
+    for name, values in columns.items():
+        values = np.asarray(values)
+        if values.dtype.kind == "c":
+            names += [name, name]
+            data += [values.real, values.imag]
+        else:
+            names.append(name)
+            data.append(values)
+    lines = [" ".join(f"{name:<16}" for name in names)]
+    lines += [" ".join(f"{value: .8e}" for value in row) for row in np.array(data).T]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def run_post(script, folder):
+    env = dict(os.environ, SIGNOFF_DIR=str(folder))
+    done = subprocess.run([sys.executable, str(ROOT / "post" / script)], capture_output=True, text=True, env=env)
+    figures = {}
+    for line in done.stdout.splitlines():
+        name, _, value = line.partition(" = ")
+        figures[name] = float(value)
+    return done.returncode, figures, done.stderr
+
+
+# ---- gain ----
+
+def gain_folder(tmp_path, gain):
+    t = np.linspace(0, 1.5e-3, 30001)
+    vin = 0.02 * np.sin(2 * np.pi * 1e3 * t)
+    vout = gain * vin + 0.002 * np.sin(2 * np.pi * 512e3 * t)
+    write_table(tmp_path / "gain.txt", {"time": t, "v(vip)": 1.65 + vin / 2, "v(vin)": 1.65 - vin / 2,
+                                        "v(outp)": 1.5 + vout / 2, "v(outn)": 1.5 - vout / 2})
+    return tmp_path
+
+
+def test_gain_inverting_known_answer(tmp_path):
+    code, figures, _ = run_post("gain.py", gain_folder(tmp_path, -31.667))
+    assert code == 0
+    assert figures["gain_db"] == pytest.approx(30.012, abs=0.005)
+    assert abs(abs(figures["phase_deg"]) - 180) < 0.5
+
+
+def test_gain_factor_two_is_seen(tmp_path):
+    code, figures, _ = run_post("gain.py", gain_folder(tmp_path, -63.33))
+    assert code == 0
+    assert figures["gain_db"] == pytest.approx(36.03, abs=0.01)
+
+
+def test_gain_non_inverting_fails(tmp_path):
+    code, _, error = run_post("gain.py", gain_folder(tmp_path, 31.667))
+    assert code == 1
+    assert "not inverting" in error
+
+
+def test_gain_missing_file_fails(tmp_path):
+    code, _, error = run_post("gain.py", tmp_path)
+    assert code == 1 and "no such file" in error
+
+
+# ---- loop ----
+
+def loop_table(path, beta, unity, corners, flip_path=None):
+    """A loop bench's table for the plan's nested integrators, each with a 1 Hz own pole and
+    a 1 MHz through-path unity frequency: y_k = t_k (1 + (w_(k-1)/s) y_(k-1)/t_(k-1)).
+    flip_path gives the bypass input of that stage the wrong sign."""
+    f = np.logspace(2, 9, 141)
+    s = 2j * np.pi * f
+    p = 2 * np.pi * 1.0
+    w = [2 * np.pi * c for c in corners]
+    ys = []
+    inner = None
+    for k in range(1, 5):
+        through = 2 * np.pi * 1e6 / (s + p)
+        if inner is None:
+            inner = through
+        else:
+            sign = -1 if flip_path == k else 1
+            inner = through * (1 + sign * w[k - 2] / (s + p) * inner / (2 * np.pi * 1e6 / (s + p)))
+        ys.append(inner)
+    nested = 1 + w[0] / (s + p)
+    for wk in w[1:]:
+        nested = 1 + wk / (s + p) * nested
+    loop = beta * 2 * np.pi * unity / (s + p) * nested
+    # The break point seen by the injections: the network's output impedance against the input
+    # pair's gates, a = zn/za, rising with frequency; the open gain is then loop (1 + a).
+    a = 60 * 2j * np.pi * f * 2e-12
+    gain = loop * (1 + a)
+    tv, ti = gain + a, (1 + gain) / a
+    e = np.ones_like(s)
+    forward = 1 / (1 + ti)
+    volts = {"frequency": f, "v(ai_p)": e / 2, "v(ai_n)": -e / 2, "v(ni_p)": -tv / 2, "v(ni_n)": tv / 2}
+    for k, y in enumerate(ys, 1):
+        volts[f"v(xamp.y{k}p)"] = y / 2
+        volts[f"v(xamp.y{k}n)"] = -y / 2
+    name = path.name.replace("loop_", "")
+    write_table(path.parent / f"loop_v_{name}", volts)
+    write_table(path.parent / f"loop_i_{name}", {"frequency": f, "i(vjp)": -forward / 2, "i(vjn)": forward / 2})
+
+
+PLAN = [15e3, 22e3, 45e3, 75e3]
+
+
+def test_loop_known_answer_and_worse_state_in_both_orders(tmp_path):
+    beta = 63.16 / 2063.16
+    loop_table(tmp_path / "loop_high.txt", beta, 6e6, PLAN)
+    loop_table(tmp_path / "loop_low.txt", beta, 3e6, PLAN)
+    code, first, error = run_post("loop.py", tmp_path)
+    assert code == 0, error
+    assert first["pm_deg"] == pytest.approx(min(first["pm_deg_high"], first["pm_deg_low"]))
+    assert first["pm_deg_high"] != pytest.approx(first["pm_deg_low"], abs=0.5)
+    assert first["lg_1k_db"] == pytest.approx(min(first["lg_1k_db_high"], first["lg_1k_db_low"]))
+    assert first["lg_1k_db_high"] - first["lg_1k_db_low"] == pytest.approx(20 * math.log10(2), abs=0.01)
+    # The same two states the other way round give the same worse figures.
+    loop_table(tmp_path / "loop_high.txt", beta, 3e6, PLAN)
+    loop_table(tmp_path / "loop_low.txt", beta, 6e6, PLAN)
+    code, second, _ = run_post("loop.py", tmp_path)
+    assert code == 0
+    for key in ("pm_deg", "lg_1k_db", "gm_low_db"):
+        assert second[key] == pytest.approx(first[key])
+    assert 45 < first["pm_deg_high"] < 90
+    assert first["pm_deg"] < first["pm_deg_high"] - 10
+    assert first["lg_1k_db_high"] > 110
+
+
+def test_loop_positive_feedback_fails(tmp_path):
+    loop_table(tmp_path / "loop_high.txt", 63.16 / 2063.16, 6e6, PLAN)
+    loop_table(tmp_path / "loop_low.txt", -63.16 / 2063.16, 6e6, PLAN)
+    code, _, error = run_post("loop.py", tmp_path)
+    assert code == 1 and "not negative feedback" in error
+
+
+def test_loop_wrong_path_sign_fails(tmp_path):
+    beta = 63.16 / 2063.16
+    loop_table(tmp_path / "loop_high.txt", beta, 6e6, PLAN)
+    loop_table(tmp_path / "loop_low.txt", beta, 6e6, PLAN, flip_path=3)
+    code, _, error = run_post("loop.py", tmp_path)
+    assert code == 1
+    assert "CLK low" in error and "y3/e" in error
+
+
+def test_loop_missing_state_fails(tmp_path):
+    loop_table(tmp_path / "loop_high.txt", 0.03, 6e6, PLAN)
+    code, _, error = run_post("loop.py", tmp_path)
+    assert code == 1 and "loop_v_low.txt" in error
+
+
+# ---- psrr ----
+
+def psrr_folder(tmp_path, supply_out):
+    for clk, out in supply_out.items():
+        write_table(tmp_path / f"psrr_supply_{clk}.txt", {"frequency": np.array([1e3]),
+                                                        "v(outp)": np.array([out / 2 + 0j]), "v(outn)": np.array([-out / 2 + 0j])})
+        write_table(tmp_path / f"psrr_gain_{clk}.txt", {"frequency": np.array([1e3]),
+                                                      "v(outp)": np.array([-31.62 / 2 + 0j]), "v(outn)": np.array([31.62 / 2 + 0j]),
+                                                      "v(vip)": np.array([0.5 + 0j]), "v(vin)": np.array([-0.5 + 0j])})
+    return tmp_path
+
+
+def test_psrr_known_answer_worse_in_both_orders(tmp_path):
+    # 31.62 / 1e-3 is 90 dB; 31.62 / 1e-4 is 110 dB.
+    code, figures, _ = run_post("psrr.py", psrr_folder(tmp_path, {"high": 1e-3, "low": 1e-4}))
+    assert code == 0
+    assert figures["psrr_1k_db"] == pytest.approx(90.0, abs=0.01)
+    code, figures, _ = run_post("psrr.py", psrr_folder(tmp_path, {"high": 1e-4, "low": 1e-3}))
+    assert figures["psrr_1k_db"] == pytest.approx(90.0, abs=0.01)
+    assert figures["psrr_1k_db_high"] == pytest.approx(110.0, abs=0.01)
+
+
+def test_psrr_garbled_fails(tmp_path):
+    psrr_folder(tmp_path, {"high": 1e-3, "low": 1e-3})
+    (tmp_path / "psrr_gain_low.txt").write_text("frequency v(outp) v(outp)\n1e3 x y\n")
+    code, _, error = run_post("psrr.py", tmp_path)
+    assert code == 1 and "not a number" in error
+
+
+# ---- overload ----
+
+def overload_folder(tmp_path, tau=10e-6, oscillation=0.0):
+    t = np.linspace(0, 700e-6, 140001)
+    final = -0.6334
+    load = np.where(t < 100e-6, -2.0, final + (-2.0 - final) * np.exp(-(t - 100e-6) / tau))
+    chop = 0.001 * np.sign(np.sin(2 * np.pi * 512e3 * t))
+    out = load + chop + oscillation * np.sin(2 * np.pi * 3e6 * t)
+    write_table(tmp_path / "overload.txt", {"time": t, "v(lp)": 1.5 + load / 2, "v(ln)": 1.5 - load / 2,
+                                            "v(outp)": 1.5 + out / 2, "v(outn)": 1.5 - out / 2,
+                                            "v(routp)": 1.5 + (final + chop) / 2, "v(routn)": 1.5 - (final + chop) / 2})
+    return tmp_path
+
+
+def test_overload_settling_known_answer(tmp_path):
+    code, figures, error = run_post("overload.py", overload_folder(tmp_path))
+    assert code == 0, error
+    # From 1.37 V off to 63 uV: tau ln(1.3666 / 6.334e-5) = 99.8 us, within one chop period.
+    expected = 10 * math.log(1.3666 / 6.334e-5)
+    assert figures["settle_us"] == pytest.approx(expected, abs=2.5)
+
+
+def test_overload_slower_settling_is_seen(tmp_path):
+    code, figures, _ = run_post("overload.py", overload_folder(tmp_path, tau=20e-6))
+    assert code == 0
+    assert figures["settle_us"] == pytest.approx(20 * math.log(1.3666 / 6.334e-5), abs=2.5)
+
+
+def test_overload_sustained_oscillation_fails(tmp_path):
+    code, _, error = run_post("overload.py", overload_folder(tmp_path, oscillation=0.2))
+    assert code == 1 and "oscillation" in error
+
+
+def test_overload_never_settled_fails(tmp_path):
+    code, _, error = run_post("overload.py", overload_folder(tmp_path, tau=200e-6))
+    assert code == 1 and "never settled" in error
+
+
+# ---- offset ----
+
+def test_offset_transient_fallback_fails(tmp_path):
+    (tmp_path / "run.log").write_text("Warning: source stepping failed\nNote: Transient op started\nvos_uv = 3.0\n")
+    code, _, error = run_post("offset.py", tmp_path)
+    assert code == 1 and "transient fallback" in error
+
+
+def test_offset_converged_passes(tmp_path):
+    (tmp_path / "run.log").write_text("Initial Transient Solution\nvos_uv = 3.0\n")
+    code, _, _ = run_post("offset.py", tmp_path)
+    assert code == 0
+
+
+def test_offset_missing_log_fails(tmp_path):
+    code, _, error = run_post("offset.py", tmp_path)
+    assert code == 1 and "no ngspice log" in error

@@ -1,0 +1,48 @@
+# sisfeed: block interfaces
+
+This page fixes what each leaf cell promises to the levels above it, so that the cells can be
+designed apart and joined in spice/. The requirements are in the specification; the plan of the
+loop, its targets and budgets are in the architecture notes summarised in the README.
+
+## Supplies, common mode, corners
+- VDD 3.0 to 3.6 V, VSS 0 V, -40 to 85 C; corners tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C),
+  ss_hot (3.0 V, 85 C), ff_hot (3.6 V, 85 C); passives wcs at ss, bcs at ff.
+- Devices: sg13_hv_nmos / sg13_hv_pmos (ports d g s b), rhigh for bias, rsil for the gain
+  network, cap_cmim for every capacitor, cap_cpara for estimated wire loads.
+- VCM is made by sisfeed_bias from its supply-independent current, about 1.5 V at every corner,
+  not VDD/2: its supply ripple is what the output common mode would otherwise carry into the
+  supply rejection (design-review R7). Its RC filter is fast (time constant of microseconds), so
+  it is up as soon as the bias is (second review, case 2). Every block's CMFB holds its
+  differential output's common mode at VCM. VCM feeds only gates.
+- Signal inputs INP/INN sit at the source's common mode, VDD/2 in the benches.
+
+## Bias distribution
+Every bias port IB* of a block is a current of 5 uA at tt that sisfeed_bias SINKS out of the
+block (a cascoded NMOS mirror output in the bias cell). The receiving block terminates the port
+in a diode-connected PMOS (source at VDD) and mirrors from it, so its PMOS tails see a gate
+voltage referred to VDD (supply-independent tails). sisfeed_bias ports, in order:
+`VDD VSS IBIN IBOUT IBT2 IBB2 IBG2 IBT3 IBB3 IBG3 IBT4 IBB4 IBG4 IBT5 IBB5 VCM`
+(IBIN: sisfeed_in; IBOUT: sisfeed_out; IBTk/IBBk: summer k's through and bypass tails; IBGk:
+integrator k's load).
+
+## Polarity
+Every stage is non-inverting from its differential input to its differential output, so that
+every path from e = INP-INN to OUTP-OUTN adds (design-review R3):
+- sisfeed_in: with CLK static high or static low, OUTP-OUTN = +(g1 / s C1) (INP-INN).
+- sisfeed_sum, sisfeed_sum2: PMOS pairs; OP carries the drain currents of the devices gated by
+  TN and BN, so TP-TN > 0 or BP-BN > 0 puts more current into OP than into ON.
+- sisfeed_gmc, sisfeed_out: more current into IP than into IN makes OUTP-OUTN rise.
+- The gain network inverts: VIP-Rin-INN, OUTP-Rf-INN, VIN-Rin-INP, OUTN-Rf-INP.
+
+## Cells and ports (netlist order)
+| cell | ports |
+|---|---|
+| sisfeed_bias | VDD VSS IBIN IBOUT IBT2 IBB2 IBG2 IBT3 IBB3 IBG3 IBT4 IBB4 IBG4 IBT5 IBB5 VCM |
+| sisfeed_in | VDD VSS INP INN CLK OUTP OUTN IBIAS VCM |
+| sisfeed_sum, sisfeed_sum2 | VDD VSS TP TN BP BN OP ON IBT IBB |
+| sisfeed_gmc | VDD VSS IP IN OUTP OUTN IBIAS VCM |
+| sisfeed_out | VDD VSS IP IN OUTP OUTN IBIAS VCM |
+| sisfeed_gain30, sisfeed_gain0 | VIP VIN INP INN OUTP OUTN VSS |
+| sisfeed_int, sisfeed_int2 (SPICE) | VDD VSS EP EN BP BN OUTP OUTN IBT IBB IBIAS VCM, parameter cside (um) |
+| sisfeed_amp (SPICE) | VDD VSS INP INN CLK OUTP OUTN |
+| sisfeed (SPICE) | VDD VSS VIP VIN CLK OUTP OUTN |

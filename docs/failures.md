@@ -1,0 +1,99 @@
+# Design failures
+
+Each failure met while designing sisfeed: what failed, its cause, and its fix. Figures name the
+bench, corner and view (schematic, model or extracted layout) that gave them.
+
+## sisfeed_bias
+- **Core cascode in triode.** A two-diode stack as the cascode gate of the beta multiplier left
+  MN1C at Vds of about 65 mV (benches/blocks/sisfeed_bias_tb.sp, tt, schematic). Cause: the
+  wide-swing connection, with MN1's gate at the cascode's drain, needs the cascode gate below
+  Vgs1 + Vgs(cascode). Fix: cascode gate = Vgs of a cascode replica + I·R2 (rhigh, 0.4 V); with
+  a constant-gm bias I·R tracks Vov, so it holds at every corner.
+- **VCM far from 1.5 V.** Two NMOS diodes at W/L = 0.5 gave 2.3 to 2.9 V, spread over the
+  corners. Cause: overdrive and body effect of small diodes. Fix: a PMOS diode in its own well on
+  an NMOS diode, both 16 um / 2 um: 1.40 to 1.60 V over the four corners.
+- **Start-up pull-up too strong.** At 0.5 um / 40 um it drew 1.15 uA for good. Fix: 80 um long,
+  0.6 uA; start-up still about 1.1 us from a 1 us supply ramp.
+- **Bench trap.** In a .control block a `let` vector of the op plot is not visible after a dc or
+  tran run ("RHS invalid"). Fix: carry it in a variable, `set x = "$&vec"`.
+
+## sisfeed_in (benches/blocks/sisfeed_in_tb.sp, schematic)
+- **Tail in triode.** The cascode bias diode (1u/5u, then 2u/1u) left the tail source MT1 at
+  0.16 to 0.18 V. Cause: the cascode gate first too low, then still too high. Fix: MB5 1u/1u,
+  MT1 at Vsd of about 0.3 V.
+- **Output common mode 0.1 V high.** Cause: a low-gain CMFB (degenerated pairs into a diode)
+  controlled only 30 of 136 uA, so the fixed mirrors' error needed 0.1 V of CM error. Fix: the
+  CMFB controls half of each sink, and the output-side sense currents are subtracted through a
+  mirror (twice the sensitivity): 7 mV at tt.
+- **A bad operating point accepted.** A failed .op fell back to the transient op with the output
+  common mode at 0.58 V and KCL unbalanced. Fix: itl1=1000 and nodesets in the bench.
+- **1/f of the unchopped NMOS gain-boost amplifiers** reached the input at 121 nV/rtHz at 1 Hz.
+  Cause: each booster moves its folding node, and the folding node's conductance (about 12 uS)
+  turns that into current into y1 at DC. Fix: the boosters sense the folding nodes inside the
+  chopper and drive the cascode gates through a chopper of their own (SG1-SG4), and are larger
+  (40u/4u, loads 8u/8u): 0.94 nV/rtHz at 1 Hz unchopped.
+- **Output common mode oscillating rail to rail,** with CLK static. Cause: a high CMFB unity
+  frequency into about 0.3 pF of output capacitance. Fix: 2.4 pF cap_cmim from each output to
+  VSS (1 pF still rang, 2 pF settled).
+- **Asymmetric schematic** after a resize (one twin edited, not the other) put y1 on its clamp.
+  Fix: both edited; the generator writes every twin's size explicitly.
+- **Bench: the static-high CLK case ran low** (`if $st eq high` does not compare strings in
+  ngspice); fixed by looping over the numeric level. **Bench: g1 and noise figures failed
+  silently** (vectors of an earlier plot; `[0]` on noise scalars); fixed with `set` values and
+  single-point .noise runs.
+- **Open: the y1 clamp's knee moves with the corner:** 0.52 V at ff_hot, 0.75 V at tt, 1.02 V at
+  ss_cold (differential). Cause: the knee is about (IBIAS/2) RK + dVgs, which follows rhigh and
+  the threshold. Not yet fixed; ff_hot breaks the +-0.6 V linear range that the second review's
+  case 1 asks for.
+
+## sisfeed_sum, sisfeed_sum2, sisfeed_gmc (benches/blocks/sisfeed_int_tb.sp, schematic)
+- **Generated schematic shorted drain, source and bulk** of a PMOS: its drain label's wire was
+  drawn upward through the bulk pin. Fix: every label wire points away from the symbol's body.
+- **The integrator clamp could not hold a saturated summer.** It only pulled current out of one
+  folding node; cancelling 8.4 uA that way needs about 17 uA, half of it common mode, beyond the
+  CMFB's +-3.75 uA. Fix: the excess is pulled from one folding node and pushed into the other by
+  a PMOS mirror, so the clamp current is purely differential.
+- **The clamp first held at 0.29 V.** The sense pair's effective resistance (rhigh plus 2/gm) was
+  about 290 kOhm. Fix: 0.75 uA threshold, 100 kOhm between the sense sources, x60 output: it
+  starts at 0.19 V and holds 8.4 uA by 0.25 V.
+- **S2's gt/gb was 82, not 100 to 170.** With two bypass devices a side, gb2 = 2/(RD + 2/gm),
+  twice the figure sized for. Fix: Ib = It/16 in two half tails, 2u/4u devices, RD = 1 MOhm:
+  gt/gb = 130, linear to +-0.83 V.
+- **The I2 -> I3 chain's operating point did not converge** (about 140 dB from e to y3). Fix in
+  the block bench: reltol 1e-3 and abstol 0.1 nA; figures from .ac and one transient, no DC
+  sweep.
+- **The gmc's CMFB rang** with 27% overshoot with 1 pF on each output. Fix: 2 pF each.
+- **gt was 126 uS with 160u/1u through pairs.** Fix: 320u/1u for S3-S5 and 480u/2u for S2.
+
+## sisfeed_out (benches/blocks/sisfeed_out_tb.sp, schematic)
+- **Peak output current 2.35 to 2.56 mA at ss_hot** on the first overdrive step, under 3 mA.
+  Cause: the output swings to within 0.12 V of the rail and the load sets the current (rsil's
+  500 Ohm is higher at 85 C); the 3 mA of the plan is set at ss_cold, where it is met (3.29 /
+  3.57 mA). Open: listed for the corner work.
+
+## Whole amplifier (spice/sisfeed_amp.spice, schematic, tt)
+- **A notch in the loop gain at 12 to 15 kHz** (benches/loop.sp): |T| fell 20 dB in a tenth of a
+  decade and the phase dipped by 100 degrees. Cause: the bypass corners, as first sized by guess,
+  sat where the nested polynomial's zeros come close to the imaginary axis (w3 (w4 - w2) only 1.3
+  times w4 w1). Fix: each capacitor sized from the measured transconductances, an integrator
+  being gt/(4 pi C) with C floating across its outputs: C1 235 um, C2 143 um, C3 103 um, C4 80 um
+  squares, for corners of about 15, 22, 45 and 75 kHz.
+- **The loop gain came back to 0 dB near 1 GHz.** Cause: a voltage injection alone is exact only
+  while the input pair's gates load the network far less than its 61 Ohm; the 800 um pair's
+  capacitance does not at hundreds of MHz. Fix: Middlebrook's voltage and current injections,
+  joined exactly.
+- **The phase jumped 100 degrees between two points** of a 20-points-a-decade sweep through the
+  bypass corners, so unwrapping picked the wrong turn. Fix: 200 points a decade, and
+  post/measure.py refuses a sweep whose phase moves more than 90 degrees between points.
+- **Chopping transients stopped with "timestep too small"** at a clock edge (trouble reported at
+  the input node vip), with gear at reltol 1e-4 after 271 us, and with trapezoidal integration at
+  reltol 1e-3 after 25 to 30 us; only when a signal is applied (a run with the inputs at rest
+  passed). Neither slower clock edges in sisfeed_in, minbreak, itl4, abstol, vntol nor an ideal
+  gain network changed it. Fix: the transient step held to 5 ns or less (tmax); 60 us at 20 mV
+  then ran through.
+- **Open: Newton does not find the operating point of the whole amplifier,** open or closed loop;
+  ngspice falls back to its transient operating point (gmin and source stepping fail, also with
+  itl1 1000, more steps, gmin 1e-9 or nodesets on the integrator outputs), while every block
+  alone converges. A likely cause, not yet shown: the DC gain from e to the output, over 400 dB,
+  is beyond what a Newton step in double precision resolves. The offset bench therefore fails on its own check (design-review
+  R10); the figure stays pending with this reason.
