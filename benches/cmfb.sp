@@ -7,9 +7,10 @@
 *   xi1: sisfeed_in with C1, loaded by I2 (sisfeed_int2's bypass inputs).
 *   xi2: sisfeed_int2 (S2 and a sisfeed_gmc with C2), loaded by I3's bypass inputs.
 *   xo5: sisfeed_out fed by S5, in the 30 dB network with the 500 Ohm + 20 nF loads.
-* Each integrator's differential loop is closed through its own 0 dB network (sisfeed_gain0), so
-* that its differential output has an operating point; a differential loop does not act on the
-* common mode. Capacitor sizes as sisfeed_amp's defaults.
+* Each integrator has its inputs on its own outputs, crossed (unity negative feedback through
+* gates alone), so that its differential output has an operating point and nothing loads its
+* common mode; a differential loop does not act on the common mode. The load integrators are
+* closed the same way. Capacitor sizes as sisfeed_amp's defaults.
 .include ../spice/sisfeed.spice
 .param rs=0.1 c1side=235 c2side=143 c3side=103
 Vdd vdd 0 {vdd}
@@ -21,15 +22,13 @@ Rclk clks clk 1k
 xb vdd 0 ibin ibout ibt2 ibb2 ibg2 ibt3 ibb3 ibg3 ibt4 ibb4 ibg4 ibt5 ibb5 vcm sisfeed_bias
 * I1 and its load
 Vr1 vcm1 vcm dc 0 ac 1
-xi1 vdd 0 e1p e1n clk y1p y1n ibin vcm1 sisfeed_in
+xi1 vdd 0 y1n y1p clk y1p y1n ibin vcm1 sisfeed_in
 xc1 y1p y1n cap_cmim w={c1side*1e-6} l={c1side*1e-6}
-xn1 vip vin e1p e1n y1p y1n 0 sisfeed_gain0
-xl1 vdd 0 vip vin y1p y1n l1p l1n ibt2 ibb2 ibg2 vcm sisfeed_int2 cside={c2side}
+xl1 vdd 0 l1n l1p y1p y1n l1p l1n ibt2 ibb2 ibg2 vcm sisfeed_int2 cside={c2side}
 * I2 and its load
 Vr2 vcm2 vcm dc 0 ac 0
-xi2 vdd 0 e2p e2n vcm vcm y2p y2n ibt3 ibb3 ibg3 vcm2 sisfeed_int2 cside={c2side}
-xn2 vip vin e2p e2n y2p y2n 0 sisfeed_gain0
-xl2 vdd 0 vip vin y2p y2n l2p l2n ibt4 ibb4 ibg4 vcm sisfeed_int cside={c3side}
+xi2 vdd 0 y2n y2p vcm vcm y2p y2n ibt3 ibb3 ibg3 vcm2 sisfeed_int2 cside={c2side}
+xl2 vdd 0 l2n l2p y2p y2n l2p l2n ibt4 ibb4 ibg4 vcm sisfeed_int cside={c3side}
 * S5, I5 in the 30 dB network, and the ADC's filter
 Vr5 vcm5 vcm dc 0 ac 0
 xs5 vdd 0 ai_p ai_n vcm vcm f5p f5n ibt5 ibb5 sisfeed_sum

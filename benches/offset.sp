@@ -1,8 +1,10 @@
 * offset: residual input offset of sisfeed, untrimmed, under mismatch (row offset)
 * Inputs at VDD/2 through 0.1 Ohm a side, chopping from a converged operating point; mean of
 * OUTP-OUTN over 20 chop periods after 100 us, divided by the network's noise gain
-* 1 + Rf/(Rin + Rs) (design-review R4). post/offset.py fails when the operating point came from
-* ngspice's transient fallback (design-review R10).
+* 1 + Rf/(Rin + Rs) (design-review R4). Run by post/offset.py, a command: first for its
+* operating point alone, which becomes a nodeset, then this transient, whose operating point must
+* converge by Newton from it; it fails when the log shows ngspice's transient fallback
+* (design-review R10). The step is held to 5 ns (docs/failures.md).
 .include ../spice/sisfeed.spice
 .param fchop=512k rs=0.1 tclk=5n
 * sisfeed_gain30: Rf = 19 units of 105.26 Ohm, Rin = 3 units in series, 5 in parallel.

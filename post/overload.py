@@ -1,6 +1,7 @@
 """overload bench: settling of the load-capacitor voltage's chop-period mean after the step
-from 150 mV to 20 mV, and the check that no oscillation is left (against a run with no
-overload). Prints settle_us and the chop mean's peak-to-peak over the last 100 us."""
+from 150 mV to 20 mV, and the check that no oscillation is left (against the bench's first run,
+at 20 mV with no overload). Prints settle_us and the chop mean's peak-to-peak over the last
+100 us."""
 
 import sys
 from pathlib import Path
@@ -11,6 +12,7 @@ from post import common, measure  # noqa: E402
 
 CHOP = 1 / 512e3
 T_STEP, T_END, TAIL = 100e-6, 700e-6, 100e-6
+REF_END = 150e-6
 BAND = 1e-4  # 0.01% of the final value
 RIPPLE_FACTOR, RIPPLE_FLOOR = 1.25, 20e-6
 
@@ -27,10 +29,12 @@ def evaluate(place):
     settle = measure.settle_time(ends, means, T_STEP, final, BAND * abs(final))
     common.figure("settle_us", settle * 1e6)
     outp, outn = measure.vector(table, "v(outp)"), measure.vector(table, "v(outn)")
-    routp, routn = measure.vector(table, "v(routp)"), measure.vector(table, "v(routn)")
+    reference = measure.read_table(place / "overload_ref.txt")
+    t_ref = measure.vector(reference, "time")
+    routp, routn = measure.vector(reference, "v(outp)"), measure.vector(reference, "v(outn)")
     for what, dut, ref in (("differential", outp - outn, routp - routn), ("common-mode", (outp + outn) / 2, (routp + routn) / 2)):
         moved = measure.peak_to_peak(t, dut, T_END - TAIL, T_END)
-        ripple = measure.peak_to_peak(t, ref, T_END - TAIL, T_END)
+        ripple = measure.peak_to_peak(t_ref, ref, REF_END - TAIL, REF_END)
         common.figure(f"tail_pp_{what.split('-')[0]}_uv", moved * 1e6)
         common.figure(f"ref_pp_{what.split('-')[0]}_uv", ripple * 1e6)
         if moved > RIPPLE_FACTOR * ripple + RIPPLE_FLOOR:

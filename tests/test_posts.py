@@ -199,8 +199,10 @@ def overload_folder(tmp_path, tau=10e-6, oscillation=0.0):
     chop = 0.001 * np.sign(np.sin(2 * np.pi * 512e3 * t))
     out = load + chop + oscillation * np.sin(2 * np.pi * 3e6 * t)
     write_table(tmp_path / "overload.txt", {"time": t, "v(lp)": 1.5 + load / 2, "v(ln)": 1.5 - load / 2,
-                                            "v(outp)": 1.5 + out / 2, "v(outn)": 1.5 - out / 2,
-                                            "v(routp)": 1.5 + (final + chop) / 2, "v(routn)": 1.5 - (final + chop) / 2})
+                                            "v(outp)": 1.5 + out / 2, "v(outn)": 1.5 - out / 2})
+    t_ref = np.linspace(0, 150e-6, 30001)
+    ref = final + 0.001 * np.sign(np.sin(2 * np.pi * 512e3 * t_ref))
+    write_table(tmp_path / "overload_ref.txt", {"time": t_ref, "v(outp)": 1.5 + ref / 2, "v(outn)": 1.5 - ref / 2})
     return tmp_path
 
 
@@ -230,18 +232,57 @@ def test_overload_never_settled_fails(tmp_path):
 
 # ---- offset ----
 
-def test_offset_transient_fallback_fails(tmp_path):
-    (tmp_path / "run.log").write_text("Warning: source stepping failed\nNote: Transient op started\nvos_uv = 3.0\n")
-    code, _, error = run_post("offset.py", tmp_path)
-    assert code == 1 and "transient fallback" in error
+def test_offset_needs_the_sign_off_netlist(tmp_path):
+    env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    env["SIGNOFF_DIR"] = str(tmp_path)
+    done = subprocess.run([sys.executable, str(ROOT / "post" / "offset.py")], capture_output=True, text=True, env=env)
+    assert done.returncode == 1 and "SIGNOFF_HEADER" in done.stderr
 
 
-def test_offset_converged_passes(tmp_path):
-    (tmp_path / "run.log").write_text("Initial Transient Solution\nvos_uv = 3.0\n")
-    code, _, _ = run_post("offset.py", tmp_path)
-    assert code == 0
+def test_offset_sees_the_transient_fallback():
+    from post import offset
+    assert offset.fallback("Warning: source stepping failed\nNote: Transient op started\n")
+    assert offset.fallback("Transient operation point converge with 12 iterations")
+    assert not offset.fallback("Initial Transient Solution\nvos_uv = 3.0\n")
 
 
-def test_offset_missing_log_fails(tmp_path):
-    code, _, error = run_post("offset.py", tmp_path)
-    assert code == 1 and "no ngspice log" in error
+def test_offset_deck_includes_are_absolute():
+    from post import offset
+    lines = offset.deck_lines()
+    includes = [line for line in lines if line.lower().startswith(".include")]
+    assert includes and all(Path(line.split()[1]).is_absolute() and Path(line.split()[1]).is_file() for line in includes)
+    assert not any(line.strip().lower() == ".end" for line in lines)
+
+
+def test_opnodes_known_answer(tmp_path):
+    from post import opnodes
+    path = tmp_path / "op.txt"
+    path.write_text(" vdd  clk  vdd  xdut.xamp.y1p  vdd  n.xdut.xm1.nsg13_hv_nmos#DI  vdd  vdd#branch\n"
+                    " 3.3  3.2999  3.3  1.5123456789012  3.3  0.7  3.3  -7.3e-4\n")
+    voltages = opnodes.read_op(path)
+    assert voltages["xdut.xamp.y1p"] == pytest.approx(1.5123456789012)
+    lines = opnodes.nodeset_lines(voltages)
+    assert lines == [".nodeset v(clk)=3.2999", ".nodeset v(xdut.xamp.y1p)=1.5123456789"]
+
+
+def test_opnodes_garbled_and_missing_fail(tmp_path):
+    from post import opnodes
+    from post.measure import MeasureError
+    with pytest.raises(MeasureError, match="no such file"):
+        opnodes.read_op(tmp_path / "absent.txt")
+    path = tmp_path / "op.txt"
+    path.write_text(" vdd  clk  vdd  out\n 3.3  3.3  3.3  nan\n")
+    with pytest.raises(MeasureError, match="out is nan"):
+        opnodes.read_op(path)
+    path.write_text(" vdd  clk  vdd\n 3.3  3.3  3.3\n")
+    with pytest.raises(MeasureError, match="names and"):
+        opnodes.read_op(path)
+    with pytest.raises(MeasureError, match="names no node"):
+        opnodes.nodeset_lines({"vdd#branch": 1.0})
+
+
+def test_overload_missing_reference_fails(tmp_path):
+    overload_folder(tmp_path)
+    (tmp_path / "overload_ref.txt").unlink()
+    code, _, error = run_post("overload.py", tmp_path)
+    assert code == 1 and "overload_ref.txt" in error

@@ -1,0 +1,41 @@
+"""A nodeset from an operating point that ngspice wrote, so that a second run's Newton
+iteration starts beside it and must converge on its own (design-review R10)."""
+
+import math
+from pathlib import Path
+
+from post.measure import MeasureError
+
+
+def read_op(path):
+    """{node: volts} from `wrdata FILE all` of an op plot (wr_vecnames, no wr_singlescale):
+    a header of name pairs (scale, vector) and one row of value pairs."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    lines = [line for line in path.read_text(errors="replace").split("\n") if line.strip()]
+    if len(lines) != 2:
+        raise MeasureError(f"{path}: expected a header and one row of values, found {len(lines)} lines")
+    names, values = lines[0].split(), lines[1].split()
+    if len(names) != len(values) or len(names) % 2:
+        raise MeasureError(f"{path}: {len(names)} names and {len(values)} values")
+    found = {}
+    for name, value in zip(names[1::2], values[1::2]):
+        try:
+            number = float(value)
+        except ValueError:
+            raise MeasureError(f"{path}: {name} is not a number: {value}") from None
+        if not math.isfinite(number):
+            raise MeasureError(f"{path}: {name} is {value}")
+        found[name] = number
+    return found
+
+
+def nodeset_lines(voltages):
+    """.nodeset lines for the circuit's own nodes: not branch currents, and not the nodes inside
+    a compiled device model (their names hold '#'), which a netlist cannot name."""
+    lines = [f".nodeset v({name})={value:.12g}" for name, value in voltages.items()
+             if "#" not in name and not name.startswith(("i(", "n.")) and not name.endswith("branch")]
+    if not lines:
+        raise MeasureError("the operating point names no node")
+    return lines
