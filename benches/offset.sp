@@ -4,7 +4,7 @@
 * 1 + Rf/(Rin + Rs) (design-review R4). Run by post/offset.py, a command: first for its
 * operating point alone, which becomes a nodeset, then this transient, whose operating point must
 * converge by Newton from it; it fails when the log shows ngspice's transient fallback
-* (design-review R10). The step is held to 5 ns (docs/failures.md).
+* (design-review R10).
 .include ../spice/sisfeed.spice
 .param fchop=512k rs=0.1 tclk=5n
 * sisfeed_gain30: Rf = 19 units of 105.26 Ohm, Rin = 3 units in series, 5 in parallel.
@@ -21,7 +21,7 @@ Clp lp 0 20n
 Rln outn ln 500
 Cln ln 0 20n
 .save outp outn
-.tran 5n 139.0625u 0 5n
+.tran 20n 139.0625u 0 50n
 .meas tran vout avg par('v(outp)-v(outn)') from=100u to=139.0625u
 .meas tran vos_uv param='vout/(1+rf/(rin+rs))*1e6'
 .end

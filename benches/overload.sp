@@ -7,7 +7,6 @@
 * settle_us is the time after the step when it last left +-0.01% of that value. It fails if, over
 * the last 100 us, OUTP-OUTN or the output common mode moves by more than 1.25 times the
 * reference's (plus 20 uV): a sustained oscillation that the chop-period mean would hide.
-* The step is held to 5 ns (docs/failures.md).
 .include ../spice/sisfeed.spice
 .param fchop=512k rs=0.1 tclk=5n tstep=100u held=10m
 Vdd vdd 0 {vdd}
@@ -28,11 +27,11 @@ Cln ln 0 20n
 set wr_singlescale
 set wr_vecnames
 save outp outn lp ln xdut.xamp.y1p xdut.xamp.y1n xdut.xamp.y2p xdut.xamp.y2n xdut.xamp.y3p xdut.xamp.y3n xdut.xamp.y4p xdut.xamp.y4n
-tran 5n 150u 0 5n
+tran 20n 150u 0 50n
 wrdata overload_ref.txt v(outp) v(outn)
 alterparam held=75m
 reset
-tran 5n 700u 0 5n
+tran 20n 700u 0 50n
 meas tran y1_hold_v find par('v(xdut.xamp.y1p)-v(xdut.xamp.y1n)') at=99u
 meas tran y2_hold_v find par('v(xdut.xamp.y2p)-v(xdut.xamp.y2n)') at=99u
 meas tran y3_hold_v find par('v(xdut.xamp.y3p)-v(xdut.xamp.y3n)') at=99u

@@ -46,3 +46,16 @@ every path from e = INP-INN to OUTP-OUTN adds (design-review R3):
 | sisfeed_int, sisfeed_int2 (SPICE) | VDD VSS EP EN BP BN OUTP OUTN IBT IBB IBIAS VCM, parameter cside (um) |
 | sisfeed_amp (SPICE) | VDD VSS INP INN CLK OUTP OUTN |
 | sisfeed (SPICE) | VDD VSS VIP VIN CLK OUTP OUTN |
+
+## Chopper clock (CLK)
+CLK is a 0/VDD square wave at 512 kHz, driven through a source resistance (the benches use
+1 kOhm and 5 ns edges); sisfeed_in buffers it into the phases of its four choppers, so the
+phases inherit CLK's duty cycle D. The chopped offset of I1 then averages to
+Vos1 (2D - 1) at the input instead of zero. I1's raw offset was read from mismatch samples of
+sisfeed_in alone in unity feedback at tt with CLK static (operating-point runs outside the
+sign-off, schematic, seeds 1 to 10; 8 of the 10 gave a figure): from 0.07 to 1.5 mV, 0.9 mV rms,
+so about 3 mV is taken as its 3-sigma figure.
+Allowing this term 5 uV of the 25 uV offset limit, the duty cycle must stay within
+50 % +- 0.08 % (|2D - 1| <= 5 uV / 3 mV). A clock from a divide-by-two of a double-rate clock
+meets that; a clock that cannot must be regenerated so. The offset bench runs at D = 50 % only;
+runs at both duty limits are not built yet and stand in signoff/pending.

@@ -85,12 +85,19 @@ bench, corner and view (schematic, model or extracted layout) that gave them.
 - **The phase jumped 100 degrees between two points** of a 20-points-a-decade sweep through the
   bypass corners, so unwrapping picked the wrong turn. Fix: 200 points a decade, and
   post/measure.py refuses a sweep whose phase moves more than 90 degrees between points.
-- **Chopping transients stopped with "timestep too small"** at a clock edge (trouble reported at
-  the input node vip), with gear at reltol 1e-4 after 271 us, and with trapezoidal integration at
-  reltol 1e-3 after 25 to 30 us; only when a signal is applied (a run with the inputs at rest
-  passed). Neither slower clock edges in sisfeed_in, minbreak, itl4, abstol, vntol nor an ideal
-  gain network changed it. Fix: the transient step held to 5 ns or less (tmax); 60 us at 20 mV
-  then ran through.
+- **Chopping transients stopped with "timestep too small"** at clock edges (trouble reported at
+  the input node vip), with gear at reltol 1e-4 after 271 us (benches/gain.sp, tt), with
+  trapezoidal integration at reltol 1e-3 after 25 to 30 us, and in every overload, start-up and
+  most offset runs, once a signal or mismatch was present. Options (itl4, minbreak, abstol, vntol,
+  chgtol), slower clock edges, an ideal gain network, ideal chopper phases and a 2 to 5 ns step
+  limit only moved or hid it. Cause, found by saving every node of a failing run: I1's output
+  common mode jumped between 1.1 and 2.4 V at every chopper edge. The clock buffer of sisfeed_in
+  made non-overlapping phases, so in the gap the folding nodes, which carry the input pair's
+  120 uA, had no path and ran to a rail; each edge then kicked y1's common mode by hundreds of mV,
+  which its CMFB could not follow and the simulator could not step through. Fix: make-before-break phases (each
+  phase turns on fast and off slowly through asymmetric drivers, MD13 to MD20), so both switch
+  sets conduct for about a nanosecond at each edge. After it, y1's common mode stays within 5 mV
+  of 1.486 V through a 60 us run at 20 mV that failed before, at the original 50 ns step limit.
 - **Open: Newton does not find the operating point of the whole amplifier,** open or closed loop;
   ngspice falls back to its transient operating point (gmin and source stepping fail, also with
   itl1 1000, more steps, gmin 1e-9 or nodesets on the integrator outputs), while every block
