@@ -3,9 +3,9 @@
 ngspice's Newton iteration does not find the whole amplifier's operating point by itself, and
 its transient fallback leaves a start that design-review R10 refuses. So the deck
 benches/offset.sp is run twice on the signed-off netlist and corner ($SIGNOFF_HEADER,
-$SIGNOFF_NETLIST, the same mismatch sample): first for its operating point alone, however
-ngspice finds it (benches/offset_op.control), whose node voltages become a nodeset; then the
-chopping transient itself, whose operating point must converge by Newton from that nodeset.
+$SIGNOFF_NETLIST, the same mismatch sample): first powered up from 0 V and run 300 us with no
+operating-point solver (benches/offset_op.control), whose final node voltages become a nodeset;
+then the chopping transient itself, whose operating point must converge by Newton from it.
 Fails when the second run's log shows the transient fallback, or on any ngspice error. Prints
 vos_uv, the deck's figure.
 """

@@ -1,5 +1,5 @@
-"""A nodeset from an operating point that ngspice wrote, so that a second run's Newton
-iteration starts beside it and must converge on its own (design-review R10)."""
+"""A nodeset from the end of a settling run that ngspice wrote, so that a second run's Newton
+iteration starts beside the operating point and must converge on its own (design-review R10)."""
 
 import math
 from pathlib import Path
@@ -8,19 +8,22 @@ from post.measure import MeasureError
 
 
 def read_op(path):
-    """{node: volts} from `wrdata FILE all` of an op plot (wr_vecnames, no wr_singlescale):
-    a header of name pairs (scale, vector) and one row of value pairs."""
+    """{node: volts} at the last point of `wrdata FILE all` (wr_vecnames, no wr_singlescale):
+    a header of name pairs (scale, vector) and rows of value pairs. The scale is left out."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such file")
     lines = [line for line in path.read_text(errors="replace").split("\n") if line.strip()]
-    if len(lines) != 2:
-        raise MeasureError(f"{path}: expected a header and one row of values, found {len(lines)} lines")
-    names, values = lines[0].split(), lines[1].split()
+    if len(lines) < 2:
+        raise MeasureError(f"{path}: expected a header and rows of values, found {len(lines)} lines")
+    names, values = lines[0].split(), lines[-1].split()
     if len(names) != len(values) or len(names) % 2:
         raise MeasureError(f"{path}: {len(names)} names and {len(values)} values")
+    scale = names[0]
     found = {}
     for name, value in zip(names[1::2], values[1::2]):
+        if name == scale:
+            continue
         try:
             number = float(value)
         except ValueError:

@@ -257,8 +257,9 @@ def test_offset_deck_includes_are_absolute():
 def test_opnodes_known_answer(tmp_path):
     from post import opnodes
     path = tmp_path / "op.txt"
-    path.write_text(" vdd  clk  vdd  xdut.xamp.y1p  vdd  n.xdut.xm1.nsg13_hv_nmos#DI  vdd  vdd#branch\n"
-                    " 3.3  3.2999  3.3  1.5123456789012  3.3  0.7  3.3  -7.3e-4\n")
+    path.write_text(" time  time  time  clk  time  xdut.xamp.y1p  time  n.xdut.xm1.nsg13_hv_nmos#DI  time  vdd#branch\n"
+                    " 0  0  0  0  0  0.2  0  0.1  0  0\n"
+                    " 3e-4  3e-4  3e-4  3.2999  3e-4  1.5123456789012  3e-4  0.7  3e-4  -7.3e-4\n")
     voltages = opnodes.read_op(path)
     assert voltages["xdut.xamp.y1p"] == pytest.approx(1.5123456789012)
     lines = opnodes.nodeset_lines(voltages)
@@ -271,10 +272,10 @@ def test_opnodes_garbled_and_missing_fail(tmp_path):
     with pytest.raises(MeasureError, match="no such file"):
         opnodes.read_op(tmp_path / "absent.txt")
     path = tmp_path / "op.txt"
-    path.write_text(" vdd  clk  vdd  out\n 3.3  3.3  3.3  nan\n")
+    path.write_text(" time  clk  time  out\n 0  3.3  0  nan\n")
     with pytest.raises(MeasureError, match="out is nan"):
         opnodes.read_op(path)
-    path.write_text(" vdd  clk  vdd\n 3.3  3.3  3.3\n")
+    path.write_text(" time  clk  time\n 0  3.3  0\n")
     with pytest.raises(MeasureError, match="names and"):
         opnodes.read_op(path)
     with pytest.raises(MeasureError, match="names no node"):
