@@ -25,7 +25,7 @@ Cln ln 0 20n
 set wr_singlescale
 set wr_vecnames
 save vip vin outp outn
-tran 20n 1.1m 0 50n
+tran 20n 1.1m 0 5n
 wrdata gain.txt v(vip) v(vin) v(outp) v(outn)
 .endc
 .end

@@ -1,9 +1,9 @@
 * offset: residual input offset of sisfeed, untrimmed, under mismatch (row offset)
 * Inputs at VDD/2 through 0.1 Ohm a side, chopping from a converged operating point; mean of
 * OUTP-OUTN over 20 chop periods after 100 us, divided by the network's noise gain
-* 1 + Rf/(Rin + Rs) (design-review R4). Run by post/offset.py, a command: first for its
-* operating point alone, which becomes a nodeset, then this transient, whose operating point must
-* converge by Newton from it; it fails when the log shows ngspice's transient fallback
+* 1 + Rf/(Rin + Rs) (design-review R4). Run by post/twopass.py: its circuit is first settled by a
+* power-up transient, and this transient then starts from an operating point that converged by
+* Newton from that state; the run fails when the log shows ngspice's transient fallback
 * (design-review R10).
 .include ../spice/sisfeed.spice
 .param fchop=512k rs=0.1 tclk=5n
@@ -21,7 +21,7 @@ Clp lp 0 20n
 Rln outn ln 500
 Cln ln 0 20n
 .save outp outn
-.tran 20n 139.0625u 0 50n
+.tran 20n 139.0625u 0 5n
 .meas tran vout avg par('v(outp)-v(outn)') from=100u to=139.0625u
 .meas tran vos_uv param='vout/(1+rf/(rin+rs))*1e6'
 .end

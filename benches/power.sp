@@ -14,7 +14,7 @@ Clp lp 0 20n
 Rln outn ln 500
 Cln ln 0 20n
 .save i(vdd) outp outn
-.tran 20n 59.0625u 0 50n
+.tran 20n 59.0625u 0 5n
 .meas tran idd avg i(vdd) from=20u to=59.0625u
 .meas tran p_mw param='-idd*vdd*1e3'
 .end

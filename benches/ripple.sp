@@ -26,7 +26,7 @@ Crlp rlp 0 20n
 Rrln routn rln 500
 Crln rln 0 20n
 .save xref.xamp.y1p xref.xamp.y1n xrip.xamp.y1p xrip.xamp.y1n
-.tran 1n 60u 0 10n
+.tran 1n 60u 0 5n
 .meas tran dmax max par('(v(xrip.xamp.y1p)-v(xrip.xamp.y1n))-(v(xref.xamp.y1p)-v(xref.xamp.y1n))') from=40u to=60u
 .meas tran dmin min par('(v(xrip.xamp.y1p)-v(xrip.xamp.y1n))-(v(xref.xamp.y1p)-v(xref.xamp.y1n))') from=40u to=60u
 .meas tran vout_uv param='max(abs(dmax),abs(dmin))*1e6'

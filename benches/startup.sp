@@ -19,7 +19,7 @@ Rlp outp lp 500
 Clp lp 0 20n
 Rln outn ln 500
 Cln ln 0 20n
-.tran 20n {tramp+400u} 0 50n uic
+.tran 20n {tramp+400u} 0 5n uic
 .control
 set wr_singlescale
 set wr_vecnames

@@ -94,7 +94,7 @@ n("SG1", "ga", "p1", "gnn", "1u", "0.45u", 1, "SG1 1u/0.45u: switch at 1.6 V int
 n("SG2", "gb", "p1", "gnp", "1u", "0.45u", 1, "SG2 as SG1")
 n("SG3", "ga", "p2", "gnp", "1u", "0.45u", 1, "SG3 as SG1 (crossed phase)")
 n("SG4", "gb", "p2", "gnn", "1u", "0.45u", 1, "SG4 as SG1 (crossed phase)")
-cmim("CA1", "gnp", "VSS", "6u", "6u", "CA1 54 fF: holds the cascode gate through the chopper edges, sets the booster bandwidth")
+cmim("CA1", "gnp", "VSS", "6u", "6u", "CA1 54 fF: holds the cascode gate through the non-overlap, sets the booster bandwidth")
 cmim("CA2", "gnn", "VSS", "6u", "6u", "CA2 as CA1")
 # ---------------------------------------------------------------- PMOS top sources
 p("MP1", "ta", "IBIAS", "VDD", "24u", "2u", 6, "MP1 3 units: 15 uA, gm/Id ~10, gm 1/15 of the pair's")
@@ -167,28 +167,29 @@ n("MK21", "f1", "vbn", "VSS", "1u", "20u", 1, "MK21 1u/20u: ~0.2 uA bleed: keeps
 n("MK22", "f2", "vbn", "VSS", "1u", "20u", 1, "MK22 as MK21")
 n("MK19", "OUTN", "f1", "VSS", "120u", "1u", 12, "MK19 120x: pulls OUTN down")
 n("MK20", "OUTP", "f2", "VSS", "120u", "1u", 12, "MK20 120x: pulls OUTP down")
-# ---------------------------------------------------------------- clock buffer, overlapping phases
+# ---------------------------------------------------------------- clock buffer, non-overlap
 # CLK high (static) -> p1 high, p2 low: every chopper direct; CLK low -> every chopper crossed.
-# Make before break: each phase turns on fast and off slowly, so that at every edge both switch
-# sets conduct for about a nanosecond. A gap (break before make) leaves the folding nodes, which
-# carry the pair's 120 uA, with nowhere to go: they ran to the rails in the gap and kicked the
-# output common mode by hundreds of mV at every edge (docs/failures.md).
 n("MD1", "ck0b", "CLK", "VSS", "1u", "0.45u", 1, "MD1 minimum inverter: CLK input")
 p("MD2", "ck0b", "CLK", "VDD", "2.5u", "0.45u", 1, "MD2 minimum inverter PMOS")
 n("MD3", "ck1", "ck0b", "VSS", "1u", "0.45u", 1, "MD3 minimum inverter")
 p("MD4", "ck1", "ck0b", "VDD", "2.5u", "0.45u", 1, "MD4 minimum inverter PMOS")
-n("MD5", "na", "ck0b", "VSS", "1u", "0.45u", 1, "MD5 inverter: na follows CLK")
-p("MD7", "na", "ck0b", "VDD", "2.5u", "0.45u", 1, "MD7 inverter PMOS")
-n("MD9", "nb", "ck1", "VSS", "1u", "0.45u", 1, "MD9 inverter: nb is CLK's complement")
-p("MD11", "nb", "ck1", "VDD", "2.5u", "0.45u", 1, "MD11 inverter PMOS")
-n("MD13", "p1b", "na", "VSS", "2u", "0.45u", 1, "MD13 strong pull-down: the PMOS switches of phase 1 turn on fast (p1b ~0.2 pF)")
-p("MD14", "p1b", "na", "VDD", "1u", "2u", 1, "MD14 weak pull-up, 1u/2u: the PMOS switches of phase 1 turn off slowly")
-n("MD15", "p1", "p1b", "VSS", "1u", "2u", 1, "MD15 weak pull-down, 1u/2u: the NMOS switches of phase 1 turn off slowly")
-p("MD16", "p1", "p1b", "VDD", "5u", "0.45u", 1, "MD16 strong pull-up: the NMOS switches of phase 1 turn on fast (p1 ~0.1 pF)")
-n("MD17", "p2b", "nb", "VSS", "2u", "0.45u", 1, "MD17 as MD13, phase 2")
-p("MD18", "p2b", "nb", "VDD", "1u", "2u", 1, "MD18 as MD14, phase 2")
-n("MD19", "p2", "p2b", "VSS", "1u", "2u", 1, "MD19 as MD15, phase 2")
-p("MD20", "p2", "p2b", "VDD", "5u", "0.45u", 1, "MD20 as MD16, phase 2")
+# NOR A = not(ck0b or p2); NOR B = not(ck1 or p1)
+n("MD5", "na", "ck0b", "VSS", "1u", "0.45u", 1, "MD5 NOR A input")
+n("MD6", "na", "p2", "VSS", "1u", "0.45u", 1, "MD6 NOR A feedback")
+p("MD7", "na1", "ck0b", "VDD", "5u", "0.45u", 1, "MD7 NOR A series PMOS (2x for the stack)")
+p("MD8", "na", "p2", "na1", "5u", "0.45u", 1, "MD8 NOR A series PMOS")
+n("MD9", "nb", "ck1", "VSS", "1u", "0.45u", 1, "MD9 NOR B input")
+n("MD10", "nb", "p1", "VSS", "1u", "0.45u", 1, "MD10 NOR B feedback")
+p("MD11", "nb1", "ck1", "VDD", "5u", "0.45u", 1, "MD11 NOR B series PMOS")
+p("MD12", "nb", "p1", "nb1", "5u", "0.45u", 1, "MD12 NOR B series PMOS")
+n("MD13", "p1b", "na", "VSS", "2u", "0.45u", 1, "MD13 driver: p1b loads ~0.2 pF of PMOS switch gates")
+p("MD14", "p1b", "na", "VDD", "5u", "0.45u", 1, "MD14 driver PMOS")
+n("MD15", "p1", "p1b", "VSS", "2u", "0.45u", 1, "MD15 driver: p1 loads ~0.1 pF of NMOS switch gates")
+p("MD16", "p1", "p1b", "VDD", "5u", "0.45u", 1, "MD16 driver PMOS")
+n("MD17", "p2b", "nb", "VSS", "2u", "0.45u", 1, "MD17 as MD13")
+p("MD18", "p2b", "nb", "VDD", "5u", "0.45u", 1, "MD18 as MD14")
+n("MD19", "p2", "p2b", "VSS", "2u", "0.45u", 1, "MD19 as MD15")
+p("MD20", "p2", "p2b", "VDD", "5u", "0.45u", 1, "MD20 as MD16")
 
 # ---------------------------------------------------------------- writer
 SYM = {"n": "sg13g2_pr/sg13_hv_nmos.sym", "p": "sg13g2_pr/sg13_hv_pmos.sym",

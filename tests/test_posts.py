@@ -232,26 +232,40 @@ def test_overload_never_settled_fails(tmp_path):
 
 # ---- offset ----
 
-def test_offset_needs_the_sign_off_netlist(tmp_path):
+def test_twopass_needs_the_sign_off_netlist(tmp_path):
     env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
     env["SIGNOFF_DIR"] = str(tmp_path)
-    done = subprocess.run([sys.executable, str(ROOT / "post" / "offset.py")], capture_output=True, text=True, env=env)
+    done = subprocess.run([sys.executable, str(ROOT / "post" / "twopass.py"), str(ROOT / "benches" / "offset.sp")],
+                          capture_output=True, text=True, env=env)
     assert done.returncode == 1 and "SIGNOFF_HEADER" in done.stderr
 
 
-def test_offset_sees_the_transient_fallback():
-    from post import offset
-    assert offset.fallback("Warning: source stepping failed\nNote: Transient op started\n")
-    assert offset.fallback("Transient operation point converge with 12 iterations")
-    assert not offset.fallback("Initial Transient Solution\nvos_uv = 3.0\n")
+def test_twopass_sees_the_transient_fallback():
+    from post import twopass
+    assert twopass.fallback("Warning: source stepping failed\nNote: Transient op started\n")
+    assert twopass.fallback("Transient operation point converge with 12 iterations")
+    assert not twopass.fallback("Initial Transient Solution\nvos_uv = 3.0\n")
 
 
-def test_offset_deck_includes_are_absolute():
-    from post import offset
-    lines = offset.deck_lines()
+def test_twopass_deck_includes_are_absolute():
+    from post import twopass
+    lines = twopass.deck_lines(ROOT / "benches" / "offset.sp")
     includes = [line for line in lines if line.lower().startswith(".include")]
     assert includes and all(Path(line.split()[1]).is_absolute() and Path(line.split()[1]).is_file() for line in includes)
     assert not any(line.strip().lower() == ".end" for line in lines)
+
+
+def test_twopass_circuit_leaves_out_analyses_and_control():
+    from post import twopass
+    lines = ["Vdd vdd 0 {vdd}", ".save outp", ".tran 20n 1u 0 50n", ".meas tran x avg v(a) from=0 to=1u",
+             ".control", "ac dec 10 1 1g", "wrdata a.txt v(a)", ".endc", "Rl outp lp 500", ".param rs=0.1"]
+    assert twopass.circuit_lines(lines) == ["Vdd vdd 0 {vdd}", "Rl outp lp 500", ".param rs=0.1"]
+
+
+def test_twopass_figures_are_the_plain_ones():
+    from post import twopass
+    text = "idd = -7.69e-04 from= 2.0e-05 to= 5.9e-05\np_mw                =  2.54070e+00\nv(outp) = 1.48\n"
+    assert twopass.FIGURE.findall(text) == [("p_mw", "2.54070e+00")]
 
 
 def test_opnodes_known_answer(tmp_path):

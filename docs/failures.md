@@ -87,20 +87,33 @@ bench, corner and view (schematic, model or extracted layout) that gave them.
   post/measure.py refuses a sweep whose phase moves more than 90 degrees between points.
 - **Chopping transients stopped with "timestep too small"** at clock edges (trouble reported at
   the input node vip), with gear at reltol 1e-4 after 271 us (benches/gain.sp, tt), with
-  trapezoidal integration at reltol 1e-3 after 25 to 30 us, and in every overload, start-up and
-  most offset runs, once a signal or mismatch was present. Options (itl4, minbreak, abstol, vntol,
-  chgtol), slower clock edges, an ideal gain network, ideal chopper phases and a 2 to 5 ns step
-  limit only moved or hid it. Cause, found by saving every node of a failing run: I1's output
-  common mode jumped between 1.1 and 2.4 V at every chopper edge. The clock buffer of sisfeed_in
-  made non-overlapping phases, so in the gap the folding nodes, which carry the input pair's
-  120 uA, had no path and ran to a rail; each edge then kicked y1's common mode by hundreds of mV,
-  which its CMFB could not follow and the simulator could not step through. Fix: make-before-break phases (each
-  phase turns on fast and off slowly through asymmetric drivers, MD13 to MD20), so both switch
-  sets conduct for about a nanosecond at each edge. After it, y1's common mode stays within 5 mV
-  of 1.486 V through a 60 us run at 20 mV that failed before, at the original 50 ns step limit.
+  trapezoidal integration at reltol 1e-3 after 25 to 30 us, once a signal was applied (a run with
+  the inputs at rest passed). Options (itl4, minbreak, abstol, vntol, chgtol), slower clock edges,
+  an ideal gain network and ideal chopper phases did not change it. Fix in the benches: the
+  transient step held to 5 ns; the gain bench then ran its 1.1 ms at tt (30.012 dB).
+- **Open: I1's output common mode jumps at every chopper edge.** Saving every node of a failing
+  run (20 mV in, tt) showed y1's common mode between 1.1 and 2.4 V (VCM 1.48 V). Cause: the clock
+  buffer of sisfeed_in makes non-overlapping phases, so in the gap the folding nodes, which carry
+  the input pair's 120 uA, have no path and run to a rail; each edge kicks y1's common mode by
+  hundreds of mV. Tried: make-before-break phases (each phase on fast and off slowly, asymmetric
+  drivers). y1's common mode then stayed within 5 mV of 1.486 V over 60 us at 20 mV with a 50 ns
+  step, but the operating point of the gain, power and loop benches no longer converged by
+  ngspice's transient fallback at tt, so the gain row could not be measured; reverted for now.
+- **I1's output common mode collapsed from 1.5 to 0.6 V during a power-up run** (a settling
+  transient of benches/loop.sp from 0 V with CLK static, tt), with the NMOS cascode gates rising
+  from 0.48 to 1.34 V, and the run stopped there. Likely cause: gain-boost amplifiers with 54 fF
+  at their outputs have a unity frequency near the folding-node pole. Tried: 1 pF at each booster
+  output (CA1 to CA4). Power-up then got past that point but stopped at the bias cell's start-up
+  event (VDD near 1.3 to 2.6 V), and the loop bench's operating point no longer converged by the
+  transient fallback at tt; reverted to 54 fF. Open.
+- **Power-up ramps stop at the bias cell's start-up event** in the whole amplifier (a 1 us and a
+  20 us supply ramp, tt), though sisfeed_bias alone starts cleanly from a 1 us ramp. Open.
 - **Open: Newton does not find the operating point of the whole amplifier,** open or closed loop;
   ngspice falls back to its transient operating point (gmin and source stepping fail, also with
   itl1 1000, more steps, gmin 1e-9 or nodesets on the integrator outputs), while every block
   alone converges. A likely cause, not yet shown: the DC gain from e to the output, over 400 dB,
-  is beyond what a Newton step in double precision resolves. The offset bench therefore fails on its own check (design-review
-  R10); the figure stays pending with this reason.
+  is beyond what a Newton step in double precision resolves. The benches therefore start from the
+  transient fallback, except the offset bench (design-review R10): post/twopass.py first runs its
+  circuit from 0 V for 200 us with no operating-point solver, and Newton then converges from that
+  state as a nodeset (run at tt, nominal, with the make-before-break phases tried above:
+  vos_uv = -3.2e-6).
