@@ -69,8 +69,9 @@ def state(place, clk, chopped):
     in_chop = [path for path in chop if chopped(path)]
     if not in_chop:
         raise measure.MeasureError("no device of sisfeed_in matched the list of chopped devices")
-    chopped_nv = 1e9 * math.sqrt(sum(chop[path][k] ** 2 for path in in_chop))
-    unchopped = {at: 1e9 * math.sqrt(sum(band[path][k] ** 2 for path in band if not chopped(path))) for at, k in wanted.items()}
+    chopped_nv = 1e9 * measure.noise_sum({path: chop[path][k] for path in chop}, chopped)
+    unchopped = {at: 1e9 * measure.noise_sum({path: band[path][j] for path in band}, lambda path: not chopped(path))
+                 for at, j in wanted.items()}
     worse_at = max(unchopped, key=unchopped.get)
     shares = sorted(((band[path][wanted[worse_at]] * 1e9, path) for path in band if not chopped(path)), reverse=True)[:6]
     shares += sorted(((chop[path][k] * 1e9, path + " (chopped, 512 kHz)") for path in in_chop), reverse=True)[:4]

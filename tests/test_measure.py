@@ -236,3 +236,36 @@ def test_loop_margins_too_coarse_sweep_fails():
     beta = 63.16 / 2063.16
     with pytest.raises(MeasureError, match="too coarse"):
         measure.loop_margins(freq, beta * integrators(freq, [15e3, 22e3, 45e3, 75e3], 6e6))
+
+
+# ---- ngspice ASCII rawfiles and noise contributions ----
+
+def test_read_raw_and_device_noise_known_answer():
+    plots = measure.read_raw(CASES / "noise_small.raw")
+    assert [plot["name"] for plot in plots] == ["Noise Spectral Density Curves"]
+    vectors = plots[0]["vectors"]
+    assert np.allclose(vectors["frequency"], [1.0, 10.0, 100.0, 1000.0], rtol=1e-12)
+    devices = measure.device_noise(vectors)
+    # R2 is 10 kOhm: its thermal noise, 12.9 nV/rtHz at 27 C, reaches the output nearly whole.
+    assert set(devices) == {"x1.xm1", "x1.xr1", "r2"}
+    assert devices["r2"][0] == pytest.approx(1.273616499180796e-08)
+    assert devices["x1.xm1"][0] == pytest.approx(1.738779801280597e-05)
+
+
+def test_read_raw_garbled_and_missing_fail(tmp_path):
+    with pytest.raises(MeasureError, match="no such file"):
+        measure.read_raw(tmp_path / "absent.raw")
+    text = (CASES / "noise_small.raw").read_text()
+    bad = tmp_path / "bad.raw"
+    bad.write_text(text.replace("1.000000000000000e+01", "1.0e+0x", 1))
+    with pytest.raises(MeasureError, match="not a number"):
+        measure.read_raw(bad)
+    cut = tmp_path / "cut.raw"
+    cut.write_text(text[: len(text) // 2])
+    with pytest.raises(MeasureError, match="numbers where"):
+        measure.read_raw(cut)
+
+
+def test_device_noise_needs_contributions():
+    with pytest.raises(MeasureError, match="no device contributions"):
+        measure.device_noise({"frequency": np.array([1.0]), "onoise_spectrum": np.array([1e-9])})
