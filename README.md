@@ -9,11 +9,12 @@ Its loop is a five-stage multipath (nested) feedforward amplifier after Thomsen,
 "A Five Stage Chopper Stabilized Instrumentation Amplifier Using Feedforward Compensation"
 (Symposium on VLSI Circuits, 1998): a chopped input integrator and four more integrators
 cascade for loop gain in band, and each is bypassed by the error itself through the through pair
-of its summer, so the loop crosses unity at a few hundred kHz with a phase near -100 degrees
-while its gain at 1 kHz is far above 110 dB. Each summer's bypass input has the smaller tail, so
-a saturated slow integrator can push only its small tail current, which the through pair cancels
-with a few mV of error: the summers saturate in a controlled way and the conditionally stable
-loop recovers from overload.
+of its summer, so the loop crosses unity at a few hundred kHz with a modest phase lag while its
+gain at 1 kHz is far above 110 dB (at tt, schematic, benches/loop.sp in the CI sign-off run:
+crossover 218 kHz, 70.6 degrees of margin, 167.8 dB at 1 kHz). Each summer's bypass input has
+the smaller tail, so a saturated slow integrator can push only its small tail current, which the
+through pair cancels with a few mV of error: the summers saturate in a controlled way, so that the
+conditionally stable loop can recover from overload (the overload row is still pending).
 
 ```
  VIP -Rin-+-- e = INP-INN ------------------------------------------------------------------+
