@@ -1,4 +1,4 @@
-"""Runs a bench deck from a Newton-converged operating point: `python3 post/twopass.py DECK [POST]`.
+"""Runs a bench deck from a Newton-converged operating point: `python3 post/twopass.py DECK`.
 
 ngspice's Newton iteration does not find the whole amplifier's operating point from its own
 start, and its transient fallback fails at some corners and samples (docs/failures.md). So the
@@ -8,7 +8,7 @@ mismatch sample, in $SIGNOFF_DIR):
      are, run for 200 us with no operating-point solver; its final node voltages become a nodeset;
   2. the deck itself with that nodeset, whose operating points must converge by Newton.
 A run fails on any ngspice error, or when the second run's log shows the transient fallback.
-Then POST, the deck's own post script, reads the folder. Prints the deck's and POST's figures.
+Prints the deck's figures.
 """
 
 import os
@@ -68,7 +68,7 @@ def simulate(place, name, lines):
     return text
 
 
-def run(place, deck, post=None):
+def run(place, deck):
     try:
         header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     except KeyError:
@@ -83,22 +83,15 @@ def run(place, deck, post=None):
     text = simulate(place, "run", start + [f'.include "{place / "nodeset.inc"}"'] + body)
     if fallback(text):
         raise measure.MeasureError("an operating point converged only by the transient fallback, even from the nodeset")
-    (place / "run.log").write_text(text)
     for name, value in FIGURE.findall(text):
         print(f"{name} = {value}")
-    if post:
-        done = subprocess.run([sys.executable, post, str(place)], capture_output=True, text=True,
-                              env=dict(os.environ, SIGNOFF_DIR=str(place)))
-        sys.stdout.write(done.stdout)
-        if done.returncode != 0:
-            raise measure.MeasureError(f"{post}: {done.stderr.strip()}")
 
 
 def main():
-    if len(sys.argv) not in (2, 3):
-        print("usage: python3 post/twopass.py DECK [POST]", file=sys.stderr)
+    if len(sys.argv) != 2:
+        print("usage: python3 post/twopass.py DECK", file=sys.stderr)
         sys.exit(2)
-    common.main(lambda place: run(place, sys.argv[1], sys.argv[2] if len(sys.argv) == 3 else None))
+    common.main(lambda place: run(place, sys.argv[1]))
 
 
 if __name__ == "__main__":
