@@ -2,14 +2,14 @@
 
 Every device but I1's chopped ones: its output density is referred to the input by the
 closed-loop gain at its frequency (onoise_spectrum / inoise_spectrum), at 1 Hz and 1 kHz, the
-worse counted. I1's chopped devices (CHOPPED, inside sisfeed_in's choppers): their density at
+worse counted. I1's chopped devices (those touching a net inside sisfeed_in's choppers): their density at
 y1 at 512 kHz, referred by I1's own gain y1/e there and by the network's 1 + Rin/Rf. Prints, for
 the worse CLK state, en_nv = sqrt(chopped^2 + unchopped^2) and both parts, and each state's;
 lists which devices were counted as chopped and the largest contributors.
 """
 
 import math
-import re
+import os
 import sys
 from pathlib import Path
 
@@ -19,14 +19,69 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from post import common, measure  # noqa: E402
 
-# The devices of sisfeed_in (cells/sisfeed_in.sch) that sit inside its choppers, by their path
-# in the noise bench: the input pair XM1/XM2, the folding sinks XMN1-4, the NMOS gain-boost
-# amplifiers XMA1-4 (they sense the folding nodes inside the choppers), the top sources
-# XMP1/XMP2, and the switches of the four choppers (XSI*, XSF*, XST*, XSG*). Every other device
-# is unchopped: the cascodes XMC1-4, the PMOS boosters XMA5-8, the tail, the CMFB, the clamp, the
-# bias and the clock buffer, and every device of the later stages.
-I1 = r"xdut\.xamp\.xi1\."
-CHOPPED = re.compile(I1 + r"(xm[12]|xmn[1-4]|xma[1-4]|xmp[12]|xsi[1-4][np]|xsf[1-4]|xst[1-4]|xsg[1-4])$", re.I)
+# Nets of sisfeed_in (cells/sisfeed_in.sch) that lie inside its choppers: the pair's gates after
+# the input chopper (g1, g2), the folding nodes (fa, fb), the top sources (ta, tb) and the NMOS
+# gain-boost amplifiers' outputs before their chopper (ga, gb). A device of sisfeed_in with a
+# terminal on one of them puts its noise inside the choppers, which move it to 512 kHz: the pair,
+# the folding sinks and their CMFB halves, the NMOS boosters, the top sources and the switches.
+# Every other device is unchopped: the cascodes, the PMOS boosters, the tail, the CMFB sense, the
+# clamp, the bias, the clock buffer, and every device of the later stages. Devices are told apart
+# by these nets, not by instance name, since an extracted netlist renumbers its devices.
+I1 = "xdut.xamp.xi1."
+I1_CELL = "sisfeed_in"
+INSIDE = {"g1", "g2", "fa", "fb", "ta", "tb", "ga", "gb"}
+
+
+def subckt_devices(text, cell):
+    """{instance name: set of nets} of the devices of `cell` in a SPICE netlist (lower case).
+
+    A device line is its name, its nets, its model or subcircuit, then name=value parameters;
+    continuation lines (+) are joined."""
+    lines, inside, found = [], False, {}
+    for raw in text.split("\n"):
+        line = raw.split(";")[0].strip().lower()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    for line in lines:
+        words = line.split()
+        if not words or line.startswith("*"):
+            continue
+        if words[0] == ".subckt":
+            inside = len(words) > 1 and words[1] == cell
+            if inside and found:
+                raise measure.MeasureError(f"the netlist defines {cell} twice")
+            continue
+        if words[0].startswith(".ends"):
+            inside = False
+            continue
+        if not inside or words[0][0] not in "xmrcdq":
+            continue
+        bare = [word for word in words[1:] if "=" not in word]
+        if len(bare) < 2:
+            raise measure.MeasureError(f"{cell}: cannot read the device line: {line[:80]}")
+        found[words[0]] = set(bare[:-1])
+    if not found:
+        raise measure.MeasureError(f"the netlist has no subcircuit {cell} with devices")
+    return found
+
+
+def chopped_devices(text):
+    """The noise paths of sisfeed_in's devices that touch a net inside its choppers."""
+    devices = subckt_devices(text, I1_CELL)
+    if not any(nets & INSIDE for nets in devices.values()):
+        raise measure.MeasureError(f"no device of {I1_CELL} touches a net inside the choppers "
+                                   f"({' '.join(sorted(INSIDE))}): are the nets labelled?")
+    return {I1 + name for name, nets in devices.items() if nets & INSIDE}, {I1 + name for name in devices}
+
+
+def netlist_text(place):
+    """The netlist that the run simulated: $SIGNOFF_NETLIST, else the run's cells.spice."""
+    for path in (os.environ.get("SIGNOFF_NETLIST"), place / "cells.spice"):
+        if path and Path(path).is_file():
+            return Path(path).read_text(errors="replace")
+    raise measure.MeasureError(f"no netlist: neither $SIGNOFF_NETLIST nor {place / 'cells.spice'}")
 
 
 RIN_OVER_RF = 63.16 / 2000  # sisfeed_gain30
@@ -80,9 +135,19 @@ def state(place, clk, chopped):
 
 
 def evaluate(place):
+    chopped, i1_devices = chopped_devices(netlist_text(place))
+
+    def is_chopped(path):
+        if not path.startswith(I1):
+            return False
+        device = I1 + path[len(I1):].split(".")[0]
+        if device not in i1_devices:
+            raise measure.MeasureError(f"{path}: a noise source of {I1_CELL} that its netlist does not hold")
+        return device in chopped
+
     states = {}
     for clk in ("high", "low"):
-        figures, in_chop, shares = state(place, clk, lambda path: bool(CHOPPED.search(path)))
+        figures, in_chop, shares = state(place, clk, is_chopped)
         states[clk] = figures
         for key, value in figures.items():
             common.figure(f"{key}_{clk}", value)
