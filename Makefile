@@ -3,6 +3,7 @@
 #   make sim BENCH=gain CORNER=tt   one sign-off bench at one corner (signoff sim)
 #   make block TB=benches/blocks/sisfeed_in_tb.sp CORNER=tt   a block bench (scripts/ngsim)
 #   make test                the project's own tests (post scripts, model)
+#   make crossings           each block bench at the crossings of the ranges (outside CI)
 #   make signoff             the whole sign-off, every configuration in signoff/
 SHELL := bash
 PDK_ROOT ?= /opt/pdk
@@ -13,7 +14,7 @@ BENCH ?= gain
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists sim block test signoff clean
+.PHONY: all netlists sim block test signoff crossings clean
 all: netlists
 
 netlists: $(NETLISTS)
@@ -36,6 +37,9 @@ block: netlists
 
 test: netlists
 	python3 -m pytest -q tests
+
+crossings: netlists
+	scripts/crossings
 
 signoff: netlists
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
