@@ -2,7 +2,7 @@ sisfeed_out block bench
 * I5 driven by S5 (cells/sisfeed_sum: PMOS through pair and bypass pair, tails mirrored from
 * sisfeed_bias's IBT5 and IBB5); sisfeed_bias also sinks I5's IBIAS and makes VCM. The through
 * and bypass gates sit at VDD/2 through 100 Ohm (rsil) each.
-* Each output is loaded by 500 Ohm (rsil) + 20 nF (cap_cmim) to VSS and by 2 kOhm (rsil) to a
+* Each output is loaded by 500 Ohm + 20 nF (the ADC's filter) to VSS and by 2 kOhm (rsil) to a
 * virtual-ground stand-in at VDD/2 behind 63.2 Ohm.
 * Prints: quiescent current of the cell, output CM, peak source/sink current per side with the
 * input overdriven (+-0.3 V steps), unity-gain frequency and phase of S5+I5 into the load (.ac),
@@ -46,10 +46,13 @@ xo vddo vss ip in outp outn ibias vcm sisfeed_out
 * --- loads, through 0 V ammeters
 vmp outp lp 0
 vmn outn ln 0
-xrlp lp cp vss rsil w=10e-6 l=711e-6
-xclp cp vss cap_cmim w=3651e-6 l=3651e-6
-xrln ln cn vss rsil w=10e-6 l=711e-6
-xcln cn vss cap_cmim w=3651e-6 l=3651e-6
+* The ADC's anti-alias filter is the ADC's, 500 Ohm + 20 nF a side as the specification states and
+* as the sign-off benches load sisfeed; modelled as rsil it would be about 670 Ohm at ss_hot (wcs,
+* 85 C), which alone caps the first step's current at 2.8 mA for any output stage at 3.0 V.
+Rlp lp cp 500
+Clp cp vss 20n
+Rln ln cn 500
+Cln cn vss 20n
 xrfp lp vgp vss rsil w=10e-6 l=2840e-6
 xrfn ln vgn vss rsil w=10e-6 l=2840e-6
 vvg vgs 0 {vdd/2}
