@@ -69,7 +69,15 @@ bench, corner and view (schematic, model or extracted layout) that gave them.
 - **Peak output current 2.35 to 2.56 mA at ss_hot** on the first overdrive step, under 3 mA.
   Cause: the output swings to within 0.12 V of the rail and the load sets the current (rsil's
   500 Ohm is higher at 85 C); the 3 mA of the plan is set at ss_cold, where it is met (3.29 /
-  3.57 mA). Open: listed for the corner work.
+  3.57 mA). A second look (same bench, four corners): the bench's load was rsil + cap_cmim, about
+  670 Ohm at ss_hot (wcs, 85 C), so the load capped the first step at 2.8 mA for any output stage.
+  Fix in the bench: the ADC's filter as 500 Ohm + 20 nF, as the sign-off benches load it. Then
+  (source/sink, mA, OUTP / OUTN) ss_hot 3.14 / 4.99 / 4.99 / 2.88, ss_cold 3.06 / 5.04 / 5.02 /
+  3.31, tt 3.77 / 5.82 / 5.75 / 3.32, ff_hot 4.58 / 6.50 / 6.57 / 3.32; on the full-swing
+  reversal step the stage gives 5.0 mA sink and 4.99 mA source at ss_hot. The 2.88 mA sink at
+  ss_hot is the load's own limit: from VCM (1.48 V) into 500 Ohm to 0 V at most 2.96 mA can flow,
+  and the output reaches 0.14 V with the NMOS gate fully driven (MNO 100u wide gave only 3.01 mA).
+  The plan's 3 mA a side at ss_cold is met.
 
 ## Whole amplifier (spice/sisfeed_amp.spice, schematic, tt)
 - **A notch in the loop gain at 12 to 15 kHz** (benches/loop.sp): |T| fell 20 dB in a tenth of a
@@ -108,12 +116,24 @@ bench, corner and view (schematic, model or extracted layout) that gave them.
   transient fallback at tt; reverted to 54 fF. Open.
 - **Power-up ramps stop at the bias cell's start-up event** in the whole amplifier (a 1 us and a
   20 us supply ramp, tt), though sisfeed_bias alone starts cleanly from a 1 us ramp. Open.
-- **Open: Newton does not find the operating point of the whole amplifier,** open or closed loop;
-  ngspice falls back to its transient operating point (gmin and source stepping fail, also with
-  itl1 1000, more steps, gmin 1e-9 or nodesets on the integrator outputs), while every block
-  alone converges. A likely cause, not yet shown: the DC gain from e to the output, over 400 dB,
-  is beyond what a Newton step in double precision resolves. The benches therefore start from the
-  transient fallback, except the offset bench (design-review R10): post/twopass.py first runs its
-  circuit from 0 V for 200 us with no operating-point solver, and Newton then converges from that
-  state as a nodeset (run at tt, nominal, with the make-before-break phases tried above:
-  vos_uv = -3.2e-6).
+- **Newton does not find the operating point of the whole amplifier from its own start.**
+  Bisected at tt, ff_hot, ss_cold and ss_hot with scratch decks (schematic, CLK static high and
+  low, 30 dB and 0 dB networks): from ngspice's default start only the 30 dB network at ff_hot
+  converged, in either CLK state; every 0 dB case, every other corner and two mismatch samples at
+  tt failed, each failed Newton run ending in NaN node voltages (itl1 2000 did not help). Two
+  causes were found. (1) The DC loop gain: from a state settled by a 300 us pseudo-transient, an
+  .ac sweep puts the loop gain above 310 dB below 10 Hz, with a random phase below about 30 Hz
+  (the small-signal solution has lost its digits); at that Newton solution e = -4.1e-12 V with
+  OUTP-OUTN = 1.3e-10 V, so the solution is accepted because its updates fall under the
+  tolerances, not because it is resolved. With resistors across C1..C4 (scratch only) 1 MOhm
+  (116 dB at DC) converged at tt in both CLK states and 10 MOhm (212 dB) failed; but I1's own
+  pole at 50 Hz or below (design-review R1) with the loop gain at 1 kHz at 110 dB or more needs
+  about 140 dB or more at DC, above what converged, so this cause cannot be mended in the
+  circuit without missing the offset plan or the loop_gain row. (2) sisfeed_in's clock buffer
+  with CLK static: the stack node between the off PMOS of its NOR latch (nb1 with CLK high, na1
+  with CLK low) is set by leakage alone, and the cross-coupled latch has a second state; the
+  smallest failing case (I1 and S5 + I5 in the 30 dB loop, with the bias) converged once the 20
+  clock devices were replaced by phase sources. Fix: every bench starts from a Newton solution
+  seeded by a settled transient of the same corner, sample and CLK state (post/twopass.py), and
+  fails on 'Transient op'; the clock buffer is to leave no node without a path and no latch in
+  either static CLK state (see sisfeed_in).
