@@ -17,6 +17,8 @@ Vdd vdd 0 {vdd}
 Vcm cms 0 {vdd/2}
 Rsp cms vip {rs}
 Rsn cms vin {rs}
+*> clk high
+*> health bias=xb vcm=vcm y=y1p:y1n:in,y2p:y2n:gmc,l1p:l1n:gmc,l2p:l2n:gmc out=outp,outn blocks=bias,in,int2,int2,int,sum,out inject=vcm
 Vclk clks 0 {vdd}
 Rclk clks clk 1k
 xb vdd 0 ibin ibout ibt2 ibb2 ibg2 ibt3 ibb3 ibg3 ibt4 ibb4 ibg4 ibt5 ibb5 vcm sisfeed_bias
@@ -38,9 +40,6 @@ Rlp outp lp 500
 Clp lp 0 20n
 Rln outn ln 500
 Cln ln 0 20n
-* The operating point comes from ngspice's transient fallback (docs/failures.md), which
-* finishes with gear integration at reltol 1e-4 and not with the trapezoidal default.
-.options method=gear reltol=1e-4
 .control
 set wr_singlescale
 set wr_vecnames

@@ -1,8 +1,10 @@
 * gain: closed-loop gain of sisfeed at 1 kHz in a chopping transient (rows gain_tt, gain)
 * sisfeed in its inverting 30 dB network; 20 mVp differential 1 kHz sine at VDD/2 common mode
-* through 0.1 Ohm a side; gain from the IP's pins, (OUTP-OUTN)/(VIP-VIN), at the fundamental over
-* one whole period after 0.1 ms (post/gain.py). The post fails unless the phase is 180 +- 5
-* degrees (design-review R3, R4).
+* through 0.1 Ohm a side, from a Newton-converged operating point at zero input. Gain from the IP's
+* pins, (OUTP-OUTN)/(VIP-VIN): chop-period means of both, gain and phase fitted at 1 kHz from
+* 0.1 ms to 0.6 ms, half a signal period after settling (post/gain.py). The post fails unless the
+* phase is 180 +- 5 degrees (design-review R3, R4, R13). The step is bounded by the clock's edges
+* (breakpoints) and ngspice's accuracy control; TSTEP (1 us) is above the half chop period.
 .include ../spice/sisfeed.spice
 .param fchop=512k fsig=1k vamp=10m rs=0.1 tclk=5n
 Vdd vdd 0 {vdd}
@@ -12,7 +14,10 @@ Vsp sp cms sin(0 {vamp} {fsig})
 Vsn sn cms sin(0 {-vamp} {fsig})
 Rsp sp vip {rs}
 Rsn sn vin {rs}
-* Chopper clock: 0/VDD square at 512 kHz, 5 ns edges, through 1 kOhm.
+* Chopper clock: 0/VDD square at 512 kHz, 5 ns edges, through 1 kOhm; low at t = 0, so the transient
+* starts from CLK low's Newton-converged operating point (post/twopass.py).
+*> clk low
+*> health amp=xdut.xamp out=outp,outn
 Vclk clks 0 pulse(0 {vdd} 0 {tclk} {tclk} {0.5/fchop-tclk} {1/fchop})
 Rclk clks clk 1k
 xdut vdd 0 vip vin clk outp outn sisfeed
@@ -25,7 +30,7 @@ Cln ln 0 20n
 set wr_singlescale
 set wr_vecnames
 save vip vin outp outn
-tran 20n 1.1m 0 5n
+tran 1u 0.6m
 wrdata gain.txt v(vip) v(vin) v(outp) v(outn)
 .endc
 .end

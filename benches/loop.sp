@@ -14,7 +14,10 @@ Vdd vdd 0 {vdd}
 Vcm cms 0 {vdd/2}
 Rsp cms vip {rs}
 Rsn cms vin {rs}
-* Frozen chopper clock through 1 kOhm: static high first, then static low.
+* Frozen chopper clock through 1 kOhm; post/twopass.py runs the deck once with CLK static high, once
+* low, each from its own Newton-converged operating point.
+*> clk high low
+*> health amp=xamp out=outp,outn
 Vclk clks 0 {vdd}
 Rclk clks clk 1k
 xamp vdd 0 ai_p ai_n clk outp outn sisfeed_amp
@@ -27,39 +30,21 @@ Rlp outp lp 500
 Clp lp 0 20n
 Rln outn ln 500
 Cln ln 0 20n
-* The operating point comes from ngspice's transient fallback (docs/failures.md), which
-* finishes with gear integration at reltol 1e-4 and not with the trapezoidal default.
-.options method=gear reltol=1e-4
 .control
 set wr_singlescale
 set wr_vecnames
 save ai_p ai_n ni_p ni_n vjp#branch vjn#branch xamp.y1p xamp.y1n xamp.y2p xamp.y2n xamp.y3p xamp.y3n xamp.y4p xamp.y4n
-* CLK static high
 alter @vjp[acmag]=0.5
 alter @vjn[acmag]=0.5
 alter @ijp[acmag]=0
 alter @ijn[acmag]=0
 ac dec 200 100 1g
-wrdata loop_v_high.txt v(ai_p) v(ai_n) v(ni_p) v(ni_n) v(xamp.y1p) v(xamp.y1n) v(xamp.y2p) v(xamp.y2n) v(xamp.y3p) v(xamp.y3n) v(xamp.y4p) v(xamp.y4n)
+wrdata loop_v_{$clkstate}.txt v(ai_p) v(ai_n) v(ni_p) v(ni_n) v(xamp.y1p) v(xamp.y1n) v(xamp.y2p) v(xamp.y2n) v(xamp.y3p) v(xamp.y3n) v(xamp.y4p) v(xamp.y4n)
 alter @vjp[acmag]=0
 alter @vjn[acmag]=0
 alter @ijp[acmag]=0.5
 alter @ijn[acmag]=0.5
 ac dec 200 100 1g
-wrdata loop_i_high.txt i(vjp) i(vjn)
-* CLK static low
-alter vclk dc=0
-alter @vjp[acmag]=0.5
-alter @vjn[acmag]=0.5
-alter @ijp[acmag]=0
-alter @ijn[acmag]=0
-ac dec 200 100 1g
-wrdata loop_v_low.txt v(ai_p) v(ai_n) v(ni_p) v(ni_n) v(xamp.y1p) v(xamp.y1n) v(xamp.y2p) v(xamp.y2n) v(xamp.y3p) v(xamp.y3n) v(xamp.y4p) v(xamp.y4n)
-alter @vjp[acmag]=0
-alter @vjn[acmag]=0
-alter @ijp[acmag]=0.5
-alter @ijn[acmag]=0.5
-ac dec 200 100 1g
-wrdata loop_i_low.txt i(vjp) i(vjn)
+wrdata loop_i_{$clkstate}.txt i(vjp) i(vjn)
 .endc
 .end

@@ -1,10 +1,9 @@
 * offset: residual input offset of sisfeed, untrimmed, under mismatch (row offset)
 * Inputs at VDD/2 through 0.1 Ohm a side, chopping from a converged operating point; mean of
 * OUTP-OUTN over 20 chop periods after 100 us, divided by the network's noise gain
-* 1 + Rf/(Rin + Rs) (design-review R4). Run by post/twopass.py: its circuit is first settled by a
-* power-up transient, and this transient then starts from an operating point that converged by
-* Newton from that state; the run fails when the log shows ngspice's transient fallback
-* (design-review R10).
+* 1 + Rf/(Rin + Rs) (design-review R4). Run by post/twopass.py: the transient starts from CLK low's
+* operating point, converged by Newton (seeded from a settled transient where Newton alone fails);
+* the run fails when the log shows ngspice's transient fallback (design-review R10).
 .include ../spice/sisfeed.spice
 .param fchop=512k rs=0.1 tclk=5n
 * sisfeed_gain30: Rf = 19 units of 105.26 Ohm, Rin = 3 units in series, 5 in parallel.
@@ -13,6 +12,10 @@ Vdd vdd 0 {vdd}
 Vcm cms 0 {vdd/2}
 Rsp cms vip {rs}
 Rsn cms vin {rs}
+* Chopper clock: 0/VDD square at 512 kHz, 5 ns edges, through 1 kOhm; low at t = 0, so the transient
+* starts from CLK low's Newton-converged operating point (post/twopass.py).
+*> clk low
+*> health amp=xdut.xamp out=outp,outn
 Vclk clks 0 pulse(0 {vdd} 0 {tclk} {tclk} {0.5/fchop-tclk} {1/fchop})
 Rclk clks clk 1k
 xdut vdd 0 vip vin clk outp outn sisfeed
@@ -21,7 +24,7 @@ Clp lp 0 20n
 Rln outn ln 500
 Cln ln 0 20n
 .save outp outn
-.tran 20n 139.0625u 0 5n
+.tran 1u 139.0625u
 .meas tran vout avg par('v(outp)-v(outn)') from=100u to=139.0625u
 .meas tran vos_uv param='vout/(1+rf/(rin+rs))*1e6'
 .end

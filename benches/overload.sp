@@ -1,8 +1,9 @@
 * overload: recovery of sisfeed from an input that saturates its output (row overload)
-* Two runs of one amplifier, one supply and one clock. First the reference: 20 mV differential
-* from the start (no overload) for 150 us; its last 100 us give the chopping ripple of a settled
-* run. Then the overload: 150 mV held for 100 us, until y1..y4 sit at their limits (printed at
-* 99 us), a step (100 ns) to 20 mV, and 600 us on. post/overload.py takes the load-capacitor
+* Two runs of one amplifier, one supply and one clock, each from CLK low's Newton-converged
+* operating point at 20 mV differential (post/twopass.py). First the reference: 20 mV throughout
+* (no overload) for 150 us; its last 100 us give the chopping ripple of a settled run. Then the
+* overload: up to 150 mV in 1 us, held until 100 us, so that y1..y4 sit at their limits (printed
+* at 99 us), a step (100 ns) to 20 mV, and 600 us on. post/overload.py takes the load-capacitor
 * voltage v(lp)-v(ln), averaged over each chop period, against its mean over the last 100 us;
 * settle_us is the time after the step when it last left +-0.01% of that value. It fails if, over
 * the last 100 us, OUTP-OUTN or the output common mode moves by more than 1.25 times the
@@ -11,11 +12,15 @@
 .param fchop=512k rs=0.1 tclk=5n tstep=100u held=10m
 Vdd vdd 0 {vdd}
 Vcm cms 0 {vdd/2}
-* +-held a side until tstep, then +-10 mV: held is 10 mV for the reference, 75 mV for overload.
-Vsp sp cms pwl(0 {held} {tstep} {held} {tstep+100n} 10m)
-Vsn sn cms pwl(0 {-held} {tstep} {-held} {tstep+100n} -10m)
+* +-10 mV a side at t = 0 (the operating point), +-held from 1 us until tstep, then +-10 mV: held is
+* 10 mV for the reference, 75 mV for overload.
+Vsp sp cms pwl(0 10m 1u {held} {tstep} {held} {tstep+100n} 10m)
+Vsn sn cms pwl(0 -10m 1u {-held} {tstep} {-held} {tstep+100n} -10m)
 Rsp sp vip {rs}
 Rsn sn vin {rs}
+* Chopper clock: 0/VDD square at 512 kHz, 5 ns edges, through 1 kOhm; low at t = 0.
+*> clk low
+*> health amp=xdut.xamp out=outp,outn
 Vclk clks 0 pulse(0 {vdd} 0 {tclk} {tclk} {0.5/fchop-tclk} {1/fchop})
 Rclk clks clk 1k
 xdut vdd 0 vip vin clk outp outn sisfeed
@@ -27,11 +32,11 @@ Cln ln 0 20n
 set wr_singlescale
 set wr_vecnames
 save outp outn lp ln xdut.xamp.y1p xdut.xamp.y1n xdut.xamp.y2p xdut.xamp.y2n xdut.xamp.y3p xdut.xamp.y3n xdut.xamp.y4p xdut.xamp.y4n
-tran 20n 150u 0 5n
+tran 1u 150u
 wrdata overload_ref.txt v(outp) v(outn)
 alterparam held=75m
 reset
-tran 20n 700u 0 5n
+tran 1u 700u
 meas tran y1_hold_v find par('v(xdut.xamp.y1p)-v(xdut.xamp.y1n)') at=99u
 meas tran y2_hold_v find par('v(xdut.xamp.y2p)-v(xdut.xamp.y2n)') at=99u
 meas tran y3_hold_v find par('v(xdut.xamp.y3p)-v(xdut.xamp.y3n)') at=99u

@@ -12,6 +12,10 @@ Vsp sp cms dc 0 ac 0
 Vsn sn cms dc 0 ac 0 180
 Rsp sp vip {rs}
 Rsn sn vin {rs}
+* Frozen chopper clock through 1 kOhm; post/twopass.py runs the deck once with CLK static high, once
+* low, each from its own Newton-converged operating point.
+*> clk high low
+*> health amp=xdut.xamp out=outp,outn
 Vclk clks 0 {vdd}
 Rclk clks clk 1k
 xdut vdd 0 vip vin clk outp outn sisfeed
@@ -19,35 +23,19 @@ Rlp outp lp 500
 Clp lp 0 20n
 Rln outn ln 500
 Cln ln 0 20n
-* The operating point comes from ngspice's transient fallback (docs/failures.md), which
-* finishes with gear integration at reltol 1e-4 and not with the trapezoidal default.
-.options method=gear reltol=1e-4
 .control
 set wr_singlescale
 set wr_vecnames
 save outp outn vip vin
-* CLK static high
 alter @vdd[acmag]=1
 alter @vsp[acmag]=0
 alter @vsn[acmag]=0
 ac lin 1 1k 1k
-wrdata psrr_supply_high.txt v(outp) v(outn)
+wrdata psrr_supply_{$clkstate}.txt v(outp) v(outn)
 alter @vdd[acmag]=0
 alter @vsp[acmag]=0.5
 alter @vsn[acmag]=0.5
 ac lin 1 1k 1k
-wrdata psrr_gain_high.txt v(outp) v(outn) v(vip) v(vin)
-* CLK static low
-alter vclk dc=0
-alter @vdd[acmag]=1
-alter @vsp[acmag]=0
-alter @vsn[acmag]=0
-ac lin 1 1k 1k
-wrdata psrr_supply_low.txt v(outp) v(outn)
-alter @vdd[acmag]=0
-alter @vsp[acmag]=0.5
-alter @vsn[acmag]=0.5
-ac lin 1 1k 1k
-wrdata psrr_gain_low.txt v(outp) v(outn) v(vip) v(vin)
+wrdata psrr_gain_{$clkstate}.txt v(outp) v(outn) v(vip) v(vin)
 .endc
 .end

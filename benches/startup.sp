@@ -1,17 +1,21 @@
 * startup: power-up of the whole sisfeed from VDD = 0, chopping (row startup)
-* VDD ramps linearly from 0 to {vdd} in {tramp} (the row runs 1 us and 1 ms); CLK runs from the
-* start; inputs at the source's common mode. The operating point is first solved at full supply
-* (forced start); the transient then starts from every node at 0 V (uic). post/startup.py takes
-* the time from VDD reaching 90% until, for good, every one of the 13 bias currents (the bias
-* cell's output sinks) is within 5% of its operating-point value, VCM and the output common mode
-* within 50 mV of theirs, and the load voltage's chop-period mean within 1 mV of zero; it fails
-* if that never happens (design-review R8).
+* VDD ramps linearly from 0 to {vdd} in {tramp} (the row runs 1 us and 1 ms; the sign-off sets
+* tramp); CLK runs from the start; inputs at the source's common mode. The operating point is
+* first solved at full supply (forced start, Newton-converged by post/twopass.py); the transient
+* then starts from every node at 0 V (uic). post/startup.py takes the time from VDD reaching 90%
+* until, for good, every one of the 13 bias currents (the bias cell's output sinks) is within 5% of
+* its operating-point value, VCM and the output common mode within 50 mV of theirs, and the load
+* voltage's chop-period mean within 1 mV of zero; it fails unless that has held for the last
+* 20 chop periods of the record (design-review R8). The record ends 250 us after the ramp: the
+* row's 200 us after 90% of the supply, and 20 chop periods (39 us) to show that it held.
 .include ../spice/sisfeed.spice
-.param fchop=512k rs=0.1 tclk=5n tramp=1u
+.param fchop=512k rs=0.1 tclk=5n
 Vdd vdd 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 Vcm cms 0 dc {vdd/2} pwl(0 0 {tramp} {vdd/2})
 Rsp cms vip {rs}
 Rsn cms vin {rs}
+*> clk low
+*> health amp=xdut.xamp out=outp,outn
 Vclk clks 0 pulse(0 {vdd} 0 {tclk} {tclk} {0.5/fchop-tclk} {1/fchop})
 Rclk clks clk 1k
 xdut vdd 0 vip vin clk outp outn sisfeed
@@ -19,7 +23,7 @@ Rlp outp lp 500
 Clp lp 0 20n
 Rln outn ln 500
 Cln ln 0 20n
-.tran 20n {tramp+400u} 0 5n uic
+.tran 1u {tramp+250u} uic
 .control
 set wr_singlescale
 set wr_vecnames

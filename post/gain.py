@@ -1,6 +1,8 @@
-"""gain bench: closed-loop gain and phase at 1 kHz, from the pins, over one whole period.
+"""gain bench: closed-loop gain and phase at 1 kHz, from the pins (OUTP-OUTN)/(VIP-VIN).
 
-Prints gain_db and phase_deg; fails unless the phase is 180 +- 5 degrees (inverting).
+Both are averaged over each chop period (512 kHz), and a sine at 1 kHz with an offset is fitted
+to each over 0.1 ms to 0.6 ms, half a signal period after settling (design-review R13). Prints
+gain_db and phase_deg; fails unless the phase is 180 +- 5 degrees (inverting).
 """
 
 import sys
@@ -10,7 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from post import common, measure  # noqa: E402
 
-FSIG, T0, T1 = 1e3, 0.1e-3, 1.1e-3
+FSIG, CHOP, T0, T1 = 1e3, 1 / 512e3, 0.1e-3, 0.6e-3
 
 
 def evaluate(place):
@@ -18,7 +20,7 @@ def evaluate(place):
     t = measure.vector(table, "time")
     vin = measure.vector(table, "v(vip)") - measure.vector(table, "v(vin)")
     vout = measure.vector(table, "v(outp)") - measure.vector(table, "v(outn)")
-    gain, phase = measure.gain_phase(t, vin, vout, FSIG, T0, T1)
+    gain, phase = measure.period_fit(t, vin, vout, FSIG, CHOP, T0, T1)
     common.figure("gain_db", gain)
     common.figure("phase_deg", phase)
     if not measure.angle_within(phase, 180, 5):

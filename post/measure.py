@@ -174,6 +174,40 @@ def period_means(t, v, period, t0, t1):
     return ends, np.diff(at) / period
 
 
+def fit_sine(t, v, freq):
+    """Complex amplitude a of v(t) = c + |a| cos(2 pi f t + arg a), fitted by least squares at the
+    known frequency over the points given (they may span only part of a period)."""
+    t, v = np.asarray(t, float), np.asarray(v, float)
+    if len(t) < 4 or len(t) != len(v):
+        raise MeasureError(f"{len(t)} points cannot fit a sine and its offset")
+    span = (t[-1] - t[0]) * freq
+    if span < 0.25:
+        raise MeasureError(f"the points span {span:.3g} periods: too little of the sine to fit")
+    w = 2 * np.pi * freq * t
+    basis = np.column_stack([np.ones_like(t), np.cos(w), np.sin(w)])
+    (c, a, b), residual, rank, _ = np.linalg.lstsq(basis, v, rcond=None)
+    if rank < 3:
+        raise MeasureError("the points cannot tell the sine from its offset")
+    return complex(a, -b)
+
+
+def period_fit(t, vin, vout, freq, period, t0, t1):
+    """Gain (dB) and phase (degrees, in (-180, 180]) of vout against vin at freq, fitted to their
+    means over each whole period (the chopping clock's) from t0 to t1. The means of both carry
+    the same sinc and delay, which cancel in the ratio."""
+    ends, mean_in = period_means(t, vin, period, t0, t1)
+    _, mean_out = period_means(t, vout, period, t0, t1)
+    centres = ends - period / 2
+    a_in, a_out = fit_sine(centres, mean_in, freq), fit_sine(centres, mean_out, freq)
+    if abs(a_in) == 0:
+        raise MeasureError("the input has no component at the frequency")
+    ratio = a_out / a_in
+    if abs(ratio) == 0:
+        raise MeasureError("the output has no component at the frequency")
+    phase = math.degrees(np.angle(ratio))
+    return 20 * math.log10(abs(ratio)), (phase if phase > -180 else phase + 360)
+
+
 def mean(t, v, t0, t1):
     """Time average of v over [t0, t1] (trapezoids on ngspice's own steps)."""
     _window(t, t0, t1)

@@ -35,10 +35,16 @@ def read_op(path):
 
 
 def nodeset_lines(voltages):
-    """.nodeset lines for the circuit's own nodes: not branch currents, and not the nodes inside
-    a compiled device model (their names hold '#'), which a netlist cannot name."""
-    lines = [f".nodeset v({name})={value:.12g}" for name, value in voltages.items()
-             if "#" not in name and not name.startswith(("i(", "n.")) and not name.endswith("branch")]
+    """.nodeset lines for the circuit's own nodes: not branch currents or device quantities (@...),
+    and not the nodes inside a compiled device model (their names hold '#'), which a netlist
+    cannot name."""
+    lines = []
+    for name, value in voltages.items():
+        if "#" in name or name.startswith(("i(", "n.", "@")) or name.endswith("branch"):
+            continue
+        if not math.isfinite(value):
+            raise MeasureError(f"the operating point's {name} is {value}")
+        lines.append(f".nodeset v({name})={value:.12g}")
     if not lines:
         raise MeasureError("the operating point names no node")
     return lines

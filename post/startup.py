@@ -2,7 +2,8 @@
 
 Started means, on chop-period means (512 kHz): each bias current within 5% of its
 operating-point value, VCM and the output common mode within 50 mV of theirs, and the
-load-capacitor voltage within 1 mV of zero. Prints t_us; fails if the run ends unstarted.
+load-capacitor voltage within 1 mV of zero. Prints t_us; fails unless that has held for the
+last 20 chop periods of the record (the run ends unstarted, or too soon to tell).
 """
 
 import sys
@@ -16,6 +17,7 @@ from post import common, measure  # noqa: E402
 
 CHOP = 1 / 512e3
 CURRENT_SHARE, LEVEL_V, LOAD_V = 0.05, 0.05, 1e-3
+HELD = 20  # chop periods
 
 
 def currents(table):
@@ -59,6 +61,10 @@ def evaluate(place):
             raise measure.MeasureError(f"{name} is still outside its band at the end of the run: sisfeed never started")
         bad_until |= outside
     last = np.nonzero(bad_until)[0]
+    held = len(ends) - (last[-1] + 1 if len(last) else 0)
+    if held < HELD:
+        raise measure.MeasureError(f"started for only the last {held} chop periods of the record, not {HELD}: "
+                                   "sisfeed has not started for good within it")
     started = ends[last[-1] + 1] if len(last) else ends[0]
     common.figure("t_us", max(started - t90, 0.0) * 1e6)
 

@@ -1,30 +1,54 @@
-"""Runs a bench deck from a Newton-converged operating point: `python3 post/twopass.py DECK`.
+"""Runs a bench deck from Newton-converged operating points: `python3 post/twopass.py DECK [POST]`.
 
-ngspice's Newton iteration does not find the whole amplifier's operating point from its own
-start, and its transient fallback fails at some corners and samples (docs/failures.md). So the
-deck runs twice on the signed-off netlist and corner ($SIGNOFF_HEADER, $SIGNOFF_NETLIST, the same
-mismatch sample, in $SIGNOFF_DIR):
-  1. settle: the deck's circuit alone, every node starting at 0 V (uic) with its sources as they
-     are, run for 200 us with no operating-point solver; its final node voltages become a nodeset;
-  2. the deck itself with that nodeset, whose operating points must converge by Newton.
-A run fails on any ngspice error, or when the second run's log shows the transient fallback.
-Prints the deck's figures.
+Every sign-off bench that needs an operating point runs through here, as a command bench: on the
+signed-off netlist and corner ($SIGNOFF_HEADER, $SIGNOFF_NETLIST, the same mismatch sample for
+every ngspice run, in $SIGNOFF_DIR). The deck states on comment lines
+    *> clk high low        the frozen CLK states it needs (a chopping deck: the state of its
+                           clock pulse at t = 0, low for pulse(0 ...))
+    *> health ...          what post/health.py probes (see there)
+and names its clock source Vclk. For each CLK state:
+  1. newton_STATE: the deck's circuit with Vclk held at the state, and its operating point by
+     ngspice's plain Newton iteration (optran 1 0 0: no gmin or source stepping);
+  2. where Newton fails, a settled transient of the same corner, sample and state seeds it: in
+     the same run, ngspice's pseudo-transient with the supplies ramped over 20 us and 300 us
+     long (optran ... 100n 300u 20u); or, where that stops, settle_STATE, a 300 us transient that
+     starts at the other state's converged operating point and switches CLK to this state (the
+     other state is converged for this where the deck does not need it). Its node voltages become
+     nodeset_STATE.inc, and seeded_STATE must then converge by Newton at once;
+  3. the converged operating point's health (post/health.py) is printed as op_STATE_*, and fails
+     outside its bounds;
+  4. run_STATE: the deck itself with that nodeset (a frozen deck's Vclk held at the state; a
+     chopping deck's clock as it is, so its transient starts from the converged operating point
+     of CLK's state at t = 0). The control variable clkstate names the state for the deck's
+     output files (wrdata loop_v_{$clkstate}.txt).
+Any ngspice error, 'timestep too small', or a final log that shows the transient fallback fails
+the run. Then the figures that the deck printed are passed on, and POST (the bench's own post
+script) runs on the folder. Each ngspice run's CPU time is written to cpu.txt.
 """
 
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from post import common, measure, opnodes  # noqa: E402
+from post import common, health, measure, opnodes  # noqa: E402
 
-SETTLE = "tran 100u 200u 0 5n uic"
-FAILED = re.compile(r"(?im)^\s*(error\b.*|.*timestep too small.*|.*simulation\(s\) aborted.*)$")
-ANALYSIS = re.compile(r"(?i)\s*\.(tran|ac|noise|op|dc|meas\w*|save|print|plot|probe|control|endc)\b")
+STATES = ("high", "low")
+RAMP_AFTER_NEWTON = "optran 1 0 0 100n 300u 20u"
+SETTLE = "tran 10u 300u 0 100n"
+FAILED = re.compile(r"(?im)^\s*(error\b.*|.*timestep too small.*|.*simulation\(s\) aborted.*|.*fatal error.*)$")
+ANALYSIS = re.compile(r"(?i)\s*\.(tran|ac|noise|op|dc|meas\w*|save|print|plot|probe|control|endc|options?|ic|nodeset)\b")
 FIGURE = re.compile(r"(?m)^([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$")
+CLOCK = re.compile(r"(?i)^\s*vclk\s+(\S+)\s+(\S+)\s+(.*)$")
+PULSE = re.compile(r"(?i)pulse\s*\(\s*(\S+)")
+
+
+class SimulationError(measure.MeasureError):
+    """An ngspice run ended in an error, or its operating point in the transient fallback."""
 
 
 def deck_lines(deck):
@@ -36,6 +60,52 @@ def deck_lines(deck):
         include = re.match(r"(?i)\s*\.include\s+['\"]?([^'\"\s]+)", line)
         lines.append(f".include {(Path(deck).parent / include[1]).resolve()}" if include else line)
     return lines
+
+
+def header_params(text):
+    """The names that the sign-off's header sets by .param (the corner's vdd, a row's swept
+    condition such as tramp)."""
+    names = set()
+    for line in text.split("\n"):
+        if line.strip().lower().startswith(".param"):
+            names |= {name.lower() for name in re.findall(r"(\w+)\s*=", line)}
+    return names
+
+
+def without_params(lines, names):
+    """The deck's lines with its own .param values for the given names left out, so that the
+    header's stand."""
+    out = []
+    for line in lines:
+        if line.strip().lower().startswith(".param"):
+            kept = [item for item in re.findall(r"(\w+\s*=\s*(?:\{[^}]*\}|'[^']*'|\S+))", line.strip()[len(".param"):])
+                    if item.split("=")[0].strip().lower() not in names]
+            if kept:
+                out.append(".param " + " ".join(kept))
+            continue
+        out.append(line)
+    return out
+
+
+def directives(lines):
+    """The deck's CLK states and its health probes, from its '*> clk' and '*> health' lines."""
+    states, probe = None, None
+    for line in lines:
+        words = line.split()
+        if len(words) >= 2 and words[0] == "*>":
+            if words[1] == "clk":
+                states = words[2:]
+                if not states or any(state not in STATES for state in states) or len(set(states)) != len(states):
+                    raise measure.MeasureError(f"'*> clk' names {states}, not high and/or low")
+            elif words[1] == "health":
+                probe = health.parse_directive(line)
+            else:
+                raise measure.MeasureError(f"unknown directive {line.strip()[:60]}")
+    if states is None:
+        raise measure.MeasureError("the deck has no '*> clk STATES' line")
+    if probe is None:
+        raise measure.MeasureError("the deck has no '*> health ...' line")
+    return states, probe
 
 
 def circuit_lines(lines):
@@ -52,46 +122,211 @@ def circuit_lines(lines):
     return kept
 
 
+def clocked(lines, state, keep_pulse):
+    """The lines with Vclk held at the state (0 or {vdd}); a pulse is kept where asked, and must
+    then start in the state (a deck's other state may still be converged, as a seed)."""
+    found, out = 0, []
+    for line in lines:
+        clock = CLOCK.match(line)
+        if not clock:
+            out.append(line)
+            continue
+        found += 1
+        pulse = PULSE.search(clock[3])
+        if pulse and keep_pulse:
+            start = pulse[1]
+            if (start in ("0", "0.0")) != (state == "low"):
+                raise measure.MeasureError(f"Vclk's pulse starts at {start}, not in the state '{state}' that the deck names")
+            out.append(line)
+            continue
+        out.append(f"Vclk {clock[1]} {clock[2]} {'{vdd}' if state == 'high' else 0}")
+    if found != 1:
+        raise measure.MeasureError(f"the deck has {found} Vclk sources, not one")
+    return out
+
+
+SOURCE = re.compile(r"(?i)^\s*([vi]\S*)\s+(\S+)\s+(\S+)\s+(.*)$")
+FUNCTION = re.compile(r"(?i)\b(sin|pulse|pwl|exp|sffm|am)\s*\(([^)]*)\)")
+
+
+def static_sources(lines):
+    """The lines with every independent source's time function replaced by the value that the
+    operating point takes: its dc value where it has one, else the function's value at t = 0 (the
+    offset of sin, the first level of pulse and exp, the first value of pwl), so that a settling
+    run holds the circuit at that point rather than playing the bench's stimulus."""
+    out = []
+    for line in lines:
+        source = SOURCE.match(line)
+        if not source or line.lstrip().startswith(("*", ".")) or not FUNCTION.search(source[4]):
+            out.append(line)
+            continue
+        rest = source[4]
+        function = FUNCTION.search(rest)
+        dc = re.search(r"(?i)\bdc\s+(\S+)", rest)
+        if dc:
+            value = dc[1]
+        else:
+            words = function[2].replace(",", " ").split()
+            if not words:
+                raise measure.MeasureError(f"a source with an empty {function[1]}(): {line.strip()[:80]}")
+            value = words[1] if function[1].lower() == "pwl" and len(words) > 1 else words[0]
+        ac = re.search(r"(?i)\bac\b.*$", rest.replace(function[0], ""))
+        out.append(f"{source[1]} {source[2]} {source[3]} dc {value}" + (f" {ac[0].strip()}" if ac else ""))
+    return out
+
+
 def fallback(text):
     return "transient op" in text.lower() or "transient operation point" in text.lower()
 
 
-def simulate(place, name, lines):
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def simulate(place, name, lines, allow_fallback=False):
+    """Run one deck; raise SimulationError on any error, or on the transient fallback unless asked."""
     deck = place / f"{name}.sp"
     deck.write_text("\n".join(lines + [".end", ""]))
+    before = cpu_seconds()
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=place, capture_output=True, text=True)
+    spent = cpu_seconds() - before
+    with open(place / "cpu.txt", "a") as record:
+        record.write(f"{name} {spent:.2f}\n")
     text = done.stdout + done.stderr
     (place / f"{name}.log").write_text(text)
     found = FAILED.search(text)
     if done.returncode != 0 or found:
-        raise measure.MeasureError(f"ngspice failed in {name}.sp: {found[1].strip()[:160] if found else f'exit code {done.returncode}'}")
+        raise SimulationError(f"ngspice failed in {name}.sp: {found[1].strip()[:160] if found else f'exit code {done.returncode}'}")
+    if fallback(text) and not allow_fallback:
+        raise SimulationError(f"{name}.sp: the operating point came from the transient fallback")
     return text
 
 
-def run(place, deck):
+def op_control(probe, file, before=()):
+    return [".control", "save all " + " ".join(health.vectors(probe)), *before, "op", f"print all > {file}", ".endc"]
+
+
+def first_try(place, start, circuit, probe, state):
+    """Newton, else the ramped settling run and Newton from its nodeset: (values, route), or None
+    where the settling run stopped."""
+    lines = start + static_sources(clocked(circuit, state, keep_pulse=False))
+    try:
+        # Newton from ngspice's own start; where it fails, the same run goes on with the ramped
+        # pseudo-transient (no gmin or source stepping: they fail here and cost more than the ramp).
+        text = simulate(place, f"newton_{state}", lines + op_control(probe, f"op_{state}.txt", [RAMP_AFTER_NEWTON]),
+                        allow_fallback=True)
+    except SimulationError as error:
+        print(f"note: CLK {state}: Newton failed and the ramped settling run stopped: {error}", file=sys.stderr)
+        return None
+    if not fallback(text):
+        values = health.read_print(place / f"op_{state}.txt")
+        (place / f"nodeset_{state}.inc").write_text(f"* The CLK {state} operating point, as a nodeset\n" +
+                                                    "\n".join(opnodes.nodeset_lines(values)) + "\n")
+        return values, "newton"
+    print(f"note: CLK {state}: Newton failed; seeding from the ramped settling run", file=sys.stderr)
+    (place / f"op_{state}.txt").rename(place / f"settled_{state}.txt")
+    return seeded(place, lines, probe, state, "ramp"), "ramp"
+
+
+def settle_from(place, start, circuit, probe, state, other):
+    """A 300 us transient that starts at the other state's converged operating point (its nodeset,
+    CLK held there), switches CLK to this state after 1 us with a 5 ns edge, and settles; Newton
+    then starts from its end."""
+    level = {"high": "{vdd}", "low": "0"}
+    held = static_sources(clocked(circuit, other, keep_pulse=False))
+    lines = [f"Vclk {line.split()[1]} {line.split()[2]} pwl(0 {level[other]} 1u {level[other]} 1.005u {level[state]})"
+             if CLOCK.match(line) else line for line in held]
+    simulate(place, f"settle_{state}", start + [f".include {place / f'nodeset_{other}.inc'}"] + lines +
+             [".options interp", ".control", "set wr_vecnames", SETTLE, f"wrdata settled_{state}.wr all", ".endc"])
+    (place / f"settled_{state}.txt").write_text(
+        "".join(f"{name} = {value!r}\n" for name, value in opnodes.read_op(place / f"settled_{state}.wr").items()))
+    return seeded(place, start + static_sources(clocked(circuit, state, keep_pulse=False)), probe, state, "settle"), "settle"
+
+
+def seeded(place, lines, probe, state, route):
+    """Newton from the nodeset of a settled run's end; it must converge with no fallback."""
+    nodes = opnodes.nodeset_lines(health.read_print(place / f"settled_{state}.txt"))
+    (place / f"nodeset_{state}.inc").write_text(f"* The end of the CLK {state} settling run ({route}), as a nodeset\n" + "\n".join(nodes) + "\n")
+    simulate(place, f"seeded_{state}", lines + [f".include {place / f'nodeset_{state}.inc'}"] + op_control(probe, f"op_{state}.txt"))
+    return health.read_print(place / f"op_{state}.txt")
+
+
+def operating_points(place, start, circuit, probe, states):
+    """{state: (values, route)} for every state the deck needs. A state whose settling run stops
+    is settled from another state's operating point, converged for that purpose if the deck
+    does not need it."""
+    found = {}
+    for state in states:
+        found[state] = first_try(place, start, circuit, probe, state)
+    for state in states:
+        if found[state] is not None:
+            continue
+        others = [other for other in STATES if other != state and found.get(other)]
+        if not others:
+            others = [other for other in STATES if other != state and other not in found]
+            for other in others:
+                found[other] = first_try(place, start, circuit, probe, other)
+            others = [other for other in others if found[other]]
+        if not others:
+            raise SimulationError(f"CLK {state}: Newton failed and every settling run stopped")
+        found[state] = settle_from(place, start, circuit, probe, state, others[0])
+    return {state: found[state] for state in states}
+
+
+def final_lines(body, state, nodeset):
+    """The deck with the state's nodeset, Vclk held at the state unless it is a pulse, and the
+    control variable clkstate set at the head of each .control block."""
+    out = []
+    for line in clocked(body, state, keep_pulse=True):
+        out.append(line)
+        if line.strip().lower().startswith(".control"):
+            out.append(f"set clkstate = {state}")
+    return [f".include {nodeset}"] + out
+
+
+def run(place, deck, post):
     try:
         header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     except KeyError:
         raise measure.MeasureError("run under the sign-off (make sim BENCH=...): $SIGNOFF_HEADER and $SIGNOFF_NETLIST are not set") from None
+    (place / "cpu.txt").write_text("")
     start = [f"* {Path(deck).stem}", f'.include "{header}"', f'.include "{netlist}"']
-    body = deck_lines(deck)
-    settle = ["* settling pass: no operating-point solver; interp keeps the points of the 100 us grid",
-              ".options interp", ".control", "set wr_vecnames", SETTLE, "wrdata settle_all.txt all", ".endc"]
-    simulate(place, "settle", start + circuit_lines(body) + settle)
-    nodes = opnodes.nodeset_lines(opnodes.read_op(place / "settle_all.txt"))
-    (place / "nodeset.inc").write_text("* The end of settle.sp, as a nodeset\n" + "\n".join(nodes) + "\n")
-    text = simulate(place, "run", start + [f'.include "{place / "nodeset.inc"}"'] + body)
-    if fallback(text):
-        raise measure.MeasureError("an operating point converged only by the transient fallback, even from the nodeset")
-    for name, value in FIGURE.findall(text):
-        print(f"{name} = {value}")
+    body = without_params(deck_lines(deck), header_params(Path(header).read_text()))
+    states, probe = directives(body)
+    circuit = circuit_lines(body)
+    order = sorted(states, key=STATES.index)
+    bad = []
+    points = operating_points(place, start, circuit, probe, order)
+    for state in order:
+        values, route = points[state]
+        nodeset = place / f"nodeset_{state}.inc"
+        print(f"op_{state}_route = {('newton', 'ramp', 'settle').index(route)}")
+        rows = health.evaluate(values, probe)
+        for name, value, _, _ in rows:
+            common.figure(f"op_{state}_{name}", value)
+        bad += [f"CLK {state}: {text}" for text in health.failures(rows)]
+        text = simulate(place, f"run_{state}", start + final_lines(body, state, nodeset))
+        for name, value in FIGURE.findall(text):
+            print(f"{name} = {value}")
+    sys.stdout.flush()
+    if bad:
+        raise measure.MeasureError("operating-point health: " + "; ".join(bad))
+    if post:
+        done = subprocess.run([sys.executable, post, str(place)], env=dict(os.environ, SIGNOFF_DIR=str(place)),
+                              capture_output=True, text=True)
+        sys.stdout.write(done.stdout)
+        sys.stderr.write(done.stderr)
+        if done.returncode != 0:
+            raise measure.MeasureError(f"{post} failed (exit code {done.returncode})")
 
 
 def main():
-    if len(sys.argv) != 2:
-        print("usage: python3 post/twopass.py DECK", file=sys.stderr)
+    if len(sys.argv) not in (2, 3):
+        print("usage: python3 post/twopass.py DECK [POST]", file=sys.stderr)
         sys.exit(2)
-    common.main(lambda place: run(place, sys.argv[1]))
+    deck, post = sys.argv[1], (sys.argv[2] if len(sys.argv) == 3 else None)
+    common.main(lambda folder: run(folder, deck, post))
 
 
 if __name__ == "__main__":

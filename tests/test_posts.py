@@ -42,10 +42,10 @@ def run_post(script, folder):
 
 # ---- gain ----
 
-def gain_folder(tmp_path, gain):
-    t = np.linspace(0, 1.5e-3, 30001)
+def gain_folder(tmp_path, gain, lag_deg=0.0):
+    t = np.linspace(0, 0.6e-3, 120001)
     vin = 0.02 * np.sin(2 * np.pi * 1e3 * t)
-    vout = gain * vin + 0.002 * np.sin(2 * np.pi * 512e3 * t)
+    vout = gain * 0.02 * np.sin(2 * np.pi * 1e3 * t - np.radians(lag_deg)) + 0.002 * np.sign(np.sin(2 * np.pi * 512e3 * t))
     write_table(tmp_path / "gain.txt", {"time": t, "v(vip)": 1.65 + vin / 2, "v(vin)": 1.65 - vin / 2,
                                         "v(outp)": 1.5 + vout / 2, "v(outn)": 1.5 - vout / 2})
     return tmp_path
@@ -62,6 +62,24 @@ def test_gain_factor_two_is_seen(tmp_path):
     code, figures, _ = run_post("gain.py", gain_folder(tmp_path, -63.33))
     assert code == 0
     assert figures["gain_db"] == pytest.approx(36.03, abs=0.01)
+
+
+def test_gain_phase_lag_known_answer(tmp_path):
+    # Inverting with 3 degrees of lag: 177 degrees, inside 180 +- 5; with 8 degrees it fails.
+    code, figures, error = run_post("gain.py", gain_folder(tmp_path, -31.667, lag_deg=3))
+    assert code == 0, error
+    assert figures["phase_deg"] == pytest.approx(177, abs=0.05)
+    assert figures["gain_db"] == pytest.approx(30.012, abs=0.005)
+    code, figures, error = run_post("gain.py", gain_folder(tmp_path, -31.667, lag_deg=8))
+    assert code == 1 and "not inverting" in error
+
+
+def test_gain_record_too_short_fails(tmp_path):
+    t = np.linspace(0, 0.3e-3, 3001)
+    write_table(tmp_path / "gain.txt", {"time": t, "v(vip)": 1.65 + 0.01 * np.sin(2e3 * np.pi * t), "v(vin)": 1.65 + 0 * t,
+                                        "v(outp)": 1.5 + 0 * t, "v(outn)": 1.5 + 0 * t})
+    code, _, error = run_post("gain.py", tmp_path)
+    assert code == 1 and "outside the run" in error
 
 
 def test_gain_non_inverting_fails(tmp_path):
@@ -368,3 +386,51 @@ def test_noise_missing_state_fails(tmp_path):
     (tmp_path / "noise_low_chop.raw").unlink()
     code, _, error = run_post("noise.py", tmp_path)
     assert code == 1 and "noise_low_chop.raw" in error
+
+
+# ---- startup ----
+
+IDS = [f"@n.xdut.xamp.xbias.xmo{k}.nsg13_hv_nmos[ids]" for k in range(1, 14)]
+
+
+def startup_folder(tmp_path, t_bias, t_load, end=300e-6, tramp=1e-6):
+    """VDD ramps in tramp; the bias currents reach 5 uA at t_bias, the load voltage falls from 50 mV
+    to zero at t_load."""
+    t = np.linspace(0, end, int(end / 10e-9) + 1)
+    vdd = np.minimum(t / tramp, 1) * 3.3
+    ids = np.where(t < t_bias, 3e-6, 5e-6)
+    load = np.where(t < t_load, 0.05, 0.0)
+    columns = {"time": t, "v(vdd)": vdd, "v(outp)": 1.48 + load / 2, "v(outn)": 1.48 - load / 2,
+               "v(lp)": 1.48 + load / 2, "v(ln)": 1.48 - load / 2, "v(xdut.xamp.vcm)": 1.48 + 0 * t}
+    columns.update({name: ids for name in IDS})
+    write_table(tmp_path / "startup.txt", columns)
+    op = {"v(vdd)": [3.3], "v(outp)": [1.48], "v(outn)": [1.48], "v(xdut.xamp.vcm)": [1.48]}
+    op.update({name: [5e-6] for name in IDS})
+    write_table(tmp_path / "startup_op.txt", {name: np.array(value) for name, value in op.items()})
+    return tmp_path
+
+
+def test_startup_known_answer_latest_criterion_in_both_orders(tmp_path):
+    # The supply reaches 90% at 0.9 us; the later criterion is met at 80 us, so sisfeed has started at
+    # the end of the first whole chop period after the one that holds 80 us.
+    for t_bias, t_load in ((40e-6, 80e-6), (80e-6, 40e-6)):
+        code, figures, error = run_post("startup.py", startup_folder(tmp_path, t_bias, t_load))
+        assert code == 0, error
+        period = 1 / 512e3
+        started = (math.floor(80e-6 / period) + 2) * period
+        assert figures["t_us"] == pytest.approx((started - 0.9e-6) * 1e6, abs=0.01)
+
+
+def test_startup_not_held_for_20_periods_fails(tmp_path):
+    code, _, error = run_post("startup.py", startup_folder(tmp_path, 40e-6, 280e-6))
+    assert code == 1 and "20" in error
+
+
+def test_startup_never_started_fails(tmp_path):
+    code, _, error = run_post("startup.py", startup_folder(tmp_path, 400e-6, 40e-6))
+    assert code == 1 and "never started" in error
+
+
+def test_startup_missing_file_fails(tmp_path):
+    code, _, error = run_post("startup.py", tmp_path)
+    assert code == 1 and "no such file" in error

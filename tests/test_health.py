@@ -1,0 +1,179 @@
+"""Tests of the operating-point health (post/health.py) and of the run mechanism's deck handling
+(post/twopass.py): known answers, the worst picked in both orders, missing and garbled input."""
+
+import pytest
+
+from post import health, twopass
+from post.measure import MeasureError
+
+AMP = "*> health amp=xdut.xamp out=outp,outn"
+BIAS = "xdut.xamp.xbias"
+
+
+def healthy(own=5e-6, sinks=None, supply=None, inject=165e-6):
+    """An operating point that meets every bound: 5 uA everywhere, stages at VCM, supply on budget."""
+    values = {f"@n.{BIAS}.xmn1.nsg13_hv_nmos[ids]": own}
+    for k in range(1, 14):
+        values[f"@n.{BIAS}.xmo{k}.nsg13_hv_nmos[ids]"] = (sinks or {}).get(k, own)
+    values["xdut.xamp.vcm"] = 1.48
+    for k in range(1, 5):
+        values[f"xdut.xamp.y{k}p"] = 1.49 + 0.001
+        values[f"xdut.xamp.y{k}n"] = 1.49 - 0.001
+    values["outp"], values["outn"] = 1.48, 1.48
+    budget = own * sum(health.BUDGET[b] for b in ("bias", "in", "int2", "int", "int", "sum", "out")) - 0.5 * inject
+    values["vdd#branch"] = -(budget if supply is None else supply)
+    values["vcm#branch"] = -inject
+    return values
+
+
+def figures(values, line=AMP):
+    rows = health.evaluate(values, health.parse_directive(line))
+    return {name: value for name, value, _, _ in rows}, health.failures(rows)
+
+
+def test_healthy_known_answer():
+    found, bad = figures(healthy())
+    assert bad == []
+    assert found["ibias_ua"] == pytest.approx(5.0)
+    assert found["ib_dev_pct"] == pytest.approx(0.0)
+    assert found["cm_y1_mv"] == pytest.approx(10.0)
+    assert found["y1_v"] == pytest.approx(0.002)
+    # 5 uA x 160.33 (the budget) less half of 165 uA: 719.2 uA.
+    assert found["idd_expected_ua"] == pytest.approx(5 * 160.33 - 82.5, rel=1e-6)
+    assert found["idd_dev_pct"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_bias_current_worst_in_both_orders():
+    for sinks in ({3: 5.1e-6, 7: 4.65e-6}, {3: 4.65e-6, 7: 5.1e-6}):
+        found, bad = figures(healthy(sinks=sinks))
+        assert found["ib_dev_pct"] == pytest.approx(-7.0)
+        assert len(bad) == 1 and bad[0].startswith("ib_dev_pct")
+    found, bad = figures(healthy(sinks={5: 5.2e-6}))
+    assert found["ib_dev_pct"] == pytest.approx(4.0) and bad == []
+
+
+def test_common_mode_and_knees():
+    values = healthy()
+    values["xdut.xamp.y3p"], values["xdut.xamp.y3n"] = 1.48 + 0.2, 1.48 - 0.2   # past the gm-C knee
+    values["outp"], values["outn"] = 1.56, 1.56                              # 80 mV above VCM
+    found, bad = figures(values)
+    assert found["y3_v"] == pytest.approx(0.4)
+    assert found["cm_out_mv"] == pytest.approx(80.0)
+    assert sorted(item.split()[0] for item in bad) == ["cm_out_mv", "y3_v"]
+    values = healthy()
+    values["xdut.xamp.y1p"], values["xdut.xamp.y1n"] = 1.48 - 0.2, 1.48 + 0.2   # inside I1's 0.5 V knee
+    assert figures(values)[1] == []
+    values["xdut.xamp.y1p"], values["xdut.xamp.y1n"] = 1.48 - 0.3, 1.48 + 0.3
+    assert [item.split()[0] for item in figures(values)[1]] == ["y1_v"]
+
+
+def test_supply_current_factor_and_sign():
+    values = healthy()
+    expected = -values["vdd#branch"]
+    found, bad = figures(healthy(supply=expected * 1.12))
+    assert found["idd_dev_pct"] == pytest.approx(12.0) and bad[0].startswith("idd_dev_pct")
+    found, bad = figures(healthy(supply=expected * 0.92))
+    assert found["idd_dev_pct"] == pytest.approx(-8.0) and bad == []
+    found, bad = figures(healthy(supply=expected * 2))
+    assert bad
+    found, bad = figures(healthy(supply=-expected))    # a supply that takes current in
+    assert bad
+
+
+def test_bias_cell_that_never_started_fails():
+    with pytest.raises(MeasureError, match="not started"):
+        figures(healthy(own=0.0))
+
+
+def test_missing_or_garbled_values_fail(tmp_path):
+    values = healthy()
+    del values["xdut.xamp.y2n"]
+    with pytest.raises(MeasureError, match="no xdut.xamp.y2n"):
+        figures(values)
+    values = healthy()
+    values["outp"] = float("nan")
+    with pytest.raises(MeasureError, match="nan"):
+        figures(values)
+    with pytest.raises(MeasureError, match="no such file"):
+        health.read_print(tmp_path / "absent.txt")
+    path = tmp_path / "op.txt"
+    path.write_text("outp = 1.48\noutn 1.48\n")
+    with pytest.raises(MeasureError, match="not 'name = value'"):
+        health.read_print(path)
+    path.write_text("outp = 1.4x8\n")
+    with pytest.raises(MeasureError, match="not a number"):
+        health.read_print(path)
+    path.write_text("\n")
+    with pytest.raises(MeasureError, match="no values"):
+        health.read_print(path)
+    path.write_text("OUTP = 1.48\n@n.x.xm1.nsg13_hv_nmos[ids] = 5.0e-06\n")
+    assert health.read_print(path) == {"outp": 1.48, "@n.x.xm1.nsg13_hv_nmos[ids]": 5e-6}
+
+
+def test_directive_terms_and_errors():
+    spec = health.parse_directive("*> health bias=xb vcm=vcm y=y1p:y1n:in,l1p:l1n:gmc out=outp,outn blocks=bias,in,int2,sum,out inject=none")
+    assert spec["stages"] == [("y1", "y1p", "y1n", "in"), ("y2", "l1p", "l1n", "gmc"), ("out", "outp", "outn", "out")]
+    assert spec["inject"] is None and spec["supply"] == "vdd"
+    for line in ("*> health bias=xb", "*> health amp=x out=a", "*> health amp=x out=a,b blocks=bias,adc",
+                 "*> health amp=x out=a,b y=a:b:clamp", "*> health amp=x out=a,b colour=red", "*> health amp", "* health amp=x"):
+        with pytest.raises(MeasureError):
+            health.parse_directive(line)
+
+
+def test_every_sign_off_deck_declares_its_states_and_health():
+    from pathlib import Path
+    root = Path(__file__).resolve().parent.parent
+    for deck in sorted((root / "benches").glob("*.sp")):
+        if deck.name == "ripple.sp":
+            continue
+        states, probe = twopass.directives(twopass.deck_lines(deck))
+        lines = twopass.deck_lines(deck)
+        for state in states:
+            held = twopass.clocked(lines, state, keep_pulse=False)
+            clock = [line for line in held if line.lower().startswith("vclk")]
+            assert clock == [f"Vclk clks 0 {'{vdd}' if state == 'high' else 0}"], deck.name
+
+
+def test_clock_held_and_pulse_checked():
+    lines = ["Vclk clks 0 pulse(0 {vdd} 0 {tclk} {tclk} 1u 2u)", "Rclk clks clk 1k"]
+    assert twopass.clocked(lines, "low", keep_pulse=True) == lines
+    assert twopass.clocked(lines, "low", keep_pulse=False)[0] == "Vclk clks 0 0"
+    with pytest.raises(MeasureError, match="not in the state"):
+        twopass.clocked(lines, "high", keep_pulse=True)
+    with pytest.raises(MeasureError, match="0 Vclk"):
+        twopass.clocked(["Rclk clks clk 1k"], "low", keep_pulse=False)
+    frozen = ["Vclk clks 0 {vdd}", ".control", "wrdata a_{$clkstate}.txt v(a)", ".endc"]
+    final = twopass.final_lines(frozen, "low", "/tmp/nodeset_low.inc")
+    assert final == [".include /tmp/nodeset_low.inc", "Vclk clks 0 0", ".control", "set clkstate = low",
+                     "wrdata a_{$clkstate}.txt v(a)", ".endc"]
+
+
+def test_directives_missing_or_garbled_fail():
+    with pytest.raises(MeasureError, match="no '\\*> clk"):
+        twopass.directives([AMP])
+    with pytest.raises(MeasureError, match="no '\\*> health"):
+        twopass.directives(["*> clk low"])
+    with pytest.raises(MeasureError, match="not high and/or low"):
+        twopass.directives(["*> clk middle", AMP])
+    with pytest.raises(MeasureError, match="not high and/or low"):
+        twopass.directives(["*> clk low low", AMP])
+    with pytest.raises(MeasureError, match="unknown directive"):
+        twopass.directives(["*> clock low", AMP])
+
+
+def test_header_parameters_win():
+    names = twopass.header_params("* tt\n.option seed=1 method=trap\n.param vdd=3.3\n.param tramp=1e-3 other = 2\n")
+    assert names == {"vdd", "tramp", "other"}
+    lines = [".param fchop=512k rs=0.1 tramp=1u", ".param vdd=3", ".param x={vdd/2} y='a*b'", "R1 a b 1k"]
+    assert twopass.without_params(lines, names) == [".param fchop=512k rs=0.1", ".param x={vdd/2} y='a*b'", "R1 a b 1k"]
+
+
+def test_static_sources_hold_the_operating_point_values():
+    lines = ["Vsp sp cms sin(0 {vamp} {fsig})", "Vsn sn cms pwl(0 -10m 1u {-held} {tstep} {-held})",
+             "Vdd vdd 0 dc {vdd} pwl(0 0 {tramp} {vdd})", "Vdd vdd 0 dc {vdd} ac 1", "Vx a b sin(0.1 1 1k) ac 1 180",
+             "Vclk clks 0 pulse(0 {vdd} 0 1n 1n 1u 2u)", "Rsp cms vip {rs}", "* Vc a b sin(1 2 3)"]
+    assert twopass.static_sources(lines) == [
+        "Vsp sp cms dc 0", "Vsn sn cms dc -10m", "Vdd vdd 0 dc {vdd}", "Vdd vdd 0 dc {vdd} ac 1", "Vx a b dc 0.1 ac 1 180",
+        "Vclk clks 0 dc 0", "Rsp cms vip {rs}", "* Vc a b sin(1 2 3)"]
+    with pytest.raises(MeasureError, match="empty"):
+        twopass.static_sources(["Vs a b sin()"])
