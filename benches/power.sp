@@ -17,7 +17,7 @@ Rlp outp lp 500
 Clp lp 0 20n
 Rln outn ln 500
 Cln ln 0 20n
-.save i(vdd) outp outn
+.save i(vdd)
 .tran 1u 59.0625u
 .meas tran idd avg i(vdd) from=20u to=59.0625u
 .meas tran p_mw param='-idd*vdd*1e3'
