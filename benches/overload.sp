@@ -2,7 +2,7 @@
 * Two runs of one amplifier, one supply and one clock, each from CLK low's Newton-converged
 * operating point at 20 mV differential (post/twopass.py). First the reference: 20 mV throughout
 * (no overload) for 150 us; its last 100 us give the chopping ripple of a settled run. Then the
-* overload: up to 150 mV in 1 us, held until 100 us, so that y1..y4 sit at their limits (printed
+* overload: up to 150 mV in 10 us, held until 100 us, so that y1..y4 sit at their limits (printed
 * at 99 us), a step (100 ns) to 20 mV, and 600 us on. post/overload.py takes the load-capacitor
 * voltage v(lp)-v(ln), averaged over each chop period, against its mean over the last 100 us;
 * settle_us is the time after the step when it last left +-0.01% of that value. It fails if, over
@@ -12,10 +12,10 @@
 .param fchop=512k rs=0.1 tclk=5n tstep=100u held=10m
 Vdd vdd 0 {vdd}
 Vcm cms 0 {vdd/2}
-* +-10 mV a side at t = 0 (the operating point), +-held from 1 us until tstep, then +-10 mV: held is
+* +-10 mV a side at t = 0 (the operating point), +-held from 10 us until tstep, then +-10 mV: held is
 * 10 mV for the reference, 75 mV for overload.
-Vsp sp cms pwl(0 10m 1u {held} {tstep} {held} {tstep+100n} 10m)
-Vsn sn cms pwl(0 -10m 1u {-held} {tstep} {-held} {tstep+100n} -10m)
+Vsp sp cms pwl(0 10m 10u {held} {tstep} {held} {tstep+100n} 10m)
+Vsn sn cms pwl(0 -10m 10u {-held} {tstep} {-held} {tstep+100n} -10m)
 Rsp sp vip {rs}
 Rsn sn vin {rs}
 * Chopper clock: 0/VDD square at 512 kHz, 5 ns edges, through 1 kOhm; low at t = 0.

@@ -13,7 +13,9 @@ and names its clock source Vclk. For each CLK state:
      the same run, ngspice's pseudo-transient with the supplies ramped over 20 us and 300 us
      long (optran ... 100n 300u 20u); or, where that stops, settle_STATE, a 300 us transient that
      starts at the other state's converged operating point and switches CLK to this state (the
-     other state is converged for this where the deck does not need it). Its node voltages become
+     other state is converged for this where the deck does not need it); or, in a mismatch sample
+     where every state's settling run stops, nominal_STATE, a 300 us transient from the same
+     state's operating point without mismatch (.ic, uic). Its node voltages become
      nodeset_STATE.inc, and seeded_STATE must then converge by Newton at once;
   3. the converged operating point's health (post/health.py) is printed as op_STATE_*, and fails
      outside its bounds;
@@ -38,6 +40,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from post import common, health, measure, opnodes  # noqa: E402
 
 STATES = ("high", "low")
+ROUTES = ("newton", "ramp", "settle", "nominal")  # printed as op_STATE_route, by index
 RAMP_AFTER_NEWTON = "optran 1 0 0 100n 300u 20u"
 SETTLE = "tran 10u 300u 0 100n"
 FAILED = re.compile(r"(?im)^\s*(error\b.*|.*timestep too small.*|.*simulation\(s\) aborted.*|.*fatal error.*)$")
@@ -207,55 +210,79 @@ def op_control(probe, file, before=()):
     return [".control", "save all " + " ".join(health.vectors(probe)), *before, "op", f"print all > {file}", ".endc"]
 
 
-def first_try(place, start, circuit, probe, state):
+def first_try(place, start, circuit, probe, state, key=None):
     """Newton, else the ramped settling run and Newton from its nodeset: (values, route), or None
-    where the settling run stopped."""
+    where the settling run stopped. Files are named by key (the state unless given)."""
+    key = key or state
     lines = start + static_sources(clocked(circuit, state, keep_pulse=False))
     try:
         # Newton from ngspice's own start; where it fails, the same run goes on with the ramped
         # pseudo-transient (no gmin or source stepping: they fail here and cost more than the ramp).
-        text = simulate(place, f"newton_{state}", lines + op_control(probe, f"op_{state}.txt", [RAMP_AFTER_NEWTON]),
+        text = simulate(place, f"newton_{key}", lines + op_control(probe, f"op_{key}.txt", [RAMP_AFTER_NEWTON]),
                         allow_fallback=True)
     except SimulationError as error:
-        print(f"note: CLK {state}: Newton failed and the ramped settling run stopped: {error}", file=sys.stderr)
+        print(f"note: {key}: Newton failed and the ramped settling run stopped: {error}", file=sys.stderr)
         return None
     if not fallback(text):
-        values = health.read_print(place / f"op_{state}.txt")
-        (place / f"nodeset_{state}.inc").write_text(f"* The CLK {state} operating point, as a nodeset\n" +
-                                                    "\n".join(opnodes.nodeset_lines(values)) + "\n")
+        values = health.read_print(place / f"op_{key}.txt")
+        (place / f"nodeset_{key}.inc").write_text(f"* The {key} operating point, as a nodeset\n" +
+                                                  "\n".join(opnodes.nodeset_lines(values)) + "\n")
         return values, "newton"
-    print(f"note: CLK {state}: Newton failed; seeding from the ramped settling run", file=sys.stderr)
-    (place / f"op_{state}.txt").rename(place / f"settled_{state}.txt")
-    return seeded(place, lines, probe, state, "ramp"), "ramp"
+    print(f"note: {key}: Newton failed; seeding from the ramped settling run", file=sys.stderr)
+    (place / f"op_{key}.txt").rename(place / f"settled_{key}.txt")
+    return seeded(place, lines, probe, key, "ramp"), "ramp"
 
 
-def settle_from(place, start, circuit, probe, state, other):
-    """A 300 us transient that starts at the other state's converged operating point (its nodeset,
-    CLK held there), switches CLK to this state after 1 us with a 5 ns edge, and settles; Newton
-    then starts from its end."""
+def settle_from(place, start, circuit, probe, state, source, source_state, route):
+    """A 300 us transient in the state that starts at a converged operating point (its nodeset
+    as .ic, with CLK at that point's state, switched to this state after 1 us with a 5 ns edge),
+    and Newton from its end. The settling transient is held to a 100 ns step: it is a seed, not a
+    figure. Where the point is this circuit's own (the other CLK state), its nodeset makes the
+    transient's first point converge; a point of another circuit (the mismatch-free one) is the
+    transient's initial condition (uic)."""
     level = {"high": "{vdd}", "low": "0"}
-    held = static_sources(clocked(circuit, other, keep_pulse=False))
-    lines = [f"Vclk {line.split()[1]} {line.split()[2]} pwl(0 {level[other]} 1u {level[other]} 1.005u {level[state]})"
+    held = static_sources(clocked(circuit, source_state, keep_pulse=False))
+    lines = [f"Vclk {line.split()[1]} {line.split()[2]} pwl(0 {level[source_state]} 1u {level[source_state]} 1.005u {level[state]})"
              if CLOCK.match(line) else line for line in held]
-    simulate(place, f"settle_{state}", start + [f".include {place / f'nodeset_{other}.inc'}"] + lines +
-             [".options interp", ".control", "set wr_vecnames", SETTLE, f"wrdata settled_{state}.wr all", ".endc"])
+    nodeset = (place / f"nodeset_{source}.inc").read_text().split("\n")
+    if route == "settle":
+        start_at, analysis = [f".include {place / f'nodeset_{source}.inc'}"], SETTLE
+    else:
+        start_at, analysis = [line.replace(".nodeset", ".ic", 1) for line in nodeset if line.startswith(".nodeset")], SETTLE + " uic"
+    simulate(place, f"{route}_{state}", start + start_at + lines +
+             [".options interp", ".control", "set wr_vecnames", analysis, f"wrdata settled_{state}.wr all", ".endc"])
     (place / f"settled_{state}.txt").write_text(
         "".join(f"{name} = {value!r}\n" for name, value in opnodes.read_op(place / f"settled_{state}.wr").items()))
-    return seeded(place, start + static_sources(clocked(circuit, state, keep_pulse=False)), probe, state, "settle"), "settle"
+    return seeded(place, start + static_sources(clocked(circuit, state, keep_pulse=False)), probe, state, route), route
 
 
-def seeded(place, lines, probe, state, route):
+def seeded(place, lines, probe, key, route):
     """Newton from the nodeset of a settled run's end; it must converge with no fallback."""
-    nodes = opnodes.nodeset_lines(health.read_print(place / f"settled_{state}.txt"))
-    (place / f"nodeset_{state}.inc").write_text(f"* The end of the CLK {state} settling run ({route}), as a nodeset\n" + "\n".join(nodes) + "\n")
-    simulate(place, f"seeded_{state}", lines + [f".include {place / f'nodeset_{state}.inc'}"] + op_control(probe, f"op_{state}.txt"))
-    return health.read_print(place / f"op_{state}.txt")
+    nodes = opnodes.nodeset_lines(health.read_print(place / f"settled_{key}.txt"))
+    (place / f"nodeset_{key}.inc").write_text(f"* The end of the {key} settling run ({route}), as a nodeset\n" + "\n".join(nodes) + "\n")
+    simulate(place, f"seeded_{key}", lines + [f".include {place / f'nodeset_{key}.inc'}"] + op_control(probe, f"op_{key}.txt"))
+    return health.read_print(place / f"op_{key}.txt")
 
 
-def operating_points(place, start, circuit, probe, states):
+MISMATCH = re.compile(r"(?im)^(\s*\.lib\s+\S+\s+\w+?)_mismatch\s*$")
+
+
+def nominal_start(place, start, header):
+    """The run's first lines with the sign-off's header for the same corner without mismatch (its
+    model sections without _mismatch), or None where the header draws no mismatch."""
+    text = Path(header).read_text()
+    if not MISMATCH.search(text):
+        return None
+    path = place / "nominal_header.spice"
+    path.write_text(MISMATCH.sub(r"\1", text))
+    return [line.replace(header, str(path)) for line in start]
+
+
+def operating_points(place, start, circuit, probe, states, header):
     """{state: (values, route)} for every state the deck needs. A state whose settling run stops
-    is settled from another state's operating point, converged for that purpose if the deck
-    does not need it."""
+    is settled from another state's operating point (converged for that purpose if the deck does
+    not need it); where every state's settling run stops in a mismatch sample, from the same
+    state's operating point without mismatch."""
     found = {}
     for state in states:
         found[state] = first_try(place, start, circuit, probe, state)
@@ -268,9 +295,13 @@ def operating_points(place, start, circuit, probe, states):
             for other in others:
                 found[other] = first_try(place, start, circuit, probe, other)
             others = [other for other in others if found[other]]
-        if not others:
+        if others:
+            found[state] = settle_from(place, start, circuit, probe, state, others[0], others[0], "settle")
+            continue
+        nominal = nominal_start(place, start, header)
+        if nominal is None or first_try(place, nominal, circuit, probe, state, key=f"nominal_{state}") is None:
             raise SimulationError(f"CLK {state}: Newton failed and every settling run stopped")
-        found[state] = settle_from(place, start, circuit, probe, state, others[0])
+        found[state] = settle_from(place, start, circuit, probe, state, f"nominal_{state}", state, "nominal")
     return {state: found[state] for state in states}
 
 
@@ -297,11 +328,11 @@ def run(place, deck, post):
     circuit = circuit_lines(body)
     order = sorted(states, key=STATES.index)
     bad = []
-    points = operating_points(place, start, circuit, probe, order)
+    points = operating_points(place, start, circuit, probe, order, header)
     for state in order:
         values, route = points[state]
         nodeset = place / f"nodeset_{state}.inc"
-        print(f"op_{state}_route = {('newton', 'ramp', 'settle').index(route)}")
+        print(f"op_{state}_route = {ROUTES.index(route)}")
         rows = health.evaluate(values, probe)
         for name, value, _, _ in rows:
             common.figure(f"op_{state}_{name}", value)

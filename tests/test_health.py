@@ -177,3 +177,16 @@ def test_static_sources_hold_the_operating_point_values():
         "Vclk clks 0 dc 0", "Rsp cms vip {rs}", "* Vc a b sin(1 2 3)"]
     with pytest.raises(MeasureError, match="empty"):
         twopass.static_sources(["Vs a b sin()"])
+
+
+def test_nominal_header_drops_only_the_mismatch_sections(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt sample 1\n.lib /kit/cornerMOShv.lib mos_tt_mismatch\n.lib /kit/cornerRES.lib res_typ_mismatch\n"
+                      ".lib /kit/cornerDIO.lib dio_tt\n.option seed=1\n")
+    start = ["* offset", f'.include "{header}"', '.include "/x/cells.spice"']
+    nominal = twopass.nominal_start(tmp_path, start, str(header))
+    assert nominal[1] == f'.include "{tmp_path / "nominal_header.spice"}"' and nominal[2] == start[2]
+    assert (tmp_path / "nominal_header.spice").read_text() == (
+        "* tt sample 1\n.lib /kit/cornerMOShv.lib mos_tt\n.lib /kit/cornerRES.lib res_typ\n.lib /kit/cornerDIO.lib dio_tt\n.option seed=1\n")
+    header.write_text("* tt\n.lib /kit/cornerMOShv.lib mos_tt\n")
+    assert twopass.nominal_start(tmp_path, start, str(header)) is None
