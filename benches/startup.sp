@@ -1,8 +1,9 @@
 * startup: power-up of the whole sisfeed from VDD = 0, chopping (row startup)
 * VDD ramps linearly from 0 to {vdd} in {tramp} (the row runs 1 us and 1 ms; the sign-off sets
 * tramp); CLK runs from the start; inputs at the source's common mode. The operating point is
-* first solved at full supply (forced start, Newton-converged by post/twopass.py); the transient
-* then starts from every node at 0 V (uic). post/startup.py takes the time from VDD reaching 90%
+* first solved at full supply (forced start, Newton-converged by post/twopass.py, its op_low.txt);
+* the transient then starts from every node at 0 V (uic, with no nodeset: '*> start zero', since
+* ngspice takes a nodeset as the initial value of a uic transient). post/startup.py takes the time from VDD reaching 90%
 * until, for good, every one of the 13 bias currents (the bias cell's output sinks) is within 5% of
 * its operating-point value, VCM and the output common mode within 50 mV of theirs, and the load
 * voltage's chop-period mean within 1 mV of zero; it fails unless that has held for the last
@@ -15,6 +16,7 @@ Vcm cms 0 dc {vdd/2} pwl(0 0 {tramp} {vdd/2})
 Rsp cms vip {rs}
 Rsn cms vin {rs}
 *> clk low
+*> start zero
 *> health amp=xdut.xamp out=outp,outn
 Vclk clks 0 pulse(0 {vdd} 0 {tclk} {tclk} {0.5/fchop-tclk} {1/fchop})
 Rclk clks clk 1k
@@ -28,8 +30,6 @@ Cln ln 0 20n
 set wr_singlescale
 set wr_vecnames
 save vdd outp outn lp ln xdut.xamp.vcm @n.xdut.xamp.xbias.xmo1.nsg13_hv_nmos[ids] @n.xdut.xamp.xbias.xmo2.nsg13_hv_nmos[ids] @n.xdut.xamp.xbias.xmo3.nsg13_hv_nmos[ids] @n.xdut.xamp.xbias.xmo4.nsg13_hv_nmos[ids] @n.xdut.xamp.xbias.xmo5.nsg13_hv_nmos[ids] @n.xdut.xamp.xbias.xmo6.nsg13_hv_nmos[ids] @n.xdut.xamp.xbias.xmo7.nsg13_hv_nmos[ids] @n.xdut.xamp.xbias.xmo8.nsg13_hv_nmos[ids] @n.xdut.xamp.xbias.xmo9.nsg13_hv_nmos[ids] @n.xdut.xamp.xbias.xmo10.nsg13_hv_nmos[ids] @n.xdut.xamp.xbias.xmo11.nsg13_hv_nmos[ids] @n.xdut.xamp.xbias.xmo12.nsg13_hv_nmos[ids] @n.xdut.xamp.xbias.xmo13.nsg13_hv_nmos[ids]
-op
-wrdata startup_op.txt v(vdd) v(outp) v(outn) v(xdut.xamp.vcm) @n.xdut.xamp.xbias.xmo1.nsg13_hv_nmos[ids] @n.xdut.xamp.xbias.xmo2.nsg13_hv_nmos[ids] @n.xdut.xamp.xbias.xmo3.nsg13_hv_nmos[ids] @n.xdut.xamp.xbias.xmo4.nsg13_hv_nmos[ids] @n.xdut.xamp.xbias.xmo5.nsg13_hv_nmos[ids] @n.xdut.xamp.xbias.xmo6.nsg13_hv_nmos[ids] @n.xdut.xamp.xbias.xmo7.nsg13_hv_nmos[ids] @n.xdut.xamp.xbias.xmo8.nsg13_hv_nmos[ids] @n.xdut.xamp.xbias.xmo9.nsg13_hv_nmos[ids] @n.xdut.xamp.xbias.xmo10.nsg13_hv_nmos[ids] @n.xdut.xamp.xbias.xmo11.nsg13_hv_nmos[ids] @n.xdut.xamp.xbias.xmo12.nsg13_hv_nmos[ids] @n.xdut.xamp.xbias.xmo13.nsg13_hv_nmos[ids]
 run
 wrdata startup.txt v(vdd) v(outp) v(outn) v(lp) v(ln) v(xdut.xamp.vcm) @n.xdut.xamp.xbias.xmo1.nsg13_hv_nmos[ids] @n.xdut.xamp.xbias.xmo2.nsg13_hv_nmos[ids] @n.xdut.xamp.xbias.xmo3.nsg13_hv_nmos[ids] @n.xdut.xamp.xbias.xmo4.nsg13_hv_nmos[ids] @n.xdut.xamp.xbias.xmo5.nsg13_hv_nmos[ids] @n.xdut.xamp.xbias.xmo6.nsg13_hv_nmos[ids] @n.xdut.xamp.xbias.xmo7.nsg13_hv_nmos[ids] @n.xdut.xamp.xbias.xmo8.nsg13_hv_nmos[ids] @n.xdut.xamp.xbias.xmo9.nsg13_hv_nmos[ids] @n.xdut.xamp.xbias.xmo10.nsg13_hv_nmos[ids] @n.xdut.xamp.xbias.xmo11.nsg13_hv_nmos[ids] @n.xdut.xamp.xbias.xmo12.nsg13_hv_nmos[ids] @n.xdut.xamp.xbias.xmo13.nsg13_hv_nmos[ids]
 .endc

@@ -1,7 +1,8 @@
 """startup bench: the time from VDD reaching 90% until sisfeed has started, for good.
 
 Started means, on chop-period means (512 kHz): each bias current within 5% of its
-operating-point value, VCM and the output common mode within 50 mV of theirs, and the
+operating-point value (op_low.txt, the Newton-converged operating point at full supply that
+post/twopass.py wrote), VCM and the output common mode within 50 mV of theirs, and the
 load-capacitor voltage within 1 mV of zero. Prints t_us; fails unless that has held for the
 last 20 chop periods of the record (the run ends unstarted, or too soon to tell).
 """
@@ -13,7 +14,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from post import common, measure  # noqa: E402
+from post import common, health, measure  # noqa: E402
 
 CHOP = 1 / 512e3
 CURRENT_SHARE, LEVEL_V, LOAD_V = 0.05, 0.05, 1e-3
@@ -27,34 +28,43 @@ def currents(table):
     return names
 
 
+def at_op(op, name):
+    """The operating point's value of a transient vector: v(node) is the node, @dev[ids] itself."""
+    key = name[2:-1] if name.startswith("v(") else name
+    try:
+        return op[key]
+    except KeyError:
+        raise measure.MeasureError(f"the operating point (op_low.txt) has no {key}") from None
+
+
 def evaluate(place):
-    op = measure.read_table(place / "startup_op.txt")
+    op = health.read_print(place / "op_low.txt")
     tran = measure.read_table(place / "startup.txt")
     t = measure.vector(tran, "time")
     vdd = measure.vector(tran, "v(vdd)")
-    op_vdd = float(measure.vector(op, "v(vdd)")[0])
+    op_vdd = at_op(op, "v(vdd)")
     if op_vdd < 2.5:
         raise measure.MeasureError(f"the operating point was solved at {op_vdd:g} V, not at the full supply")
     reached = np.nonzero(vdd >= 0.9 * op_vdd)[0]
     if len(reached) == 0:
         raise measure.MeasureError("the supply never reaches 90%")
     t90 = t[reached[0]]
-    ends, _ = measure.period_means(t, vdd, CHOP, 0.0, t[-1])
+    ends, _ = measure.period_means(t, vdd, CHOP, t[0], t[-1])
     bad_until = np.full(len(ends), False)
     checks = []
-    for name in currents(op):
-        target = float(op[name][0])
+    for name in currents(tran):
+        target = at_op(op, name)
         if target <= 0:
             raise measure.MeasureError(f"{name} is {target:g} A at the operating point: not a bias current")
-        _, means = measure.period_means(t, measure.vector(tran, name), CHOP, 0.0, t[-1])
+        _, means = measure.period_means(t, measure.vector(tran, name), CHOP, t[0], t[-1])
         checks.append((name, np.abs(means - target) > CURRENT_SHARE * target))
     for name, signal, target in (
-            ("VCM", measure.vector(tran, "v(xdut.xamp.vcm)"), float(measure.vector(op, "v(xdut.xamp.vcm)")[0])),
+            ("VCM", measure.vector(tran, "v(xdut.xamp.vcm)"), at_op(op, "v(xdut.xamp.vcm)")),
             ("output common mode", (measure.vector(tran, "v(outp)") + measure.vector(tran, "v(outn)")) / 2,
-             float((measure.vector(op, "v(outp)")[0] + measure.vector(op, "v(outn)")[0]) / 2))):
-        _, means = measure.period_means(t, signal, CHOP, 0.0, t[-1])
+             (at_op(op, "v(outp)") + at_op(op, "v(outn)")) / 2)):
+        _, means = measure.period_means(t, signal, CHOP, t[0], t[-1])
         checks.append((name, np.abs(means - target) > LEVEL_V))
-    _, load = measure.period_means(t, measure.vector(tran, "v(lp)") - measure.vector(tran, "v(ln)"), CHOP, 0.0, t[-1])
+    _, load = measure.period_means(t, measure.vector(tran, "v(lp)") - measure.vector(tran, "v(ln)"), CHOP, t[0], t[-1])
     checks.append(("load voltage", np.abs(load) > LOAD_V))
     for name, outside in checks:
         if outside[-1]:

@@ -6,6 +6,8 @@ every ngspice run, in $SIGNOFF_DIR). The deck states on comment lines
     *> clk high low        the frozen CLK states it needs (a chopping deck: the state of its
                            clock pulse at t = 0, low for pulse(0 ...))
     *> health ...          what post/health.py probes (see there)
+    *> start zero          (optional) its transient starts from 0 V (uic): the final run gets no
+                           nodeset, which ngspice would take as a uic transient's initial values
 and names its clock source Vclk. For each CLK state:
   1. newton_STATE: the deck's circuit with Vclk held at the state, and its operating point by
      ngspice's plain Newton iteration (optran 1 0 0: no gmin or source stepping);
@@ -91,8 +93,9 @@ def without_params(lines, names):
 
 
 def directives(lines):
-    """The deck's CLK states and its health probes, from its '*> clk' and '*> health' lines."""
-    states, probe = None, None
+    """The deck's CLK states, its health probes and whether its transient starts from zero, from
+    its '*> clk', '*> health' and '*> start zero' lines."""
+    states, probe, zero = None, None, False
     for line in lines:
         words = line.split()
         if len(words) >= 2 and words[0] == "*>":
@@ -102,13 +105,15 @@ def directives(lines):
                     raise measure.MeasureError(f"'*> clk' names {states}, not high and/or low")
             elif words[1] == "health":
                 probe = health.parse_directive(line)
+            elif words[1:] == ["start", "zero"]:
+                zero = True
             else:
                 raise measure.MeasureError(f"unknown directive {line.strip()[:60]}")
     if states is None:
         raise measure.MeasureError("the deck has no '*> clk STATES' line")
     if probe is None:
         raise measure.MeasureError("the deck has no '*> health ...' line")
-    return states, probe
+    return states, probe, zero
 
 
 def circuit_lines(lines):
@@ -306,14 +311,14 @@ def operating_points(place, start, circuit, probe, states, header):
 
 
 def final_lines(body, state, nodeset):
-    """The deck with the state's nodeset, Vclk held at the state unless it is a pulse, and the
-    control variable clkstate set at the head of each .control block."""
+    """The deck with the state's nodeset (none where None), Vclk held at the state unless it is a
+    pulse, and the control variable clkstate set at the head of each .control block."""
     out = []
     for line in clocked(body, state, keep_pulse=True):
         out.append(line)
         if line.strip().lower().startswith(".control"):
             out.append(f"set clkstate = {state}")
-    return [f".include {nodeset}"] + out
+    return ([f".include {nodeset}"] if nodeset else []) + out
 
 
 def run(place, deck, post):
@@ -324,14 +329,14 @@ def run(place, deck, post):
     (place / "cpu.txt").write_text("")
     start = [f"* {Path(deck).stem}", f'.include "{header}"', f'.include "{netlist}"']
     body = without_params(deck_lines(deck), header_params(Path(header).read_text()))
-    states, probe = directives(body)
+    states, probe, zero = directives(body)
     circuit = circuit_lines(body)
     order = sorted(states, key=STATES.index)
     bad = []
     points = operating_points(place, start, circuit, probe, order, header)
     for state in order:
         values, route = points[state]
-        nodeset = place / f"nodeset_{state}.inc"
+        nodeset = None if zero else place / f"nodeset_{state}.inc"
         print(f"op_{state}_route = {ROUTES.index(route)}")
         rows = health.evaluate(values, probe)
         for name, value, _, _ in rows:

@@ -126,7 +126,8 @@ def test_every_sign_off_deck_declares_its_states_and_health():
     for deck in sorted((root / "benches").glob("*.sp")):
         if deck.name == "ripple.sp":
             continue
-        states, probe = twopass.directives(twopass.deck_lines(deck))
+        states, probe, zero = twopass.directives(twopass.deck_lines(deck))
+        assert zero == (deck.name == "startup.sp"), deck.name
         lines = twopass.deck_lines(deck)
         for state in states:
             held = twopass.clocked(lines, state, keep_pulse=False)
@@ -159,6 +160,11 @@ def test_directives_missing_or_garbled_fail():
         twopass.directives(["*> clk low low", AMP])
     with pytest.raises(MeasureError, match="unknown directive"):
         twopass.directives(["*> clock low", AMP])
+    with pytest.raises(MeasureError, match="unknown directive"):
+        twopass.directives(["*> clk low", AMP, "*> start 0"])
+    assert twopass.directives(["*> clk low", AMP, "*> start zero"])[2] is True
+    body = ["*> start zero", "Vclk clks 0 pulse(0 {vdd} 0 1n 1n 1u 2u)", ".tran 1u 1m uic"]
+    assert twopass.final_lines(body, "low", None) == body
 
 
 def test_header_parameters_win():

@@ -404,9 +404,9 @@ def startup_folder(tmp_path, t_bias, t_load, end=300e-6, tramp=1e-6):
                "v(lp)": 1.48 + load / 2, "v(ln)": 1.48 - load / 2, "v(xdut.xamp.vcm)": 1.48 + 0 * t}
     columns.update({name: ids for name in IDS})
     write_table(tmp_path / "startup.txt", columns)
-    op = {"v(vdd)": [3.3], "v(outp)": [1.48], "v(outn)": [1.48], "v(xdut.xamp.vcm)": [1.48]}
-    op.update({name: [5e-6] for name in IDS})
-    write_table(tmp_path / "startup_op.txt", {name: np.array(value) for name, value in op.items()})
+    op = {"vdd": 3.3, "outp": 1.48, "outn": 1.48, "xdut.xamp.vcm": 1.48, "lp": 1.48}
+    op.update({name: 5e-6 for name in IDS})
+    (tmp_path / "op_low.txt").write_text("".join(f"{name} = {value:.10e}\n" for name, value in op.items()))
     return tmp_path
 
 
@@ -434,3 +434,15 @@ def test_startup_never_started_fails(tmp_path):
 def test_startup_missing_file_fails(tmp_path):
     code, _, error = run_post("startup.py", tmp_path)
     assert code == 1 and "no such file" in error
+    startup_folder(tmp_path, 40e-6, 80e-6)
+    (tmp_path / "op_low.txt").write_text("vdd = 3.3\n")
+    code, _, error = run_post("startup.py", tmp_path)
+    assert code == 1 and "has no @n.xdut.xamp.xbias.xmo1" in error
+
+
+def test_startup_below_full_supply_fails(tmp_path):
+    startup_folder(tmp_path, 40e-6, 80e-6)
+    text = (tmp_path / "op_low.txt").read_text().replace("vdd = 3.3", "vdd = 1.2")
+    (tmp_path / "op_low.txt").write_text(text)
+    code, _, error = run_post("startup.py", tmp_path)
+    assert code == 1 and "not at the full supply" in error
