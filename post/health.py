@@ -132,11 +132,13 @@ def evaluate(values, spec):
     if own <= 0:
         raise MeasureError(f"the bias cell's own current is {own:g} A: it has not started")
     rows.append(("ibias_ua", own * 1e6, None, True))
-    worst = 0.0
+    worst, which = 0.0, 0
     for k in range(1, SINKS + 1):
         share = _get(values, device(spec["bias"], f"xmo{k}")) / own - 1
-        worst = share if abs(share) > abs(worst) else worst
+        if abs(share) > abs(worst):
+            worst, which = share, k
     rows.append(("ib_dev_pct", worst * 100, BIAS_SHARE * 100, abs(worst) <= BIAS_SHARE))
+    rows.append(("ib_worst_sink", which, None, True))
     vcm = _get(values, spec["vcm"])
     rows.append(("vcm_v", vcm, None, True))
     for name, plus, minus, kind in spec["stages"]:

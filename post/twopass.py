@@ -27,7 +27,7 @@ and names its clock source Vclk. For each CLK state:
      output files (wrdata loop_v_{$clkstate}.txt).
 Any ngspice error, 'timestep too small', or a final log that shows the transient fallback fails
 the run. Then the figures that the deck printed are passed on, and POST (the bench's own post
-script) runs on the folder. Each ngspice run's CPU time is written to cpu.txt.
+script) runs on the folder; its figures are printed even where the health has failed the run. Each ngspice run's CPU time is written to cpu.txt.
 """
 
 import os
@@ -341,20 +341,20 @@ def run(place, deck, post):
         rows = health.evaluate(values, probe)
         for name, value, _, _ in rows:
             common.figure(f"op_{state}_{name}", value)
-        bad += [f"CLK {state}: {text}" for text in health.failures(rows)]
+        bad += [f"operating-point health, CLK {state}: {text}" for text in health.failures(rows)]
         text = simulate(place, f"run_{state}", start + final_lines(body, state, nodeset))
         for name, value in FIGURE.findall(text):
             print(f"{name} = {value}")
     sys.stdout.flush()
-    if bad:
-        raise measure.MeasureError("operating-point health: " + "; ".join(bad))
     if post:
         done = subprocess.run([sys.executable, post, str(place)], env=dict(os.environ, SIGNOFF_DIR=str(place)),
                               capture_output=True, text=True)
         sys.stdout.write(done.stdout)
         sys.stderr.write(done.stderr)
         if done.returncode != 0:
-            raise measure.MeasureError(f"{post} failed (exit code {done.returncode})")
+            bad.append(f"{post} failed (exit code {done.returncode})")
+    if bad:
+        raise measure.MeasureError("; ".join(bad))
 
 
 def main():

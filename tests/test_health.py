@@ -44,9 +44,9 @@ def test_healthy_known_answer():
 
 
 def test_bias_current_worst_in_both_orders():
-    for sinks in ({3: 5.1e-6, 7: 4.65e-6}, {3: 4.65e-6, 7: 5.1e-6}):
+    for sinks, which in (({3: 5.1e-6, 7: 4.65e-6}, 7), ({3: 4.65e-6, 7: 5.1e-6}, 3)):
         found, bad = figures(healthy(sinks=sinks))
-        assert found["ib_dev_pct"] == pytest.approx(-7.0)
+        assert found["ib_dev_pct"] == pytest.approx(-7.0) and found["ib_worst_sink"] == which
         assert len(bad) == 1 and bad[0].startswith("ib_dev_pct")
     found, bad = figures(healthy(sinks={5: 5.2e-6}))
     assert found["ib_dev_pct"] == pytest.approx(4.0) and bad == []
