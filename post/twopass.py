@@ -341,7 +341,10 @@ def run(place, deck, post):
         rows = health.evaluate(values, probe)
         for name, value, _, _ in rows:
             common.figure(f"op_{state}_{name}", value)
-        bad += [f"operating-point health, CLK {state}: {text}" for text in health.failures(rows)]
+        failed = [f"operating-point health, CLK {state}: {text}" for text in health.failures(rows)]
+        for text in failed:
+            print(f"note: {text}", file=sys.stderr)
+        bad += failed
         text = simulate(place, f"run_{state}", start + final_lines(body, state, nodeset))
         for name, value in FIGURE.findall(text):
             print(f"{name} = {value}")
