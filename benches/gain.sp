@@ -4,7 +4,7 @@
 * pins, (OUTP-OUTN)/(VIP-VIN): chop-period means of both, gain and phase fitted at 1 kHz from
 * 0.1 ms to 0.6 ms, half a signal period after settling (post/gain.py). The post fails unless the
 * phase is 180 +- 5 degrees (design-review R3, R4, R13). The step is bounded by the clock's edges
-* (breakpoints) and ngspice's accuracy control; TSTEP (1 us) is above the half chop period.
+* (breakpoints) and ngspice's accuracy control, and held to 20 ns (doc/failures.md).
 .include ../spice/sisfeed.spice
 .param fchop=512k fsig=1k vamp=10m rs=0.1 tclk=5n
 Vdd vdd 0 {vdd}
@@ -30,7 +30,9 @@ Cln ln 0 20n
 set wr_singlescale
 set wr_vecnames
 save vip vin outp outn
-tran 1u 0.6m
+* Step held to 20 ns: uncapped, the run stops with 'timestep too small' at the tenth clock edge
+* (doc/failures.md); 5, 20 and 100 ns gave the same power to 5 digits at tt.
+tran 1u 0.6m 0 20n
 wrdata gain.txt v(vip) v(vin) v(outp) v(outn)
 .endc
 .end

@@ -32,11 +32,13 @@ Cln ln 0 20n
 set wr_singlescale
 set wr_vecnames
 save outp outn lp ln xdut.xamp.y1p xdut.xamp.y1n xdut.xamp.y2p xdut.xamp.y2n xdut.xamp.y3p xdut.xamp.y3n xdut.xamp.y4p xdut.xamp.y4n
-tran 1u 150u
+* Step held to 20 ns: uncapped, the run stops with 'timestep too small' at the tenth clock edge
+* (doc/failures.md); 5, 20 and 100 ns gave the same power to 5 digits at tt.
+tran 1u 150u 0 20n
 wrdata overload_ref.txt v(outp) v(outn)
 alterparam held=75m
 reset
-tran 1u 700u
+tran 1u 700u 0 20n
 meas tran y1_hold_v find par('v(xdut.xamp.y1p)-v(xdut.xamp.y1n)') at=99u
 meas tran y2_hold_v find par('v(xdut.xamp.y2p)-v(xdut.xamp.y2n)') at=99u
 meas tran y3_hold_v find par('v(xdut.xamp.y3p)-v(xdut.xamp.y3n)') at=99u

@@ -18,7 +18,9 @@ Clp lp 0 20n
 Rln outn ln 500
 Cln ln 0 20n
 .save i(vdd)
-.tran 1u 59.0625u
+* Step held to 20 ns: uncapped, the run stops with 'timestep too small' at the tenth clock edge
+* (doc/failures.md); 5, 20 and 100 ns gave the same power to 5 digits at tt.
+.tran 1u 59.0625u 0 20n
 .meas tran idd avg i(vdd) from=20u to=59.0625u
 .meas tran p_mw param='-idd*vdd*1e3'
 .end

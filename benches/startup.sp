@@ -25,7 +25,9 @@ Rlp outp lp 500
 Clp lp 0 20n
 Rln outn ln 500
 Cln ln 0 20n
-.tran 1u {tramp+250u} uic
+* Step held to 20 ns: uncapped, the run stops with 'timestep too small' at the tenth clock edge
+* (doc/failures.md); 5, 20 and 100 ns gave the same power to 5 digits at tt.
+.tran 1u {tramp+250u} 0 20n uic
 .control
 set wr_singlescale
 set wr_vecnames

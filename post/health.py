@@ -14,7 +14,8 @@ Bounds:
 - bias currents: each of the 13 sinks of sisfeed_bias (XMO1..XMO13, 5 uA each at tt) within 5% of
   the bias cell's own reference branch (XMN1, the same device as each sink);
 - common mode: every stage's output pair within 50 mV of VCM;
-- integrator outputs: each differential y_k inside its clamp's knee, 0.5 V for I1 (kind in) and
+- integrator outputs: each differential y_k inside its clamp's knee, 0.6 V for I1 (kind in: its knee is
+  0.67 to 0.73 V over the four corners, benches/blocks/sisfeed_in_tb.sp) and
   0.19 V for a gm-C integrator (kind gmc); the output pair (kind out) is printed, not bounded;
 - supply current within 10% of the blocks' bias budget: the bias cell's own current times the sum
   of each block's current in units of its bias input (BUDGET), less half of the current that the
@@ -30,7 +31,7 @@ from post.measure import MeasureError
 SINKS = 13
 BIAS_SHARE = 0.05
 CM_V = 0.05
-KNEE_V = {"in": 0.5, "gmc": 0.19, "out": None}
+KNEE_V = {"in": 0.6, "gmc": 0.19, "out": None}
 SUPPLY_SHARE = 0.10
 INJECT_SHARE = 0.5
 

@@ -61,7 +61,7 @@ def test_common_mode_and_knees():
     assert found["cm_out_mv"] == pytest.approx(80.0)
     assert sorted(item.split()[0] for item in bad) == ["cm_out_mv", "y3_v"]
     values = healthy()
-    values["xdut.xamp.y1p"], values["xdut.xamp.y1n"] = 1.48 - 0.2, 1.48 + 0.2   # inside I1's 0.5 V knee
+    values["xdut.xamp.y1p"], values["xdut.xamp.y1n"] = 1.48 - 0.2, 1.48 + 0.2   # inside I1's 0.6 V knee
     assert figures(values)[1] == []
     values["xdut.xamp.y1p"], values["xdut.xamp.y1n"] = 1.48 - 0.3, 1.48 + 0.3
     assert [item.split()[0] for item in figures(values)[1]] == ["y1_v"]
