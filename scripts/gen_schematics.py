@@ -5,7 +5,7 @@ Usage: python3 scripts/gen_schematics.py [CELL ...]   (all four cells when none 
 
 Each cell is a list of kit devices with fixed sizes, the nets on their pins and a short reason for
 each size. Every pin is wired to a lab_pin carrying its net name, so connectivity is by name; the
-port pins are written in the order of docs/design.md, which sets the .subckt port order.
+port pins are written in the order of doc/design.md, which sets the .subckt port order.
 """
 import os
 import sys

@@ -4,7 +4,7 @@ folded-cascode input integrator), from the device list below.
 
 Each device is placed on a grid; every pin gets a short wire to a lab_pin carrying its net name,
 and a text beside the device gives the reason for its size. Ports are written first, in the
-netlist order of docs/design.md. Run: python3 scripts/gen_sisfeed_in.py
+netlist order of doc/design.md. Run: python3 scripts/gen_sisfeed_in.py
 """
 import os
 

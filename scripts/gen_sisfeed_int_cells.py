@@ -6,7 +6,7 @@ cells/sisfeed_gmc.sch (integrator load of I2-I4).
 Each cell is a table of kit devices: the nets of their pins, their sizes and the reason for
 each size. Every pin is joined to its net by a short wire and a lab_pin label, and every device
 carries a text with its reason. The port pins are written first, in the netlist order of
-docs/design.md. Run from the repository root: python3 scripts/gen_sisfeed_int_cells.py
+doc/design.md. Run from the repository root: python3 scripts/gen_sisfeed_int_cells.py
 """
 import os
 import sys
@@ -131,7 +131,7 @@ def build_sum(root):
     s.mos("MTN", "pmos", "OP", "TN", "ST", "ST", "320u", "1u", ng=32,
           note="through pair, 7.5 uA in 320u/1u: weak inversion, gm/Id about 21, gt = gm about 160 uS")
     s.mos("MTP", "pmos", "ON", "TP", "ST", "ST", "320u", "1u", ng=32,
-          note="through pair, as MTN; TP up gives less current into ON (polarity of docs/design.md)")
+          note="through pair, as MTN; TP up gives less current into ON (polarity of doc/design.md)")
     s.mos("MDB", "pmos", "IBB", "IBB", "VDD", "VDD", "2u", "4u", ng=1, m=8,
           note="IBB diode, 8 units of 2u/4u at 0.625 uA each")
     s.mos("MTB", "pmos", "SB", "IBB", "VDD", "VDD", "2u", "4u", ng=1, m=3,

@@ -6,7 +6,7 @@
 *     A(s) = (w5/s) [1 + (w4/s) [1 + (w3/s) [1 + (w2/s) (1 + w1/s)]]]
 *     w1 = (gb2/gt2) g1/C1,  w2 = (gb3/gt3) gt2/C2,  w3 = (gb4/gt4) gt3/C3,
 *     w4 = (gb5/gt5) gt4/C4, w5 = (gt5/Cm) gm2 RL/(1 + gm2 RL)
-*   Every stage is non-inverting (docs/design.md, Polarity), so no summer input is crossed here:
+*   Every stage is non-inverting (doc/design.md, Polarity), so no summer input is crossed here:
 *   every path from e to OUTP-OUTN adds.
 *   C1 is here and only here; C2..C4 are inside sisfeed_int / sisfeed_int2 only; Cm is inside
 *   sisfeed_out (design-review R9).

@@ -137,3 +137,39 @@ bench, corner and view (schematic, model or extracted layout) that gave them.
   seeded by a settled transient of the same corner, sample and CLK state (post/twopass.py), and
   fails on 'Transient op'; the clock buffer is to leave no node without a path and no latch in
   either static CLK state (see sisfeed_in).
+
+## Operating points, chopping edges and run time (sign-off benches, schematic)
+- **Chopping transients stop uncapped at the tenth clock edge** (power, gain, offset, overload at
+  tt: 'timestep too small' at 19.53 us, "trouble with node vip"). Tried: gear, a 1 Ohm source,
+  1 nF of source capacitance at vip/vin (stopped at the same time), the make-before-break
+  demodulator phases; a 100 ns clock delay moved the stop to the fifth edge. A step held to 20 ns
+  lets gain and power run (power 2.4198 mW at 5 ns, 2.4197 at 20 ns, 2.4197 at 100 ns: the figure
+  does not move). Fix for now: the chopping decks hold the step to 20 ns. Open: the cause.
+- **Overload and the 1 ms start-up stop even at 20 ns** (14.9 us into the 150 mV hold; 494 us into
+  the 1 ms ramp, tt). Open.
+- **The ramped seed of the operating point stops in about half the cases** (gain tt CLK low, cmfb
+  tt high, psrr sample 1, power/offset/noise ss_cold low); post/twopass.py then settles from the
+  other CLK state's solution or from the mismatch-free solution. In one run at tt (loop and power,
+  with the 4x bias mirrors below) every route stopped. Open.
+- **Bias-current health under mismatch:** each of the 13 sinks of sisfeed_bias matches its
+  reference branch to about 2.3% sigma, so the worst of them leaves the 5% bound (-5.5%, -5.6% in
+  tt samples 1 and 2) and offset and psrr give no passing sample. Attempt 1: units of 4x area
+  (20u/4u, MN2 80u/4u): the bias cell's bench at tt was unchanged (5.14 uA, VCM 1.4806 V, start-up
+  1.5 us), but the loop and power benches at tt then found no operating point by any seeding
+  route; reverted. Open.
+- **pm_30db at ss_cold is 44.5 degrees** (lowest gain margin below crossover 4.9 dB) from a
+  Newton-converged operating point; the fallback state had given 70.6 degrees at tt, the
+  converged one gives 57.1. Open.
+
+## sisfeed_in, chopper phases (benches/blocks/sisfeed_in_tb.sp, schematic)
+- **Demodulators made before they break, the input chopper breaks before it makes:** a NAND
+  pair with an RC delay for pd1/pd2 and the NOR pair for pi1/pi2. Overlap 1.9 ns at tt, 2.78
+  ss_cold, 2.45 ss_hot, 1.29 ff_hot; input non-overlap 0.32 to 0.48 ns; y1's common mode moves
+  1.2 to 3.5 mV across edges; the tt chopping transient that stopped now runs uncapped.
+- **The y1 clamp's knee** now comes from VCM over a rhigh resistor: 0.69 / 0.73 / 0.67 / 0.67 V
+  (tt, ss_cold, ss_hot, ff_hot), against 0.74 / 0.54 / 0.84 / 0.96 V before.
+- **I1's CMFB margin** (CMFB capacitors 2.4 to 6.1 pF): 67.1 / 71.4 / 68.6 / 60.3 degrees on the
+  block bench; on the sign-off cmfb bench 67.7 at tt and 69.2 at ss_hot, no operating point at
+  ss_cold and ff_hot (open).
+- **Two copies of sisfeed_in in one ripple deck found no Newton solution;** the ripple bench runs
+  one copy twice (clean and rippled supply). 0.17 / 0.019 / 0.020 / 0.004 uV in plain ngsim runs.
