@@ -228,12 +228,12 @@ N 2600 930 2600 970 {lab=VSS}
 C {lab_pin.sym} 2600 970 0 0 {name=l91 sig_type=std_logic lab=VSS}
 N 2600 900 2640 900 {lab=VSS}
 C {lab_pin.sym} 2640 900 0 1 {name=l92 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 200 1200 0 0 {name=CMPa model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 1200 0 0 {name=CMPa model=cap_cmim w=25e-6 l=25e-6 m=1 spiceprefix=X}
 N 200 1170 200 1130 {lab=OUTN}
 C {lab_pin.sym} 200 1130 0 0 {name=l93 sig_type=std_logic lab=OUTN}
 N 200 1230 200 1270 {lab=gpa}
 C {lab_pin.sym} 200 1270 0 0 {name=l94 sig_type=std_logic lab=gpa}
-C {sg13g2_pr/cap_cmim.sym} 540 1200 0 0 {name=CMNa model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 540 1200 0 0 {name=CMNa model=cap_cmim w=25e-6 l=25e-6 m=1 spiceprefix=X}
 N 540 1170 540 1130 {lab=OUTN}
 C {lab_pin.sym} 540 1130 0 0 {name=l95 sig_type=std_logic lab=OUTN}
 N 540 1230 540 1270 {lab=gna}
@@ -334,12 +334,12 @@ N 1920 1530 1920 1570 {lab=VSS}
 C {lab_pin.sym} 1920 1570 0 0 {name=l137 sig_type=std_logic lab=VSS}
 N 1920 1500 1960 1500 {lab=VSS}
 C {lab_pin.sym} 1960 1500 0 1 {name=l138 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 2240 1500 0 0 {name=CMPb model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2240 1500 0 0 {name=CMPb model=cap_cmim w=25e-6 l=25e-6 m=1 spiceprefix=X}
 N 2240 1470 2240 1430 {lab=OUTP}
 C {lab_pin.sym} 2240 1430 0 0 {name=l139 sig_type=std_logic lab=OUTP}
 N 2240 1530 2240 1570 {lab=gpb}
 C {lab_pin.sym} 2240 1570 0 0 {name=l140 sig_type=std_logic lab=gpb}
-C {sg13g2_pr/cap_cmim.sym} 2580 1500 0 0 {name=CMNb model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2580 1500 0 0 {name=CMNb model=cap_cmim w=25e-6 l=25e-6 m=1 spiceprefix=X}
 N 2580 1470 2580 1430 {lab=OUTP}
 C {lab_pin.sym} 2580 1430 0 0 {name=l141 sig_type=std_logic lab=OUTP}
 N 2580 1530 2580 1570 {lab=gnb}
@@ -463,8 +463,8 @@ T {MNCa: NMOS cascode, 11 uA; its source is the folding node} 1500 975 0 0 0.14 
 T {MSa: folding sink 20 uA (4 units): S5's ~9 uA plus the 11 uA branch} 1840 975 0 0 0.14 0.14 {}
 T {MPOa: PMOS output: 100 uA quiescent near weak inversion (gm ~2 mS); >3 mA at Vsg ~2 V} 2180 975 0 0 0.14 0.14 {}
 T {MNOa: NMOS output: 100 uA quiescent (gm ~1.8 mS); >3 mA sunk with gate driven up} 2520 975 0 0 0.14 0.14 {}
-T {CMPa: Miller 1.35 pF to the PMOS gate; with CMN 2.7 pF: f5 ~6 MHz at gt5 = 200 uS} 140 1275 0 0 0.14 0.14 {}
-T {CMNa: Miller 1.35 pF to the NMOS gate} 480 1275 0 0 0.14 0.14 {}
+T {CMPa: Miller 0.94 pF to the PMOS gate; with CMN Cm = 1.9 pF a side: w5 = (gt5/Cm) gm2 RL/(1 + gm2 RL) loaded by 500 Ohm (R5); 2.7 pF gave w5 4.4 MHz at tt, 2.3 MHz at ss_cold, pm_30db 44.5 deg there} 140 1275 0 0 0.14 0.14 {}
+T {CMNa: Miller 0.94 pF to the NMOS gate, as CMP} 480 1275 0 0 0.14 0.14 {}
 T {CPPa: wire load} 820 1275 0 0 0.14 0.14 {}
 T {CPNa: wire load} 1160 1275 0 0 0.14 0.14 {}
 T {CPFa: wire load of the folding node (lines to S5)} 1500 1275 0 0 0.14 0.14 {}
@@ -477,8 +477,8 @@ T {MNCb: NMOS cascode, 11 uA; its source is the folding node} 820 1575 0 0 0.14 
 T {MSb: folding sink 20 uA (4 units): S5's ~9 uA plus the 11 uA branch} 1160 1575 0 0 0.14 0.14 {}
 T {MPOb: PMOS output: 100 uA quiescent near weak inversion (gm ~2 mS); >3 mA at Vsg ~2 V} 1500 1575 0 0 0.14 0.14 {}
 T {MNOb: NMOS output: 100 uA quiescent (gm ~1.8 mS); >3 mA sunk with gate driven up} 1840 1575 0 0 0.14 0.14 {}
-T {CMPb: Miller 1.35 pF to the PMOS gate; with CMN 2.7 pF: f5 ~6 MHz at gt5 = 200 uS} 2180 1575 0 0 0.14 0.14 {}
-T {CMNb: Miller 1.35 pF to the NMOS gate} 2520 1575 0 0 0.14 0.14 {}
+T {CMPb: Miller 0.94 pF to the PMOS gate; with CMN Cm = 1.9 pF a side: w5 = (gt5/Cm) gm2 RL/(1 + gm2 RL) loaded by 500 Ohm (R5); 2.7 pF gave w5 4.4 MHz at tt, 2.3 MHz at ss_cold, pm_30db 44.5 deg there} 2180 1575 0 0 0.14 0.14 {}
+T {CMNb: Miller 0.94 pF to the NMOS gate, as CMP} 2520 1575 0 0 0.14 0.14 {}
 T {CPPb: wire load} 140 1875 0 0 0.14 0.14 {}
 T {CPNb: wire load} 480 1875 0 0 0.14 0.14 {}
 T {CPFb: wire load of the folding node (lines to S5)} 820 1875 0 0 0.14 0.14 {}

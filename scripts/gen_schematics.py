@@ -226,9 +226,10 @@ def out():
               why="PMOS output: 100 uA quiescent near weak inversion (gm ~2 mS); >3 mA at Vsg ~2 V")
         s.mos("n", f"MNO{x}", w="50u", l="0.5u", ng=10, d=vout, g=f"gn{x}", s="VSS", b="VSS",
               why="NMOS output: 100 uA quiescent (gm ~1.8 mS); >3 mA sunk with gate driven up")
-        s.cmim(f"CMP{x}", "30e-6", "30e-6", vout, f"gp{x}",
-               why="Miller 1.35 pF to the PMOS gate; with CMN 2.7 pF: f5 ~6 MHz at gt5 = 200 uS")
-        s.cmim(f"CMN{x}", "30e-6", "30e-6", vout, f"gn{x}", why="Miller 1.35 pF to the NMOS gate")
+        s.cmim(f"CMP{x}", "25e-6", "25e-6", vout, f"gp{x}",
+               why="Miller 0.94 pF to the PMOS gate; with CMN Cm = 1.9 pF a side: w5 = (gt5/Cm) gm2 RL/(1 + gm2 RL) "
+                   "loaded by 500 Ohm (R5); 2.7 pF gave w5 4.4 MHz at tt, 2.3 MHz at ss_cold, pm_30db 44.5 deg there")
+        s.cmim(f"CMN{x}", "25e-6", "25e-6", vout, f"gn{x}", why="Miller 0.94 pF to the NMOS gate, as CMP")
         s.cpara(f"CPP{x}", "10f", f"gp{x}", "VSS", why="wire load")
         s.cpara(f"CPN{x}", "10f", f"gn{x}", "VSS", why="wire load")
         s.cpara(f"CPF{x}", "20f", fin, "VSS", why="wire load of the folding node (lines to S5)")
