@@ -78,7 +78,7 @@ circuit), the bench or run that answers it, and its state. Figures are from the 
    * - F3
      - current-mode choppers break before they make
      - sisfeed_in: make-before-break demodulator phases (overlap 1.3 to 2.8 ns), break-before-make input chopper; block bench prints both
-     - fixed on the block bench at four corners; the whole amplifier still needs a 20 ns step (open)
+     - fixed on the block bench at four corners; the whole amplifier's chopping transients still stop at clock edges, uncapped and at 20 ns (gain at tt 2.93 us in the CI run); a second round of attempts and what the saved runs show in doc/failures.md (open)
    * - F4
      - CI took 64 minutes
      - benches budgeted (gain 0.6 ms, startup tramp + 250 us), only needed nodes saved
@@ -106,7 +106,7 @@ circuit), the bench or run that answers it, and its state. Figures are from the 
    * - R13
      - a DC-step gain is not the row's figure
      - benches/gain.sp: 1 kHz sine, chop-period means, fit over half a period
-     - built; 30.012 dB at tt and ss_cold with the 20 ns step
+     - built; 30.012 dB at tt and ss_cold with the 20 ns step in earlier runs; the CI run's gain at tt stopped at a clock edge (F3)
    * - R14
      - run budget counted runs, not chopping time
      - CPU time per run written to cpu.txt; per-bench table in doc/failures.md

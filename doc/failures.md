@@ -145,6 +145,24 @@ bench, corner and view (schematic, model or extracted layout) that gave them.
   demodulator phases; a 100 ns clock delay moved the stop to the fifth edge. A step held to 20 ns
   lets gain and power run (power 2.4198 mW at 5 ns, 2.4197 at 20 ns, 2.4197 at 100 ns: the figure
   does not move). Fix for now: the chopping decks hold the step to 20 ns. Open: the cause.
+- **The same stop, second round of attempts** (benches/gain.sp at tt, run_low.sp of a
+  `signoff sim gain` run rerun by hand for 6 to 100 us, one option at a time; all stopped): with
+  the 20 ns step the gain run at tt now stops at 2.93 us (the CI run did too), and a run with
+  TSTEP 1 ns and the 20 ns cap stopped at 594.7 us of 600. Uncapped, trapezoidal at xmu 0.2,
+  gear, cshunt 0.1 fF, rshunt 1 TOhm, gmin 1e-10, itl4 40 and 200, vntol 0.1 mV with abstol 1 nA,
+  minbreak 1 ps, a 10 Ohm and a 1 kOhm source, a 0.3 ns clock delay and a 500 kHz clock each
+  stopped at a clock edge (a different edge for the delay and the 500 kHz clock). A clock from a
+  behavioural source (the same 5 ns edges, no breakpoints) stopped at 0.93 us, in the high phase.
+  What the saved runs show: (1) with trapezoidal integration the switches' internal nodes ring
+  from step to step after the first edge (XSG1's internal source +-3.9 mV, pd1 +-1.2 mV, never
+  decaying); gear removes the ringing but stops at the same edge. (2) A run restarted from the
+  settled node voltages at the stop (.ic, sources shifted in phase) stopped at the same absolute
+  time, so the stop does not come from the state reached there. (3) Every failure ends with the
+  step cut by 8 down to ngspice's minimum: after a Newton attempt fails, ngspice's transient loop
+  (src/spicelib/analysis/dctran.c) retries a shorter step from the failed iterate, not from the
+  last accepted solution, so once one attempt diverges at an edge no shorter step recovers; the
+  "trouble with node vip" names vip because it is the first node that is not a source's.
+  Open: which device's evaluation makes the first attempt diverge at a clock edge.
 - **Overload and the 1 ms start-up stop even at 20 ns** (14.9 us into the 150 mV hold; 494 us into
   the 1 ms ramp, tt). Open.
 - **The ramped seed of the operating point stops in about half the cases** (gain tt CLK low, cmfb
@@ -156,10 +174,22 @@ bench, corner and view (schematic, model or extracted layout) that gave them.
   tt samples 1 and 2) and offset and psrr give no passing sample. Attempt 1: units of 4x area
   (20u/4u, MN2 80u/4u): the bias cell's bench at tt was unchanged (5.14 uA, VCM 1.4806 V, start-up
   1.5 us), but the loop and power benches at tt then found no operating point by any seeding
-  route; reverted. Open.
+  route; reverted. Attempt 2: the kit's mismatch on the unchanged cell measured alone (20 seeds at
+  tt, 10 at ss_cold, each sink loaded to 1.0 V and 2.2 V, or 0.5 V at ss_cold): sigma of
+  sink/reference 2.5 % at tt and 3.7 % at ss_cold (the cascodes make the port voltage irrelevant,
+  within 0.1 %); 9 of 20 tt seeds and all 10 ss_cold seeds leave 5 %. Units 25u/5u (125 um2, W/L
+  kept, MN2 100u/5u) for about 1.0 % and 1.5 %: pm_30db at ss_cold 58.8 degrees, loop_gain 151.1
+  dB and power 2.545 mW at tt were measured, but at tt the loop and gain benches found no operating
+  point (Newton failed, the ramped run stopped with 'timestep too small'); reverted. Open.
 - **pm_30db at ss_cold is 44.5 degrees** (lowest gain margin below crossover 4.9 dB) from a
   Newton-converged operating point; the fallback state had given 70.6 degrees at tt, the
-  converged one gives 57.1. Open.
+  converged one gives 57.1. Cause: the output stage's w5 was 4.35 MHz at tt and 2.31 MHz at
+  ss_cold (|T| f / beta at 1 MHz) against the 6 MHz planned: the 500 Ohm load halves the stage's
+  gain (gm2 RL/(1 + gm2 RL) about 0.5), and the bias current halves at ss_cold (2.5 uA), so the
+  crossover (68.7 kHz) fell onto the feedforward corners. Fix: Miller capacitors 25 um square
+  (0.94 pF each, Cm 1.9 pF a side, from 2.7): pm_30db at ss_cold 57.9 degrees (7.7 dB lowest
+  gain margin), loop_gain 150.1 dB (signoff sim loop, ss_cold, schematic); 22 um gave 64.3
+  degrees.
 
 ## sisfeed_in, chopper phases (benches/blocks/sisfeed_in_tb.sp, schematic)
 - **Demodulators made before they break, the input chopper breaks before it makes:** a NAND
