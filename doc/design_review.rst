@@ -86,7 +86,7 @@ circuit), the bench or run that answers it, and its state. Figures are from the 
    * - F5
      - pm_cmfb 45.8 at tt, 35.7 at ff_hot
      - I1's CMFB capacitors 6.1 pF; benches/cmfb.sp
-     - 67.7 at tt, 69.2 at ss_hot; ss_cold and ff_hot without an operating point (pending)
+     - met at all four corners in a clean-clone CI run: 67.2 tt, 70.9 ss_cold, 69.2 ss_hot, 61.1 ff_hot degrees
    * - F6
      - schematics written by generators
      - redraw by hand in xschem
