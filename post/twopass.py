@@ -13,7 +13,9 @@ and names its clock source Vclk. For each CLK state:
      ngspice's plain Newton iteration (optran 1 0 0: no gmin or source stepping);
   2. where Newton fails, a settled transient of the same corner, sample and state seeds it: in
      the same run, ngspice's pseudo-transient with the supplies ramped over 20 us and 300 us
-     long (optran ... 100n 300u 20u); or, where that stops, settle_STATE, a 300 us transient that
+     long (optran ... 100n 300u 20u); where that stops, fresh ramped runs with other steps
+     (rampN_STATE, RAMPS), since the ramp after a failed Newton starts from its NaN node
+     voltages; or, where those stop too, settle_STATE, a 300 us transient that
      starts at the other state's converged operating point and switches CLK to this state (the
      other state is converged for this where the deck does not need it); or, in a mismatch sample
      where every state's settling run stops, nominal_STATE, a 300 us transient from the same
@@ -24,7 +26,9 @@ and names its clock source Vclk. For each CLK state:
   4. run_STATE: the deck itself with that nodeset (a frozen deck's Vclk held at the state; a
      chopping deck's clock as it is, so its transient starts from the converged operating point
      of CLK's state at t = 0). The control variable clkstate names the state for the deck's
-     output files (wrdata loop_v_{$clkstate}.txt).
+     output files (wrdata loop_v_{$clkstate}.txt). Where it stops with 'timestep too small', it
+     runs again with its transients' step cap lowered (run_STATE_capN, STEP_CAPS), and prints
+     the cap it finished with as run_STATE_cap.
 Any ngspice error, 'timestep too small', or a final log that shows the transient fallback fails
 the run. Then the figures that the deck printed are passed on, and POST (the bench's own post
 script) runs on the folder; its figures are printed even where the health has failed the run. Each ngspice run's CPU time is written to cpu.txt.
@@ -44,6 +48,17 @@ from post import common, health, measure, opnodes  # noqa: E402
 STATES = ("high", "low")
 ROUTES = ("newton", "ramp", "settle", "nominal")  # printed as op_STATE_route, by index
 RAMP_AFTER_NEWTON = "optran 1 0 0 100n 300u 20u"
+# Fresh ramped runs (no Newton before them), tried in turn where Newton and the ramp after it
+# stopped: a failed Newton run leaves NaN node voltages, which the ramp after it in the same run
+# starts from, and a ramp's stop depends on its step sequence (doc/failures.md).
+RAMPS = ("optran 0 0 0 80n 300u 20u", "optran 0 0 0 50n 300u 20u", "optran 0 0 0 125n 300u 20u")
+# Step caps of a final run's transient, as fractions of the deck's own, tried in turn where a run
+# stops with 'timestep too small': the stop comes from one step's Newton attempt ending in NaN,
+# from which ngspice's compiled (OSDI) devices do not recover, and depends on the step sequence,
+# not on the state (doc/failures.md). The figures do not move with the cap (5, 20 and 100 ns).
+STEP_CAPS = (1.0, 0.97, 0.94, 0.91, 0.88, 0.85)
+TRAN = re.compile(r"(?i)^(\s*\.?tran\s+\S+\s+\S+\s+\S+\s+)(\S+)(.*)$")
+SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 SETTLE = "tran 10u 300u 0 100n"
 FAILED = re.compile(r"(?im)^\s*(error\b.*|.*timestep too small.*|.*simulation\(s\) aborted.*|.*fatal error.*)$")
 ANALYSIS = re.compile(r"(?i)\s*\.(tran|ac|noise|op|dc|meas\w*|save|print|plot|probe|control|endc|options?|ic|nodeset)\b")
@@ -216,8 +231,9 @@ def op_control(probe, file, before=()):
 
 
 def first_try(place, start, circuit, probe, state, key=None):
-    """Newton, else the ramped settling run and Newton from its nodeset: (values, route), or None
-    where the settling run stopped. Files are named by key (the state unless given)."""
+    """Newton, else a ramped settling run and Newton from its nodeset: (values, route), or None
+    where every ramped run stopped or gave no converging seed. Files are named by key (the state
+    unless given)."""
     key = key or state
     lines = start + static_sources(clocked(circuit, state, keep_pulse=False))
     try:
@@ -227,15 +243,30 @@ def first_try(place, start, circuit, probe, state, key=None):
                         allow_fallback=True)
     except SimulationError as error:
         print(f"note: {key}: Newton failed and the ramped settling run stopped: {error}", file=sys.stderr)
-        return None
-    if not fallback(text):
+        text = None
+    if text is not None and not fallback(text):
         values = health.read_print(place / f"op_{key}.txt")
         (place / f"nodeset_{key}.inc").write_text(f"* The {key} operating point, as a nodeset\n" +
                                                   "\n".join(opnodes.nodeset_lines(values)) + "\n")
         return values, "newton"
-    print(f"note: {key}: Newton failed; seeding from the ramped settling run", file=sys.stderr)
-    (place / f"op_{key}.txt").rename(place / f"settled_{key}.txt")
-    return seeded(place, lines, probe, key, "ramp"), "ramp"
+    if text is not None:
+        print(f"note: {key}: Newton failed; seeding from the ramped settling run", file=sys.stderr)
+        (place / f"op_{key}.txt").rename(place / f"settled_{key}.txt")
+        try:
+            return seeded(place, lines, probe, key, "ramp"), "ramp"
+        except SimulationError as error:
+            print(f"note: {key}: Newton from the ramped run's end failed: {error}", file=sys.stderr)
+    for index, ramp in enumerate(RAMPS, 1):
+        try:
+            simulate(place, f"ramp{index}_{key}", lines + op_control(probe, f"settled_{key}.txt", [ramp]),
+                     allow_fallback=True)
+            values = seeded(place, lines, probe, key, "ramp")
+        except SimulationError as error:
+            print(f"note: {key}: the fresh ramped run '{ramp}' or Newton from its end failed: {error}", file=sys.stderr)
+            continue
+        print(f"note: {key}: seeded from the fresh ramped run '{ramp}'", file=sys.stderr)
+        return values, "ramp"
+    return None
 
 
 def settle_from(place, start, circuit, probe, state, source, source_state, route):
@@ -321,6 +352,48 @@ def final_lines(body, state, nodeset):
     return ([f".include {nodeset}"] if nodeset else []) + out
 
 
+def seconds(word):
+    """A time such as 20n or 1e-8 in seconds."""
+    match = re.fullmatch(r"(?i)([-+0-9.eE]+)([fpnum]?)s?", word)
+    if not match:
+        raise measure.MeasureError(f"a transient's step cap '{word}' is not a plain time")
+    try:
+        return float(match[1]) * SI.get(match[2].lower(), 1.0)
+    except ValueError:
+        raise measure.MeasureError(f"a transient's step cap '{word}' is not a plain time") from None
+
+
+def capped(lines, factor):
+    """The lines with every transient's step cap (its fourth field) times the factor; a deck
+    whose transients name no cap is left as it is."""
+    out = []
+    for line in lines:
+        tran = TRAN.match(line)
+        if tran and factor != 1.0 and not tran[2].lower().startswith("uic"):
+            line = f"{tran[1]}{seconds(tran[2]) * factor:.6g}{tran[3]}"
+        out.append(line)
+    return out
+
+
+def final_run(place, state, lines):
+    """The deck's own run; where it stops with 'timestep too small', again with the step cap
+    lowered (STEP_CAPS), as run_STATE_capN. Any other failure, or the last cap's, fails."""
+    has_cap = any(TRAN.match(line) and not TRAN.match(line)[2].lower().startswith("uic") for line in lines)
+    caps = STEP_CAPS if has_cap else STEP_CAPS[:1]
+    for index, factor in enumerate(caps):
+        name = f"run_{state}" if index == 0 else f"run_{state}_cap{index}"
+        try:
+            text = simulate(place, name, capped(lines, factor))
+        except SimulationError as error:
+            if "timestep too small" not in str(error).lower() or index == len(caps) - 1:
+                raise
+            print(f"note: {name}: {error}; again with the step cap at {caps[index + 1]:g} of the deck's", file=sys.stderr)
+            continue
+        print(f"run_{state}_cap = {factor:g}")
+        return text
+    raise AssertionError("unreachable")
+
+
 def run(place, deck, post):
     try:
         header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
@@ -345,7 +418,7 @@ def run(place, deck, post):
         for text in failed:
             print(f"note: {text}", file=sys.stderr)
         bad += failed
-        text = simulate(place, f"run_{state}", start + final_lines(body, state, nodeset))
+        text = final_run(place, state, start + final_lines(body, state, nodeset))
         for name, value in FIGURE.findall(text):
             print(f"{name} = {value}")
     sys.stdout.flush()

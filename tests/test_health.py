@@ -196,3 +196,21 @@ def test_nominal_header_drops_only_the_mismatch_sections(tmp_path):
         "* tt sample 1\n.lib /kit/cornerMOShv.lib mos_tt\n.lib /kit/cornerRES.lib res_typ\n.lib /kit/cornerDIO.lib dio_tt\n.option seed=1\n")
     header.write_text("* tt\n.lib /kit/cornerMOShv.lib mos_tt\n")
     assert twopass.nominal_start(tmp_path, start, str(header)) is None
+
+
+def test_step_cap_scaled_in_both_forms_and_garbled_fails():
+    lines = ["tran 1u 0.6m 0 20n", ".tran 1u 59u 0 1e-8", ".tran 1u {tramp+250u} 0 20n uic", "Vclk clks 0 0"]
+    out = twopass.capped(lines, 0.9)
+    assert out[0] == "tran 1u 0.6m 0 1.8e-08"
+    assert out[1] == ".tran 1u 59u 0 9e-09"
+    assert out[2] == ".tran 1u {tramp+250u} 0 1.8e-08 uic"
+    assert out[3] == "Vclk clks 0 0"
+    assert twopass.capped(lines, 1.0) == lines
+    assert twopass.capped([".tran 1u 2u 0 uic"], 0.9) == [".tran 1u 2u 0 uic"]
+    assert twopass.seconds("20n") == pytest.approx(2e-8, rel=1e-12)
+    assert twopass.seconds("0.5u") == pytest.approx(5e-7, rel=1e-12)
+    for word in ("{tmax}", "20x", "n"):
+        with pytest.raises(MeasureError, match="not a plain time"):
+            twopass.seconds(word)
+    with pytest.raises(MeasureError, match="not a plain time"):
+        twopass.capped(["tran 1u 2u 0 {tmax}"], 0.9)
