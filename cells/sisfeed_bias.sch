@@ -36,7 +36,7 @@ C {opin.sym} -300 660 0 0 {name=p15 lab=IBB5}
 N -300 660 -240 660 {lab=IBB5}
 C {opin.sym} -300 700 0 0 {name=p16 lab=VCM}
 N -300 700 -240 700 {lab=VCM}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 300 0 0 {name=MN1 l=2u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 300 0 0 {name=MN1 l=5u w=25u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 220 270 220 230 {lab=n1}
 C {lab_pin.sym} 220 230 0 0 {name=l1 sig_type=std_logic lab=n1}
 N 180 300 140 300 {lab=gn}
@@ -54,7 +54,7 @@ N 560 330 560 370 {lab=n1}
 C {lab_pin.sym} 560 370 0 0 {name=l7 sig_type=std_logic lab=n1}
 N 560 300 600 300 {lab=VSS}
 C {lab_pin.sym} 600 300 0 1 {name=l8 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 880 300 0 0 {name=MN2 l=2u w=40u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 880 300 0 0 {name=MN2 l=5u w=100u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 900 270 900 230 {lab=n2}
 C {lab_pin.sym} 900 230 0 0 {name=l9 sig_type=std_logic lab=n2}
 N 860 300 820 300 {lab=gn}
@@ -127,7 +127,7 @@ N 900 570 900 530 {lab=VDD}
 C {lab_pin.sym} 900 530 0 0 {name=l39 sig_type=std_logic lab=VDD}
 N 900 600 940 600 {lab=VDD}
 C {lab_pin.sym} 940 600 0 1 {name=l40 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1220 600 0 0 {name=MS2 l=2u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1220 600 0 0 {name=MS2 l=5u w=25u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 1240 570 1240 530 {lab=x}
 C {lab_pin.sym} 1240 530 0 0 {name=l41 sig_type=std_logic lab=x}
 N 1200 600 1160 600 {lab=gn}
@@ -182,7 +182,7 @@ N 540 870 540 830 {lab=VCM}
 C {lab_pin.sym} 540 830 0 0 {name=l63 sig_type=std_logic lab=VCM}
 N 540 930 540 970 {lab=VSS}
 C {lab_pin.sym} 540 970 0 0 {name=l64 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 880 900 0 0 {name=MO1 l=2u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 880 900 0 0 {name=MO1 l=5u w=25u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 900 870 900 830 {lab=o1}
 C {lab_pin.sym} 900 830 0 0 {name=l65 sig_type=std_logic lab=o1}
 N 860 900 820 900 {lab=gn}
@@ -200,7 +200,7 @@ N 1240 930 1240 970 {lab=o1}
 C {lab_pin.sym} 1240 970 0 0 {name=l71 sig_type=std_logic lab=o1}
 N 1240 900 1280 900 {lab=VSS}
 C {lab_pin.sym} 1280 900 0 1 {name=l72 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1560 900 0 0 {name=MO2 l=2u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1560 900 0 0 {name=MO2 l=5u w=25u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 1580 870 1580 830 {lab=o2}
 C {lab_pin.sym} 1580 830 0 0 {name=l73 sig_type=std_logic lab=o2}
 N 1540 900 1500 900 {lab=gn}
@@ -218,7 +218,7 @@ N 1920 930 1920 970 {lab=o2}
 C {lab_pin.sym} 1920 970 0 0 {name=l79 sig_type=std_logic lab=o2}
 N 1920 900 1960 900 {lab=VSS}
 C {lab_pin.sym} 1960 900 0 1 {name=l80 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2240 900 0 0 {name=MO3 l=2u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2240 900 0 0 {name=MO3 l=5u w=25u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 2260 870 2260 830 {lab=o3}
 C {lab_pin.sym} 2260 830 0 0 {name=l81 sig_type=std_logic lab=o3}
 N 2220 900 2180 900 {lab=gn}
@@ -236,7 +236,7 @@ N 2600 930 2600 970 {lab=o3}
 C {lab_pin.sym} 2600 970 0 0 {name=l87 sig_type=std_logic lab=o3}
 N 2600 900 2640 900 {lab=VSS}
 C {lab_pin.sym} 2640 900 0 1 {name=l88 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 1200 0 0 {name=MO4 l=2u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 1200 0 0 {name=MO4 l=5u w=25u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 220 1170 220 1130 {lab=o4}
 C {lab_pin.sym} 220 1130 0 0 {name=l89 sig_type=std_logic lab=o4}
 N 180 1200 140 1200 {lab=gn}
@@ -254,7 +254,7 @@ N 560 1230 560 1270 {lab=o4}
 C {lab_pin.sym} 560 1270 0 0 {name=l95 sig_type=std_logic lab=o4}
 N 560 1200 600 1200 {lab=VSS}
 C {lab_pin.sym} 600 1200 0 1 {name=l96 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 880 1200 0 0 {name=MO5 l=2u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 880 1200 0 0 {name=MO5 l=5u w=25u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 900 1170 900 1130 {lab=o5}
 C {lab_pin.sym} 900 1130 0 0 {name=l97 sig_type=std_logic lab=o5}
 N 860 1200 820 1200 {lab=gn}
@@ -272,7 +272,7 @@ N 1240 1230 1240 1270 {lab=o5}
 C {lab_pin.sym} 1240 1270 0 0 {name=l103 sig_type=std_logic lab=o5}
 N 1240 1200 1280 1200 {lab=VSS}
 C {lab_pin.sym} 1280 1200 0 1 {name=l104 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1560 1200 0 0 {name=MO6 l=2u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1560 1200 0 0 {name=MO6 l=5u w=25u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 1580 1170 1580 1130 {lab=o6}
 C {lab_pin.sym} 1580 1130 0 0 {name=l105 sig_type=std_logic lab=o6}
 N 1540 1200 1500 1200 {lab=gn}
@@ -290,7 +290,7 @@ N 1920 1230 1920 1270 {lab=o6}
 C {lab_pin.sym} 1920 1270 0 0 {name=l111 sig_type=std_logic lab=o6}
 N 1920 1200 1960 1200 {lab=VSS}
 C {lab_pin.sym} 1960 1200 0 1 {name=l112 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2240 1200 0 0 {name=MO7 l=2u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2240 1200 0 0 {name=MO7 l=5u w=25u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 2260 1170 2260 1130 {lab=o7}
 C {lab_pin.sym} 2260 1130 0 0 {name=l113 sig_type=std_logic lab=o7}
 N 2220 1200 2180 1200 {lab=gn}
@@ -308,7 +308,7 @@ N 2600 1230 2600 1270 {lab=o7}
 C {lab_pin.sym} 2600 1270 0 0 {name=l119 sig_type=std_logic lab=o7}
 N 2600 1200 2640 1200 {lab=VSS}
 C {lab_pin.sym} 2640 1200 0 1 {name=l120 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 1500 0 0 {name=MO8 l=2u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 1500 0 0 {name=MO8 l=5u w=25u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 220 1470 220 1430 {lab=o8}
 C {lab_pin.sym} 220 1430 0 0 {name=l121 sig_type=std_logic lab=o8}
 N 180 1500 140 1500 {lab=gn}
@@ -326,7 +326,7 @@ N 560 1530 560 1570 {lab=o8}
 C {lab_pin.sym} 560 1570 0 0 {name=l127 sig_type=std_logic lab=o8}
 N 560 1500 600 1500 {lab=VSS}
 C {lab_pin.sym} 600 1500 0 1 {name=l128 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 880 1500 0 0 {name=MO9 l=2u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 880 1500 0 0 {name=MO9 l=5u w=25u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 900 1470 900 1430 {lab=o9}
 C {lab_pin.sym} 900 1430 0 0 {name=l129 sig_type=std_logic lab=o9}
 N 860 1500 820 1500 {lab=gn}
@@ -344,7 +344,7 @@ N 1240 1530 1240 1570 {lab=o9}
 C {lab_pin.sym} 1240 1570 0 0 {name=l135 sig_type=std_logic lab=o9}
 N 1240 1500 1280 1500 {lab=VSS}
 C {lab_pin.sym} 1280 1500 0 1 {name=l136 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1560 1500 0 0 {name=MO10 l=2u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1560 1500 0 0 {name=MO10 l=5u w=25u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 1580 1470 1580 1430 {lab=o10}
 C {lab_pin.sym} 1580 1430 0 0 {name=l137 sig_type=std_logic lab=o10}
 N 1540 1500 1500 1500 {lab=gn}
@@ -362,7 +362,7 @@ N 1920 1530 1920 1570 {lab=o10}
 C {lab_pin.sym} 1920 1570 0 0 {name=l143 sig_type=std_logic lab=o10}
 N 1920 1500 1960 1500 {lab=VSS}
 C {lab_pin.sym} 1960 1500 0 1 {name=l144 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2240 1500 0 0 {name=MO11 l=2u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2240 1500 0 0 {name=MO11 l=5u w=25u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 2260 1470 2260 1430 {lab=o11}
 C {lab_pin.sym} 2260 1430 0 0 {name=l145 sig_type=std_logic lab=o11}
 N 2220 1500 2180 1500 {lab=gn}
@@ -380,7 +380,7 @@ N 2600 1530 2600 1570 {lab=o11}
 C {lab_pin.sym} 2600 1570 0 0 {name=l151 sig_type=std_logic lab=o11}
 N 2600 1500 2640 1500 {lab=VSS}
 C {lab_pin.sym} 2640 1500 0 1 {name=l152 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 1800 0 0 {name=MO12 l=2u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 1800 0 0 {name=MO12 l=5u w=25u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 220 1770 220 1730 {lab=o12}
 C {lab_pin.sym} 220 1730 0 0 {name=l153 sig_type=std_logic lab=o12}
 N 180 1800 140 1800 {lab=gn}
@@ -398,7 +398,7 @@ N 560 1830 560 1870 {lab=o12}
 C {lab_pin.sym} 560 1870 0 0 {name=l159 sig_type=std_logic lab=o12}
 N 560 1800 600 1800 {lab=VSS}
 C {lab_pin.sym} 600 1800 0 1 {name=l160 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 880 1800 0 0 {name=MO13 l=2u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 880 1800 0 0 {name=MO13 l=5u w=25u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 900 1770 900 1730 {lab=o13}
 C {lab_pin.sym} 900 1730 0 0 {name=l161 sig_type=std_logic lab=o13}
 N 860 1800 820 1800 {lab=gn}
@@ -444,7 +444,7 @@ C {lab_pin.sym} -240 660 0 1 {name=l187 sig_type=std_logic lab=IBB5}
 C {lab_pin.sym} -240 700 0 1 {name=l188 sig_type=std_logic lab=VCM}
 T {sisfeed_bias: constant-gm beta multiplier on rhigh, start-up, 13 cascoded 5 uA sinks, VCM from the bias current} -300 -200 0 0 0.3 0.3 {}
 T {Generated by scripts/gen_schematics.py; edit the generator, not this file.} -300 -140 0 0 0.2 0.2 {}
-T {MN1: beta-multiplier unit, 5 uA, 10u/2u: moderate inversion, matches the sinks} 140 375 0 0 0.14 0.14 {}
+T {MN1: beta-multiplier unit, 5 uA, 25u/5u: moderate inversion, matches the sinks} 140 375 0 0 0.14 0.14 {}
 T {MN1C: cascode of MN1 (wide-swing: gate of MN1 at its drain), holds MN1 like the sinks} 480 375 0 0 0.14 0.14 {}
 T {MN2: K = 4 units: I = 1/(2 uCox (W/L) R^2), gm(MN1) = 1/R} 820 375 0 0 0.14 0.14 {}
 T {MN2C: cascode of MN2, 4 units, fixes MN2's drain against VDD} 1160 375 0 0 0.14 0.14 {}

@@ -113,15 +113,18 @@ def bias():
     for p in BIAS_PORTS:
         s.port(p, "opin")
     s.port("VCM", "opin")
-    unit = dict(w="10u", l="2u", ng=2)       # NMOS mirror unit: 5 uA, Vov ~0.15 V, L=2u for VA
+    # NMOS mirror unit: 5 uA, W/L = 5 (moderate inversion, Vov ~0.15 V). 25u/5u (125 um2): each of the
+    # 13 sinks matches MN1 to about 1.0 % sigma at tt and 1.5 % at ss_cold under the kit's mismatch
+    # (10u/2u gave 2.5 % and 3.7 %: the worst of 13 left the 5 % health bound); drain at ~0.4 V.
+    unit = dict(w="25u", l="5u", ng=5)
     cas = dict(w="10u", l="1u", ng=2)        # NMOS cascode
     pm = dict(w="8u", l="6u", ng=2)          # PMOS mirror unit: long for VA (supply rejection)
     # core: I = 2 (1 - 1/sqrt(K))^2 / (uCox W/L R^2), K = 4
     s.mos("n", "MN1", **unit, d="n1", g="gn", s="VSS", b="VSS",
-          why="beta-multiplier unit, 5 uA, 10u/2u: moderate inversion, matches the sinks")
+          why="beta-multiplier unit, 5 uA, 25u/5u: moderate inversion, matches the sinks")
     s.mos("n", "MN1C", **cas, d="gn", g="cn", s="n1", b="VSS",
           why="cascode of MN1 (wide-swing: gate of MN1 at its drain), holds MN1 like the sinks")
-    s.mos("n", "MN2", w="40u", l="2u", ng=8, d="n2", g="gn", s="sr", b="VSS",
+    s.mos("n", "MN2", w="100u", l="5u", ng=20, d="n2", g="gn", s="sr", b="VSS",
           why="K = 4 units: I = 1/(2 uCox (W/L) R^2), gm(MN1) = 1/R")
     s.mos("n", "MN2C", w="40u", l="1u", ng=8, d="dp", g="cn", s="n2", b="VSS",
           why="cascode of MN2, 4 units, fixes MN2's drain against VDD")
