@@ -387,7 +387,12 @@ def final_run(place, state, lines):
         except SimulationError as error:
             if "timestep too small" not in str(error).lower() or index == len(caps) - 1:
                 raise
-            print(f"note: {name}: {error}; again with the step cap at {caps[index + 1]:g} of the deck's", file=sys.stderr)
+            # ngspice's own message stays in the attempt's log and in retries.txt: the figures
+            # come from the attempt that finished, whose log holds no error.
+            with open(place / "retries.txt", "a") as record:
+                record.write(f"{name}: {error}\n")
+            print(f"note: {name} stopped at a step that gave no solution (retries.txt, {name}.log); "
+                  f"run again with the step cap at {caps[index + 1]:g} of the deck's", file=sys.stderr)
             continue
         print(f"run_{state}_cap = {factor:g}")
         return text

@@ -163,6 +163,35 @@ bench, corner and view (schematic, model or extracted layout) that gave them.
   last accepted solution, so once one attempt diverges at an edge no shorter step recovers; the
   "trouble with node vip" names vip because it is the first node that is not a source's.
   Open: which device's evaluation makes the first attempt diverge at a clock edge.
+- **Cause of the stop found: a NaN iterate that ngspice's compiled devices never leave**
+  (benches/gain.sp at tt, run_low.sp of a `signoff sim gain` run rerun by hand, schematic). The
+  run stops at 286.135 us, 2.2 ns into a falling clock edge. `show all` after the stop prints
+  every device's currents and voltages as NaN, so the "trouble with node vip" is the first node
+  whose value is NaN. ngspice loads the kit's compiled models (PSP 103 and r3_cmc, through OSDI,
+  src/osdi/osdiload.c) at the last iterate in every mode, also in the retry after a failed step,
+  where its built-in devices restart from their accepted states (MODEINITPRED); and neither
+  Verilog-A model limits its voltages ($limit). So once one Newton attempt gives a NaN, every
+  shorter retry starts from NaN and the step is cut to the minimum. The stop depends on the step
+  sequence, not on the state:
+  - itl4 at 3, 5 and 10 stopped at the same 286.135 us (the NaN comes within three iterations);
+  - the same run paused at 286.131 us and resumed passed that edge, and a restart from the node
+    voltages at 285.64 us (.ic, sources shifted in phase) passed it too;
+  - a step cap of 19 ns instead of 20 ns ran all 600 us (30.012 dB, phase -180 degrees);
+    18 ns stopped at 25.4 us, pivrel 0.01 at 38.1 us, trtol 1 at 67.4 us;
+  - KLU could not take the nodesets: a node between two rsil resistors has no diagonal entry
+    for KLU, and without those nodesets its own operating point fell back to 'Transient op'.
+  The ramped seed stops for the same reason. A ramp run in the same ngspice run after a failed
+  Newton starts from Newton's NaN node voltages. A fresh ramp stops or finishes depending on its
+  step: loop bench, tt, CLK high: 100 ns stopped, 80 and 50 ns finished.
+  Fix in post/twopass.py:
+  - where Newton and its ramp stop, fresh ramped runs with 80, 50 and 125 ns steps are tried in
+    turn, and so is Newton from each one's end;
+  - a final run that stops with 'timestep too small' runs again with its step cap at 0.97,
+    0.94, 0.91, 0.88 and 0.85 of the deck's, and prints the cap it finished with.
+  With this, the loop bench found its operating points at tt and ss_hot, where it had found
+  none: loop_gain 165.45 and 158.08 dB, pm_30db 66.87 and 63.51 degrees, and pm_0db at ss_hot
+  77.90 degrees (signoff sim, schematic). Still open: which device's evaluation gives the first
+  NaN.
 - **Overload and the 1 ms start-up stop even at 20 ns** (14.9 us into the 150 mV hold; 494 us into
   the 1 ms ramp, tt). Open.
 - **The ramped seed of the operating point stops in about half the cases** (gain tt CLK low, cmfb
