@@ -28,7 +28,7 @@ and names its clock source Vclk. For each CLK state:
      of CLK's state at t = 0). The control variable clkstate names the state for the deck's
      output files (wrdata loop_v_{$clkstate}.txt). Where it stops with 'timestep too small', it
      runs again with its transients' step cap lowered (run_STATE_capN, STEP_CAPS), and prints
-     the cap it finished with as run_STATE_cap.
+     the cap it finished with as run_STATE_cap; each stopped attempt's message is in retries.txt.
 Any ngspice error, 'timestep too small', or a final log that shows the transient fallback fails
 the run. Then the figures that the deck printed are passed on, and POST (the bench's own post
 script) runs on the folder; its figures are printed even where the health has failed the run. Each ngspice run's CPU time is written to cpu.txt.
