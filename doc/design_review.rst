@@ -70,7 +70,7 @@ circuit), the bench or run that answers it, and its state. Figures are from the 
    * - F1
      - 'Transient op' kept as the operating point of every .ac and .noise bench
      - post/twopass.py: per CLK state Newton, or Newton from a settled transient's nodeset; a final log with 'Transient op' fails the run
-     - built; loop, loop0, noise, cmfb, psrr converged by Newton at tt and ss_cold (signoff sim); other corners pending
+     - built; with fresh ramped seeding runs (doc/failures.md) the loop and loop0 benches converged at all four corners and the offset bench at tt samples 1 and 2 (signoff sim, schematic); offset, psrr and startup at the other corners and samples are not yet run outside CI
    * - F2
      - Newton fails from the default start; bisection unfinished
      - scratch bisection at four corners (doc/failures.md): DC loop gain beyond double precision, and the static clock buffer's leakage-only nodes
@@ -78,7 +78,7 @@ circuit), the bench or run that answers it, and its state. Figures are from the 
    * - F3
      - current-mode choppers break before they make
      - sisfeed_in: make-before-break demodulator phases (overlap 1.3 to 2.8 ns), break-before-make input chopper; block bench prints both
-     - fixed on the block bench at four corners; the whole amplifier's chopping transients still stop at clock edges, uncapped and at 20 ns (gain at tt 2.93 us in the CI run); a second round of attempts and what the saved runs show in doc/failures.md (open)
+     - fixed on the block bench at four corners. The whole amplifier's chopping transients stop at some clock edges: one Newton attempt gives a NaN, and ngspice's compiled devices restart from it (doc/failures.md). A stopped run runs again with a lower step cap, and gain finished at all four corners (30.012 dB). Overload and the 1 ms start-up still stop (open)
    * - F4
      - CI took 64 minutes
      - benches budgeted (gain 0.6 ms, startup tramp + 250 us), only needed nodes saved
@@ -98,15 +98,15 @@ circuit), the bench or run that answers it, and its state. Figures are from the 
    * - R11
      - no working seed for a static clock
      - post/twopass.py routes: ramp, settle from the other state, mismatch-free state
-     - built; the ramp stops in about half the cases, the other routes converged in the runs made; one tt run failed every route (pending)
+     - built; the ramp after a failed Newton started from its NaN node voltages. Fresh ramped runs at 80, 50 and 125 ns steps followed, and every bench run at each corner found its operating point (signoff sim, schematic)
    * - R12
      - both CLK states need their own operating point, and their health
      - post/twopass.py per state; post/health.py bounds bias, common mode, knees, supply current
-     - built; mismatch samples fail the bias bound (pending)
+     - built; with the 25u/5u bias mirrors the worst sink of tt samples 1 and 2 is 1.42 % and 1.05 % off its reference (bound 5 %); the other corners are not yet run outside CI
    * - R13
      - a DC-step gain is not the row's figure
      - benches/gain.sp: 1 kHz sine, chop-period means, fit over half a period
-     - built; 30.012 dB at tt and ss_cold with the 20 ns step in earlier runs; the CI run's gain at tt stopped at a clock edge (F3)
+     - met: 30.012 dB at tt, ss_cold and ff_hot, 30.0121 at ss_hot (signoff sim, schematic)
    * - R14
      - run budget counted runs, not chopping time
      - CPU time per run written to cpu.txt; per-bench table in doc/failures.md

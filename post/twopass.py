@@ -56,7 +56,7 @@ RAMPS = ("optran 0 0 0 80n 300u 20u", "optran 0 0 0 50n 300u 20u", "optran 0 0 0
 # stops with 'timestep too small': the stop comes from one step's Newton attempt ending in NaN,
 # from which ngspice's compiled (OSDI) devices do not recover, and depends on the step sequence,
 # not on the state (doc/failures.md). The figures do not move with the cap (5, 20 and 100 ns).
-STEP_CAPS = (1.0, 0.97, 0.94, 0.91, 0.88, 0.85)
+STEP_CAPS = (1.0, 0.97, 0.94, 0.91)
 TRAN = re.compile(r"(?i)^(\s*\.?tran\s+\S+\s+\S+\s+\S+\s+)(\S+)(.*)$")
 SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 SETTLE = "tran 10u 300u 0 100n"

@@ -9,9 +9,9 @@ Its loop is a five-stage multipath (nested) feedforward amplifier after Thomsen,
 "A Five Stage Chopper Stabilized Instrumentation Amplifier Using Feedforward Compensation"
 (Symposium on VLSI Circuits, 1998): a chopped input integrator and four more integrators
 cascade for loop gain in band, and each is bypassed by the error itself through the through pair
-of its summer, so the loop crosses unity at a few hundred kHz with a modest phase lag while its
+of its summer, so the loop crosses unity near 100 kHz with a modest phase lag while its
 gain at 1 kHz is far above 110 dB (at ss_cold, schematic, benches/loop.sp in a signoff sim
-run: crossover 96.4 kHz, 57.9 degrees of margin, 150.1 dB at 1 kHz). Each summer's bypass input has
+run: crossover 101.2 kHz, 58.8 degrees of margin, 151.1 dB at 1 kHz). Each summer's bypass input has
 the smaller tail, so a saturated slow integrator can push only its small tail current, which the
 through pair cancels with a few mV of error: the summers saturate in a controlled way, so that the
 conditionally stable loop can recover from overload (the overload row is still pending).
@@ -30,21 +30,31 @@ conditionally stable loop can recover from overload (the overload row is still p
 ## Results
 
 Figures are from the schematic (xschem netlists of the leaf cells, SPICE levels above), from
-`signoff sim` runs at one corner each, every one from a Newton-converged operating point
-(post/twopass.py); the figures of earlier runs, taken at ngspice's transient fallback, are
-withdrawn. No block is drawn yet and the SystemVerilog model is not built yet.
+`signoff sim` runs at one corner each (the bias mirrors at 25u/5u), every one from a
+Newton-converged operating point (post/twopass.py). A chopping run that stops at a clock edge runs
+again with a lower step cap; the gain run at tt finished with the cap at 0.97 of 20 ns (the cause
+of those stops is in doc/failures.md). No block is drawn yet, and the SystemVerilog model is not
+built yet.
 
-| row | limit | tt | ss_cold | state |
-|---|---|---|---|---|
-| gain (1 kHz, chopping, 20 ns step) | 29.9 to 30.1 dB | stops at a clock edge (286 us) | 30.012 (earlier run) | pending, gain_tt too |
-| power | at most 4 mW at tt | 2.4575 mW | | met |
-| loop_gain | at least 110 dB | no operating point | 150.1 | pending |
-| pm_30db | at least 45 degrees | no operating point | 57.9 | pending (44.5 at ss_cold with the earlier 2.7 pF Miller capacitors) |
-| pm_0db | at least 45 degrees | 78.7 | | pending |
-| noise (estimate from .noise) | at most 15 nV/rtHz | 8.80 | 10.87 | met at all four corners (ss_hot 11.88, ff_hot 7.07; CI sign-off run) |
-| pm_cmfb | at least 45 degrees | 67.2 | 70.9 | met at all four corners (ss_hot 69.2, ff_hot 61.1; CI sign-off run) |
-| offset, psrr under mismatch | 25 uV, 90 dB | bias health bound fails in the samples | | pending |
-| overload, startup (1 ms) | 200 us | stops | | pending |
+| row | limit | tt | ss_cold | ss_hot | ff_hot | state |
+|---|---|---|---|---|---|---|
+| gain (1 kHz, chopping) | 29.9 to 30.1 dB | 30.012 | 30.012 | 30.0121 | 30.012 | met |
+| loop_gain | at least 110 dB | 166.0 | 151.1 | 158.7 | 170.6 (a) | met |
+| pm_30db | at least 45 degrees | 67.2 | 58.8 | 64.0 | 75.9 (a) | met |
+| pm_0db | at least 45 degrees | 78.7 (a) | 80.9 (a) | 77.9 (a) | 67.1 (a) | met |
+| noise (estimate from .noise) | at most 15 nV/rtHz | 8.80 (b) | 10.87 (b) | 11.88 (b) | 7.07 (b) | met |
+| pm_cmfb | at least 45 degrees | 67.2 (b) | 70.9 (b) | 69.2 (b) | 61.1 (b) | met |
+| power | at most 4 mW at tt | 2.4575 (b) | | | | met |
+| offset (3 sigma, 2 samples) | 25 uV | 2.16 | | | | pending: other corners and samples not run outside CI |
+| psrr, offset_duty | 90 dB, 25 uV | | | | | pending: not run with the 25u/5u mirrors outside CI |
+| overload | 200 us | stops | | | | pending |
+| startup, 1 us and 1 ms ramps | 200 us | 1 ms ramp stopped twice | | | | pending |
+
+(a) with the earlier 10u/2u bias mirrors, in runs that the mirrors' change did not repeat.
+(b) from the clean-clone CI run before the mirrors' change and the retries (3511 s).
+
+The planted fault (tests/faults/miller_unloaded.patch, Miller capacitors at twice their area)
+gives pm_30db 44.06 degrees at tt in a signoff sim run of the patched schematic.
 
 Every open row and part, with its reason, stands in signoff/pending; design failures and attempts
 are in doc/failures.md, the review findings in doc/design_review.rst. The whole CI time with these

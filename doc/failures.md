@@ -187,7 +187,7 @@ bench, corner and view (schematic, model or extracted layout) that gave them.
   - where Newton and its ramp stop, fresh ramped runs with 80, 50 and 125 ns steps are tried in
     turn, and so is Newton from each one's end;
   - a final run that stops with 'timestep too small' runs again with its step cap at 0.97,
-    0.94, 0.91, 0.88 and 0.85 of the deck's, and prints the cap it finished with.
+    0.94 and 0.91 of the deck's (four attempts in all), and prints the cap it finished with.
   With this, the loop bench found its operating points at tt and ss_hot, where it had found
   none: loop_gain 165.45 and 158.08 dB, pm_30db 66.87 and 63.51 degrees, and pm_0db at ss_hot
   77.90 degrees (signoff sim, schematic). Still open: which device's evaluation gives the first
@@ -209,7 +209,14 @@ bench, corner and view (schematic, model or extracted layout) that gave them.
   within 0.1 %); 9 of 20 tt seeds and all 10 ss_cold seeds leave 5 %. Units 25u/5u (125 um2, W/L
   kept, MN2 100u/5u) for about 1.0 % and 1.5 %: pm_30db at ss_cold 58.8 degrees, loop_gain 151.1
   dB and power 2.545 mW at tt were measured, but at tt the loop and gain benches found no operating
-  point (Newton failed, the ramped run stopped with 'timestep too small'); reverted. Open.
+  point (Newton failed, the ramped run stopped with 'timestep too small'); reverted. Attempt 3:
+  the same 25u/5u units once post/twopass.py tried fresh ramped runs (above). At tt every state
+  of the offset bench then converged. In samples 1 and 2 the worst sink was 1.42 % and 1.05 %
+  off its reference (it had been -5.5 % and -5.6 %), and the offsets were -0.34 and 0.62 uV
+  (offset row 2.16 uV, 3 sigma of 2 samples; signoff sim offset, tt, schematic). Kept. At the
+  new bias, loop_gain / pm_30db were 166.0 dB / 67.2 degrees at tt, 151.1 / 58.8 at ss_cold and
+  158.7 / 64.0 at ss_hot. Gain was 30.012 dB at tt, ss_cold and ff_hot and 30.0121 at ss_hot.
+  The gain run at tt stopped once at 286.135 us and finished with the cap at 0.97.
 - **pm_30db at ss_cold is 44.5 degrees** (lowest gain margin below crossover 4.9 dB) from a
   Newton-converged operating point; the fallback state had given 70.6 degrees at tt, the
   converged one gives 57.1. Cause: the output stage's w5 was 4.35 MHz at tt and 2.31 MHz at
