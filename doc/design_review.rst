@@ -62,7 +62,7 @@ circuit), the bench or run that answers it, and its state. Figures are from the 
    * - 2nd-3
      - Clock duty error turns I1's raw offset into residual offset
      - CLK duty limit in the datasheet from I1's offset; the offset bench at both duty limits
-     - open: the duty limit (50 % +- 0.08 %) is stated in doc/design.md from I1's raw offset; the offset bench at both duty limits is not built (signoff/pending: duty)
+     - built: the duty limit (50 % +- 0.08 %) is stated in doc/design.md from I1's raw offset; offset_duty runs the offset bench at both limits: 17 of 20 runs met (-3.91 to 3.13 uV) in the CI run of 391e124, 3 stopped (pending)
    * - 2nd-4
      - The overload row can pass while the amplifier oscillates
      - post/overload.py fails if, over the last 100 us, OUTP-OUTN or the output common mode moves more than 1.25 times (plus 20 uV) a run at 20 mV with no overload
@@ -70,7 +70,7 @@ circuit), the bench or run that answers it, and its state. Figures are from the 
    * - F1
      - 'Transient op' kept as the operating point of every .ac and .noise bench
      - post/twopass.py: per CLK state Newton, or Newton from a settled transient's nodeset; a final log with 'Transient op' fails the run
-     - built; with fresh ramped seeding runs (doc/failures.md) the loop and loop0 benches converged at all four corners and the offset bench at tt samples 1 and 2 (signoff sim, schematic); offset, psrr and startup at the other corners and samples are not yet run outside CI
+     - built; in the CI sign-off run of 391e124 (schematic) every bench found its operating point at every corner and sample, except four offset runs (tt sample 9, two duty samples) whose seeds converged but whose chopping runs stopped (F3)
    * - F2
      - Newton fails from the default start; bisection unfinished
      - scratch bisection at four corners (doc/failures.md): DC loop gain beyond double precision, and the static clock buffer's leakage-only nodes
@@ -78,11 +78,11 @@ circuit), the bench or run that answers it, and its state. Figures are from the 
    * - F3
      - current-mode choppers break before they make
      - sisfeed_in: make-before-break demodulator phases (overlap 1.3 to 2.8 ns), break-before-make input chopper; block bench prints both
-     - fixed on the block bench at four corners. The whole amplifier's chopping transients stop at some clock edges: one Newton attempt gives a NaN, and ngspice's compiled devices restart from it (doc/failures.md). A stopped run runs again with a lower step cap, and gain finished at all four corners (30.012 dB). Overload and the 1 ms start-up still stop (open)
+     - fixed on the block bench at four corners. The whole amplifier's chopping transients stop at some clock edges: one Newton attempt gives a NaN, and ngspice's compiled devices restart from it (doc/failures.md). A stopped run runs again with a lower step cap (four attempts). In the CI run gain finished at all four corners (30.012 dB) and offset in 56 of 60 runs; overload stopped at every corner, and the 1 ms start-up at three (open)
    * - F4
      - CI took 64 minutes
      - benches budgeted (gain 0.6 ms, startup tramp + 250 us), only needed nodes saved
-     - open: the whole run's time is not yet measured with these benches
+     - open: the CI run of 391e124 took 5801 s on 8 cores (668 CPU-minutes; README lists them by bench)
    * - F5
      - pm_cmfb 45.8 at tt, 35.7 at ff_hot
      - I1's CMFB capacitors 6.1 pF; benches/cmfb.sp
@@ -98,11 +98,11 @@ circuit), the bench or run that answers it, and its state. Figures are from the 
    * - R11
      - no working seed for a static clock
      - post/twopass.py routes: ramp, settle from the other state, mismatch-free state
-     - built; the ramp after a failed Newton started from its NaN node voltages. Fresh ramped runs at 80, 50 and 125 ns steps followed, and every bench run at each corner found its operating point (signoff sim, schematic)
+     - built; the ramp after a failed Newton started from its NaN node voltages, so fresh ramped runs at 80, 50 and 125 ns steps follow; every seed converged in the CI run of 391e124
    * - R12
      - both CLK states need their own operating point, and their health
      - post/twopass.py per state; post/health.py bounds bias, common mode, knees, supply current
-     - built; with the 25u/5u bias mirrors the worst sink of tt samples 1 and 2 is 1.42 % and 1.05 % off its reference (bound 5 %); the other corners are not yet run outside CI
+     - built; with the 25u/5u bias mirrors every mismatch sample of offset and psrr passed the bias bound in the CI run of 391e124 (psrr met, 114.6 dB worst)
    * - R13
      - a DC-step gain is not the row's figure
      - benches/gain.sp: 1 kHz sine, chop-period means, fit over half a period
@@ -110,7 +110,7 @@ circuit), the bench or run that answers it, and its state. Figures are from the 
    * - R14
      - run budget counted runs, not chopping time
      - CPU time per run written to cpu.txt; per-bench table in doc/failures.md
-     - open
+     - built: CPU time per run in cpu.txt; per-bench totals of the CI run in the README; the run is over its 30-minute aim (open)
    * - R15
      - noise post told devices by instance name
      - post/noise.py tells them by the nets they touch inside the choppers; tests/test_noise.py on schematic and extracted naming

@@ -30,31 +30,30 @@ conditionally stable loop can recover from overload (the overload row is still p
 ## Results
 
 Figures are from the schematic (xschem netlists of the leaf cells, SPICE levels above), from
-`signoff sim` runs at one corner each (the bias mirrors at 25u/5u), every one from a
-Newton-converged operating point (post/twopass.py). A chopping run that stops at a clock edge runs
-again with a lower step cap; the gain run at tt finished with the cap at 0.97 of 20 ns (the cause
-of those stops is in doc/failures.md). No block is drawn yet, and the SystemVerilog model is not
-built yet.
+the clean-clone CI sign-off run of commit 391e124 (`signoff run`, 25u/5u bias mirrors), every
+one from a Newton-converged operating point (post/twopass.py). A chopping run that stops at a
+clock edge runs again with a lower step cap, four attempts in all; the gain run at ff_hot
+finished with the cap at 0.97 of 20 ns (the cause of those stops is in doc/failures.md). No
+block is drawn yet, and the SystemVerilog model is not built yet.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | state |
 |---|---|---|---|---|---|---|
 | gain (1 kHz, chopping) | 29.9 to 30.1 dB | 30.012 | 30.012 | 30.0121 | 30.012 | met |
-| loop_gain | at least 110 dB | 166.0 | 151.1 | 158.7 | 170.6 (a) | met |
-| pm_30db | at least 45 degrees | 67.2 | 58.8 | 64.0 | 75.9 (a) | met |
-| pm_0db | at least 45 degrees | 78.7 (a) | 80.9 (a) | 77.9 (a) | 67.1 (a) | met |
-| noise (estimate from .noise) | at most 15 nV/rtHz | 8.80 (b) | 10.87 (b) | 11.88 (b) | 7.07 (b) | met |
-| pm_cmfb | at least 45 degrees | 67.2 (b) | 70.9 (b) | 69.2 (b) | 61.1 (b) | met |
-| power | at most 4 mW at tt | 2.4575 (b) | | | | met |
-| offset (3 sigma, 2 samples) | 25 uV | 2.16 | | | | pending: other corners and samples not run outside CI |
-| psrr, offset_duty | 90 dB, 25 uV | | | | | pending: not run with the 25u/5u mirrors outside CI |
-| overload | 200 us | stops | | | | pending |
-| startup, 1 us and 1 ms ramps | 200 us | 1 ms ramp stopped twice | | | | pending |
-
-(a) with the earlier 10u/2u bias mirrors, in runs that the mirrors' change did not repeat.
-(b) from the clean-clone CI run before the mirrors' change and the retries (3511 s).
+| loop_gain | at least 110 dB | 166.0 | 151.1 | 158.7 | 170.1 | met |
+| pm_30db | at least 45 degrees | 67.2 | 58.8 | 64.0 | 76.2 | met |
+| pm_0db | at least 45 degrees | 78.2 | 80.7 | 77.5 | 66.4 | met |
+| noise (estimate from .noise) | at most 15 nV/rtHz | 8.73 | 10.74 | 11.79 | 7.03 | met |
+| pm_cmfb | at least 45 degrees | 67.2 | 70.8 | 69.2 | 61.3 | met |
+| power | at most 4 mW at tt | 2.545 | | | | met |
+| psrr (1 kHz, worst of 10 samples) | at least 90 dB | 116.6 | 114.6 | 114.7 | 115.0 | met |
+| offset (10 samples, uV) | +-25 uV | -1.68 to 2.59 (9 samples) | -2.12 to 1.82 | -1.32 to 2.39 | -2.86 to 3.78 | pending: tt sample 9 stopped |
+| offset_duty (tt, 49.92 % and 50.08 %) | +-25 uV | -3.91 to 3.13 (17 of 20) | | | | pending: 3 runs stopped |
+| overload | 200 us | stops | stops | stops | stops | pending |
+| startup, 1 us ramp | 200 us | 6.90 | 8.86 | 6.90 | 4.96 | met (the row waits on the 1 ms ramp) |
+| startup, 1 ms ramp | 200 us | stops | stops | 0 | stops | pending |
 
 The planted fault (tests/faults/miller_unloaded.patch, Miller capacitors at twice their area)
-gives pm_30db 44.06 degrees at tt in a signoff sim run of the patched schematic.
+is caught by pm_30db in the same run: 27.13 degrees at ss_cold, three corners under 45.
 
 Every open row and part, with its reason, stands in signoff/pending; design failures and attempts
 are in doc/failures.md, the review findings in doc/design_review.rst. The whole CI time with these
@@ -86,8 +85,12 @@ Run the tests of the project's own measurement code:
 
 `.ci/run` does both from a clean clone: it installs what it uses, builds every netlist from its
 schematic, runs the tests, then `signoff run` on each configuration in signoff/, prints
-signoff/pending and fails on SIGNOFF FAIL or ERROR. The whole run took 3821 s (64 minutes) on
-8 cores, over the sign-off's aim of 30 minutes: the chopping transients run with a 5 ns step.
+signoff/pending and fails on SIGNOFF FAIL or ERROR. The clean-clone run of commit 391e124
+took 5801 s (97 minutes) on 8 cores, over the sign-off's aim of 30 minutes and near CI's hard
+limit of 120: 668 CPU-minutes of ngspice (offset 231 for its 60 runs, psrr 187, startup 123,
+gain 41, overload 37, cmfb 17, noise 12, loop 11, loop0 9, power 1). Of those, 385 went to the
+seeding runs of the operating points and 283 to the benches' own runs, 128 of them to attempts
+that stopped (sums of the runs' cpu.txt files).
 
 While designing: `make sim BENCH=gain CORNER=tt` runs one sign-off bench at one corner
 (`signoff sim`); `make block TB=benches/blocks/sisfeed_in_tb.sp CORNER=tt` runs a block bench

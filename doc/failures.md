@@ -192,6 +192,20 @@ bench, corner and view (schematic, model or extracted layout) that gave them.
   none: loop_gain 165.45 and 158.08 dB, pm_30db 66.87 and 63.51 degrees, and pm_0db at ss_hot
   77.90 degrees (signoff sim, schematic). Still open: which device's evaluation gives the first
   NaN.
+- **Overload stops in every attempt** (CI sign-off run, schematic, four attempts a corner with the
+  step cap at 1, 0.97, 0.94 and 0.91 of 20 ns). Stops, in us: tt 14.9, 0.98, 12.0, 24.7;
+  ss_cold 12.7, 19.1, 16.1, 14.7; ss_hot 15.9, 28.6, 52.1, 10.1; ff_hot 12.7, 8.9, 1.95, 20.7.
+  All fall in the ramp or the hold of the 150 mV input, where y1..y4 sit on their clamps. There a
+  NaN attempt comes within a few us whatever the step sequence. The operating point at 20 mV in also fails
+  the supply-current health bound at tt (10.74 %) and ss_cold (26.46 %, bound 10 %). Open.
+- **Four attempts were not enough for every chopping run** (CI sign-off run of 391e124,
+  schematic). Gain finished at every corner, at ff_hot with the cap at 0.97. Four offset runs
+  stopped in all four attempts: tt sample 9 at 16.6, 2.93, 0.98 and 6.84 us; duty 49.92 %
+  sample 4 at 71.3, 22.5, 20.5 and 92.8 us; sample 9 at 69.3, 2.93, 2.93 and 0.98 us; duty
+  50.08 % sample 4 at 18.6, 10.7, 29.3 and 10.7 us. The 1 ms start-up stopped in all four
+  attempts at tt, ss_cold and ff_hot (the last attempts at 786, 913 and 705 us). Those rows stay pending.
+  The stops also cost 128 of the run's 668 CPU-minutes. Open: the device whose evaluation gives
+  the NaN.
 - **Overload and the 1 ms start-up stop even at 20 ns** (14.9 us into the 150 mV hold; 494 us into
   the 1 ms ramp, tt). Open.
 - **The ramped seed of the operating point stops in about half the cases** (gain tt CLK low, cmfb
