@@ -363,13 +363,19 @@ def seconds(word):
         raise measure.MeasureError(f"a transient's step cap '{word}' is not a plain time") from None
 
 
+def named_cap(line):
+    """The match of a transient line that names a step cap (its fourth field, not uic), or None."""
+    tran = TRAN.match(line)
+    return tran if tran and not tran[2].lower().startswith("uic") else None
+
+
 def capped(lines, factor):
     """The lines with every transient's step cap (its fourth field) times the factor; a deck
     whose transients name no cap is left as it is."""
     out = []
     for line in lines:
-        tran = TRAN.match(line)
-        if tran and factor != 1.0 and not tran[2].lower().startswith("uic"):
+        tran = named_cap(line)
+        if tran and factor != 1.0:
             line = f"{tran[1]}{seconds(tran[2]) * factor:.6g}{tran[3]}"
         out.append(line)
     return out
@@ -378,8 +384,7 @@ def capped(lines, factor):
 def final_run(place, state, lines):
     """The deck's own run; where it stops with 'timestep too small', again with the step cap
     lowered (STEP_CAPS), as run_STATE_capN. Any other failure, or the last cap's, fails."""
-    has_cap = any(TRAN.match(line) and not TRAN.match(line)[2].lower().startswith("uic") for line in lines)
-    caps = STEP_CAPS if has_cap else STEP_CAPS[:1]
+    caps = STEP_CAPS if any(map(named_cap, lines)) else STEP_CAPS[:1]
     for index, factor in enumerate(caps):
         name = f"run_{state}" if index == 0 else f"run_{state}_cap{index}"
         try:
