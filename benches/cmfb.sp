@@ -12,7 +12,7 @@
 * common mode; a differential loop does not act on the common mode. The load integrators are
 * closed the same way. Capacitor sizes as sisfeed_amp's defaults.
 .include ../spice/sisfeed.spice
-.param rs=0.1 c1side=235 c2side=143 c3side=103
+.param rs=0.1 c1side=265 c2side=143 c3side=103
 Vdd vdd 0 {vdd}
 Vcm cms 0 {vdd/2}
 Rsp cms vip {rs}

@@ -19,6 +19,11 @@ Rsn sn vin {rs}
 *> clk low
 *> health amp=xdut.xamp out=outp,outn
 Vclk clks 0 pulse(0 {vdd} 0 {tclk} {tclk} {0.5/fchop-tclk} {1/fchop})
+* Four more corners in each of CLK's edges, from sources that load nothing: ngspice's step
+* restarts small at every source corner, so the edges where I1's clock logic switches are
+* crossed in steps under a nanosecond (in longer ones a Newton attempt diverged, doc/failures.md).
+Vedge1 edge1 0 pulse(0 1 {tclk/5} {tclk/5} {tclk/5} {0.5/fchop-tclk/5} {1/fchop})
+Vedge2 edge2 0 pulse(0 1 {3*tclk/5} {tclk/5} {tclk/5} {0.5/fchop-tclk/5} {1/fchop})
 Rclk clks clk 1k
 xdut vdd 0 vip vin clk outp outn sisfeed
 * The ADC's anti-alias filter, each side: 500 Ohm and 20 nF to ground (the ADC's own parts).
@@ -30,9 +35,10 @@ Cln ln 0 20n
 set wr_singlescale
 set wr_vecnames
 save vip vin outp outn
-* Step held to 20 ns: uncapped, the run stops with 'timestep too small' at the tenth clock edge
-* (doc/failures.md); 5, 20 and 100 ns gave the same power to 5 digits at tt.
-tran 1u 0.6m 0 20n
+* Step held to 100 ns, a twentieth of a chop period: the clock's corners bound it at the edges, and
+* post/twopass.py lowers it in a run again where a step stops (tt sample 9 of offset: 2.39 uV at
+* 100 ns, 2.34 uncapped and 2.36 at 18.8 ns with these corners; doc/failures.md).
+tran 1u 0.6m 0 100n
 wrdata gain.txt v(vip) v(vin) v(outp) v(outn)
 .endc
 .end

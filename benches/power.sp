@@ -11,6 +11,11 @@ Vcm cms 0 {vdd/2}
 Rsp cms vip {rs}
 Rsn cms vin {rs}
 Vclk clks 0 pulse(0 {vdd} 0 {tclk} {tclk} {0.5/fchop-tclk} {1/fchop})
+* Four more corners in each of CLK's edges, from sources that load nothing: ngspice's step
+* restarts small at every source corner, so the edges where I1's clock logic switches are
+* crossed in steps under a nanosecond (in longer ones a Newton attempt diverged, doc/failures.md).
+Vedge1 edge1 0 pulse(0 1 {tclk/5} {tclk/5} {tclk/5} {0.5/fchop-tclk/5} {1/fchop})
+Vedge2 edge2 0 pulse(0 1 {3*tclk/5} {tclk/5} {tclk/5} {0.5/fchop-tclk/5} {1/fchop})
 Rclk clks clk 1k
 xdut vdd 0 vip vin clk outp outn sisfeed
 Rlp outp lp 500
@@ -18,9 +23,10 @@ Clp lp 0 20n
 Rln outn ln 500
 Cln ln 0 20n
 .save i(vdd)
-* Step held to 20 ns: uncapped, the run stops with 'timestep too small' at the tenth clock edge
-* (doc/failures.md); 5, 20 and 100 ns gave the same power to 5 digits at tt.
-.tran 1u 59.0625u 0 20n
+* Step held to 100 ns, a twentieth of a chop period: the clock's corners bound it at the edges, and
+* post/twopass.py lowers it in a run again where a step stops (tt sample 9 of offset: 2.39 uV at
+* 100 ns, 2.34 uncapped and 2.36 at 18.8 ns with these corners; doc/failures.md).
+.tran 1u 59.0625u 0 100n
 .meas tran idd avg i(vdd) from=20u to=59.0625u
 .meas tran p_mw param='-idd*vdd*1e3'
 .end

@@ -1,5 +1,5 @@
 * ripple: disturbance of sisfeed_in's differential output y1 by supply ripple (stretch row ripple)
-* sisfeed_in alone with its loads, chopping: its own bias cell (on the same supply), C1 (235 um
+* sisfeed_in alone with its loads, chopping: its own bias cell (on the same supply), C1 (265 um
 * square, as in sisfeed_amp) and S2's bypass pair (the two PMOS gates of sisfeed_sum2, 2u/4u, on a
 * resistor-fed tail: with C1 they are all that y1 drives). The inputs sit at VDD/2 through 61 Ohm,
 * the gain network's 63.2 Ohm || 2 kOhm that drives them in sisfeed (with 0.1 Ohm the input nodes'
@@ -15,7 +15,7 @@
 * Each run starts from a Newton-converged operating point (the nodesets are the block bench's,
 * benches/blocks/sisfeed_in_tb.sp): a log that shows 'Transient op' is a failed run. The step is
 * bounded by the clock and ripple edges and the accuracy control, not by a step cap.
-.param fchop=512k rs=61 tclk=5n c1side=235
+.param fchop=512k rs=61 tclk=5n c1side=265
 * VDD: dc {vdd} for the operating point; the pulse has no swing in the reference run
 Vdd vdd 0 dc {vdd} pulse({vdd} {vdd} 0 1n 1n 49n 100n)
 Vcm cms 0 {vdd/2}

@@ -19,14 +19,20 @@ Rsn cms vin {rs}
 *> start zero
 *> health amp=xdut.xamp out=outp,outn
 Vclk clks 0 pulse(0 {vdd} 0 {tclk} {tclk} {0.5/fchop-tclk} {1/fchop})
+* Four more corners in each of CLK's edges, from sources that load nothing: ngspice's step
+* restarts small at every source corner, so the edges where I1's clock logic switches are
+* crossed in steps under a nanosecond (in longer ones a Newton attempt diverged, doc/failures.md).
+Vedge1 edge1 0 pulse(0 1 {tclk/5} {tclk/5} {tclk/5} {0.5/fchop-tclk/5} {1/fchop})
+Vedge2 edge2 0 pulse(0 1 {3*tclk/5} {tclk/5} {tclk/5} {0.5/fchop-tclk/5} {1/fchop})
 Rclk clks clk 1k
 xdut vdd 0 vip vin clk outp outn sisfeed
 Rlp outp lp 500
 Clp lp 0 20n
 Rln outn ln 500
 Cln ln 0 20n
-* Step held to 20 ns: uncapped, the run stops with 'timestep too small' at the tenth clock edge
-* (doc/failures.md); 5, 20 and 100 ns gave the same power to 5 digits at tt.
+* Step held to 20 ns: the clock's corners bound it at the edges, but not where the blocks wake up
+* during the supply ramp, where a 100 ns cap stopped the 1 us ramp at tt (0.86 us; doc/failures.md).
+* post/twopass.py lowers it in a run again where a step stops.
 .tran 1u {tramp+250u} 0 20n uic
 .control
 set wr_singlescale

@@ -14,35 +14,35 @@ circuit), the bench or run that answers it, and its state. Figures are from the 
    * - R1
      - S2/I2 errors divided only by I1's DC gain over the attenuator: I1's own pole must sit at f1/300 or below
      - benches/blocks/sisfeed_in_tb.sp prints a01_db and fpole_hz; offset and noise rows
-     - built; shown for I1 alone: A01 141 dB, own pole 0.24 Hz (benches/blocks/sisfeed_in_tb.sp, tt, schematic); the offset and noise rows at every corner are pending
+     - met: A01 141 dB, own pole 0.24 Hz for I1 alone (benches/blocks/sisfeed_in_tb.sp, tt); offset and noise met at every corner and sample (CI sign-off run of 0bf117a, schematic: noise 9.98 / 12.71 / 13.67 / 7.66 nV/rtHz at tt / ss_cold / ss_hot / ff_hot)
    * - R2
      - One output chopper leaves I1's current sources unchopped
      - cells/sisfeed_in.sch: demodulating choppers at the folding nodes (XSF), at the PMOS cascode sources (XST) and for the gain-boost amplifiers (XSG); benches/noise.sp lists chopped and unchopped devices
-     - built; the noise bench counts 32 chopped devices of sisfeed_in at 512 kHz and every other one in band; CI sign-off run, schematic, an estimate: 8.70 nV/rtHz at tt, 10.71 at ss_cold, 7.02 at ff_hot, no operating point at ss_hot (pending)
+     - built; the noise bench counts sisfeed_in's chopped devices at 512 kHz and every other one in band: 9.98 / 12.71 / 13.67 / 7.66 nV/rtHz at tt / ss_cold / ss_hot / ff_hot, an estimate (CI sign-off run of 0bf117a, schematic)
    * - R3
      - Feedforward signs unstated; a non-inverting hook-up passes a magnitude-only gain bench
      - doc/design.md, Polarity; post/loop.py checks the sign of T and of every path e -> y_k at 1 kHz and 1 MHz; post/gain.py fails unless the phase is 180 +- 5 degrees
-     - shown at tt in the CI sign-off run: every path sign as planned, T at 1 kHz at -445 degrees (benches/loop.sp), gain 30.012 dB at phase 180 degrees (benches/gain.sp), schematic; at ff_hot the path check failed on a fallback operating point (pending)
+     - shown at every corner in the CI sign-off run of 0bf117a, schematic: every path sign as planned (post/loop.py fails otherwise), gain 30.0120 / 30.0120 / 30.0120 / 30.0120 dB at phase 180 degrees
    * - R4
      - Gain and offset benches ignore the source resistance; rsil end resistance
      - every bench states 0.1 Ohm a side; gain from the IP's pins; offset over 1 + Rf/(Rin + Rs); sisfeed_gain30 of one 10 um x 149.4 um rsil unit (Rf 19 units, Rin 3 in series x 5 in parallel)
-     - built; gain 30.012 dB from the pins at tt and ss_hot in the CI sign-off run (benches/gain.sp, schematic); ss_cold and ff_hot had no operating point (pending)
+     - built; gain 30.0120 / 30.0120 / 30.0120 / 30.0120 dB from the pins at tt / ss_cold / ss_hot / ff_hot (CI sign-off run of 0bf117a, schematic)
    * - R5
      - The output stage's loaded gain halves w5
      - benches/loop.sp and loop0.sp keep Rf and the 500 Ohm + 20 nF load on the amplifier side of the break (Middlebrook's two injections) and print the lowest gain margin below the crossover
-     - built; CI sign-off run, schematic: 70.6 degrees at 30 dB at tt with 11.5 dB lowest gain margin below the crossover, 71.1 degrees at 0 dB at ss_cold; the other corners had no operating point (pending)
+     - met: pm_30db 67.2 / 58.8 / 64.0 / 76.2 and pm_0db 78.2 / 80.7 / 77.5 / 66.4 degrees at tt / ss_cold / ss_hot / ff_hot (CI sign-off run of 0bf117a, schematic)
    * - R6
      - Overload: windup of slow integrators; summers that neither side wins
      - bypass tails It/8 (sisfeed_sum) and a degenerated S2 bypass pair; integrator clamps in sisfeed_gmc and sisfeed_in; benches/overload.sp prints y1..y4 at the end of the hold, runs 600 us after the step
-     - built; the integrator clamps and the controlled saturation shown on the block bench (benches/blocks/sisfeed_int_tb.sp); the overload row is pending (see signoff/pending)
+     - met: the clamps of I2-I4 now release at once (a pull-up on their PMOS mirror nodes, which had let go as 1/t), C1 265 um damps the slowest closed-loop pair, and the bench integrates by gear; settle_us 108.98 / 116.80 / 112.89 / 108.98 at tt / ss_cold / ss_hot / ff_hot (CI sign-off run of 0bf117a, schematic; attempts in doc/failures.md)
    * - R7
      - Supply rejection: frozen chopper exposes I1's load mismatch; VCM = VDD/2 carries ripple
      - VCM made from the bias current (about 1.48 V at tt), not from VDD; cascoded tail in sisfeed_in; benches/psrr.sp holds the source common mode on its own source
-     - built; VCM moves 0.4 to 0.6 mV per volt of supply (benches/blocks/sisfeed_bias_tb.sp); psrr in the CI sign-off run: 102 to 111 dB in the samples that ran at tt, ss_cold and ss_hot, 40.7 to 99.8 dB at ff_hot (missed), 23 of 40 samples with no operating point (pending)
+     - met: psrr worst of 10 samples 116.1 / 113.2 / 114.2 / 115.5 dB at tt / ss_cold / ss_hot / ff_hot (CI sign-off run of 0bf117a, schematic); VCM moves 0.4 to 0.6 mV per volt of supply (benches/blocks/sisfeed_bias_tb.sp)
    * - R8
      - The start-up check can pass a bias that never starts
      - benches/startup.sp: whole sisfeed from VDD = 0, CLK running, 13 bias currents within 5% of the forced-start operating point, VCM and output common mode within 50 mV, load voltage within 1 mV; fails if never
-     - built; the startup row is pending (see signoff/pending)
+     - met: start-up 6.91 / 8.86 / 6.91 / 4.96 us after a 1 us ramp and 0.00 / 0.00 / 0.00 / 0.00 us after a 1 ms ramp at tt / ss_cold / ss_hot / ff_hot (CI sign-off run of 0bf117a, schematic)
    * - R9
      - C2..C4 counted twice
      - spice/sisfeed_amp.spice holds C1 only; C2..C4 are in spice/sisfeed_int.spice only; Cm in sisfeed_out
@@ -50,27 +50,27 @@ circuit), the bench or run that answers it, and its state. Figures are from the 
    * - R10
      - The offset bench assumes a settled start
      - post/offset.py fails when the log shows ngspice's transient fallback for the operating point
-     - built; shown for I1 alone: A01 141 dB, own pole 0.24 Hz (benches/blocks/sisfeed_in_tb.sp, tt, schematic); the offset and noise rows at every corner are pending0
+     - built; every offset run starts from a Newton-converged operating point (post/twopass.py fails a log with the fallback); offset met in all 40 samples (CI sign-off run of 0bf117a, schematic)
    * - 2nd-1
      - y1's 0.2 V clamp stops I1 from cancelling S2/I2 offset
      - I1's clamp moved to about +-0.75 V differential at tt; S2's bypass pair degenerated (rhigh) for a wide linear range; offset row under mismatch
-     - fixed at tt (I1 clamp knee 0.75 V, S2 bypass linear to +-0.83 V, block benches); open at ff_hot, where I1's knee is 0.52 V (doc/failures.md); the offset row under mismatch is pending
+     - fixed: I1's clamp knee comes from VCM over rhigh, 0.67 to 0.73 V at the four corners (doc/failures.md); offset met at every corner under mismatch (CI sign-off run of 0bf117a, schematic: -1.75 to 1.82 (3.35) / -1.83 to 1.98 (3.61) / -1.29 to 1.79 (3.47) / -3.16 to 2.47 (5.17) uV, 3 sigma in brackets)
    * - 2nd-2
      - A 10 Hz VCM filter takes tens of ms; the start-up bench passes a dead amplifier
      - VCM from the bias with a fast RC; the startup bench also holds VCM and the output common mode to 50 mV of the operating point
-     - fixed in the design (VCM from the bias with a fast RC, up within 12 us of a 1 us ramp on the bias bench) and in the startup bench's checks; the startup row is pending
+     - fixed in the design (VCM from the bias with a fast RC) and in the startup bench's checks; startup met at every corner (CI sign-off run of 0bf117a, schematic)
    * - 2nd-3
      - Clock duty error turns I1's raw offset into residual offset
      - CLK duty limit in the datasheet from I1's offset; the offset bench at both duty limits
-     - built: the duty limit (50 % +- 0.08 %) is stated in doc/design.md from I1's raw offset; offset_duty runs the offset bench at both limits: 17 of 20 runs met (-3.91 to 3.13 uV) in the CI run of 391e124, 3 stopped (pending)
+     - built: the duty limit (50 % +- 0.08 %) is stated in doc/design.md from I1's raw offset; offset_duty runs the offset bench at both limits: all 20 runs met (-3.83 to 2.79 uV, 3 sigma 4.88 uV at 49.92 % and 5.87 uV at 50.08 %) in the CI sign-off run of 0bf117a (schematic)
    * - 2nd-4
      - The overload row can pass while the amplifier oscillates
      - post/overload.py fails if, over the last 100 us, OUTP-OUTN or the output common mode moves more than 1.25 times (plus 20 uV) a run at 20 mV with no overload
-     - fixed in the bench (post/overload.py, tested with a planted 3 MHz oscillation in tests/test_posts.py); the overload row is pending
+     - fixed in the bench (post/overload.py, tested with a planted 3 MHz oscillation in tests/test_posts.py); no corner showed an oscillation and settle_us was 108.98 / 116.80 / 112.89 / 108.98 at tt / ss_cold / ss_hot / ff_hot (CI sign-off run of 0bf117a, schematic)
    * - F1
      - 'Transient op' kept as the operating point of every .ac and .noise bench
      - post/twopass.py: per CLK state Newton, or Newton from a settled transient's nodeset; a final log with 'Transient op' fails the run
-     - built; in the CI sign-off run of 391e124 (schematic) every bench found its operating point at every corner and sample, except four offset runs (tt sample 9, two duty samples) whose seeds converged but whose chopping runs stopped (F3)
+     - built; in the CI sign-off run of 0bf117a (schematic) every bench found its operating point at every corner and sample, most of them by Newton from the first run's shared seed; where Newton from a settled point fell into NaN, the settle route's ten-piece CLK edge and its earlier points served (doc/failures.md)
    * - F2
      - Newton fails from the default start; bisection unfinished
      - scratch bisection at four corners (doc/failures.md): DC loop gain beyond double precision, and the static clock buffer's leakage-only nodes
@@ -78,11 +78,11 @@ circuit), the bench or run that answers it, and its state. Figures are from the 
    * - F3
      - current-mode choppers break before they make
      - sisfeed_in: make-before-break demodulator phases (overlap 1.3 to 2.8 ns), break-before-make input chopper; block bench prints both
-     - fixed on the block bench at four corners. The whole amplifier's chopping transients stop at some clock edges: one Newton attempt gives a NaN, and ngspice's compiled devices restart from it (doc/failures.md). A stopped run runs again with a lower step cap (four attempts). In the CI run gain finished at all four corners (30.012 dB) and offset in 56 of 60 runs; overload stopped at every corner, and the 1 ms start-up at three (open)
+     - fixed on the block bench at four corners. The whole amplifier's chopping transients had stopped at clock edges: a whole gate transition of I1's clock logic inside one step sent the compiled models' Newton iterate to tens of kV and then NaN (doc/failures.md). Two unloaded sources now put four corners in each CLK edge and the cap is 100 ns; in the CI sign-off run of 0bf117a, schematic every chopping record finished at its first attempt (the overload bench by gear, since every trapezoidal run stopped at ss_cold)
    * - F4
      - CI took 64 minutes
      - benches budgeted (gain 0.6 ms, startup tramp + 250 us), only needed nodes saved
-     - open: the CI run of 391e124 took 5801 s on 8 cores (668 CPU-minutes; README lists them by bench)
+     - open: the CI sign-off run of 0bf117a took 6409 s (107 minutes) on 8 cores (432 CPU-minutes; README lists them by bench), over the 30-minute aim and against 72 minutes and 404 CPU-minutes for 3f4cfbb
    * - F5
      - pm_cmfb 45.8 at tt, 35.7 at ff_hot
      - I1's CMFB capacitors 6.1 pF; benches/cmfb.sp
@@ -98,19 +98,19 @@ circuit), the bench or run that answers it, and its state. Figures are from the 
    * - R11
      - no working seed for a static clock
      - post/twopass.py routes: ramp, settle from the other state, mismatch-free state
-     - built; the ramp after a failed Newton started from its NaN node voltages, so fresh ramped runs at 80, 50 and 125 ns steps follow; every seed converged in the CI run of 391e124
+     - built; seeds shared between the runs of a bench and corner (post/twopass.py, <out>/spec/opseed); in the CI sign-off run of 0bf117a every seed converged
    * - R12
      - both CLK states need their own operating point, and their health
      - post/twopass.py per state; post/health.py bounds bias, common mode, knees, supply current
-     - built; with the 25u/5u bias mirrors every mismatch sample of offset and psrr passed the bias bound in the CI run of 391e124 (psrr met, 114.6 dB worst)
+     - built; with the 25u/5u bias mirrors every mismatch sample of offset and psrr passed the bias bound in the CI run of 391e124 (psrr met, 114.6 dB worst) and again in the CI sign-off run of 0bf117a (113.2 dB worst)
    * - R13
      - a DC-step gain is not the row's figure
      - benches/gain.sp: 1 kHz sine, chop-period means, fit over half a period
-     - met: 30.012 dB at tt, ss_cold and ff_hot, 30.0121 at ss_hot (signoff sim, schematic)
+     - met: 30.0120 dB at tt, ss_cold, ss_hot and ff_hot (CI sign-off run of 0bf117a, schematic)
    * - R14
      - run budget counted runs, not chopping time
      - CPU time per run written to cpu.txt; per-bench table in doc/failures.md
-     - built: CPU time per run in cpu.txt; per-bench totals of the CI run in the README; the run is over its 30-minute aim (open)
+     - built: CPU time per run in cpu.txt; per-bench totals of the CI sign-off run of 0bf117a in the README (432 CPU-minutes, 6409 s); points and time a chop period in doc/failures.md (gain 151 points and 1.26 s of CPU a period at tt); the run is over its 30-minute aim (open)
    * - R15
      - noise post told devices by instance name
      - post/noise.py tells them by the nets they touch inside the choppers; tests/test_noise.py on schematic and extracted naming

@@ -7,16 +7,19 @@ from pathlib import Path
 from post.measure import MeasureError
 
 
-def read_op(path):
-    """{node: volts} at the last point of `wrdata FILE all` (wr_vecnames, no wr_singlescale):
-    a header of name pairs (scale, vector) and rows of value pairs. The scale is left out."""
+def read_op(path, back=0):
+    """{node: volts} at the last point of `wrdata FILE all` (wr_vecnames, no wr_singlescale), or
+    `back` points before it: a header of name pairs (scale, vector) and rows of value pairs. The
+    scale is left out."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such file")
     lines = [line for line in path.read_text(errors="replace").split("\n") if line.strip()]
     if len(lines) < 2:
         raise MeasureError(f"{path}: expected a header and rows of values, found {len(lines)} lines")
-    names, values = lines[0].split(), lines[-1].split()
+    if len(lines) < 2 + back:
+        raise MeasureError(f"{path}: no point {back} before the last in {len(lines) - 1} rows")
+    names, values = lines[0].split(), lines[-1 - back].split()
     if len(names) != len(values) or len(names) % 2:
         raise MeasureError(f"{path}: {len(names)} names and {len(values)} values")
     scale = names[0]

@@ -9,6 +9,10 @@ every ngspice run, in $SIGNOFF_DIR). The deck states on comment lines
     *> start zero          (optional) its transient starts from 0 V (uic): the final run gets no
                            nodeset, which ngspice would take as a uic transient's initial values
 and names its clock source Vclk. For each CLK state:
+  0. shared_STATE: where another run of the same bench has found the operating point of the
+     same corner (any mismatch sample or swept condition), netlist and state, Newton from its
+     nodeset (SHARED, in <out>/spec/opseed/). The first run to need one finds its own by the
+     steps below, by whichever route, and shares it; the runs after it wait for it;
   1. newton_STATE: the deck's circuit with Vclk held at the state, and its operating point by
      ngspice's plain Newton iteration (optran 1 0 0: no gmin or source stepping);
   2. where Newton fails, a settled transient of the same corner, sample and state seeds it: in
@@ -16,8 +20,10 @@ and names its clock source Vclk. For each CLK state:
      long (optran ... 100n 300u 20u); where that stops, fresh ramped runs with other steps
      (rampN_STATE, RAMPS), since the ramp after a failed Newton starts from its NaN node
      voltages; or, where those stop too, settle_STATE, a 300 us transient that
-     starts at the other state's converged operating point and switches CLK to this state (the
-     other state is converged for this where the deck does not need it); or, in a mismatch sample
+     starts at the other state's converged operating point and switches CLK to this state in a
+     50 ns edge of ten pieces (the other state is converged for this where the deck does not
+     need it), with Newton from its last point or, where that fails, from the points 10 and
+     20 us before it; or, in a mismatch sample
      where every state's settling run stops, nominal_STATE, a 300 us transient from the same
      state's operating point without mismatch (.ic, uic). Its node voltages become
      nodeset_STATE.inc, and seeded_STATE must then converge by Newton at once;
@@ -34,6 +40,8 @@ the run. Then the figures that the deck printed are passed on, and POST (the ben
 script) runs on the folder; its figures are printed even where the health has failed the run. Each ngspice run's CPU time is written to cpu.txt.
 """
 
+import fcntl
+import hashlib
 import os
 import re
 import resource
@@ -46,7 +54,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from post import common, health, measure, opnodes  # noqa: E402
 
 STATES = ("high", "low")
-ROUTES = ("newton", "ramp", "settle", "nominal")  # printed as op_STATE_route, by index
+ROUTES = ("newton", "ramp", "settle", "nominal", "shared")  # printed as op_STATE_route, by index
 RAMP_AFTER_NEWTON = "optran 1 0 0 100n 300u 20u"
 # Fresh ramped runs (no Newton before them), tried in turn where Newton and the ramp after it
 # stopped: a failed Newton run leaves NaN node voltages, which the ramp after it in the same run
@@ -59,7 +67,8 @@ RAMPS = ("optran 0 0 0 80n 300u 20u", "optran 0 0 0 50n 300u 20u", "optran 0 0 0
 STEP_CAPS = (1.0, 0.97, 0.94, 0.91)
 TRAN = re.compile(r"(?i)^(\s*\.?tran\s+\S+\s+\S+\s+\S+\s+)(\S+)(.*)$")
 SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
-SETTLE = "tran 10u 300u 0 100n"
+SETTLE_STEP_US = 10  # the settling run's print step, the spacing of its points
+SETTLE = f"tran {SETTLE_STEP_US}u 300u 0 100n"
 FAILED = re.compile(r"(?im)^\s*(error\b.*|.*timestep too small.*|.*simulation\(s\) aborted.*|.*fatal error.*)$")
 ANALYSIS = re.compile(r"(?i)\s*\.(tran|ac|noise|op|dc|meas\w*|save|print|plot|probe|control|endc|options?|ic|nodeset)\b")
 FIGURE = re.compile(r"(?m)^([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$")
@@ -230,12 +239,24 @@ def op_control(probe, file, before=()):
     return [".control", "save all " + " ".join(health.vectors(probe)), *before, "op", f"print all > {file}", ".endc"]
 
 
+def held(start, circuit, state):
+    """The run's first lines and the circuit at its operating point: Vclk held at the state and every
+    source at its value at t = 0."""
+    return start + static_sources(clocked(circuit, state, keep_pulse=False))
+
+
+def write_nodeset(place, key, values):
+    """A converged operating point as nodeset_KEY.inc, which later runs start from."""
+    (place / f"nodeset_{key}.inc").write_text(f"* The {key} operating point, as a nodeset\n" +
+                                              "\n".join(opnodes.nodeset_lines(values)) + "\n")
+
+
 def first_try(place, start, circuit, probe, state, key=None):
     """Newton, else a ramped settling run and Newton from its nodeset: (values, route), or None
     where every ramped run stopped or gave no converging seed. Files are named by key (the state
     unless given)."""
     key = key or state
-    lines = start + static_sources(clocked(circuit, state, keep_pulse=False))
+    lines = held(start, circuit, state)
     try:
         # Newton from ngspice's own start; where it fails, the same run goes on with the ramped
         # pseudo-transient (no gmin or source stepping: they fail here and cost more than the ramp).
@@ -246,8 +267,7 @@ def first_try(place, start, circuit, probe, state, key=None):
         text = None
     if text is not None and not fallback(text):
         values = health.read_print(place / f"op_{key}.txt")
-        (place / f"nodeset_{key}.inc").write_text(f"* The {key} operating point, as a nodeset\n" +
-                                                  "\n".join(opnodes.nodeset_lines(values)) + "\n")
+        write_nodeset(place, key, values)
         return values, "newton"
     if text is not None:
         print(f"note: {key}: Newton failed; seeding from the ramped settling run", file=sys.stderr)
@@ -269,17 +289,40 @@ def first_try(place, start, circuit, probe, state, key=None):
     return None
 
 
+EDGE_SEGMENTS = 10
+SETTLE_POINTS = 3
+
+
+def edge(state, source_state):
+    """The settling run's CLK: held at the source state, switched to the state after 1 us over
+    50 ns in EDGE_SEGMENTS straight pieces (held throughout where the two are the same).
+    ngspice restarts its step at a tenth of the spacing after each corner of a source, so the
+    edge is crossed in steps of 0.5 ns or less: a gate transition inside one step drives a node
+    of the clock logic far out, where the kit's compiled models give NaN (doc/failures.md); a
+    single 50 ns ramp stopped that way in the edge."""
+    level = {"high": 1, "low": 0}
+    if state not in level or source_state not in level:
+        raise ValueError(f"CLK has no state {state if state not in level else source_state}")
+    begin, end = level[source_state], level[state]
+    points = [f"0.000u {{vdd*{begin:.2f}}}"]
+    for step in range(EDGE_SEGMENTS + 1):
+        share = begin + (end - begin) * step / EDGE_SEGMENTS
+        points.append(f"{1 + 0.05 * step / EDGE_SEGMENTS:.3f}u {{vdd*{share:.2f}}}")
+    return f"pwl({' '.join(points)})"
+
+
 def settle_from(place, start, circuit, probe, state, source, source_state, route):
     """A 300 us transient in the state that starts at a converged operating point (its nodeset
-    as .ic, with CLK at that point's state, switched to this state after 1 us with a 5 ns edge),
-    and Newton from its end. The settling transient is held to a 100 ns step: it is a seed, not a
-    figure. Where the point is this circuit's own (the other CLK state), its nodeset makes the
-    transient's first point converge; a point of another circuit (the mismatch-free one) is the
-    transient's initial condition (uic)."""
-    level = {"high": "{vdd}", "low": "0"}
-    held = static_sources(clocked(circuit, source_state, keep_pulse=False))
-    lines = [f"Vclk {line.split()[1]} {line.split()[2]} pwl(0 {level[source_state]} 1u {level[source_state]} 1.005u {level[state]})"
-             if CLOCK.match(line) else line for line in held]
+    as .ic, with CLK at that point's state, switched to this state by edge()), and Newton from
+    its end. The settling transient is held to a 100 ns step: it is a seed, not a figure. Where
+    the point is this circuit's own (the other CLK state), its nodeset makes the transient's first
+    point converge; a point of another circuit (the mismatch-free one) is the transient's initial
+    condition (uic). Where Newton from the run's last point fails, Newton starts from the points
+    10 and 20 us before it in turn: whether Newton from a settled point converges depends on the
+    point, not on how well it has settled (doc/failures.md)."""
+    at_source = static_sources(clocked(circuit, source_state, keep_pulse=False))
+    lines = [f"Vclk {line.split()[1]} {line.split()[2]} {edge(state, source_state)}"
+             if CLOCK.match(line) else line for line in at_source]
     nodeset = (place / f"nodeset_{source}.inc").read_text().split("\n")
     if route == "settle":
         start_at, analysis = [f".include {place / f'nodeset_{source}.inc'}"], SETTLE
@@ -287,9 +330,16 @@ def settle_from(place, start, circuit, probe, state, source, source_state, route
         start_at, analysis = [line.replace(".nodeset", ".ic", 1) for line in nodeset if line.startswith(".nodeset")], SETTLE + " uic"
     simulate(place, f"{route}_{state}", start + start_at + lines +
              [".options interp", ".control", "set wr_vecnames", analysis, f"wrdata settled_{state}.wr all", ".endc"])
-    (place / f"settled_{state}.txt").write_text(
-        "".join(f"{name} = {value!r}\n" for name, value in opnodes.read_op(place / f"settled_{state}.wr").items()))
-    return seeded(place, start + static_sources(clocked(circuit, state, keep_pulse=False)), probe, state, route), route
+    for back in range(SETTLE_POINTS):
+        (place / f"settled_{state}.txt").write_text(
+            "".join(f"{name} = {value!r}\n" for name, value in opnodes.read_op(place / f"settled_{state}.wr", back).items()))
+        try:
+            return seeded(place, held(start, circuit, state), probe, state, route), route
+        except SimulationError as error:
+            if back == SETTLE_POINTS - 1:
+                raise
+            print(f"note: {state}: Newton from the {route} run's point {SETTLE_STEP_US * back} us before its end failed: {error}",
+                  file=sys.stderr)
 
 
 def seeded(place, lines, probe, key, route):
@@ -314,14 +364,88 @@ def nominal_start(place, start, header):
     return [line.replace(header, str(path)) for line in start]
 
 
-def operating_points(place, start, circuit, probe, states, header):
-    """{state: (values, route)} for every state the deck needs. A state whose settling run stops
-    is settled from another state's operating point (converged for that purpose if the deck does
-    not need it); where every state's settling run stops in a mismatch sample, from the same
-    state's operating point without mismatch."""
-    found = {}
+SHARED = "opseed"
+
+
+def shared_key(header, netlist, circuit=()):
+    """The key of a shared seed: the corner without its mismatch draw (the header's model sections
+    without _mismatch, no seed option, no comment lines), without a row's swept conditions (its
+    .param lines other than vdd, such as duty or tramp, which set no operating point), the netlist
+    without its comment lines, and the bench's own circuit: a seed is shared between the samples
+    and swept conditions of one bench, not between benches, whose circuits around the amplifier
+    differ (a seed from another bench's circuit converged at tt in some cases and took 100 s to
+    fail in others)."""
+    text = MISMATCH.sub(r"\1", Path(header).read_text())
+    text = re.sub(r"(?i)\bseed\s*=\s*\S+", "", text)
+    kept = []
+    for line in text.split("\n"):
+        if line.lstrip().startswith("*"):
+            continue
+        if line.strip().lower().startswith(".param"):
+            supply = re.findall(r"(?i)\bvdd\s*=\s*\S+", line)
+            if not supply:
+                continue
+            line = ".param " + " ".join(supply)
+        kept.append(" ".join(line.split()))
+    text = "\n".join(kept)
+    cells = "\n".join(line for line in Path(netlist).read_text().split("\n") if not line.lstrip().startswith("*"))
+    body = "\n".join([text, cells, *circuit])
+    return hashlib.sha256(body.encode()).hexdigest()[:20]
+
+
+def shared_newton(place, start, circuit, probe, state, path):
+    """Newton from a shared seed: (values, "shared"), or None where there is none or it fails."""
+    if not path.is_file():
+        return None
+    lines = held(start, circuit, state)
+    try:
+        simulate(place, f"shared_{state}", lines + [f".include {path}"] + op_control(probe, f"op_{state}.txt"))
+    except SimulationError as error:
+        print(f"note: {state}: Newton from the shared seed {path.name} failed: {error}", file=sys.stderr)
+        return None
+    values = health.read_print(place / f"op_{state}.txt")
+    write_nodeset(place, state, values)
+    return values, "shared"
+
+
+def operating_points(place, start, circuit, probe, states, header, seeds=None, key=None):
+    """{state: (values, route)} for every state the deck needs. With shared seeds, Newton from the
+    seed of each state first, under the key's lock; the states left are found by their own routes
+    (own_points), and their nodesets become the shared seeds. One bench run at a time holds the
+    lock, so that the runs of one corner wait for the first one's seeds rather than each settle
+    its own; every run still converges by its own Newton iteration."""
+    if seeds is None:
+        return own_points(place, start, circuit, probe, states, header, {})
+    seeds.mkdir(parents=True, exist_ok=True)
+    with open(seeds / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        found = {state: shared_newton(place, start, circuit, probe, state, seeds / f"{key}_{state}.inc") for state in states}
+        found = {state: point for state, point in found.items() if point is not None}
+        if len(found) == len(states):
+            return found
+        if all((seeds / f"{key}_{state}.inc").is_file() for state in states):
+            # every seed exists but one did not converge here: this run finds its own without
+            # holding up the others
+            fcntl.flock(lock, fcntl.LOCK_UN)
+            return own_points(place, start, circuit, probe, states, header, found)
+        points = own_points(place, start, circuit, probe, states, header, found)
+        for state, (_, route) in points.items():
+            path = seeds / f"{key}_{state}.inc"
+            if route != "shared" and not path.is_file():
+                partial = seeds / f"{key}_{state}.{os.getpid()}.tmp"
+                partial.write_text((place / f"nodeset_{state}.inc").read_text())
+                partial.rename(path)
+        return points
+
+
+def own_points(place, start, circuit, probe, states, header, found):
+    """{state: (values, route)} for every state the deck needs, beside those already found. A state
+    whose settling run stops is settled from another state's operating point (converged for that
+    purpose if the deck does not need it); where every state's settling run stops in a mismatch
+    sample, from the same state's operating point without mismatch."""
     for state in states:
-        found[state] = first_try(place, start, circuit, probe, state)
+        if state not in found:
+            found[state] = first_try(place, start, circuit, probe, state)
     for state in states:
         if found[state] is not None:
             continue
@@ -416,7 +540,10 @@ def run(place, deck, post):
     circuit = circuit_lines(body)
     order = sorted(states, key=STATES.index)
     bad = []
-    points = operating_points(place, start, circuit, probe, order, header)
+    # Shared seeds of the sign-off run, one set a bench and corner: beside the benches' folders
+    # (<out>/spec/opseed).
+    seeds = place.resolve().parent.parent / SHARED
+    points = operating_points(place, start, circuit, probe, order, header, seeds, shared_key(header, netlist, circuit))
     for state in order:
         values, route = points[state]
         nodeset = None if zero else place / f"nodeset_{state}.inc"

@@ -260,6 +260,9 @@ def build_gmc(root):
     s.mos("MX2", "nmos", "PX2", "N2", "VSS", "VSS", "1u", "2u", note="as MX1")
     s.mos("PX1", "pmos", "PX1", "PX1", "VDD", "VDD", "2u", "2u", note="PMOS diode of the excess, off at rest")
     s.mos("PX2", "pmos", "PX2", "PX2", "VDD", "VDD", "2u", "2u", note="as PX1")
+    s.mos("PU1", "pmos", "PX1", "IBIAS", "VDD", "VDD", "0.5u", "8u",
+          note="pull-up 80 nA (1/32 of a 8u/4u unit): holds PX1 at VDD once MX1 is off; without it PX1 rose on its own diode's leakage and PCL1's current fell only as 1/t after an overload")
+    s.mos("PU2", "pmos", "PX2", "IBIAS", "VDD", "VDD", "0.5u", "8u", note="pull-up, as PU1")
     s.mos("PCL1", "pmos", "IN", "PX1", "VDD", "VDD", "120u", "2u", ng=12,
           note="clamp output 60x PX1 into IN: with MCL1 a purely differential clamp current, no CM step")
     s.mos("PCL2", "pmos", "IP", "PX2", "VDD", "VDD", "120u", "2u", ng=12, note="as PCL1, into IP")

@@ -12,10 +12,12 @@
 *   sisfeed_out (design-review R9).
 *
 * Parameters: side of each square cap_cmim in um (about 1.5 fF/um2 and a perimeter term).
-.subckt sisfeed_amp VDD VSS INP INN CLK OUTP OUTN c1side=235 c2side=143 c3side=103 c4side=80
+.subckt sisfeed_amp VDD VSS INP INN CLK OUTP OUTN c1side=265 c2side=143 c3side=103 c4side=80
 * Bias: constant-gm beta multiplier; every IB* port sinks 5 uA out of the block that it feeds.
 xbias VDD VSS ibin ibout ibt2 ibb2 ibg2 ibt3 ibb3 ibg3 ibt4 ibb4 ibg4 ibt5 ibb5 vcm sisfeed_bias
-* I1: chopped folded-cascode integrator; y1 on C1.
+* I1: chopped folded-cascode integrator; y1 on C1. C1 265 um square (about 105 pF, w1 about 12 kHz):
+* damps the slowest closed-loop pair after an overload; 303 um damped it more but raised the
+* later stages' input noise at 1 Hz over 15 nV/rtHz at ss_hot (doc/failures.md).
 xi1 VDD VSS INP INN CLK y1p y1n ibin vcm sisfeed_in
 xc1 y1p y1n cap_cmim w={c1side*1e-6} l={c1side*1e-6}
 * I2: summer S2 (through e, bypass y1 through the 1/128-class attenuating pair) into C2.

@@ -214,3 +214,153 @@ def test_step_cap_scaled_in_both_forms_and_garbled_fails():
             twopass.seconds(word)
     with pytest.raises(MeasureError, match="not a plain time"):
         twopass.capped(["tran 1u 2u 0 {tmax}"], 0.9)
+
+
+def test_shared_seed_key_drops_only_the_mismatch_draw(tmp_path):
+    corner = ".lib /k/cornerMOSlv.lib mos_tt{}\n.lib /k/cornerRES.lib res_typ{}\n.option {}method=trap\n.temp 27\n.param vdd=3.3\n"
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt a x\nR1 x 0 1k\n.ends\n")
+    keys = {}
+    for name, text in [("nominal", "* tt\n" + corner.format("", "", "")),
+                       ("sample1", "* tt sample 1\n" + corner.format("_mismatch", "_mismatch", "seed=1 ")),
+                       ("sample7", "* tt sample 7\n" + corner.format("_mismatch", "_mismatch", "seed=7 ")),
+                       ("duty", "* tt duty 0.4992 sample 2\n" + corner.format("_mismatch", "_mismatch", "seed=2 ") + ".param duty=0.4992\n"),
+                       ("hot", "* tt\n" + corner.format("", "", "").replace(".temp 27", ".temp 85")),
+                       ("low", "* tt\n" + corner.format("", "", "").replace("vdd=3.3", "vdd=3.0"))]:
+        header = tmp_path / f"{name}.spice"
+        header.write_text(text)
+        keys[name] = twopass.shared_key(str(header), str(netlist))
+    assert keys["nominal"] == keys["sample1"] == keys["sample7"] == keys["duty"]
+    assert len({keys["hot"], keys["low"], keys["nominal"]}) == 3
+    renamed = tmp_path / "renamed.spice"
+    renamed.write_text("* The cells of bench noise\n.subckt a x\nR1 x 0 1k\n.ends\n")
+    assert twopass.shared_key(str(tmp_path / "nominal.spice"), str(renamed)) == keys["nominal"]
+    assert twopass.shared_key(str(tmp_path / "nominal.spice"), str(netlist), ["Rs a b 1"]) != keys["nominal"]
+    other = tmp_path / "other.spice"
+    other.write_text(".subckt a x\nR1 x 0 2k\n.ends\n")
+    assert twopass.shared_key(str(tmp_path / "nominal.spice"), str(other)) != keys["nominal"]
+    with pytest.raises(FileNotFoundError):
+        twopass.shared_key(str(tmp_path / "none.spice"), str(netlist))
+
+
+def fake_ngspice(monkeypatch, failing):
+    """Stands in for twopass.simulate: the runs whose names start with one of `failing` stop, the
+    others write the files that ngspice would (an operating point, a settling run's end)."""
+    runs = {}
+
+    def simulate(place, name, lines, allow_fallback=False):
+        runs[name] = lines
+        if name.startswith(failing):
+            raise twopass.SimulationError(f"ngspice failed in {name}.sp: timestep too small")
+        state = name.rsplit("_", 1)[1]
+        if name.startswith(("settle_", "nominal_")) and not name.startswith("nominal_high_") and "newton" not in name:
+            (place / f"settled_{state}.wr").write_text("time a time b\n0 1.0 0 2.0\n1e-4 1.5 1e-4 2.5\n")
+        else:
+            key = name.split("_", 1)[1]
+            (place / f"op_{key}.txt").write_text("a = 1.5\nb = 2.5\n")
+        return "ngspice ran"
+
+    monkeypatch.setattr(twopass, "simulate", simulate)
+    return runs
+
+
+CHOPPED = ["*> clk high low", AMP, "Vclk clks 0 pulse(0 {vdd} 0 1n 1n 1u 2u)", "R1 a b 1k"]
+
+
+def test_a_state_whose_runs_stop_is_settled_from_the_other_state(tmp_path, monkeypatch):
+    runs = fake_ngspice(monkeypatch, ("newton_high", "ramp1_high", "ramp2_high", "ramp3_high"))
+    states, probe, _ = twopass.directives(CHOPPED)
+    points = twopass.own_points(tmp_path, ["* start"], CHOPPED, probe, states, "/nonexistent", {})
+    assert {state: route for state, (_, route) in points.items()} == {"high": "settle", "low": "newton"}
+    assert points["high"][0] == {"a": 1.5, "b": 2.5}
+    # the settling run starts in the low state and switches CLK to high; Newton then holds it high
+    assert any(line.startswith("Vclk clks 0 pwl(0.000u {vdd*0.00} 1.000u {vdd*0.00} 1.005u {vdd*0.10}")
+               for line in runs["settle_high"])
+    assert "Vclk clks 0 {vdd}" in runs["seeded_high"]
+    assert ".nodeset v(a)=1.5" in (tmp_path / "nodeset_high.inc").read_text()
+
+
+def test_the_settling_edge_known_answer():
+    rising, falling = twopass.edge("high", "low"), twopass.edge("low", "high")
+    assert rising.startswith("pwl(0.000u {vdd*0.00} 1.000u {vdd*0.00} 1.005u {vdd*0.10} ")
+    assert "1.025u {vdd*0.50}" in rising and rising.endswith("1.050u {vdd*1.00})")
+    assert falling.startswith("pwl(0.000u {vdd*1.00} 1.000u {vdd*1.00} 1.005u {vdd*0.90} ")
+    assert falling.endswith("1.045u {vdd*0.10} 1.050u {vdd*0.00})")
+    assert len(rising.split()) == 2 * (twopass.EDGE_SEGMENTS + 2)
+    assert twopass.edge("low", "low").endswith("1.045u {vdd*0.00} 1.050u {vdd*0.00})")
+    assert twopass.edge("high", "high").endswith("1.045u {vdd*1.00} 1.050u {vdd*1.00})")
+    with pytest.raises(ValueError):
+        twopass.edge("high", "mid")
+
+
+def test_newton_from_the_settling_run_goes_back_a_point_where_it_fails(tmp_path, monkeypatch):
+    runs = fake_ngspice(monkeypatch, ("newton_high", "ramp1_high", "ramp2_high", "ramp3_high"))
+    original, tries = twopass.simulate, []
+
+    def simulate(place, name, lines, allow_fallback=False):
+        if name == "settle_high":
+            runs[name] = lines
+            (place / "settled_high.wr").write_text("time a time b\n0 1.0 0 2.0\n1e-5 1.2 1e-5 2.2\n2e-5 1.5 2e-5 2.5\n")
+            return "ngspice ran"
+        if name == "seeded_high":
+            tries.append((place / "nodeset_high.inc").read_text())
+            if len(tries) == 1:
+                raise twopass.SimulationError("seeded_high.sp: the operating point came from the transient fallback")
+        return original(place, name, lines, allow_fallback)
+
+    monkeypatch.setattr(twopass, "simulate", simulate)
+    states, probe, _ = twopass.directives(CHOPPED)
+    points = twopass.own_points(tmp_path, ["* start"], CHOPPED, probe, states, "/nonexistent", {})
+    assert points["high"][1] == "settle"
+    assert ".nodeset v(a)=1.5" in tries[0] and ".nodeset v(a)=1.2" in tries[1]
+
+
+def test_newton_that_fails_from_every_settled_point_fails(tmp_path, monkeypatch):
+    fake_ngspice(monkeypatch, ("newton_high", "ramp1_high", "ramp2_high", "ramp3_high"))
+    original = twopass.simulate
+
+    def simulate(place, name, lines, allow_fallback=False):
+        if name == "settle_high":
+            (place / "settled_high.wr").write_text("time a\n0 1.0\n1e-5 1.2\n2e-5 1.5\n3e-5 1.6\n")
+            return "ngspice ran"
+        if name == "seeded_high":
+            raise twopass.SimulationError("seeded_high.sp: the operating point came from the transient fallback")
+        return original(place, name, lines, allow_fallback)
+
+    monkeypatch.setattr(twopass, "simulate", simulate)
+    states, probe, _ = twopass.directives(CHOPPED)
+    with pytest.raises(twopass.SimulationError, match="transient fallback"):
+        twopass.own_points(tmp_path, ["* start"], CHOPPED, probe, states, "/nonexistent", {})
+
+
+def test_a_sample_whose_every_run_stops_is_settled_from_its_nominal_point(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text(".lib /pdk/cornerMOSlv.lib mos_tt_mismatch\n")
+    runs = fake_ngspice(monkeypatch, ("newton_high", "newton_low", "ramp"))
+    runs_ok = {}
+    states, probe, _ = twopass.directives(CHOPPED)
+    start = [f".include {header}"]
+    # the nominal header's own Newton converges: only runs of the mismatch sample stop
+    original = twopass.simulate
+
+    def simulate(place, name, lines, allow_fallback=False):
+        if name.startswith("newton_nominal_"):
+            runs_ok[name] = lines
+            (place / f"op_{name.split('_', 1)[1]}.txt").write_text("a = 1.4\nb = 2.4\n")
+            return "ngspice ran"
+        return original(place, name, lines, allow_fallback)
+
+    monkeypatch.setattr(twopass, "simulate", simulate)
+    points = twopass.own_points(tmp_path, start, CHOPPED, probe, ["high"], str(header), {})
+    assert points["high"][1] == "nominal"
+    assert str(tmp_path / "nominal_header.spice") in runs_ok["newton_nominal_high"][0]
+    assert any(line.startswith(".ic v(a)=1.4") for line in runs["nominal_high"])
+
+
+def test_a_circuit_whose_every_route_stops_fails(tmp_path, monkeypatch):
+    fake_ngspice(monkeypatch, ("newton", "ramp"))
+    header = tmp_path / "header.spice"
+    header.write_text(".lib /pdk/cornerMOSlv.lib mos_tt\n")  # no mismatch: no nominal point to start from
+    states, probe, _ = twopass.directives(CHOPPED)
+    with pytest.raises(twopass.SimulationError, match="every settling run stopped"):
+        twopass.own_points(tmp_path, ["* start"], CHOPPED, probe, states, str(header), {})

@@ -297,6 +297,9 @@ def test_opnodes_known_answer(tmp_path):
     assert voltages["xdut.xamp.y1p"] == pytest.approx(1.5123456789012)
     lines = opnodes.nodeset_lines(voltages)
     assert lines == [".nodeset v(clk)=3.2999", ".nodeset v(xdut.xamp.y1p)=1.5123456789"]
+    assert opnodes.read_op(path, 1)["xdut.xamp.y1p"] == pytest.approx(0.2)
+    with pytest.raises(opnodes.MeasureError, match="no point 2 before the last"):
+        opnodes.read_op(path, 2)
 
 
 def test_opnodes_garbled_and_missing_fail(tmp_path):

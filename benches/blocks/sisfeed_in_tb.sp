@@ -34,6 +34,11 @@ rsn cmi inn 10
 * first edge (falling) at 0.2 us. The clamp's transient holds it high.
 vclk cks 0 dc {vdd} pulse({vdd} 0 0.2u 5n 5n 0.97156u 1.953125u)
 rclk cks clk 1k
+* Four more corners in each edge of the chopping run's clock (below), from sources that load
+* nothing: ngspice's step restarts small at every source corner, so the edges where the clock logic
+* switches are crossed in steps of a nanosecond or less (doc/failures.md).
+vedge1 edge1 0 pulse(0 1 0.201u 1n 1n 0.97556u 1.953125u)
+vedge2 edge2 0 pulse(0 1 0.203u 1n 1n 0.97556u 1.953125u)
 * bias cell: IBIN feeds I1, every other output sinks 5 uA from VDD
 xb vdda vss ibias ibx vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vcmb sisfeed_bias
 vibx vdda ibx 0

@@ -10,11 +10,11 @@ Its loop is a five-stage multipath (nested) feedforward amplifier after Thomsen,
 (Symposium on VLSI Circuits, 1998): a chopped input integrator and four more integrators
 cascade for loop gain in band, and each is bypassed by the error itself through the through pair
 of its summer, so the loop crosses unity near 100 kHz with a modest phase lag while its
-gain at 1 kHz is far above 110 dB (at ss_cold, schematic, benches/loop.sp in a signoff sim
-run: crossover 101.2 kHz, 58.8 degrees of margin, 151.1 dB at 1 kHz). Each summer's bypass input has
-the smaller tail, so a saturated slow integrator can push only its small tail current, which the
+gain at 1 kHz is far above 110 dB (at ss_cold, schematic, benches/loop.sp in the CI sign-off
+run of 0bf117a: 58.8 degrees of margin, 149.1 dB at 1 kHz). Each summer's bypass input has the
+smaller tail, so a saturated slow integrator can push only its small tail current, which the
 through pair cancels with a few mV of error: the summers saturate in a controlled way, so that the
-conditionally stable loop can recover from overload (the overload row is still pending).
+conditionally stable loop recovers from overload (the overload row, met at every corner).
 
 ```
  VIP -Rin-+-- e = INP-INN ------------------------------------------------------------------+
@@ -30,33 +30,35 @@ conditionally stable loop can recover from overload (the overload row is still p
 ## Results
 
 Figures are from the schematic (xschem netlists of the leaf cells, SPICE levels above), from
-the clean-clone CI sign-off run of commit 391e124 (`signoff run`, 25u/5u bias mirrors), every
-one from a Newton-converged operating point (post/twopass.py). A chopping run that stops at a
-clock edge runs again with a lower step cap, four attempts in all; the gain run at ff_hot
-finished with the cap at 0.97 of 20 ns (the cause of those stops is in doc/failures.md). No
-block is drawn yet, and the SystemVerilog model is not built yet.
+the clean-clone CI sign-off run of commit 0bf117a (`signoff run`), every one from a
+Newton-converged operating point (post/twopass.py). In that run every chopping record finished
+at its first attempt (the step cap of each deck as written). No block is drawn yet, and the
+SystemVerilog model is not built yet.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | state |
 |---|---|---|---|---|---|---|
-| gain (1 kHz, chopping) | 29.9 to 30.1 dB | 30.012 | 30.012 | 30.0121 | 30.012 | met |
-| loop_gain | at least 110 dB | 166.0 | 151.1 | 158.7 | 170.1 | met |
+| gain (1 kHz, chopping) | 29.9 to 30.1 dB | 30.0120 | 30.0120 | 30.0120 | 30.0120 | met |
+| loop_gain | at least 110 dB | 164.6 | 149.1 | 156.9 | 169.5 | met |
 | pm_30db | at least 45 degrees | 67.2 | 58.8 | 64.0 | 76.2 | met |
 | pm_0db | at least 45 degrees | 78.2 | 80.7 | 77.5 | 66.4 | met |
-| noise (estimate from .noise) | at most 15 nV/rtHz | 8.73 | 10.74 | 11.79 | 7.03 | met |
+| noise (estimate from .noise) | at most 15 nV/rtHz | 9.98 | 12.71 | 13.67 | 7.66 | met |
 | pm_cmfb | at least 45 degrees | 67.2 | 70.8 | 69.2 | 61.3 | met |
 | power | at most 4 mW at tt | 2.545 | | | | met |
-| psrr (1 kHz, worst of 10 samples) | at least 90 dB | 116.6 | 114.6 | 114.7 | 115.0 | met |
-| offset (10 samples, uV) | +-25 uV | -1.68 to 2.59 (9 samples) | -2.12 to 1.82 | -1.32 to 2.39 | -2.86 to 3.78 | pending: tt sample 9 stopped |
-| offset_duty (tt, 49.92 % and 50.08 %) | +-25 uV | -3.91 to 3.13 (17 of 20) | | | | pending: 3 runs stopped |
-| overload | 200 us | stops | stops | stops | stops | pending |
-| startup, 1 us ramp | 200 us | 6.90 | 8.86 | 6.90 | 4.96 | met (the row waits on the 1 ms ramp) |
-| startup, 1 ms ramp | 200 us | stops | stops | 0 | stops | pending |
+| psrr (1 kHz, worst of 10 samples) | at least 90 dB | 116.1 | 113.2 | 114.2 | 115.5 | met |
+| offset (10 samples, uV) | +-25 uV (3 sigma) | -1.75 to 1.82 (3.35) | -1.83 to 1.98 (3.61) | -1.29 to 1.79 (3.47) | -3.16 to 2.47 (5.17) | met |
+| offset_duty (tt, 49.92 % and 50.08 %) | +-25 uV (3 sigma) | -2.69 to 2.79 (4.88); -3.83 to 2.35 (5.87) | | | | met |
+| overload | 200 us | 108.98 | 116.80 | 112.89 | 108.98 | met |
+| startup, 1 us ramp | 200 us | 6.91 | 8.86 | 6.91 | 4.96 | met |
+| startup, 1 ms ramp | 200 us | 0.00 | 0.00 | 0.00 | 0.00 | met (settled as VDD reached 90 %) |
 
 The planted fault (tests/faults/miller_unloaded.patch, Miller capacitors at twice their area)
-is caught by pm_30db in the same run: 27.13 degrees at ss_cold, three corners under 45.
+is caught by pm_30db in the same run: 26.55 degrees at ss_cold, 37.27 at ss_hot and 43.87 at tt,
+under the 45 of the row.
 
 Every open row and part, with its reason, stands in signoff/pending; design failures and attempts
-are in doc/failures.md, the review findings in doc/design_review.rst. The CI time is under Use.
+are in doc/failures.md, the review findings in doc/design_review.rst, and the block benches at
+the crossings of the ranges in doc/crossings.md (`make crossings`, outside CI). The CI time is
+under Use.
 
 Blocks (leaf cells are xschem schematics in cells/, generated by the scripts/gen_*.py named in
 each; the levels above are SPICE in spice/; interfaces in doc/design.md):
@@ -84,16 +86,24 @@ Run the tests of the project's own measurement code:
 
 `.ci/run` does both from a clean clone: it installs what it uses, builds every netlist from its
 schematic, runs the tests, then `signoff run` on each configuration in signoff/, prints
-signoff/pending and fails on SIGNOFF FAIL or ERROR. The clean-clone run of commit 391e124
-took 5801 s (97 minutes) on 8 cores, over the sign-off's aim of 30 minutes and near CI's hard
-limit of 120: 668 CPU-minutes of ngspice (offset 231 for its 60 runs, psrr 187, startup 123,
-gain 41, overload 37, cmfb 17, noise 12, loop 11, loop0 9, power 1). Of those, 385 went to the
-seeding runs of the operating points and 283 to the benches' own runs, 128 of them to attempts
-that stopped (sums of the runs' cpu.txt files).
+signoff/pending and fails on SIGNOFF FAIL or ERROR. The clean-clone run of commit 0bf117a took
+6409 s (107 minutes) on 8 cores, over the sign-off's aim of 30 minutes and under CI's hard limit
+of 120: 432 CPU-minutes of ngspice in the benches' runs (offset 143 for its 60 runs, overload
+100, startup 81, psrr 31, gain 30, loop0 17, loop 17, noise 6, cmfb 6, power 1), of which 118
+went to settling and seeding the operating points and none to stopped attempts (sums of the
+runs' cpu.txt files; the planted-fault run, 814 s, and the ripple deck are not in them). The
+run of 3f4cfbb had taken 72 minutes and 404 CPU-minutes. The cores are not all busy all the
+time: the first run of a bench at a corner settles its operating points while the runs of the
+same bench and corner wait for its seeds (post/twopass.py), and the 1 ms start-up records
+(about 15 CPU-minutes each at their 20 ns step cap) and the overload records (about 25, by
+gear) end the run. On a 2-core machine the same 432 CPU-minutes would take over 200 minutes,
+past CI's hard limit of 120 (240
+CPU-minutes there): the run time is still open.
 
 While designing: `make sim BENCH=gain CORNER=tt` runs one sign-off bench at one corner
 (`signoff sim`); `make block TB=benches/blocks/sisfeed_in_tb.sp CORNER=tt` runs a block bench
-(scripts/ngsim).
+(scripts/ngsim); `make crossings` runs every block bench at the crossings of the ranges and
+writes build/crossings/summary.md (doc/crossings.md is a copy).
 
 ## Sign-off
 

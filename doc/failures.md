@@ -212,6 +212,159 @@ bench, corner and view (schematic, model or extracted layout) that gave them.
   tt high, psrr sample 1, power/offset/noise ss_cold low); post/twopass.py then settles from the
   other CLK state's solution or from the mismatch-free solution. In one run at tt (loop and power,
   with the 4x bias mirrors below) every route stopped. Open.
+- **The device that diverges at a clock edge found** (benches/offset.sp, tt sample 9, the run
+  that stopped at 0.979 us with the step cap at 0.94 of 20 ns, rerun by hand with a build of the
+  kit's PSP 103 Verilog-A that prints every device with a terminal voltage beyond 20 V; compiled
+  by openvaf outside the repository, it stopped at the same time). The step from 979.242 to
+  980.908 ns, 1.67 ns long, lies in CLK's falling edge (976.6 to 981.6 ns). In its first iterate
+  the node between the PMOS pair of a NOR gate of I1's clock logic (nb1, XMD11/XMD12) stood at
+  68.8 V; within a few iterates the other gates of the non-overlap logic (XME*, XMD*) and the
+  switches' gates reached 1e4 to 1e5 V, and junction currents of the summers' devices became NaN.
+  Cause: a whole gate transition inside one step, where the compiled models do not limit the
+  Newton step as ngspice's built-in devices do. Fix in the chopping decks (gain, offset, power,
+  overload, startup) and sisfeed_in's block bench: two sources that load nothing put four more
+  corners into each 5 ns CLK edge; ngspice restarts its step at a tenth of the spacing after
+  every source corner, so each edge is crossed in steps of 0.1 to 1 ns. The step cap goes from
+  20 to 100 ns (a twentieth of a chop period). The same run then finished uncapped (2.34 uV), at
+  100 ns (2.39 uV) and at 18.8 ns (2.36 uV); a 10-segment PWL clock gave 2.37 uV at 18.8 ns but
+  stopped uncapped and at 100 ns at the end of its first period (its repeat point), so the clock
+  stays a pulse source. With the corners (signoff sim, tt, schematic): all 30 offset runs of tt
+  (10 samples, and 10 at each duty limit) finished at the first attempt, 3 sigma 4.60 uV and
+  7.54 uV at 50.08 %; gain 30.012 dB (388 s of CPU); power 2.5454 mW; the 1 ms start-up ramp,
+  which had stopped at tt in every attempt, finished (0 us), and the 1 us ramp gave 6.91 us.
+  The start-up deck keeps 20 ns: at 100 ns its 1 us ramp stopped at 0.86 us, while the blocks
+  wake up on the supply ramp, away from any clock edge. In the CI sign-off run of 3f4cfbb all 60
+  offset runs (3 sigma 4.36 to 7.45 uV over the corners and duty limits), the four gain runs and
+  the eight start-up runs (1 ms ramp 0 us at every corner) finished at their first attempt.
+- **Run time of a chopping record** (points and CPU time a chop period of 1.953 us, signoff sim,
+  schematic): with the edge corners and the 100 ns cap, gain at tt 151 points a period and 8.4 ms
+  of CPU a point, 1.26 s a period (46434 points, 388 s for 0.6 ms); gain at ss_cold 151 points,
+  8.6 ms, 1.30 s (46515 points, 399 s); offset at tt 158 points, 8.9 ms, 1.40 s (11223 points,
+  99.6 s for 139 us). The 5 ns cap had cost about 7.5 s a period (power at tt). The figures did
+  not move: gain 30.012 dB at tt and ss_cold, power 2.5454 mW at tt.
+- **Seeding cost more than the benches' own runs** (385 of the 668 CPU-minutes of the CI run of
+  391e124): each bench run settled its own operating point, most of them through a ramp that
+  stopped first (psrr tt sample 1: 18 s for CLK high, 61 + 54 + 35 s for CLK low, against 1.7 s
+  for each final .ac run). Newton from another mismatch sample's operating point of the same
+  corner converges at once (psrr tt sample 2 from sample 1's nodeset: 1.2 s, to within 33 uV of
+  its own solution). Fix in post/twopass.py: shared seeds. The first run of a bench at a corner
+  settles its operating points as before, by whichever route, and leaves their nodesets in
+  <out>/spec/opseed/; every later run of that bench and corner, of any sample or swept condition,
+  converges by Newton from them (route 4, "shared"), and falls back to its own route if that
+  fails. Runs that need a seed being made wait for it (a file lock). The offset runs at tt: one
+  seeding (57 s of ramp), 29 shared (1.2 to 1.6 s each). Two first cuts failed: (1) only seeds
+  from a state's own ramp were shared, so at ss_cold, where CLK high is settled from CLK low, every
+  psrr sample repeated the four stopped ramps (13 minutes) while holding the lock, and the
+  sign-off's workers stalled behind it (a CI run stopped by hand after 38 minutes with three
+  ngspice runs left working); (2) seeds shared between benches converged for cmfb at tt but not
+  for the loop and noise benches, where a failing Newton from the other bench's seed took up to
+  100 s. Now the seeds of both states are written after any route, and each bench keeps its own.
+- **A refactor of post/twopass.py broke the settle route** (CI sign-off run of c285237: psrr at
+  ss_cold sample 1, cmfb and overload at ss_cold gave no value). Cause: settle_from kept a local
+  list named `held` and then called the new helper `held()`, so every state that had to be settled
+  from the other state's operating point ended in a TypeError; the two-sample psrr run at tt that
+  checked the refactor never took that route. Fix: the list renamed; tests/test_health.py now
+  runs own_points through the settle, nominal and failing routes with a stand-in for ngspice
+  (both fail on the broken code). cmfb at ss_cold then gave 70.83 degrees by the settle route
+  (signoff sim cmfb, ss_cold, schematic).
+- **C1 at 303 um raised the input noise over its limit** (CI sign-off run of 420aeff, schematic:
+  noise 16.57 nV/rtHz at ss_hot and 15.68 at ss_cold, limit 15; 11.94 at tt, 8.71 at ff_hot).
+  Cause: at 1 Hz the noise of S2 and the stages after it reaches e divided by about w1/f, and w1
+  falls as C1's area grows (unchopped part 14.84 at ss_hot against 9.20 at 235 um). Attempt 4:
+  C1 265 um (w1 0.79 times): noise 13.67 at ss_hot and 12.71 at ss_cold, overload settle_us
+  112.89 at ss_hot and 116.80 at ss_cold (gear, first attempt); with 235 um (the pull-up alone)
+  the same runs gave 11.79 / 10.74 nV/rtHz and 169.53 / 181.25 us (signoff sim noise and
+  overload, ss_hot and ss_cold, schematic). Kept: 265 um. Every other row of that CI run was met
+  at every corner and sample (loop0 at ff_hot aside, below).
+- **The settle route stopped in its own clock edge** (CI sign-off run of 420aeff: loop0 at
+  ff_hot, where CLK high found no point by Newton or any ramp and was settled from CLK low; the
+  settling transient stopped at 1.005 us, the end of its 5 ns CLK edge, trouble at clk). Four
+  breakpoints inside the 5 ns edge still stopped (1.003 us); a 50 ns or 200 ns edge ran the 300 us
+  through. Fix: the settling run's edge is 50 ns (it is a seed, not a figure); loop0 at ff_hot
+  then gave pm_0db 66.42 degrees by the settle route (signoff sim loop0, ff_hot, schematic).
+- **Three operating points missed at C1 265 um** (CI sign-off run of c291617, schematic; the same
+  three in a clean-clone `.ci/run` of bee9cfe): loop at ss_hot, loop0 at ff_hot and offset at tt
+  sample 1 (with its duty run). Two causes. (1) Newton from a settled run's end fell into NaN
+  (loop ss_hot CLK high: from every ramp's end and from the settle run's end), though that end
+  lay within 1e-8 V of the other state's converged point on every node but the clock logic's.
+  Rerun by hand, Newton from the same settle run's point 10 us before its end converged at once,
+  and so did Newton from a seed of the other state's analog nodes and this state's clock-logic
+  nodes: whether Newton converges depends on the point, not on how well it has settled. (2) The
+  settle route's 50 ns CLK edge, one straight ramp, stopped inside the edge (1.015 us, loop0
+  ff_hot and offset tt sample 1): a gate transition of I1's clock logic inside one step, as in
+  the chopping decks above. With the edge in ten 5 ns pieces both runs finished and Newton from
+  their ends converged (rerun by hand); with 25 pieces the loop0 run stopped at 1.006 us. Fix in
+  post/twopass.py: the settle route's edge is ten 5 ns pieces, and where Newton from its last
+  point fails, Newton starts from the points 10 and 20 us before it. With it, loop at ss_hot
+  gave loop_gain 156.94 dB and pm_30db 64.02 degrees, loop0 at ff_hot pm_0db 66.42, and offset at
+  tt (2 samples) 1.33 uV and at the duty limits 6.98 uV, every state converged (signoff sim,
+  schematic).
+- **Overload: stops in the reference run's input ramp, then a figure at three corners**
+  (benches/overload.sp, signoff sim, schematic). The bench now starts from the zero-input
+  operating point, since the one at 20 mV failed the supply-current health bound (10.74 % at tt,
+  26.46 % at ss_cold), and ramps the input in 10 us. With the clock-edge corners its reference run
+  still stopped 7 to 9 us into that ramp at tt: at the 100 ns cap (7.92, 7.15 and 7.14 us), 50 ns
+  (7.92), 20 ns (8.09), gear (8.91), rshunt 1 TOhm (7.25); a 40 us ramp stopped at 29.4 us, at the
+  same input level; a 20 mV start stopped at 7.03 us. The debug build put the first diverging
+  iterate at I1's gain-boost output (ga, XMA1/XMA3 drains, -128 V) at 7.245 us, away from any
+  clock edge. A tighter truncation-error control (trtol 1 instead of ngspice's 7) ran the whole
+  850 us at tt, ss_hot and ff_hot at the first attempt (about 17 CPU-minutes each): settle_us
+  189.06 at tt (met), 233.98 at ss_hot (missed, limit 200) and 144.14 at ff_hot (met); at ss_cold
+  all four attempts stopped (22.0, 7.34 and 20.0 us, and the last). Why the recovery is slow:
+  OUTP-OUTN's chop-period means ring after the release (+-0.3 % at 80 to 120 us after the step at
+  ss_hot) and then decay with a tail of about 85 us time constant at both ss_hot and ff_hot
+  (ss_hot: 98.6 uV at 200 us, 54.7 at 250, 33.0 at 300; ff_hot: 26.8, 15.1, 9.2). That time
+  constant fits a slow closed-loop pole-zero doublet near 1.9 kHz (1/(2 pi 85 us)), as a
+  feedforward loop has near its integrators' crossings; it has not been checked against the
+  loop's poles. Open: no circuit attempt at the tail yet; the runs above are its measurement.
+- **Overload recovery: where the slow tail came from, and three attempts** (benches/overload.sp,
+  ss_hot, schematic). Saving every node of the ss_hot run (step at 100 us) and taking 4-period
+  means at 150, 200, 250, 300 and 350 us showed one kind of node still moving after 200 us: PX1
+  and PX2 of the integrator clamps in sisfeed_gmc (I2, I3, I4), 2.632, 2.665, 2.685, 2.699 and
+  2.710 V, steps of 33, 20, 14 and 11 mV, a logarithm of time. Once the clamp lets go, MX1 is
+  off and PX1 rises only on the leakage of its own PMOS diode, so the 60-times clamp device PCL1
+  leaks into the folding node a current that falls as 1/t; y1 tracks it through S2's bypass
+  (y1 -6.4 mV at 187 us, -3.4 mV at 344 us) and the load voltage carries the error (about -100
+  uV at 200 us, falling as 1/t squared). The earlier reading as a pole-zero doublet of the loop
+  was wrong: the nested loop's own modes, fitted from the loop bench's y_k/e (w1 to w4 about 15,
+  22, 47 and 68 kHz at tt), ring at 25 to 45 kHz and decay with 8 us (tt) to 17 us (ss_hot).
+  Attempt 1: C1 303 um square (from 235; w1 0.6 times, which an ideal nested model puts at the
+  best damping of the slowest pair): the ringing went (-71 mV at 39 us, -4 mV at 48 us), but
+  the tail grew to -190 uV at 195 us, since the tracking error grows with C1: 292.58 us at ss_hot,
+  worse (loop_gain 162.8 / 146.9 / 154.9 dB and pm_30db 67.21 / 58.75 / 64.01 degrees at tt /
+  ss_cold / ss_hot, unchanged; signoff sim loop and overload, schematic). Attempt 2: a pull-up
+  PU1/PU2 (0.5u/8u from IBIAS, about 80 nA) on PX1/PX2, so that the PMOS half of the clamp is
+  held off at once: the tail is gone (7 uV at 195 us, 0 after 244 us); settle_us 169.53 at
+  ss_hot, 120.70 at tt, 108.98 at ff_hot (met); the block bench at tt puts the clamp at +-0.209 V
+  (from 0.205) and its leakage at 0.1 V at 11.4 pA (from 15.0); ss_cold still stopped
+  (trapezoidal, 18.1 us). Attempt 3: both (C1 later 265 um, attempt 4 above): 97.27 us at
+  ss_hot and 107.03 at tt with the trapezoidal rule (signoff sim overload, schematic). At ss_cold every whole trapezoidal run
+  stopped: 21.0 and 18.1 us into the reference run with these circuits, 78.6 us into the 150 mV
+  hold at trtol 0.5 and 8.3 us at xmu 0.3 (runs cut to the first 40 us had passed with trtol 0.5,
+  0.3 and 1, and with gear); the debug build put the first diverging iterate at I1's gain-boost
+  output gb (XMA2/XMA4 and XSG2/XSG4 drains at -20 V, 20.06 us), as at tt before. Gear at trtol 1
+  ran the whole deck at ss_cold at the first attempt (228.13 us on the circuit before the
+  attempts, its PX tail included), so the bench now integrates by gear: with attempt 3 (303 um),
+  settle_us 107.03 at tt, 146.09 at ss_cold, 97.27 at ss_hot and 108.98 at ff_hot, every corner at its
+  first attempt, about 23 CPU-minutes each (signoff sim overload, four corners, schematic; the
+  trapezoidal and gear figures agree at ss_hot and tt to the printed digit).
+- **Crossings of the ranges** (`make crossings`: each block bench at six crossings that the four
+  sign-off corners leave out, schematic; its tables are doc/crossings.md, copied from
+  build/crossings/summary.md). First run: 7 of 24 runs failed, 5 of them because the block
+  bench's operating point came from the transient fallback and one (sisfeed_in at ss, -40 C, bcs)
+  stopped at a clock edge of its chopping run (3.13 us). Fixes: each run now starts from the
+  nodeset that a 300 us supply-ramped settling run of its circuit at that crossing leaves
+  (scripts/ngsim, NGSIM_OP=ramp), and the block bench of sisfeed_in got the four corners in each
+  clock edge. Second run: 21 of 24 ran cleanly, and every figure of those is in line with the
+  sign-off corners (I1's knee 0.63 to 0.76 V, its CMFB margin 65.5 to 71.7 degrees, overlap at
+  least 1.44 ns and non-overlap at least 0.25 ns; I5's margins at least 77 degrees). Listed, not
+  mended: sisfeed_bias at ss, -40 C, bcs (its fallback state has 0.02 nA in every sink, with the
+  start-up pull-up XMS1 carrying 5e-21 A into x at 5.7 mV, which no settled state at 3 V allows;
+  its 40 us power-up transient ends at 5.58 uA, and its start-up time, taken against the fallback
+  state's current, cannot be judged) and at fs,
+  -40 C, 3.6 V (a fallback in its supply sweep: 166 %/V, against 0.35 to 0.57 %/V elsewhere); and
+  the I2/I3 chain bench at ss, -40 C, bcs (every operating point from the fallback, its figures in
+  line with the others). Open: an operating point for these three by Newton.
 - **Bias-current health under mismatch:** each of the 13 sinks of sisfeed_bias matches its
   reference branch to about 2.3% sigma, so the worst of them leaves the 5% bound (-5.5%, -5.6% in
   tt samples 1 and 2) and offset and psrr give no passing sample. Attempt 1: units of 4x area
