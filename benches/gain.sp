@@ -31,14 +31,9 @@ Rlp outp lp 500
 Clp lp 0 20n
 Rln outn ln 500
 Cln ln 0 20n
-.control
-set wr_singlescale
-set wr_vecnames
-save vip vin outp outn
-* Step held to 100 ns, a twentieth of a chop period: the clock's corners bound it at the edges, and
-* post/twopass.py lowers it in a run again where a step stops (tt sample 9 of offset: 2.39 uV at
-* 100 ns, 2.34 uncapped and 2.36 at 18.8 ns with these corners; doc/failures.md).
-tran 1u 0.6m 0 100n
-wrdata gain.txt v(vip) v(vin) v(outp) v(outn)
-.endc
+* One checkpointed record (post/records.py); step held to 100 ns, a twentieth of a chop period,
+* the clock's corners bounding it at the edges (tt sample 9 of offset: 2.39 uV at 100 ns, 2.34
+* uncapped and 2.36 at 18.8 ns with these corners; doc/failures.md).
+*> save v(vip) v(vin) v(outp) v(outn)
+*> record gain 0.6m step=100n
 .end

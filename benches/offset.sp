@@ -1,13 +1,11 @@
 * offset: residual input offset of sisfeed, untrimmed, under mismatch (row offset)
-* Inputs at VDD/2 through 0.1 Ohm a side, chopping from a converged operating point; mean of
-* OUTP-OUTN over 20 chop periods after 100 us, divided by the network's noise gain
-* 1 + Rf/(Rin + Rs) (design-review R4). Run by post/twopass.py: the transient starts from CLK low's
-* operating point, converged by Newton (seeded from a settled transient where Newton alone fails);
-* the run fails when the log shows ngspice's transient fallback (design-review R10).
+* Inputs at VDD/2 through 0.1 Ohm a side, chopping from a converged operating point; post/offset.py
+* takes the mean of OUTP-OUTN over 20 chop periods after 100 us, divided by the network's noise
+* gain 1 + Rf/(Rin + Rs) (design-review R4). Run by post/twopass.py: the record starts from CLK
+* low's operating point, converged by Newton (seeded from a settled transient where Newton alone
+* fails); a run fails when the log shows ngspice's transient fallback (design-review R10).
 .include ../spice/sisfeed.spice
 .param fchop=512k rs=0.1 tclk=5n duty=0.5
-* sisfeed_gain30: Rf = 19 units of 105.26 Ohm, Rin = 3 units in series, 5 in parallel.
-.param rf=2000 rin=63.16
 Vdd vdd 0 {vdd}
 Vcm cms 0 {vdd/2}
 Rsp cms vip {rs}
@@ -29,11 +27,9 @@ Rlp outp lp 500
 Clp lp 0 20n
 Rln outn ln 500
 Cln ln 0 20n
-.save outp outn
-* Step held to 100 ns, a twentieth of a chop period: the clock's corners bound it at the edges, and
-* post/twopass.py lowers it in a run again where a step stops (tt sample 9 of offset: 2.39 uV at
-* 100 ns, 2.34 uncapped and 2.36 at 18.8 ns with these corners; doc/failures.md).
-.tran 1u 139.0625u 0 100n
-.meas tran vout avg par('v(outp)-v(outn)') from=100u to=139.0625u
-.meas tran vos_uv param='vout/(1+rf/(rin+rs))*1e6'
+* One checkpointed record (post/records.py) of 100 us and 20 chop periods; step held to 100 ns,
+* a twentieth of a chop period, the clock's corners bounding it at the edges (tt sample 9 of
+* offset: 2.39 uV at 100 ns, 2.34 uncapped and 2.36 at 18.8 ns; doc/failures.md).
+*> save v(outp) v(outn)
+*> record offset 139.0625u step=100n
 .end

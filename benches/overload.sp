@@ -1,9 +1,11 @@
 * overload: recovery of sisfeed from an input that saturates its output (row overload)
-* Two runs of one amplifier, one supply and one clock, each from CLK low's Newton-converged
-* operating point at zero input, where its health is bounded like every bench's (post/twopass.py).
+* Two checkpointed records (post/records.py) of one amplifier, one supply and one clock, each from
+* CLK low's Newton-converged operating point at zero input, where its health is bounded like every
+* bench's (post/twopass.py).
 * First the reference: up to 20 mV in 10 us, then held (no overload) until 150 us; its last 100 us
 * give the chopping ripple of a settled run. Then the overload: up to 150 mV in 10 us, held until
-* 100 us, so that y1..y4 sit at their limits (printed at 99 us), a step (100 ns) to 20 mV, and
+* 100 us, so that y1..y4 sit at their limits (post/overload.py prints them at 99 us), a step
+* (100 ns) to 20 mV, and
 * 600 us on. post/overload.py takes the load-capacitor voltage v(lp)-v(ln), averaged over each
 * chop period, against its mean over the last 100 us; settle_us is the time after the step when it
 * last left +-0.01% of that value. It fails if, over the last 100 us, OUTP-OUTN or the output
@@ -39,28 +41,8 @@ Cln ln 0 20n
 * us into its input ramp at tt; with trapezoidal integration at trtol 1 every run at ss_cold
 * stopped, in the reference run or the 150 mV hold (doc/failures.md).
 .options trtol=1 method=gear
-.control
-set wr_singlescale
-set wr_vecnames
-save outp outn lp ln xdut.xamp.y1p xdut.xamp.y1n xdut.xamp.y2p xdut.xamp.y2n xdut.xamp.y3p xdut.xamp.y3n xdut.xamp.y4p xdut.xamp.y4n
-* Step held to 100 ns, a twentieth of a chop period: the clock's corners bound it at the edges, and
-* post/twopass.py lowers it in a run again where a step stops (tt sample 9 of offset: 2.39 uV at
-* 100 ns, 2.34 uncapped and 2.36 at 18.8 ns with these corners; doc/failures.md).
-tran 1u 150u 0 100n
-wrdata overload_ref.txt v(outp) v(outn)
-alterparam held=75m
-reset
-tran 1u 700u 0 100n
-let y1d = v(xdut.xamp.y1p)-v(xdut.xamp.y1n)
-let y2d = v(xdut.xamp.y2p)-v(xdut.xamp.y2n)
-let y3d = v(xdut.xamp.y3p)-v(xdut.xamp.y3n)
-let y4d = v(xdut.xamp.y4p)-v(xdut.xamp.y4n)
-let outd = v(outp)-v(outn)
-meas tran y1_hold_v find y1d at=99u
-meas tran y2_hold_v find y2d at=99u
-meas tran y3_hold_v find y3d at=99u
-meas tran y4_hold_v find y4d at=99u
-meas tran out_hold_v find outd at=99u
-wrdata overload.txt v(lp) v(ln) v(outp) v(outn)
-.endc
+* Step held to 100 ns, a twentieth of a chop period: the clock's corners bound it at the edges.
+*> save v(outp) v(outn) v(lp) v(ln) v(xdut.xamp.y1p) v(xdut.xamp.y1n) v(xdut.xamp.y2p) v(xdut.xamp.y2n) v(xdut.xamp.y3p) v(xdut.xamp.y3n) v(xdut.xamp.y4p) v(xdut.xamp.y4n)
+*> record overload_ref 150u step=100n held=10m
+*> record overload 700u step=100n held=75m
 .end

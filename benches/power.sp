@@ -1,5 +1,6 @@
 * power: supply power of sisfeed at typical, 3.3 V, 27 C, no input, chopping (row power)
-* Inputs at VDD/2 through 0.1 Ohm a side; mean supply current over 20 chop periods after 20 us.
+* Inputs at VDD/2 through 0.1 Ohm a side; post/power.py takes the mean supply power over 20 chop
+* periods after 20 us.
 * Chopper clock: 0/VDD square at 512 kHz, 5 ns edges, through 1 kOhm; low at t = 0, so the transient
 * starts from CLK low's Newton-converged operating point (post/twopass.py).
 *> clk low
@@ -22,11 +23,8 @@ Rlp outp lp 500
 Clp lp 0 20n
 Rln outn ln 500
 Cln ln 0 20n
-.save i(vdd)
-* Step held to 100 ns, a twentieth of a chop period: the clock's corners bound it at the edges, and
-* post/twopass.py lowers it in a run again where a step stops (tt sample 9 of offset: 2.39 uV at
-* 100 ns, 2.34 uncapped and 2.36 at 18.8 ns with these corners; doc/failures.md).
-.tran 1u 59.0625u 0 100n
-.meas tran idd avg i(vdd) from=20u to=59.0625u
-.meas tran p_mw param='-idd*vdd*1e3'
+* One checkpointed record (post/records.py); step held to 100 ns, a twentieth of a chop period,
+* the clock's corners bounding it at the edges (5, 20 and 100 ns gave the same power to 5 digits).
+*> save v(vdd) i(vdd)
+*> record power 59.0625u step=100n
 .end

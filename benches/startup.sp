@@ -30,15 +30,9 @@ Rlp outp lp 500
 Clp lp 0 20n
 Rln outn ln 500
 Cln ln 0 20n
-* Step held to 20 ns: the clock's corners bound it at the edges, but not where the blocks wake up
-* during the supply ramp, where a 100 ns cap stopped the 1 us ramp at tt (0.86 us; doc/failures.md).
-* post/twopass.py lowers it in a run again where a step stops.
-.tran 1u {tramp+250u} 0 20n uic
-.control
-set wr_singlescale
-set wr_vecnames
-save vdd outp outn lp ln xdut.xamp.vcm @n.xdut.xamp.xbias.xmo1.nsg13_hv_nmos[ids] @n.xdut.xamp.xbias.xmo2.nsg13_hv_nmos[ids] @n.xdut.xamp.xbias.xmo3.nsg13_hv_nmos[ids] @n.xdut.xamp.xbias.xmo4.nsg13_hv_nmos[ids] @n.xdut.xamp.xbias.xmo5.nsg13_hv_nmos[ids] @n.xdut.xamp.xbias.xmo6.nsg13_hv_nmos[ids] @n.xdut.xamp.xbias.xmo7.nsg13_hv_nmos[ids] @n.xdut.xamp.xbias.xmo8.nsg13_hv_nmos[ids] @n.xdut.xamp.xbias.xmo9.nsg13_hv_nmos[ids] @n.xdut.xamp.xbias.xmo10.nsg13_hv_nmos[ids] @n.xdut.xamp.xbias.xmo11.nsg13_hv_nmos[ids] @n.xdut.xamp.xbias.xmo12.nsg13_hv_nmos[ids] @n.xdut.xamp.xbias.xmo13.nsg13_hv_nmos[ids]
-run
-wrdata startup.txt v(vdd) v(outp) v(outn) v(lp) v(ln) v(xdut.xamp.vcm) @n.xdut.xamp.xbias.xmo1.nsg13_hv_nmos[ids] @n.xdut.xamp.xbias.xmo2.nsg13_hv_nmos[ids] @n.xdut.xamp.xbias.xmo3.nsg13_hv_nmos[ids] @n.xdut.xamp.xbias.xmo4.nsg13_hv_nmos[ids] @n.xdut.xamp.xbias.xmo5.nsg13_hv_nmos[ids] @n.xdut.xamp.xbias.xmo6.nsg13_hv_nmos[ids] @n.xdut.xamp.xbias.xmo7.nsg13_hv_nmos[ids] @n.xdut.xamp.xbias.xmo8.nsg13_hv_nmos[ids] @n.xdut.xamp.xbias.xmo9.nsg13_hv_nmos[ids] @n.xdut.xamp.xbias.xmo10.nsg13_hv_nmos[ids] @n.xdut.xamp.xbias.xmo11.nsg13_hv_nmos[ids] @n.xdut.xamp.xbias.xmo12.nsg13_hv_nmos[ids] @n.xdut.xamp.xbias.xmo13.nsg13_hv_nmos[ids]
-.endc
+* One checkpointed record (post/records.py). Step held to 20 ns: the clock's corners bound it at
+* the edges, but not where the blocks wake up during the supply ramp, where a 100 ns cap stopped the
+* 1 us ramp at tt (0.86 us; doc/failures.md).
+*> save v(vdd) v(outp) v(outn) v(lp) v(ln) v(xdut.xamp.vcm) @n.xdut.xamp.xbias.xmo1.nsg13_hv_nmos[ids] @n.xdut.xamp.xbias.xmo2.nsg13_hv_nmos[ids] @n.xdut.xamp.xbias.xmo3.nsg13_hv_nmos[ids] @n.xdut.xamp.xbias.xmo4.nsg13_hv_nmos[ids] @n.xdut.xamp.xbias.xmo5.nsg13_hv_nmos[ids] @n.xdut.xamp.xbias.xmo6.nsg13_hv_nmos[ids] @n.xdut.xamp.xbias.xmo7.nsg13_hv_nmos[ids] @n.xdut.xamp.xbias.xmo8.nsg13_hv_nmos[ids] @n.xdut.xamp.xbias.xmo9.nsg13_hv_nmos[ids] @n.xdut.xamp.xbias.xmo10.nsg13_hv_nmos[ids] @n.xdut.xamp.xbias.xmo11.nsg13_hv_nmos[ids] @n.xdut.xamp.xbias.xmo12.nsg13_hv_nmos[ids] @n.xdut.xamp.xbias.xmo13.nsg13_hv_nmos[ids]
+*> record startup {tramp+250u} step=20n
 .end

@@ -1,10 +1,12 @@
 """overload bench: settling of the load-capacitor voltage's chop-period mean after the step
 from 150 mV to 20 mV, and the check that no oscillation is left (against the bench's first run,
-at 20 mV with no overload). Prints settle_us and the chop mean's peak-to-peak over the last
-100 us."""
+at 20 mV with no overload). Prints y1..y4 and OUTP-OUTN at the end of the 150 mV hold (99 us),
+settle_us and the chop mean's peak-to-peak over the last 100 us."""
 
 import sys
 from pathlib import Path
+
+import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
@@ -13,6 +15,7 @@ from post import common, measure  # noqa: E402
 CHOP = 1 / 512e3
 T_STEP, T_END, TAIL = 100e-6, 700e-6, 100e-6
 REF_END = 150e-6
+HOLD = 99e-6
 BAND = 1e-4  # 0.01% of the final value
 RIPPLE_FACTOR, RIPPLE_FLOOR = 1.25, 20e-6
 
@@ -21,6 +24,9 @@ def evaluate(place):
     table = measure.read_table(place / "overload.txt")
     t = measure.vector(table, "time")
     load = measure.vector(table, "v(lp)") - measure.vector(table, "v(ln)")
+    for name, plus, minus in [(f"y{k}", f"v(xdut.xamp.y{k}p)", f"v(xdut.xamp.y{k}n)") for k in range(1, 5)] + [("out", "v(outp)", "v(outn)")]:
+        held = measure.vector(table, plus) - measure.vector(table, minus)
+        common.figure(f"{name}_hold_v", float(np.interp(HOLD, t, held)))
     ends, means = measure.period_means(t, load, CHOP, 0.0, T_END)
     final = measure.mean(t, load, T_END - TAIL, T_END)
     tail = ends >= T_END - TAIL

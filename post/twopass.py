@@ -51,7 +51,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from post import common, health, measure, opnodes  # noqa: E402
+from post import common, health, measure, opnodes, records  # noqa: E402
 
 STATES = ("high", "low")
 ROUTES = ("newton", "ramp", "settle", "nominal", "shared")  # printed as op_STATE_route, by index
@@ -60,13 +60,6 @@ RAMP_AFTER_NEWTON = "optran 1 0 0 100n 300u 20u"
 # stopped: a failed Newton run leaves NaN node voltages, which the ramp after it in the same run
 # starts from, and a ramp's stop depends on its step sequence (doc/failures.md).
 RAMPS = ("optran 0 0 0 80n 300u 20u", "optran 0 0 0 50n 300u 20u", "optran 0 0 0 125n 300u 20u")
-# Step caps of a final run's transient, as fractions of the deck's own, tried in turn where a run
-# stops with 'timestep too small': the stop comes from one step's Newton attempt ending in NaN,
-# from which ngspice's compiled (OSDI) devices do not recover, and depends on the step sequence,
-# not on the state (doc/failures.md). The figures do not move with the cap (5, 20 and 100 ns).
-STEP_CAPS = (1.0, 0.97, 0.94, 0.91)
-TRAN = re.compile(r"(?i)^(\s*\.?tran\s+\S+\s+\S+\s+\S+\s+)(\S+)(.*)$")
-SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 SETTLE_STEP_US = 10  # the settling run's print step, the spacing of its points
 SETTLE = f"tran {SETTLE_STEP_US}u 300u 0 100n"
 FAILED = re.compile(r"(?im)^\s*(error\b.*|.*timestep too small.*|.*simulation\(s\) aborted.*|.*fatal error.*)$")
@@ -131,6 +124,8 @@ def directives(lines):
                 probe = health.parse_directive(line)
             elif words[1:] == ["start", "zero"]:
                 zero = True
+            elif words[1] in ("save", "record"):
+                pass  # post/records.py reads them
             else:
                 raise measure.MeasureError(f"unknown directive {line.strip()[:60]}")
     if states is None:
@@ -216,8 +211,9 @@ def cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
-def simulate(place, name, lines, allow_fallback=False):
-    """Run one deck; raise SimulationError on any error, or on the transient fallback unless asked."""
+def ngspice(place, name, lines):
+    """Run one deck as NAME.sp in the folder: (its log, ngspice's exit code); its CPU time goes to
+    cpu.txt."""
     deck = place / f"{name}.sp"
     deck.write_text("\n".join(lines + [".end", ""]))
     before = cpu_seconds()
@@ -227,10 +223,30 @@ def simulate(place, name, lines, allow_fallback=False):
         record.write(f"{name} {spent:.2f}\n")
     text = done.stdout + done.stderr
     (place / f"{name}.log").write_text(text)
+    return text, done.returncode
+
+
+def simulate(place, name, lines, allow_fallback=False):
+    """Run one deck; raise SimulationError on any error, or on the transient fallback unless asked."""
+    text, code = ngspice(place, name, lines)
     found = FAILED.search(text)
-    if done.returncode != 0 or found:
-        raise SimulationError(f"ngspice failed in {name}.sp: {found[1].strip()[:160] if found else f'exit code {done.returncode}'}")
+    if code != 0 or found:
+        raise SimulationError(f"ngspice failed in {name}.sp: {found[1].strip()[:160] if found else f'exit code {code}'}")
     if fallback(text) and not allow_fallback:
+        raise SimulationError(f"{name}.sp: the operating point came from the transient fallback")
+    return text
+
+
+def record_run(place, name, lines):
+    """One run of a checkpointed record: its log, whether or not it stopped ('timestep too small',
+    which post/records.py handles); any other failure or exit code raises SimulationError, and so
+    does the transient fallback at a record's first operating point."""
+    text, code = ngspice(place, name, lines)
+    stopped = records.STOPPED.search(text)
+    found = FAILED.search(text)
+    if code != 0 or (found and not stopped):
+        raise SimulationError(f"ngspice failed in {name}.sp: {found[1].strip()[:160] if found else f'exit code {code}'}")
+    if fallback(text):
         raise SimulationError(f"{name}.sp: the operating point came from the transient fallback")
     return text
 
@@ -476,56 +492,48 @@ def final_lines(body, state, nodeset):
     return ([f".include {nodeset}"] if nodeset else []) + out
 
 
-def seconds(word):
-    """A time such as 20n or 1e-8 in seconds."""
-    match = re.fullmatch(r"(?i)([-+0-9.eE]+)([fpnum]?)s?", word)
-    if not match:
-        raise measure.MeasureError(f"a transient's step cap '{word}' is not a plain time")
-    try:
-        return float(match[1]) * SI.get(match[2].lower(), 1.0)
-    except ValueError:
-        raise measure.MeasureError(f"a transient's step cap '{word}' is not a plain time") from None
+ANALYSIS_OR_OUTPUT = re.compile(r"(?i)\s*\.(tran|ac|noise|op|dc|meas\w*|save|print|plot|probe|nodeset|ic)\b")
 
 
-def named_cap(line):
-    """The match of a transient line that names a step cap (its fourth field, not uic), or None."""
-    tran = TRAN.match(line)
-    return tran if tran and not tran[2].lower().startswith("uic") else None
-
-
-def capped(lines, factor):
-    """The lines with every transient's step cap (its fourth field) times the factor; a deck
-    whose transients name no cap is left as it is."""
-    out = []
+def record_base(lines):
+    """The deck's circuit for its records: every line outside .control blocks that is not an
+    analysis or an output (its .options and .param lines kept)."""
+    kept, inside = [], False
     for line in lines:
-        tran = named_cap(line)
-        if tran and factor != 1.0:
-            line = f"{tran[1]}{seconds(tran[2]) * factor:.6g}{tran[3]}"
-        out.append(line)
-    return out
+        word = line.strip().lower()
+        if word.startswith(".control"):
+            inside = True
+        elif word.startswith(".endc"):
+            inside = False
+        elif not inside and not ANALYSIS_OR_OUTPUT.match(line):
+            kept.append(line)
+    return kept
 
 
-def final_run(place, state, lines):
-    """The deck's own run; where it stops with 'timestep too small', again with the step cap
-    lowered (STEP_CAPS), as run_STATE_capN. Any other failure, or the last cap's, fails."""
-    caps = STEP_CAPS if any(map(named_cap, lines)) else STEP_CAPS[:1]
-    for index, factor in enumerate(caps):
-        name = f"run_{state}" if index == 0 else f"run_{state}_cap{index}"
-        try:
-            text = simulate(place, name, capped(lines, factor))
-        except SimulationError as error:
-            if "timestep too small" not in str(error).lower() or index == len(caps) - 1:
-                raise
-            # ngspice's own message stays in the attempt's log and in retries.txt: the figures
-            # come from the attempt that finished, whose log holds no error.
-            with open(place / "retries.txt", "a") as record:
-                record.write(f"{name}: {error}\n")
-            print(f"note: {name} stopped at a step that gave no solution (retries.txt, {name}.log); "
-                  f"run again with the step cap at {caps[index + 1]:g} of the deck's", file=sys.stderr)
-            continue
-        print(f"run_{state}_cap = {factor:g}")
-        return text
-    raise AssertionError("unreachable")
+def nodeset_nodes(path):
+    """The node names of a nodeset file (.nodeset v(NAME)=VALUE lines)."""
+    nodes = re.findall(r"(?im)^\.nodeset\s+v\(([^)]+)\)\s*=", Path(path).read_text())
+    if not nodes:
+        raise measure.MeasureError(f"{path} names no node")
+    return nodes
+
+
+def final_records(place, start, body, state, header, zero, saves, wanted):
+    """The deck's records (post/records.py), each from the state's operating point (or from 0 V
+    where the deck starts from zero), written joined to NAME.txt; prints each record's runs."""
+    base_lines = record_base(clocked(body, state, keep_pulse=True))
+    corner = records.parameters(Path(header).read_text().split("\n"))
+    nodeset = place / f"nodeset_{state}.inc"
+    nodes = nodeset_nodes(nodeset)
+    for name, end, cap, changed in wanted:
+        lines = records.with_params(base_lines, changed)
+        params = records.parameters(lines, corner)
+        if cap is None:
+            raise measure.MeasureError(f"record {name} names no step cap (step=...)")
+        runs = records.run_record(place, record_run, start + lines, nodes, saves, name,
+                                  records.number(end, params), records.number(cap, params), params,
+                                  nodeset=None if zero else nodeset, zero=zero)
+        print(f"{name}_runs = {runs}")
 
 
 def run(place, deck, post):
@@ -555,7 +563,11 @@ def run(place, deck, post):
         for text in failed:
             print(f"note: {text}", file=sys.stderr)
         bad += failed
-        text = final_run(place, state, start + final_lines(body, state, nodeset))
+        saves, wanted = records.directives(body)
+        if wanted:
+            final_records(place, start, body, state, header, zero, saves, wanted)
+            continue
+        text = simulate(place, f"run_{state}", start + final_lines(body, state, nodeset))
         for name, value in FIGURE.findall(text):
             print(f"{name} = {value}")
     sys.stdout.flush()

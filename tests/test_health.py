@@ -198,22 +198,20 @@ def test_nominal_header_drops_only_the_mismatch_sections(tmp_path):
     assert twopass.nominal_start(tmp_path, start, str(header)) is None
 
 
-def test_step_cap_scaled_in_both_forms_and_garbled_fails():
-    lines = ["tran 1u 0.6m 0 20n", ".tran 1u 59u 0 1e-8", ".tran 1u {tramp+250u} 0 20n uic", "Vclk clks 0 0"]
-    out = twopass.capped(lines, 0.9)
-    assert out[0] == "tran 1u 0.6m 0 1.8e-08"
-    assert out[1] == ".tran 1u 59u 0 9e-09"
-    assert out[2] == ".tran 1u {tramp+250u} 0 1.8e-08 uic"
-    assert out[3] == "Vclk clks 0 0"
-    assert twopass.capped(lines, 1.0) == lines
-    assert twopass.capped([".tran 1u 2u 0 uic"], 0.9) == [".tran 1u 2u 0 uic"]
-    assert twopass.seconds("20n") == pytest.approx(2e-8, rel=1e-12)
-    assert twopass.seconds("0.5u") == pytest.approx(5e-7, rel=1e-12)
-    for word in ("{tmax}", "20x", "n"):
-        with pytest.raises(MeasureError, match="not a plain time"):
-            twopass.seconds(word)
-    with pytest.raises(MeasureError, match="not a plain time"):
-        twopass.capped(["tran 1u 2u 0 {tmax}"], 0.9)
+def test_record_base_keeps_options_and_params_only():
+    lines = ["* deck", ".param held=10m", ".options trtol=1 method=gear", "R1 a b 1k", ".save v(a)", ".tran 1u 2u",
+             ".meas tran x avg v(a)", ".control", "tran 1u 2u", "wrdata x.txt v(a)", ".endc", ".ic v(a)=1", "*> record r 2u step=1n"]
+    assert twopass.record_base(lines) == ["* deck", ".param held=10m", ".options trtol=1 method=gear", "R1 a b 1k",
+                                          "*> record r 2u step=1n"]
+
+
+def test_nodeset_nodes_known_answer_and_empty_fails(tmp_path):
+    path = tmp_path / "nodeset_low.inc"
+    path.write_text("* the low operating point\n.nodeset v(outp)=1.5\n.nodeset v(xdut.xamp.y1p)=1.48\n")
+    assert twopass.nodeset_nodes(path) == ["outp", "xdut.xamp.y1p"]
+    path.write_text("* nothing\n")
+    with pytest.raises(MeasureError, match="names no node"):
+        twopass.nodeset_nodes(path)
 
 
 def test_shared_seed_key_drops_only_the_mismatch_draw(tmp_path):

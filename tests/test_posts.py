@@ -217,8 +217,12 @@ def overload_folder(tmp_path, tau=10e-6, oscillation=0.0):
     load = np.where(t < 100e-6, -2.0, final + (-2.0 - final) * np.exp(-(t - 100e-6) / tau))
     chop = 0.001 * np.sign(np.sin(2 * np.pi * 512e3 * t))
     out = load + chop + oscillation * np.sin(2 * np.pi * 3e6 * t)
+    ys = {}
+    for k, level in enumerate((0.7, -0.2, 0.2, -0.2), 1):
+        y = np.where(t < 100e-6, level, 0.0)
+        ys[f"v(xdut.xamp.y{k}p)"], ys[f"v(xdut.xamp.y{k}n)"] = 1.48 + y / 2, 1.48 - y / 2
     write_table(tmp_path / "overload.txt", {"time": t, "v(lp)": 1.5 + load / 2, "v(ln)": 1.5 - load / 2,
-                                            "v(outp)": 1.5 + out / 2, "v(outn)": 1.5 - out / 2})
+                                            "v(outp)": 1.5 + out / 2, "v(outn)": 1.5 - out / 2, **ys})
     t_ref = np.linspace(0, 150e-6, 30001)
     ref = final + 0.001 * np.sign(np.sin(2 * np.pi * 512e3 * t_ref))
     write_table(tmp_path / "overload_ref.txt", {"time": t_ref, "v(outp)": 1.5 + ref / 2, "v(outn)": 1.5 - ref / 2})
@@ -231,6 +235,13 @@ def test_overload_settling_known_answer(tmp_path):
     # From 1.37 V off to 63 uV: tau ln(1.3666 / 6.334e-5) = 99.8 us, within one chop period.
     expected = 10 * math.log(1.3666 / 6.334e-5)
     assert figures["settle_us"] == pytest.approx(expected, abs=2.5)
+
+
+def test_overload_prints_the_held_integrators(tmp_path):
+    code, figures, error = run_post("overload.py", overload_folder(tmp_path))
+    assert code == 0, error
+    assert [figures[f"y{k}_hold_v"] for k in range(1, 5)] == pytest.approx([0.7, -0.2, 0.2, -0.2], abs=1e-6)
+    assert figures["out_hold_v"] == pytest.approx(-2.0, abs=0.002)
 
 
 def test_overload_slower_settling_is_seen(tmp_path):
@@ -249,7 +260,53 @@ def test_overload_never_settled_fails(tmp_path):
     assert code == 1 and "never settled" in error
 
 
-# ---- offset ----
+# ---- offset and power ----
+
+def offset_folder(tmp_path, vout, late=0.0):
+    t = np.linspace(0, 139.0625e-6, 40001)
+    chop = 0.004 * np.sign(np.sin(2 * np.pi * 512e3 * t))
+    # before 100 us a settling error that the window must leave out
+    out = vout + chop + np.where(t < 100e-6, 0.05, late)
+    write_table(tmp_path / "offset.txt", {"time": t, "v(outp)": 1.5 + out / 2, "v(outn)": 1.5 - out / 2})
+    return tmp_path
+
+
+def test_offset_known_answer_and_sign(tmp_path):
+    gain = 1 + 2000 / 63.26
+    for vos in (10e-6, -3e-6):
+        code, figures, error = run_post("offset.py", offset_folder(tmp_path, vos * gain))
+        assert code == 0, error
+        assert figures["vos_uv"] == pytest.approx(vos * 1e6, abs=0.02)
+
+
+def test_offset_missing_and_garbled_fail(tmp_path):
+    code, _, error = run_post("offset.py", tmp_path)
+    assert code == 1 and "no such file" in error
+    (tmp_path / "offset.txt").write_text("time v(outp) v(outn)\n0 1.5\n")
+    code, _, error = run_post("offset.py", tmp_path)
+    assert code == 1
+
+
+def test_offset_record_too_short_fails(tmp_path):
+    offset_folder(tmp_path, 0.0)
+    table = (tmp_path / "offset.txt").read_text().split("\n")
+    (tmp_path / "offset.txt").write_text("\n".join(table[:30000]) + "\n")
+    code, _, _ = run_post("offset.py", tmp_path)
+    assert code == 1
+
+
+def test_power_known_answer(tmp_path):
+    t = np.linspace(0, 59.0625e-6, 20001)
+    # 0.77 mA with a chopping ripple, and an inrush before 20 us that the window leaves out
+    current = -0.77e-3 - 0.1e-3 * np.sign(np.sin(2 * np.pi * 512e3 * t)) - np.where(t < 20e-6, 1e-3, 0.0)
+    write_table(tmp_path / "power.txt", {"time": t, "v(vdd)": np.full(len(t), 3.3), "i(vdd)": current})
+    code, figures, error = run_post("power.py", tmp_path)
+    assert code == 0, error
+    assert figures["p_mw"] == pytest.approx(3.3 * 0.77, rel=2e-3)
+    (tmp_path / "power.txt").write_text("time v(vdd)\n0 3.3\n1e-6 3.3\n")
+    code, _, error = run_post("power.py", tmp_path)
+    assert code == 1 and "i(vdd)" in error
+
 
 def test_twopass_needs_the_sign_off_netlist(tmp_path):
     env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}

@@ -1,0 +1,173 @@
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from post import measure, records, twopass
+
+CASE = Path(__file__).parent / "cases" / "record_rc.sp"
+NODES = ["clks", "clk", "edge1", "c1", "s", "s1", "p", "p1", "f"]
+SAVES = ["v(c1)", "v(s1)", "v(p1)", "v(clk)"]
+PARAMS = {"vdd": 3.3, "fchop": 512e3, "tclk": 5e-9, "vamp": 10e-3, "held": 10e-3}
+
+
+def test_numbers_and_expressions():
+    assert records.number("512k", {}) == pytest.approx(512e3)
+    assert records.number("5n", {}) == pytest.approx(5e-9)
+    assert records.number("2meg", {}) == pytest.approx(2e6)
+    assert records.number("139.0625u", {}) == pytest.approx(139.0625e-6)
+    assert records.number("{0.5/fchop-tclk}", PARAMS) == pytest.approx(0.5 / 512e3 - 5e-9)
+    assert records.number("{-held}", PARAMS) == pytest.approx(-10e-3)
+    assert records.number("{tramp+250u}", {"tramp": 1e-3}) == pytest.approx(1.25e-3)
+    with pytest.raises(records.RecordError):
+        records.number("{tramp+250u}", {})
+    with pytest.raises(records.RecordError):
+        records.number("{__import__('os')}", {})
+    with pytest.raises(records.RecordError):
+        records.number("fast", {})
+
+
+def test_parameters_in_order():
+    found = records.parameters([".param fchop=512k tclk=5n", ".param half={0.5/fchop}", ".param duty=0.5"], {"vdd": 3.0})
+    assert found["half"] == pytest.approx(0.5 / 512e3)
+    assert found["vdd"] == 3.0 and found["duty"] == 0.5
+
+
+def test_pulse_continued_in_its_low_part():
+    # 1 us period, high from 0 to 0.5 us (1 ns edges); at 2.75 us it is low, the next rise 0.25 us on
+    line = records.pulse_at(["0", "1", "0", "1n", "1n", "0.498u", "1u"], 2.75e-6, {})
+    values = [float(word) for word in re.findall(r"\((.*)\)", line)[0].split()]
+    assert values[2] == pytest.approx(0.25e-6)
+    assert values[5] == pytest.approx(0.498e-6) and values[6] == pytest.approx(1e-6)
+    # a pulse whose first rise is still ahead keeps its delay, less the start
+    later = records.pulse_at(["0", "1", "3u", "1n", "1n", "0.5u", "1u"], 1e-6, {})
+    assert float(re.findall(r"\((.*)\)", later)[0].split()[2]) == pytest.approx(2e-6)
+    with pytest.raises(records.RecordError):
+        records.pulse_at(["0", "1", "0", "1n", "1n", "0.498u", "1u"], 2.25e-6, {})  # high there
+    with pytest.raises(records.RecordError):
+        records.pulse_at(["0", "1", "0", "1n"], 2.75e-6, {})
+
+
+def test_pwl_continued():
+    line = records.pwl_at(["0", "0", "10u", "1", "20u", "1", "20.1u", "0.1"], 5e-6, {})
+    values = [float(word) for word in re.findall(r"\((.*)\)", line)[0].split()]
+    assert values[:2] == pytest.approx([0.0, 0.5])
+    assert values[2:4] == pytest.approx([5e-6, 1.0])
+    assert values[-2:] == pytest.approx([15.1e-6, 0.1])
+    after = records.pwl_at(["0", "0", "10u", "1"], 30e-6, {})
+    assert [float(word) for word in re.findall(r"\((.*)\)", after)[0].split()] == pytest.approx([0.0, 1.0])
+    with pytest.raises(records.RecordError):
+        records.pwl_at(["0", "0", "10u"], 1e-6, {})
+    with pytest.raises(records.RecordError):
+        records.pwl_at(["0", "0", "10u", "1", "5u", "2"], 1e-6, {})
+
+
+def test_sine_continued_by_its_phase():
+    line = records.sin_at(["0", "10m", "1k"], 0.25e-3, {})
+    values = [float(word) for word in re.findall(r"\((.*)\)", line)[0].split()]
+    assert values[5] == pytest.approx(90.0)
+    # the continued sine's value at its own t = 0 is the original's at the start
+    start = 0.3e-3
+    vo, va, f, _, _, phase = values = [float(w) for w in re.findall(r"\((.*)\)", records.sin_at(["0", "10m", "1k"], start, {}))[0].split()]
+    assert va * math.sin(math.radians(phase)) == pytest.approx(10e-3 * math.sin(2 * math.pi * 1e3 * start))
+    with pytest.raises(records.RecordError):
+        records.sin_at(["0", "10m", "1k", "1u"], 1e-6, {})
+
+
+def test_shifted_leaves_other_lines():
+    lines = ["* title", "R1 a b 1k", "Vdd vdd 0 dc {vdd} pwl(0 0 {tramp} {vdd})", "Vclk c 0 pulse(0 1 0 1n 1n 0.5u 1u)"]
+    out = records.shifted(lines, 2.75e-6, {"vdd": 3.3, "tramp": 1e-6})
+    assert out[:2] == lines[:2]
+    assert out[2].startswith("Vdd vdd 0 dc {vdd} pwl(0 3.3)")
+    assert "pulse(0 1 2.5e-07" in out[3]
+
+
+def test_with_params_and_missing():
+    out = records.with_params([".param fchop=512k held=10m", "R1 a b 1k"], {"held": "75m"})
+    assert out[0] == ".param fchop=512k held=75m"
+    with pytest.raises(records.RecordError):
+        records.with_params([".param fchop=512k"], {"held": "75m"})
+
+
+def test_directives():
+    saves, wanted = records.directives(["*> save v(a) v(b)", "*> record ref 150u step=100n held=10m", "*> record ol 700u step=100n held=75m"])
+    assert saves == ["v(a)", "v(b)"]
+    assert wanted == [("ref", "150u", "100n", {"held": "10m"}), ("ol", "700u", "100n", {"held": "75m"})]
+    assert records.directives(["* nothing"]) == ([], [])
+    for bad in (["*> record ref 150u"], ["*> save v(a)"], ["*> save v(a)", "*> record ref"],
+                ["*> save v(a)", "*> record r 1u step", "*> record r 2u"], ["*> save v(a)", "*> record r 1u x=1", "*> record r 2u"]):
+        with pytest.raises(records.RecordError):
+            records.directives(bad)
+
+
+def test_checkpoints_keep_only_designated_times(tmp_path):
+    path = tmp_path / "checkpoints.txt"
+    path.write_text("time[10] = 1.5e-06\nv(a)[10] = 1.0\ntime[20] = 3.0e-06\nv(a)[20] = 2.0\n"
+                    "time[30] = 3.2e-06\nv(a)[30] = 3.0\ntime[30] = 3.2e-06\nv(a)[30] = 3.0\n")
+    # designated local times 1.4648 us and one chop period later (3.4180 us), cap 100 ns
+    found = records.checkpoints(path, 0.75 / 512e3, 100e-9, 10e-6)
+    assert list(found) == [pytest.approx(11.5e-6)]
+    assert found[list(found)[0]] == {"a": 1.0}
+    path.write_text("time[10] = 1.5e-06\nv(a)[10] = oops\n")
+    with pytest.raises(ValueError):
+        records.checkpoints(path, 0.75 / 512e3, 100e-9, 0.0)
+    path.write_text("garbled line\n")
+    with pytest.raises(records.RecordError):
+        records.checkpoints(path, 0.75 / 512e3, 100e-9, 0.0)
+
+
+def test_join_takes_each_piece_up_to_the_next():
+    a = {"time": np.array([0.0, 1.0, 2.0, 3.0]), "v(x)": np.array([0.0, 1.0, 2.0, 3.0])}
+    b = {"time": np.array([0.0, 1.0, 2.0]), "v(x)": np.array([20.0, 30.0, 40.0])}
+    for pieces in ([(0.0, a), (2.0, b)], [(2.0, b), (0.0, a)]):
+        joined = records.join(pieces)
+        assert list(joined["time"]) == [0.0, 1.0, 2.0, 3.0, 4.0]
+        assert list(joined["v(x)"]) == [0.0, 1.0, 20.0, 30.0, 40.0]
+    with pytest.raises(records.RecordError):
+        records.join([(0.0, a), (2.0, {"time": b["time"], "v(y)": b["v(x)"]})])
+
+
+def ngspice_run(lose_fault_messages):
+    """Runs ngspice as the sign-off's benches do; the fault source's own messages (a log function
+    out of its range) are taken out, so that its log reads like a stop of the compiled models."""
+    def run(place, name, lines):
+        text, code = twopass.ngspice(place, name, lines)
+        assert code == 0, text[-400:]
+        if lose_fault_messages:
+            text = "\n".join(line for line in text.split("\n") if "out of range" not in line and "in line bfault" not in line.lower())
+        return text
+    return run
+
+
+def record(place, fault, end=20e-6):
+    lines = ["* record_rc", ".param vdd=3.3"] + [line for line in CASE.read_text().split("\n")[1:]
+                                                 if fault or not line.lower().startswith(("bfault", "rf "))]
+    nodes = [node for node in NODES if fault or node != "f"]
+    runs = records.run_record(place, ngspice_run(fault), lines, nodes, SAVES, "rc", end, 100e-9,
+                              records.parameters(lines, {}))
+    return runs, measure.read_table(place / "rc.txt")
+
+
+def test_a_stopping_record_joins_to_the_uninterrupted_one(tmp_path):
+    (tmp_path / "whole").mkdir()
+    (tmp_path / "joined").mkdir()
+    runs_whole, whole = record(tmp_path / "whole", fault=False)
+    runs_joined, joined = record(tmp_path / "joined", fault=True)
+    assert runs_whole == 1
+    assert runs_joined >= 8  # a stop 3.1 us into every run of a 20 us record
+    retries = (tmp_path / "joined" / "retries.txt").read_text()
+    assert retries.count("stopped at") == runs_joined - 1
+    assert joined["time"][-1] == pytest.approx(20e-6)
+    assert np.all(np.diff(joined["time"]) > 0)
+    chop = 1 / 512e3
+    # the sine's and the ramp's low passes within 2 uV; the clock's within 30 uV, where a clock
+    # continued 1 ns late would move the chop-period mean by 1.7 mV (3.3 V x 1 ns / 1.95 us), and
+    # two uninterrupted runs differ by a few uV in how their steps sample the clock's edges
+    for name, within in (("v(s1)", 2e-6), ("v(p1)", 2e-6), ("v(c1)", 30e-6)):
+        _, ref = measure.period_means(whole["time"], whole[name], chop, 0.0, 20e-6)
+        _, got = measure.period_means(joined["time"], joined[name], chop, 0.0, 20e-6)
+        assert np.max(np.abs(got - ref)) < within, name
+    # the ramp, the sine and the clock's low pass are each where they should be at the end
+    assert joined["v(p1)"][-1] == pytest.approx(whole["v(p1)"][-1], abs=1e-6)
