@@ -1,4 +1,5 @@
 # sisfeed: netlists from the schematics, benches, tests and the sign-off.
+#   make setup               installs what the build, benches and tests use (scripts/setup), once
 #   make netlists            xschem netlists of every leaf cell into build/netlists/
 #   make sim BENCH=gain CORNER=tt   one sign-off bench at one corner (signoff sim)
 #   make block TB=benches/blocks/sisfeed_in_tb.sp CORNER=tt   a block bench (scripts/ngsim)
@@ -14,15 +15,23 @@ BENCH ?= gain
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists sim block test signoff crossings clean
+.PHONY: all setup netlists sim block test signoff crossings clean
 all: netlists
+
+# scripts/setup once a machine (and again where it changes); the stamp lives outside build/, which
+# make clean removes.
+SETUP := .make/setup.done
+setup: $(SETUP)
+$(SETUP): scripts/setup
+	scripts/setup
+	@mkdir -p $(@D) && touch $@
 
 netlists: $(NETLISTS)
 
 # xschem writes the top cell's .subckt and .ends as comments; they are restored so that the
 # netlist can be included as it is. xschem -q can exit non-zero on a faulty schematic and still
 # write a netlist, so its exit code stops the build.
-build/netlists/%.spice: cells/%.sch
+build/netlists/%.spice: cells/%.sch | $(SETUP)
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(@D) $< > $(@D)/$*.xschem.log 2>&1 || { cat $(@D)/$*.xschem.log; exit 1; }
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
@@ -35,13 +44,13 @@ sim: netlists
 block: netlists
 	scripts/ngsim $(TB) $(CORNER)
 
-test: netlists
+test: $(SETUP) netlists
 	python3 -m pytest -q tests
 
 crossings: netlists
 	scripts/crossings
 
-signoff: netlists
+signoff: $(SETUP) netlists
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
 
 clean:

@@ -7,8 +7,10 @@
 * until, for good, every one of the 13 bias currents (the bias cell's output sinks) is within 5% of
 * its operating-point value, VCM and the output common mode within 50 mV of theirs, and the load
 * voltage's chop-period mean within 1 mV of zero; it fails unless that has held for the last
-* 20 chop periods of the record (design-review R8). The record ends 250 us after the ramp: the
-* row's 200 us after 90% of the supply, and 20 chop periods (39 us) to show that it held.
+* 20 chop periods of the record, counted from the end of the ramp (design-review R8, R19). The
+* record ends 20 chop periods (39 us) after the ramp and goes on, 10 periods at a time, while
+* post/startup.py fails, up to 250 us after it: the row's 200 us after 90% of the supply, and 20
+* chop periods to show that it held.
 .include ../spice/sisfeed.spice
 .param fchop=512k rs=0.1 tclk=5n
 Vdd vdd 0 dc {vdd} pwl(0 0 {tramp} {vdd})
@@ -34,5 +36,5 @@ Cln ln 0 20n
 * the edges, but not where the blocks wake up during the supply ramp, where a 100 ns cap stopped the
 * 1 us ramp at tt (0.86 us; doc/failures.md).
 *> save v(vdd) v(outp) v(outn) v(lp) v(ln) v(xdut.xamp.vcm) @n.xdut.xamp.xbias.xmo1.nsg13_hv_nmos[ids] @n.xdut.xamp.xbias.xmo2.nsg13_hv_nmos[ids] @n.xdut.xamp.xbias.xmo3.nsg13_hv_nmos[ids] @n.xdut.xamp.xbias.xmo4.nsg13_hv_nmos[ids] @n.xdut.xamp.xbias.xmo5.nsg13_hv_nmos[ids] @n.xdut.xamp.xbias.xmo6.nsg13_hv_nmos[ids] @n.xdut.xamp.xbias.xmo7.nsg13_hv_nmos[ids] @n.xdut.xamp.xbias.xmo8.nsg13_hv_nmos[ids] @n.xdut.xamp.xbias.xmo9.nsg13_hv_nmos[ids] @n.xdut.xamp.xbias.xmo10.nsg13_hv_nmos[ids] @n.xdut.xamp.xbias.xmo11.nsg13_hv_nmos[ids] @n.xdut.xamp.xbias.xmo12.nsg13_hv_nmos[ids] @n.xdut.xamp.xbias.xmo13.nsg13_hv_nmos[ids]
-*> record startup {tramp+250u} step=20n
+*> record startup {tramp+39.0625u} step=20n upto={tramp+250u}
 .end

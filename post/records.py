@@ -4,10 +4,12 @@ checkpoint, with every source's time shifted and another step cap (doc/failures.
 
 A chopping deck declares its records on comment lines, beside '*> clk' and '*> health':
     *> save v(outp) v(outn) i(vdd)        the vectors that every record of the deck writes
-    *> record NAME END [step=CAP] [PARAM=VALUE ...]
+    *> record NAME END step=CAP [upto=LIMIT] [PARAM=VALUE ...]
                                           a record from t = 0 to END (a time, or {expression} of
                                           the deck's and the corner's parameters), its step cap,
-                                          and parameters that differ from the deck's own
+                                          and parameters that differ from the deck's own; with
+                                          upto, a record whose bench's post script fails at END
+                                          goes on until it passes or LIMIT
 and has no analysis of its own. Each record is written, joined, to NAME.txt in the run's folder
 (wrdata's format: time, then the saved vectors), for the bench's post script.
 
@@ -41,6 +43,7 @@ CAPS = (1.0, 0.97, 0.94, 0.91, 1.03)  # step caps of successive runs, as shares 
 MAX_FRUITLESS = 6
 MAX_RUNS = 400
 PRINT_CHUNK = 40  # vectors a print command
+EXTEND = 10 * CHOP  # how much longer a record that is not done goes on
 
 SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3, "u": 1e-6, "n": 1e-9,
           "p": 1e-12, "f": 1e-15}
@@ -119,7 +122,7 @@ def parameters(lines, params=None):
 
 
 def directives(lines):
-    """(saves, [(name, end word, cap word or None, {param: value word})]) from the deck's
+    """(saves, [(name, end word, cap word, upto word or None, {param: value word})]) from the deck's
     '*> save' and '*> record' lines; ([], []) for a deck with no record."""
     saves, records = [], []
     for line in lines:
@@ -131,16 +134,18 @@ def directives(lines):
         elif words[1] == "record":
             if len(words) < 4:
                 raise RecordError(f"'{line.strip()}': a record needs a name and an end")
-            cap, params = None, {}
+            options, params = {"step": None, "upto": None}, {}
             for word in words[4:]:
                 key, equals, value = word.partition("=")
                 if not equals or not value:
                     raise RecordError(f"'{line.strip()}': {word!r} is not key=value")
-                if key.lower() == "step":
-                    cap = value
+                if key.lower() in options:
+                    options[key.lower()] = value
                 else:
                     params[key.lower()] = value
-            records.append((words[2], words[3], cap, params))
+            if options["step"] is None:
+                raise RecordError(f"'{line.strip()}': a record names its step cap (step=...)")
+            records.append((words[2], words[3], options["step"], options["upto"], params))
     if records and not saves:
         raise RecordError("the deck declares records but no '*> save' vectors")
     if saves and not records:
@@ -234,9 +239,13 @@ def control(nodes, saves, first_check, count, stop, cap, name, zero):
              "save " + " ".join(saves) + " " + " ".join(f"v({node})" for node in nodes),
              f"let tk = {first_check:.15g}", f"let dt = {CHOP:.15g}"]
     tran = f"tran {min(1e-6, stop / 50):.6g} {stop:.15g} 0 {cap:.6g}" + (" uic" if zero else "")
+    checkpoint = ["let n = length(time)-1", *prints, "delete all"]
     if count:
-        lines += ["stop when time > $&tk", tran, f"repeat {count}", "let n = length(time)-1", *prints,
-                  "delete all", "let tk = tk + dt", "stop when time > $&tk", "resume", "end"]
+        # each pause writes its checkpoint and sets the next one, but the last, which only resumes
+        lines += ["stop when time > $&tk", tran]
+        if count > 1:
+            lines += [f"repeat {count - 1}", *checkpoint, "let tk = tk + dt", "stop when time > $&tk", "resume", "end"]
+        lines += [*checkpoint, "resume"]
     else:
         lines += [tran]
     lines += [f"wrdata {name}.txt " + " ".join(saves), ".endc"]
@@ -272,11 +281,13 @@ def checkpoints(path, first_check, cap, start):
     return found
 
 
-def run_record(place, simulate, base, nodes, saves, name, end, cap, params, nodeset=None, zero=False):
+def run_record(place, simulate, base, nodes, saves, name, end, cap, params, nodeset=None, zero=False,
+               upto=None, done=None):
     """Make the record NAME from t = 0 to `end`; write it joined to NAME.txt and return the number
     of runs it took. `simulate(place, run name, lines)` runs ngspice and returns its log; `base`
     is the deck's circuit (its title line first, then the header's includes), `nodes` the
-    circuit's node names."""
+    circuit's node names. With `upto` and `done(place)`, a record that ends where done() is
+    false goes on, EXTEND at a time, from its last checkpoint, until done() or `upto`."""
     states = {}  # global time of a checkpoint: node voltages
     pieces = []  # (start, table) of the runs the record is joined from
     start, runs, fruitless, cap_index = 0.0, 0, 0, 0
@@ -290,7 +301,7 @@ def run_record(place, simulate, base, nodes, saves, name, end, cap, params, node
         while first_check < 2 * cap:
             first_check += CHOP
         # pauses only where one is sure to come before the run's end
-        count = max(0, math.ceil((end - start - 2 * cap - first_check) / CHOP))
+        count = max(0, math.floor((end - start - 2 * cap - first_check) / CHOP) + 1)
         if start == 0.0:
             head = [f".include {nodeset}"] if nodeset and not zero else []
         else:
@@ -309,10 +320,15 @@ def run_record(place, simulate, base, nodes, saves, name, end, cap, params, node
         if not stopped and last < end * (1 - 1e-9):
             raise RecordError(f"record {name}, run {label} ended at {last:.6g} s without a stop, before {end:.6g} s")
         pieces = [(s, t) for s, t in pieces if s < start] + [(start, table)]
-        if not stopped:
-            break
         found = {time: values for time, values in found.items() if time < last}
         states.update(found)
+        if not stopped:
+            write_table(place / f"{name}.txt", join(pieces))
+            if upto is None or end >= upto * (1 - 1e-9) or done(place):
+                return runs
+            end = min(end + EXTEND, upto)
+            start = max(states) if states else 0.0
+            continue
         with open(place / "retries.txt", "a") as record:
             record.write(f"{label}: stopped at {last * 1e6:.4f} us (started at {start * 1e6:.4f} us, "
                          f"step cap {run_cap:.4g} s)\n")
@@ -326,9 +342,6 @@ def run_record(place, simulate, base, nodes, saves, name, end, cap, params, node
         earlier = sorted(time for time in states if time < last)
         back = min(len(earlier), 1 + fruitless // 2)
         start = earlier[-back] if earlier else 0.0
-    joined = join(pieces)
-    write_table(place / f"{name}.txt", joined)
-    return runs
 
 
 def join(pieces):

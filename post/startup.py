@@ -4,7 +4,8 @@ Started means, on chop-period means (512 kHz): each bias current within 5% of it
 operating-point value (op_low.txt, the Newton-converged operating point at full supply that
 post/twopass.py wrote), VCM and the output common mode within 50 mV of theirs, and the
 load-capacitor voltage within 1 mV of zero. Prints t_us; fails unless that has held for the
-last 20 chop periods of the record (the run ends unstarted, or too soon to tell).
+last 20 chop periods of the record, counted from the end of the supply ramp (the run ends
+unstarted, or too soon to tell).
 """
 
 import sys
@@ -49,6 +50,7 @@ def evaluate(place):
     if len(reached) == 0:
         raise measure.MeasureError("the supply never reaches 90%")
     t90 = t[reached[0]]
+    ramp_end = t[np.nonzero(vdd >= (1 - 1e-6) * op_vdd)[0][0]]
     ends, _ = measure.period_means(t, vdd, CHOP, t[0], t[-1])
     bad_until = np.full(len(ends), False)
     checks = []
@@ -71,7 +73,10 @@ def evaluate(place):
             raise measure.MeasureError(f"{name} is still outside its band at the end of the run: sisfeed never started")
         bad_until |= outside
     last = np.nonzero(bad_until)[0]
-    held = len(ends) - (last[-1] + 1 if len(last) else 0)
+    first_after_ramp = np.nonzero(ends - CHOP >= ramp_end)[0]
+    if len(first_after_ramp) == 0:
+        raise measure.MeasureError("the record ends before a whole chop period after the supply ramp")
+    held = len(ends) - max(last[-1] + 1 if len(last) else 0, first_after_ramp[0])
     if held < HELD:
         raise measure.MeasureError(f"started for only the last {held} chop periods of the record, not {HELD}: "
                                    "sisfeed has not started for good within it")

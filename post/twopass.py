@@ -518,21 +518,30 @@ def nodeset_nodes(path):
     return nodes
 
 
-def final_records(place, start, body, state, header, zero, saves, wanted):
+def post_passes(post):
+    """done(place) for a record with upto: whether the bench's post script passes on the folder."""
+    def done(place):
+        if not post:
+            raise measure.MeasureError("a record with upto= needs the bench's post script")
+        return subprocess.run([sys.executable, post, str(place)], env=dict(os.environ, SIGNOFF_DIR=str(place)),
+                              capture_output=True, text=True).returncode == 0
+    return done
+
+
+def final_records(place, start, body, state, header, zero, saves, wanted, post):
     """The deck's records (post/records.py), each from the state's operating point (or from 0 V
     where the deck starts from zero), written joined to NAME.txt; prints each record's runs."""
     base_lines = record_base(clocked(body, state, keep_pulse=True))
     corner = records.parameters(Path(header).read_text().split("\n"))
     nodeset = place / f"nodeset_{state}.inc"
     nodes = nodeset_nodes(nodeset)
-    for name, end, cap, changed in wanted:
+    for name, end, cap, upto, changed in wanted:
         lines = records.with_params(base_lines, changed)
         params = records.parameters(lines, corner)
-        if cap is None:
-            raise measure.MeasureError(f"record {name} names no step cap (step=...)")
         runs = records.run_record(place, record_run, start + lines, nodes, saves, name,
                                   records.number(end, params), records.number(cap, params), params,
-                                  nodeset=None if zero else nodeset, zero=zero)
+                                  nodeset=None if zero else nodeset, zero=zero,
+                                  upto=None if upto is None else records.number(upto, params), done=post_passes(post))
         print(f"{name}_runs = {runs}")
 
 
@@ -565,7 +574,7 @@ def run(place, deck, post):
         bad += failed
         saves, wanted = records.directives(body)
         if wanted:
-            final_records(place, start, body, state, header, zero, saves, wanted)
+            final_records(place, start, body, state, header, zero, saves, wanted, post)
             continue
         text = simulate(place, f"run_{state}", start + final_lines(body, state, nodeset))
         for name, value in FIGURE.findall(text):

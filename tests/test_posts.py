@@ -440,3 +440,14 @@ def test_startup_below_full_supply_fails(tmp_path):
     (tmp_path / "op_low.txt").write_text(text)
     code, _, error = run_post("startup.py", tmp_path)
     assert code == 1 and "not at the full supply" in error
+
+
+def test_startup_periods_count_from_the_ramp_end(tmp_path):
+    # a 1 ms ramp along which every criterion holds from 10 us: 20 held periods before the ramp's end
+    # do not count, so a record that ends 10 periods after the ramp fails and one 20 after passes
+    period = 1 / 512e3
+    code, _, error = run_post("startup.py", startup_folder(tmp_path, 10e-6, 10e-6, end=1e-3 + 10.5 * period, tramp=1e-3))
+    assert code == 1 and "20" in error
+    code, figures, error = run_post("startup.py", startup_folder(tmp_path, 10e-6, 10e-6, end=1e-3 + 21 * period, tramp=1e-3))
+    assert code == 0, error
+    assert figures["t_us"] == 0.0

@@ -92,12 +92,14 @@ def test_with_params_and_missing():
 
 
 def test_directives():
-    saves, wanted = records.directives(["*> save v(a) v(b)", "*> record ref 150u step=100n held=10m", "*> record ol 700u step=100n held=75m"])
+    saves, wanted = records.directives(["*> save v(a) v(b)", "*> record ref 150u step=100n held=10m",
+                                        "*> record ol 700u step=100n upto=900u held=75m"])
     assert saves == ["v(a)", "v(b)"]
-    assert wanted == [("ref", "150u", "100n", {"held": "10m"}), ("ol", "700u", "100n", {"held": "75m"})]
+    assert wanted == [("ref", "150u", "100n", None, {"held": "10m"}), ("ol", "700u", "100n", "900u", {"held": "75m"})]
     assert records.directives(["* nothing"]) == ([], [])
     for bad in (["*> record ref 150u"], ["*> save v(a)"], ["*> save v(a)", "*> record ref"],
-                ["*> save v(a)", "*> record r 1u step", "*> record r 2u"], ["*> save v(a)", "*> record r 1u x=1", "*> record r 2u"]):
+                ["*> save v(a)", "*> record r 1u step", "*> record r 2u"], ["*> save v(a)", "*> record r 1u step=1n x=1", "*> record r 2u step=1n"],
+                ["*> save v(a)", "*> record r 1u held=1"]):
         with pytest.raises(records.RecordError):
             records.directives(bad)
 
@@ -171,3 +173,41 @@ def test_a_stopping_record_joins_to_the_uninterrupted_one(tmp_path):
         assert np.max(np.abs(got - ref)) < within, name
     # the ramp, the sine and the clock's low pass are each where they should be at the end
     assert joined["v(p1)"][-1] == pytest.approx(whole["v(p1)"][-1], abs=1e-6)
+
+
+def test_a_record_goes_on_until_done_and_no_further_than_upto(tmp_path):
+    lines = ["* record_rc", ".param vdd=3.3"] + [line for line in CASE.read_text().split("\n")[1:]
+                                                 if not line.lower().startswith(("bfault", "rf "))]
+    nodes = [node for node in NODES if node != "f"]
+    asked = []
+
+    def done(place):
+        end = measure.read_table(place / "rc.txt")["time"][-1]
+        asked.append(end)
+        return end >= 9.9e-6
+
+    (tmp_path / "short").mkdir()
+    runs = records.run_record(tmp_path / "short", ngspice_run(False), lines, nodes, SAVES, "rc", 6e-6, 100e-9,
+                              records.parameters(lines, {}), upto=14e-6, done=done)
+    assert runs == 2 and asked == [pytest.approx(6e-6)]
+    joined = measure.read_table(tmp_path / "short" / "rc.txt")
+    assert joined["time"][-1] == pytest.approx(14e-6)
+    (tmp_path / "whole").mkdir()
+    _, whole = record(tmp_path / "whole", fault=False, end=14e-6)
+    _, ref = measure.period_means(whole["time"], whole["v(s1)"], 1 / 512e3, 0.0, 14e-6)
+    _, got = measure.period_means(joined["time"], joined["v(s1)"], 1 / 512e3, 0.0, 14e-6)
+    assert np.max(np.abs(got - ref)) < 2e-6
+    # never done: it stops at upto, and the bench's post script then judges the record
+    (tmp_path / "never").mkdir()
+    runs = records.run_record(tmp_path / "never", ngspice_run(False), lines, nodes, SAVES, "rc", 6e-6, 100e-9,
+                              records.parameters(lines, {}), upto=14e-6, done=lambda place: False)
+    assert runs == 2
+    assert measure.read_table(tmp_path / "never" / "rc.txt")["time"][-1] == pytest.approx(14e-6)
+
+
+def test_a_record_ending_just_after_a_checkpoint_time_finishes(tmp_path):
+    # the designated time after the last checkpoint falls 0.1 us before the end, inside the two
+    # step caps kept clear: no pause may be set there, or the run never reaches its end
+    end = 0.75 / 512e3 + 9 / 512e3 + 0.1e-6
+    runs, table = record(tmp_path, fault=False, end=end)
+    assert runs == 1 and table["time"][-1] == pytest.approx(end)
