@@ -5,6 +5,7 @@
 #   make block TB=benches/blocks/sisfeed_in_tb.sp CORNER=tt   a block bench (scripts/ngsim)
 #   make test                the project's own tests (post scripts, model)
 #   make crossings           each block bench at the crossings of the ranges (outside CI)
+#   make joins               records joined from many runs against whole ones, at tt (outside CI)
 #   make signoff             the whole sign-off, every configuration in signoff/
 SHELL := bash
 PDK_ROOT ?= /opt/pdk
@@ -15,7 +16,7 @@ BENCH ?= gain
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup netlists sim block test signoff crossings clean
+.PHONY: all setup netlists sim block test signoff crossings joins clean
 all: netlists
 
 # scripts/setup once a machine (and again where it changes); the stamp lives outside build/, which
@@ -49,6 +50,18 @@ test: $(SETUP) netlists
 
 crossings: netlists
 	scripts/crossings
+
+# Each record made whole and again from runs of 10 chop periods on two grids 5 periods apart: the
+# gain sine, the start-up after its uic start (1 us ramp), and overload (doc/failures.md).
+SIMS := build/signoff/sisfeed.sim
+P10 := 19.53125u
+joins: netlists
+	signoff sim signoff/sisfeed.toml gain --corner tt
+	scripts/joins $(SIMS).gain/spec/gain/tt benches/gain.sp post/gain.py 100u $(P10) 109.765625u $(P10)
+	signoff sim signoff/sisfeed.toml startup --corner tt --at tramp=1e-6
+	scripts/joins $(SIMS).startup/spec/startup/tt_tramp_1e-06 benches/startup.sp post/startup.py 3u $(P10) 12.765625u $(P10)
+	signoff sim signoff/sisfeed.toml overload --corner tt
+	scripts/joins $(SIMS).overload/spec/overload/tt benches/overload.sp post/overload.py 100u $(P10) 109.765625u $(P10)
 
 signoff: $(SETUP) netlists
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done

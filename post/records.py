@@ -51,6 +51,7 @@ NUMBER = re.compile(r"(?i)^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|mil|[tgk
 TOKEN = re.compile(r"\{[^}]*\}|[^\s,()]+")
 OPERATORS = {ast.Add: operator.add, ast.Sub: operator.sub, ast.Mult: operator.mul, ast.Div: operator.truediv,
              ast.Pow: operator.pow, ast.USub: operator.neg, ast.UAdd: operator.pos}
+FUNCTIONS = {"min": min, "max": max, "abs": abs}
 FUNCTION = re.compile(r"(?i)\b(pulse|pwl|sin)\s*\(([^)]*)\)")
 SOURCE = re.compile(r"(?i)^\s*[vi]\S*\s+\S+\s+\S+\s+")
 STOPPED = re.compile(r"(?i)timestep too small|simulation\(s\)? aborted")
@@ -76,7 +77,7 @@ def number(word, params):
 
 
 def expression(text, params):
-    """An arithmetic expression of numbers (with SPICE suffixes) and parameters."""
+    """An arithmetic expression of numbers (with SPICE suffixes), parameters, min, max and abs."""
     spaced = re.sub(r"(?i)(?<![\w.])((?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|mil|[tgkmunpf])(?![\w])",
                     lambda m: repr(float(m[1]) * SUFFIX[m[2].lower()]), text)
     try:
@@ -97,6 +98,9 @@ def expression(text, params):
             return OPERATORS[type(node.op)](walk(node.left), walk(node.right))
         if isinstance(node, ast.UnaryOp) and type(node.op) in OPERATORS:
             return OPERATORS[type(node.op)](walk(node.operand))
+        if isinstance(node, ast.Call) and isinstance(node.func, ast.Name) and node.func.id.lower() in FUNCTIONS \
+                and node.args and not node.keywords:
+            return FUNCTIONS[node.func.id.lower()](*(walk(arg) for arg in node.args))
         raise RecordError(f"'{{{text}}}' holds something other than arithmetic")
 
     return walk(tree)
@@ -239,13 +243,16 @@ def control(nodes, saves, first_check, count, stop, cap, name, zero):
              "save " + " ".join(saves) + " " + " ".join(f"v({node})" for node in nodes),
              f"let tk = {first_check:.15g}", f"let dt = {CHOP:.15g}"]
     tran = f"tran {min(1e-6, stop / 50):.6g} {stop:.15g} 0 {cap:.6g}" + (" uic" if zero else "")
-    checkpoint = ["let n = length(time)-1", *prints, "delete all"]
+    # each pause writes its checkpoint and sets the next one, but the last, which only resumes; a
+    # run that stopped (no point past the pause's time) leaves the loop, since each resume after a
+    # stop sets the analysis up again for nothing
+    reached = ["let n = length(time)-1", "let tlast = time[$&n]"]
     if count:
-        # each pause writes its checkpoint and sets the next one, but the last, which only resumes
         lines += ["stop when time > $&tk", tran]
         if count > 1:
-            lines += [f"repeat {count - 1}", *checkpoint, "let tk = tk + dt", "stop when time > $&tk", "resume", "end"]
-        lines += [*checkpoint, "resume"]
+            lines += [f"repeat {count - 1}", *reached, "if tlast < tk", "break", "end", *prints, "delete all",
+                      "let tk = tk + dt", "stop when time > $&tk", "resume", "end"]
+        lines += [*reached, "if tlast >= tk", *prints, "delete all", "resume", "end"]
     else:
         lines += [tran]
     lines += [f"wrdata {name}.txt " + " ".join(saves), ".endc"]
@@ -282,12 +289,12 @@ def checkpoints(path, first_check, cap, start):
 
 
 def run_record(place, simulate, base, nodes, saves, name, end, cap, params, nodeset=None, zero=False,
-               upto=None, done=None):
+               upto=None, done=None, extend=EXTEND):
     """Make the record NAME from t = 0 to `end`; write it joined to NAME.txt and return the number
     of runs it took. `simulate(place, run name, lines)` runs ngspice and returns its log; `base`
     is the deck's circuit (its title line first, then the header's includes), `nodes` the
     circuit's node names. With `upto` and `done(place)`, a record that ends where done() is
-    false goes on, EXTEND at a time, from its last checkpoint, until done() or `upto`."""
+    false goes on, `extend` at a time, from its last checkpoint, until done() or `upto`."""
     states = {}  # global time of a checkpoint: node voltages
     pieces = []  # (start, table) of the runs the record is joined from
     start, runs, fruitless, cap_index = 0.0, 0, 0, 0
@@ -326,7 +333,7 @@ def run_record(place, simulate, base, nodes, saves, name, end, cap, params, node
             write_table(place / f"{name}.txt", join(pieces))
             if upto is None or end >= upto * (1 - 1e-9) or done(place):
                 return runs
-            end = min(end + EXTEND, upto)
+            end = min(end + extend, upto)
             start = max(states) if states else 0.0
             continue
         with open(place / "retries.txt", "a") as record:

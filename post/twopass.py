@@ -528,9 +528,12 @@ def post_passes(post):
     return done
 
 
-def final_records(place, start, body, state, header, zero, saves, wanted, post):
+def final_records(place, start, body, state, header, zero, saves, wanted, post, split=None):
     """The deck's records (post/records.py), each from the state's operating point (or from 0 V
-    where the deck starts from zero), written joined to NAME.txt; prints each record's runs."""
+    where the deck starts from zero), written joined to NAME.txt; prints each record's runs.
+    split = (first, every): each record is made of runs that end at `first` and every `every`
+    after it, each continued from the last one's checkpoint (scripts/joins checks that joining
+    moves no figure)."""
     base_lines = record_base(clocked(body, state, keep_pulse=True))
     corner = records.parameters(Path(header).read_text().split("\n"))
     nodeset = place / f"nodeset_{state}.inc"
@@ -538,10 +541,14 @@ def final_records(place, start, body, state, header, zero, saves, wanted, post):
     for name, end, cap, upto, changed in wanted:
         lines = records.with_params(base_lines, changed)
         params = records.parameters(lines, corner)
-        runs = records.run_record(place, record_run, start + lines, nodes, saves, name,
-                                  records.number(end, params), records.number(cap, params), params,
-                                  nodeset=None if zero else nodeset, zero=zero,
-                                  upto=None if upto is None else records.number(upto, params), done=post_passes(post))
+        end, upto = records.number(end, params), None if upto is None else records.number(upto, params)
+        kept = {"upto": upto, "done": post_passes(post)}
+        if split:
+            kept = {"upto": end, "done": lambda place: False, "extend": split[1]}
+            end = split[0]
+        runs = records.run_record(place, record_run, start + lines, nodes, saves, name, end,
+                                  records.number(cap, params), params, nodeset=None if zero else nodeset,
+                                  zero=zero, **kept)
         print(f"{name}_runs = {runs}")
 
 

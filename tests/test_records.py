@@ -21,6 +21,10 @@ def test_numbers_and_expressions():
     assert records.number("{0.5/fchop-tclk}", PARAMS) == pytest.approx(0.5 / 512e3 - 5e-9)
     assert records.number("{-held}", PARAMS) == pytest.approx(-10e-3)
     assert records.number("{tramp+250u}", {"tramp": 1e-3}) == pytest.approx(1.25e-3)
+    assert records.number("{min(100n, max(20n, tramp/10))}", {"tramp": 1e-6}) == pytest.approx(100e-9)
+    assert records.number("{min(100n, max(20n, tramp/100))}", {"tramp": 1e-6}) == pytest.approx(20e-9)
+    with pytest.raises(records.RecordError):
+        records.number("{sqrt(4)}", {})
     with pytest.raises(records.RecordError):
         records.number("{tramp+250u}", {})
     with pytest.raises(records.RecordError):
