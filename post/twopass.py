@@ -244,7 +244,8 @@ def record_run(place, name, lines):
     text, code = ngspice(place, name, lines)
     stopped = records.STOPPED.search(text)
     found = FAILED.search(text)
-    if code != 0 or (found and not stopped):
+    # a run that stops before its first pause ends with exit code 1 ("no simulations run")
+    if not stopped and (code != 0 or found):
         raise SimulationError(f"ngspice failed in {name}.sp: {found[1].strip()[:160] if found else f'exit code {code}'}")
     if fallback(text):
         raise SimulationError(f"{name}.sp: the operating point came from the transient fallback")

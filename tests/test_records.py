@@ -135,23 +135,11 @@ def test_join_takes_each_piece_up_to_the_next():
         records.join([(0.0, a), (2.0, {"time": b["time"], "v(y)": b["v(x)"]})])
 
 
-def ngspice_run(lose_fault_messages):
-    """Runs ngspice as the sign-off's benches do; the fault source's own messages (a log function
-    out of its range) are taken out, so that its log reads like a stop of the compiled models."""
-    def run(place, name, lines):
-        text, code = twopass.ngspice(place, name, lines)
-        assert code == 0, text[-400:]
-        if lose_fault_messages:
-            text = "\n".join(line for line in text.split("\n") if "out of range" not in line and "in line bfault" not in line.lower())
-        return text
-    return run
-
-
-def record(place, fault, end=20e-6):
-    lines = ["* record_rc", ".param vdd=3.3"] + [line for line in CASE.read_text().split("\n")[1:]
+def record(place, fault, end=20e-6, fault_at="3.1u"):
+    lines = ["* record_rc", ".param vdd=3.3"] + [line.replace("3.1u", fault_at) for line in CASE.read_text().split("\n")[1:]
                                                  if fault or not line.lower().startswith(("bfault", "rf "))]
     nodes = [node for node in NODES if fault or node != "f"]
-    runs = records.run_record(place, ngspice_run(fault), lines, nodes, SAVES, "rc", end, 100e-9,
+    runs = records.run_record(place, twopass.record_run, lines, nodes, SAVES, "rc", end, 100e-9,
                               records.parameters(lines, {}))
     return runs, measure.read_table(place / "rc.txt")
 
@@ -191,7 +179,7 @@ def test_a_record_goes_on_until_done_and_no_further_than_upto(tmp_path):
         return end >= 9.9e-6
 
     (tmp_path / "short").mkdir()
-    runs = records.run_record(tmp_path / "short", ngspice_run(False), lines, nodes, SAVES, "rc", 6e-6, 100e-9,
+    runs = records.run_record(tmp_path / "short", twopass.record_run, lines, nodes, SAVES, "rc", 6e-6, 100e-9,
                               records.parameters(lines, {}), upto=14e-6, done=done)
     assert runs == 2 and asked == [pytest.approx(6e-6)]
     joined = measure.read_table(tmp_path / "short" / "rc.txt")
@@ -203,7 +191,7 @@ def test_a_record_goes_on_until_done_and_no_further_than_upto(tmp_path):
     assert np.max(np.abs(got - ref)) < 2e-6
     # never done: it stops at upto, and the bench's post script then judges the record
     (tmp_path / "never").mkdir()
-    runs = records.run_record(tmp_path / "never", ngspice_run(False), lines, nodes, SAVES, "rc", 6e-6, 100e-9,
+    runs = records.run_record(tmp_path / "never", twopass.record_run, lines, nodes, SAVES, "rc", 6e-6, 100e-9,
                               records.parameters(lines, {}), upto=14e-6, done=lambda place: False)
     assert runs == 2
     assert measure.read_table(tmp_path / "never" / "rc.txt")["time"][-1] == pytest.approx(14e-6)
@@ -215,3 +203,10 @@ def test_a_record_ending_just_after_a_checkpoint_time_finishes(tmp_path):
     end = 0.75 / 512e3 + 9 / 512e3 + 0.1e-6
     runs, table = record(tmp_path, fault=False, end=end)
     assert runs == 1 and table["time"][-1] == pytest.approx(end)
+
+
+def test_runs_that_stop_before_their_first_checkpoint_fail(tmp_path):
+    # the fault 1 us into every run, before the first pause (1.46 us): no run gets further
+    with pytest.raises(records.RecordError, match="in a row stopped before a new checkpoint"):
+        record(tmp_path, fault=True, fault_at="1u")
+    assert (tmp_path / "retries.txt").read_text().count("stopped at") == records.MAX_FRUITLESS

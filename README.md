@@ -78,11 +78,14 @@ each; the levels above are SPICE in spice/; interfaces in doc/design.md):
 
 Set up, build and run the whole sign-off (the main job):
 
-    scripts/setup && make signoff
+    make signoff
 
 Run the tests of the project's own measurement code:
 
     make test
+
+Each runs scripts/setup first on a new machine (`make setup`: apt and pip packages, and a check
+that signoff, xschem, ngspice, iverilog and the kit are there), so either works by itself.
 
 `.ci/run` does both from a clean clone: it installs what it uses, builds every netlist from its
 schematic, runs the tests, then `signoff run` on each configuration in signoff/, prints
