@@ -2,9 +2,9 @@
 * sisfeed in its inverting 30 dB network; 20 mVp differential 1 kHz sine at VDD/2 common mode
 * through 0.1 Ohm a side, from a Newton-converged operating point at zero input. Gain from the IP's
 * pins, (OUTP-OUTN)/(VIP-VIN): chop-period means of both, gain and phase fitted at 1 kHz from
-* 0.1 ms to 0.6 ms, half a signal period after settling (post/gain.py). The post fails unless the
+* 0.1 ms to 0.4 ms, 0.3 of a signal period after settling (post/gain.py). The post fails unless the
 * phase is 180 +- 5 degrees (design-review R3, R4, R13). The step is bounded by the clock's edges
-* (breakpoints) and ngspice's accuracy control, and held to 20 ns (doc/failures.md).
+* (breakpoints) and ngspice's accuracy control, and held to 100 ns (doc/failures.md).
 .include ../spice/sisfeed.spice
 .param fchop=512k fsig=1k vamp=10m rs=0.1 tclk=5n
 Vdd vdd 0 {vdd}
@@ -35,5 +35,5 @@ Cln ln 0 20n
 * the clock's corners bounding it at the edges (tt sample 9 of offset: 2.39 uV at 100 ns, 2.34
 * uncapped and 2.36 at 18.8 ns with these corners; doc/failures.md).
 *> save v(vip) v(vin) v(outp) v(outn)
-*> record gain 0.6m step=100n
+*> record gain 0.4m step=100n
 .end

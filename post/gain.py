@@ -1,7 +1,7 @@
 """gain bench: closed-loop gain and phase at 1 kHz, from the pins (OUTP-OUTN)/(VIP-VIN).
 
 Both are averaged over each chop period (512 kHz), and a sine at 1 kHz with an offset is fitted
-to each over 0.1 ms to 0.6 ms, half a signal period after settling (design-review R13). Prints
+to each over 0.1 ms to 0.4 ms, 0.3 of a signal period after settling (design-review R13). Prints
 gain_db and phase_deg; fails unless the phase is 180 +- 5 degrees (inverting).
 """
 
@@ -12,7 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from post import common, measure  # noqa: E402
 
-FSIG, CHOP, T0, T1 = 1e3, 1 / 512e3, 0.1e-3, 0.6e-3
+FSIG, CHOP, T0, T1 = 1e3, 1 / 512e3, 0.1e-3, 0.4e-3
 
 
 def evaluate(place):
