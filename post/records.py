@@ -22,8 +22,9 @@ A run of a record:
   - writes the saved vectors of the whole run at its end, or at its stop.
 A stop ('timestep too small') comes from a Newton attempt of the kit's compiled models ending in
 NaN, from which ngspice does not recover, and depends on the step sequence, not on the state. So
-the next run starts from the last checkpoint before the stop with the next step cap of CAPS; where
-that run stops before its first checkpoint, the one after starts from the checkpoint before.
+the next run starts from the last checkpoint before the stop with another step cap (RETRY_CAPS)
+and bridges the stop, up to two chop periods past it; the run after it goes on with the record's
+own cap. Where a stop comes again, the next cap, from the checkpoint before every second time.
 A record fails after MAX_FRUITLESS runs in a row that reach no new checkpoint, or MAX_RUNS runs.
 """
 
@@ -39,8 +40,13 @@ from post import measure
 
 CHOP = 1 / 512e3
 PHASE = 0.75  # checkpoints at this share of a chop period: the middle of CLK's low phase
-CAPS = (1.0, 0.97, 0.94, 0.91, 1.03)  # step caps of successive runs, as shares of the record's
-MAX_FRUITLESS = 6
+# After a stop, a run with another step cap (a share of the record's) bridges it, up to BRIDGE past
+# the stop; the record's own cap takes over from the bridge's last checkpoint. Where the stop comes
+# again, the next share, from the checkpoint before every second time: the stop comes from the
+# step sequence near a clock edge, which a few per cent of the cap may leave as it was.
+RETRY_CAPS = (0.97, 0.5, 0.2, 0.94, 0.35, 0.1)
+BRIDGE = 2 * CHOP
+MAX_FRUITLESS = 2 * len(RETRY_CAPS)
 MAX_RUNS = 400
 PRINT_CHUNK = 40  # vectors a print command
 EXTEND = 10 * CHOP  # how much longer a record that is not done goes on
@@ -297,24 +303,28 @@ def run_record(place, simulate, base, nodes, saves, name, end, cap, params, node
     false goes on, `extend` at a time, from its last checkpoint, until done() or `upto`."""
     states = {}  # global time of a checkpoint: node voltages
     pieces = []  # (start, table) of the runs the record is joined from
-    start, runs, fruitless, cap_index = 0.0, 0, 0, 0
+    start, runs, fruitless, furthest, stop_at = 0.0, 0, 0, -1.0, None
     while True:
         runs += 1
         if runs > MAX_RUNS:
             raise RecordError(f"record {name}: {MAX_RUNS} runs and not finished")
-        run_cap = cap * CAPS[cap_index % len(CAPS)]
+        # after a stop, a bridge past it with another step cap, then the record's own cap again
+        factor = RETRY_CAPS[(fruitless - 1) % len(RETRY_CAPS)] if stop_at is not None else 1.0
+        run_cap = cap * factor
+        run_end = end if stop_at is None else min(end, stop_at + BRIDGE)
         label = f"{name}_{runs - 1:03d}"
         first_check = (math.floor((start - PHASE * CHOP) / CHOP) + 1) * CHOP + PHASE * CHOP - start
         while first_check < 2 * cap:
             first_check += CHOP
         # pauses only where one is sure to come before the run's end
-        count = max(0, math.floor((end - start - 2 * cap - first_check) / CHOP) + 1)
+        count = max(0, math.floor((run_end - start - 2 * cap - first_check) / CHOP) + 1)
         if start == 0.0:
             head = [f".include {nodeset}"] if nodeset and not zero else []
         else:
             head = [f".ic v({node})={value:.15g}" for node, value in states[start].items()]
-        lines = base[:1] + head + (shifted(base[1:], start, params) if start else base[1:]) + control(nodes, saves, first_check, count, end - start, run_cap,
-                                                              label, zero and start == 0.0)
+        circuit = shifted(base[1:], start, params) if start else base[1:]
+        lines = base[:1] + head + circuit + control(nodes, saves, first_check, count, run_end - start, run_cap,
+                                                    label, zero and start == 0.0)
         text = simulate(place, label, lines)
         if ERROR.search(text) and not STOPPED.search(text):
             raise RecordError(f"record {name}, run {label}: {ERROR.search(text)[1].strip()[:160]}")
@@ -324,12 +334,16 @@ def run_record(place, simulate, base, nodes, saves, name, end, cap, params, node
         found = checkpoints(place / f"checkpoints_{label}.txt", first_check, run_cap, start)
         stopped = bool(STOPPED.search(text))
         last = start + measure.vector(table, "time")[-1]
-        if not stopped and last < end * (1 - 1e-9):
-            raise RecordError(f"record {name}, run {label} ended at {last:.6g} s without a stop, before {end:.6g} s")
+        if not stopped and last < run_end * (1 - 1e-9):
+            raise RecordError(f"record {name}, run {label} ended at {last:.6g} s without a stop, before {run_end:.6g} s")
         pieces = [(s, t) for s, t in pieces if s < start] + [(start, table)]
         found = {time: values for time, values in found.items() if time < last}
         states.update(found)
         if not stopped:
+            stop_at, fruitless = None, 0
+            if run_end < end:
+                start = max(states)
+                continue
             write_table(place / f"{name}.txt", join(pieces))
             if upto is None or end >= upto * (1 - 1e-9) or done(place):
                 return runs
@@ -339,15 +353,18 @@ def run_record(place, simulate, base, nodes, saves, name, end, cap, params, node
         with open(place / "retries.txt", "a") as record:
             record.write(f"{label}: stopped at {last * 1e6:.4f} us (started at {start * 1e6:.4f} us, "
                          f"step cap {run_cap:.4g} s)\n")
-        fruitless = 0 if found else fruitless + 1
+        if found and max(found) > furthest:
+            furthest, fruitless = max(found), 1
+        else:
+            fruitless += 1
         if fruitless >= MAX_FRUITLESS:
             raise RecordError(f"record {name}: {fruitless} runs in a row stopped before a new checkpoint "
                               f"(last stop at {last * 1e6:.4f} us; retries.txt)")
-        # the next run: the next step cap, from the last checkpoint before the stop; after runs
-        # that reached no new checkpoint, from one further back every second time
-        cap_index += 1
+        # the next run: from the last checkpoint before the stop, or from the one before it every
+        # second time where the stop comes again
+        stop_at = last
         earlier = sorted(time for time in states if time < last)
-        back = min(len(earlier), 1 + fruitless // 2)
+        back = min(len(earlier), 1 + (fruitless - 1) % 2)
         start = earlier[-back] if earlier else 0.0
 
 
