@@ -353,7 +353,7 @@ def run_record(place, simulate, base, nodes, saves, name, end, cap, params, node
         with open(place / "retries.txt", "a") as record:
             record.write(f"{label}: stopped at {last * 1e6:.4f} us (started at {start * 1e6:.4f} us, "
                          f"step cap {run_cap:.4g} s)\n")
-        if found and max(found) > furthest:
+        if found and max(found) > furthest + CHOP / 2:
             furthest, fruitless = max(found), 1
         else:
             fruitless += 1
