@@ -36,11 +36,10 @@ Rlp outp lp 500
 Clp lp 0 20n
 Rln outn ln 500
 Cln ln 0 20n
-* Gear integration and a truncation error held tighter than ngspice's default (trtol 1, not 7):
-* at the default, with gear alone, a 20 or 50 ns cap, or rshunt, the reference run stopped 7 to 9
-* us into its input ramp at tt; with trapezoidal integration at trtol 1 every run at ss_cold
-* stopped, in the reference run or the 150 mV hold (doc/failures.md).
-.options trtol=1 method=gear
+* Trapezoidal integration at ngspice's own truncation-error control, as every bench: gear at trtol 1
+* had run every corner at its first attempt, at 2.4 times the CPU a chop period, and the two agreed
+* at tt and ss_hot to the printed digit (doc/failures.md); the records' restarts now take the stops
+* that the trapezoidal runs met in the 150 mV hold.
 * Step held to 100 ns, a twentieth of a chop period: the clock's corners bound it at the edges.
 *> save v(outp) v(outn) v(lp) v(ln) v(xdut.xamp.y1p) v(xdut.xamp.y1n) v(xdut.xamp.y2p) v(xdut.xamp.y2n) v(xdut.xamp.y3p) v(xdut.xamp.y3n) v(xdut.xamp.y4p) v(xdut.xamp.y4n)
 *> record overload_ref 150u step=100n held=10m

@@ -22,9 +22,10 @@ A run of a record:
   - writes the saved vectors of the whole run at its end, or at its stop.
 A stop ('timestep too small') comes from a Newton attempt of the kit's compiled models ending in
 NaN, from which ngspice does not recover, and depends on the step sequence, not on the state. So
-the next run starts from the last checkpoint before the stop with another step cap (RETRY_CAPS)
-and bridges the stop, up to two chop periods past it; the run after it goes on with the record's
-own cap. Where a stop comes again, the next cap, from the checkpoint before every second time.
+the next run starts from the last checkpoint before the stop with another step cap or integration
+(RETRY_MODES) and bridges the stop, two chop periods past it or longer where stops come one after
+another; the run after it goes on with the record's own cap. Where a stop comes again, the next
+mode, from the checkpoint before every second time.
 A record fails after MAX_FRUITLESS runs in a row that reach no new checkpoint, or MAX_RUNS runs.
 """
 
@@ -40,13 +41,17 @@ from post import measure
 
 CHOP = 1 / 512e3
 PHASE = 0.75  # checkpoints at this share of a chop period: the middle of CLK's low phase
-# After a stop, a run with another step cap (a share of the record's) bridges it, up to BRIDGE past
-# the stop; the record's own cap takes over from the bridge's last checkpoint. Where the stop comes
-# again, the next share, from the checkpoint before every second time: the stop comes from the
-# step sequence near a clock edge, which a few per cent of the cap may leave as it was.
-RETRY_CAPS = (0.97, 0.5, 0.2, 0.94, 0.35, 0.1)
-BRIDGE = 2 * CHOP
-MAX_FRUITLESS = 2 * len(RETRY_CAPS)
+# After a stop, a bridge run with another step cap (a share of the record's) or integration takes
+# it; the record's own cap and method take over from the bridge's last checkpoint. Where the stop
+# comes again, the next mode, from the checkpoint before every second time: a stop at a clock edge
+# comes from the step sequence there, which a few per cent of the cap can change; in the 150 mV
+# hold of overload stops came every 1 to 4 us at any cap, where gear at trtol 1 had run through.
+GEAR = ".options method=gear trtol=1"
+RETRY_MODES = ((0.97, None), (1.0, GEAR), (0.5, None), (0.5, GEAR), (0.2, None), (0.2, GEAR))
+# A bridge lasts BRIDGE; twice as long each time the record's own run after a bridge stops within
+# SOON of its start, up to BRIDGE_MAX; BRIDGE again after a stretch without a stop.
+BRIDGE, SOON, BRIDGE_MAX = 2 * CHOP, 4 * CHOP, 64 * CHOP
+MAX_FRUITLESS = 2 * len(RETRY_MODES)
 MAX_RUNS = 400
 PRINT_CHUNK = 40  # vectors a print command
 EXTEND = 10 * CHOP  # how much longer a record that is not done goes on
@@ -303,15 +308,15 @@ def run_record(place, simulate, base, nodes, saves, name, end, cap, params, node
     false goes on, `extend` at a time, from its last checkpoint, until done() or `upto`."""
     states = {}  # global time of a checkpoint: node voltages
     pieces = []  # (start, table) of the runs the record is joined from
-    start, runs, fruitless, furthest, stop_at = 0.0, 0, 0, -1.0, None
+    start, runs, fruitless, furthest, stop_at, bridge, after_bridge = 0.0, 0, 0, -1.0, None, BRIDGE, None
     while True:
         runs += 1
         if runs > MAX_RUNS:
             raise RecordError(f"record {name}: {MAX_RUNS} runs and not finished")
         # after a stop, a bridge past it with another step cap, then the record's own cap again
-        factor = RETRY_CAPS[(fruitless - 1) % len(RETRY_CAPS)] if stop_at is not None else 1.0
+        factor, options = RETRY_MODES[(fruitless - 1) % len(RETRY_MODES)] if stop_at is not None else (1.0, None)
         run_cap = cap * factor
-        run_end = end if stop_at is None else min(end, stop_at + BRIDGE)
+        run_end = end if stop_at is None else min(end, stop_at + bridge)
         label = f"{name}_{runs - 1:03d}"
         first_check = (math.floor((start - PHASE * CHOP) / CHOP) + 1) * CHOP + PHASE * CHOP - start
         while first_check < 2 * cap:
@@ -323,7 +328,7 @@ def run_record(place, simulate, base, nodes, saves, name, end, cap, params, node
         else:
             head = [f".ic v({node})={value:.15g}" for node, value in states[start].items()]
         circuit = shifted(base[1:], start, params) if start else base[1:]
-        lines = base[:1] + head + circuit + control(nodes, saves, first_check, count, run_end - start, run_cap,
+        lines = base[:1] + head + circuit + ([options] if options else []) + control(nodes, saves, first_check, count, run_end - start, run_cap,
                                                     label, zero and start == 0.0)
         text = simulate(place, label, lines)
         if ERROR.search(text) and not STOPPED.search(text):
@@ -340,6 +345,8 @@ def run_record(place, simulate, base, nodes, saves, name, end, cap, params, node
         found = {time: values for time, values in found.items() if time < last}
         states.update(found)
         if not stopped:
+            if stop_at is not None:
+                after_bridge = last  # a bridge got through: the record's own run goes on
             stop_at, fruitless = None, 0
             if run_end < end:
                 start = max(states)
@@ -352,7 +359,10 @@ def run_record(place, simulate, base, nodes, saves, name, end, cap, params, node
             continue
         with open(place / "retries.txt", "a") as record:
             record.write(f"{label}: stopped at {last * 1e6:.4f} us (started at {start * 1e6:.4f} us, "
-                         f"step cap {run_cap:.4g} s)\n")
+                         f"step cap {run_cap:.4g} s{', ' + options if options else ''})\n")
+        if stop_at is None and after_bridge is not None:
+            bridge = min(2 * bridge, BRIDGE_MAX) if last - after_bridge < SOON else BRIDGE
+            after_bridge = None
         if found and max(found) > furthest + CHOP / 2:
             furthest, fruitless = max(found), 1
         else:
