@@ -8,7 +8,7 @@
 * its operating-point value, VCM and the output common mode within 50 mV of theirs, and the load
 * voltage's chop-period mean within 1 mV of zero; it fails unless that has held for the last
 * 20 chop periods of the record, counted from the end of the ramp (design-review R8, R19). The
-* record ends 20 chop periods (39 us) after the ramp and goes on, 10 periods at a time, while
+* record ends 21 chop periods (41 us) after the ramp and goes on, 10 periods at a time, while
 * post/startup.py fails, up to 250 us after it: the row's 200 us after 90% of the supply, and 20
 * chop periods to show that it held.
 .include ../spice/sisfeed.spice
@@ -32,9 +32,11 @@ Rlp outp lp 500
 Clp lp 0 20n
 Rln outn ln 500
 Cln ln 0 20n
-* One checkpointed record (post/records.py). Step held to 20 ns: the clock's corners bound it at
-* the edges, but not where the blocks wake up during the supply ramp, where a 100 ns cap stopped the
-* 1 us ramp at tt (0.86 us; doc/failures.md).
+* One checkpointed record (post/records.py), 21 chop periods past the ramp so that 20 whole ones
+* follow it. Step held to 20 ns for the 1 us ramp: the clock's corners bound it at the edges, but
+* not where the blocks wake up on the fast ramp, where a 100 ns cap stopped at tt (0.86 us;
+* doc/failures.md). The 1 ms ramp takes 100 ns (tramp x 1e-4): t_us 0 at tt as with 20 ns, at
+* 1.41 s of CPU a chop period against 1.84 (doc/failures.md).
 *> save v(vdd) v(outp) v(outn) v(lp) v(ln) v(xdut.xamp.vcm) @n.xdut.xamp.xbias.xmo1.nsg13_hv_nmos[ids] @n.xdut.xamp.xbias.xmo2.nsg13_hv_nmos[ids] @n.xdut.xamp.xbias.xmo3.nsg13_hv_nmos[ids] @n.xdut.xamp.xbias.xmo4.nsg13_hv_nmos[ids] @n.xdut.xamp.xbias.xmo5.nsg13_hv_nmos[ids] @n.xdut.xamp.xbias.xmo6.nsg13_hv_nmos[ids] @n.xdut.xamp.xbias.xmo7.nsg13_hv_nmos[ids] @n.xdut.xamp.xbias.xmo8.nsg13_hv_nmos[ids] @n.xdut.xamp.xbias.xmo9.nsg13_hv_nmos[ids] @n.xdut.xamp.xbias.xmo10.nsg13_hv_nmos[ids] @n.xdut.xamp.xbias.xmo11.nsg13_hv_nmos[ids] @n.xdut.xamp.xbias.xmo12.nsg13_hv_nmos[ids] @n.xdut.xamp.xbias.xmo13.nsg13_hv_nmos[ids]
-*> record startup {tramp+39.0625u} step=20n upto={tramp+250u}
+*> record startup {tramp+41u} step={min(100n,max(20n,tramp*1e-4))} upto={tramp+250u}
 .end

@@ -4,7 +4,7 @@ checkpoint, with every source's time shifted and another step cap (doc/failures.
 
 A chopping deck declares its records on comment lines, beside '*> clk' and '*> health':
     *> save v(outp) v(outn) i(vdd)        the vectors that every record of the deck writes
-    *> record NAME END step=CAP [upto=LIMIT] [PARAM=VALUE ...]
+    *> record NAME END step=CAP [upto=LIMIT] [PARAM=VALUE ...]   (no blank inside a value)
                                           a record from t = 0 to END (a time, or {expression} of
                                           the deck's and the corner's parameters), its step cap,
                                           and parameters that differ from the deck's own; with
