@@ -394,6 +394,35 @@ bench, corner and view (schematic, model or extracted layout) that gave them.
   gain margin), loop_gain 150.1 dB (signoff sim loop, ss_cold, schematic); 22 um gave 64.3
   degrees.
 
+- **Checkpointed records: what a stop costs now** (post/records.py; runs by hand of twopass.py
+  on the decks of `signoff sim`, tt, schematic). Every chopping bench (gain, power, offset,
+  overload, startup) declares its records ('*> record', '*> save'); one ngspice run makes a
+  record, pausing once a chop period in CLK's low phase to print every circuit node (390) with 15
+  digits. A stop no longer costs the record: the next run starts from the last checkpoint before
+  it (.ic, sources shifted), with another cap or integration for a bridge of two chop periods or
+  more, and the record's own cap after it. First cuts that failed, each found on these runs:
+  (1) the pause set after the last checkpoint stopped the run short of its end (overload's
+  reference ended at 149.912 of 150 us); (2) after a stop, each remaining `resume` of the loop set
+  the analysis up again (25 to 34 s a restart; 4 to 5 s once the loop leaves on a stop); (3) a
+  run that stops before its first pause exits with code 1 ("no simulations run"), which failed
+  the record; (4) step caps cycled over 0.91 to 1.03 of 100 ns, with restarts from the last and
+  the one-before checkpoint, met the same stops (15.93 us) in a cycle of 40 runs in overload's
+  150 mV hold, and a checkpoint 0.4 ns past the furthest counted as progress. Fix: bridges by
+  0.97, 0.5 and 0.2 of the cap and by gear at trtol 1, doubling in length where stops follow one
+  another; progress only past half a chop period. Pausing every period costs nothing measurable
+  (power at tt: 45.1 s of CPU for its 59 us, against 48.3 s for the same deck's transient with no pause;
+  2.5452 mW against 2.5454 mW from ngspice's .meas over the same window).
+- **Gear at trtol 1 had cost 2.4 times the CPU of the trapezoidal rule** (overload's 150 us
+  reference at tt: 287.3 s by gear at trtol 1, 121.5 s by the trapezoidal rule at ngspice's own
+  trtol, 100 ns cap). The bench had integrated by gear only to get past the stops; it now
+  integrates by the trapezoidal rule, and the records bridge its stops.
+- **Shorter records where the figures do not move** (signoff sim, tt, schematic). Gain: fitted
+  over 0.1 to 0.6 ms, 0.1 to 0.45 ms and 0.1 to 0.4 ms of the same record, 30.01204 dB each (0.05
+  to 0.35 ms gave 30.01217, the settling still in it); the record now ends at 0.4 ms (205 chop
+  periods, from 307). Start-up: the record ends 21 chop periods after the ramp and goes on only
+  while post/startup.py fails (1 us ramp: 40 us instead of 251 us, 281 s of CPU before); the 1 ms
+  ramp at a 100 ns cap gave t_us 0 in 751 s of CPU, against 0 in 1179 s at 20 ns for 1.25 ms.
+
 ## sisfeed_in, chopper phases (benches/blocks/sisfeed_in_tb.sp, schematic)
 - **Demodulators made before they break, the input chopper breaks before it makes:** a NAND
   pair with an RC delay for pd1/pd2 and the NOR pair for pi1/pi2. Overlap 1.9 ns at tt, 2.78
