@@ -43,11 +43,11 @@ CHOP = 1 / 512e3
 PHASE = 0.75  # checkpoints at this share of a chop period: the middle of CLK's low phase
 # After a stop, a bridge run with another step cap (a share of the record's) or integration takes
 # it; the record's own cap and method take over from the bridge's last checkpoint. Where the stop
-# comes again, the next mode, from the checkpoint before every second time: a stop at a clock edge
-# comes from the step sequence there, which a few per cent of the cap can change; in the 150 mV
-# hold of overload stops came every 1 to 4 us at any cap, where gear at trtol 1 had run through.
+# comes again, the next mode, from the checkpoint before every second time: in the 150 mV hold of
+# overload stops came every 1 to 4 us at any cap, where gear at trtol 1 had run through; a stop at
+# a clock edge comes from the step sequence there, which a few per cent of the cap can change.
 GEAR = ".options method=gear trtol=1"
-RETRY_MODES = ((0.97, None), (1.0, GEAR), (0.5, None), (0.5, GEAR), (0.2, None), (0.2, GEAR))
+RETRY_MODES = ((1.0, GEAR), (0.97, None), (0.5, GEAR), (0.5, None), (0.2, GEAR), (0.2, None))
 # A bridge lasts BRIDGE; twice as long each time the record's own run after a bridge stops within
 # SOON of its start, up to BRIDGE_MAX; BRIDGE again after a stretch without a stop.
 BRIDGE, SOON, BRIDGE_MAX = 2 * CHOP, 4 * CHOP, 64 * CHOP

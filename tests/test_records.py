@@ -156,10 +156,11 @@ def test_a_stopping_record_joins_to_the_uninterrupted_one(tmp_path):
     assert joined["time"][-1] == pytest.approx(20e-6)
     assert np.all(np.diff(joined["time"]) > 0)
     chop = 1 / 512e3
-    # the sine's and the ramp's low passes within 2 uV; the clock's within 30 uV, where a clock
-    # continued 1 ns late would move the chop-period mean by 1.7 mV (3.3 V x 1 ns / 1.95 us), and
-    # two uninterrupted runs differ by a few uV in how their steps sample the clock's edges
-    for name, within in (("v(s1)", 2e-6), ("v(p1)", 2e-6), ("v(c1)", 30e-6)):
+    # the sine's and the ramp's low passes within 2 uV; the clock's within 0.2 mV, where a clock
+    # continued 1 ns late would move the chop-period mean by 1.7 mV (3.3 V x 1 ns / 1.95 us): two
+    # uninterrupted runs differ by a few uV in how their steps sample the clock's edges, and the
+    # bridges, by gear, by up to 75 uV in how they integrate them
+    for name, within in (("v(s1)", 2e-6), ("v(p1)", 2e-6), ("v(c1)", 200e-6)):
         _, ref = measure.period_means(whole["time"], whole[name], chop, 0.0, 20e-6)
         _, got = measure.period_means(joined["time"], joined[name], chop, 0.0, 20e-6)
         assert np.max(np.abs(got - ref)) < within, name
