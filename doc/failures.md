@@ -242,6 +242,28 @@ bench, corner and view (schematic, model or extracted layout) that gave them.
   8.6 ms, 1.30 s (46515 points, 399 s); offset at tt 158 points, 8.9 ms, 1.40 s (11223 points,
   99.6 s for 139 us). The 5 ns cap had cost about 7.5 s a period (power at tt). The figures did
   not move: gain 30.012 dB at tt and ss_cold, power 2.5454 mW at tt.
+- **Where a chopping record's points go: the edges, not the step cap** (final decks of `signoff
+  sim offset --corner tt --samples 2` (sample 2, 139 us), `signoff sim power --corner tt` and
+  `signoff sim startup --corner tt --at tramp=1e-3`, rerun by hand from their own nodesets with
+  one change each; schematic; iterations from `.options acct`, steadier than CPU time, which
+  varied from 92 to 123 s for one and the same step sequence on the loaded machine). Offset,
+  trapezoidal, with the edge sources: 152.7 points and 660 iterations a chop period at the 100 ns
+  cap (vos -0.169 uV), 146.6 points at 200 ns (-0.226 uV), 142.7 points and 638 iterations at
+  400 ns and uncapped (-0.245 uV). No step exceeded 368 ns, so every cap from 376 ns up gave the
+  same step sequence; 82 of the 142 points a period lie inside the two 5 ns edges and 39 in the
+  15 ns after them; no run with them stopped (11 distinct step sequences: caps 100 ns to
+  uncapped, samples 1 and 2, power; the sequence is fixed by the cap and the circuit, not by
+  TSTEP). Without the edge sources: 83 points and 504 iterations at 100 ns (-0.030 uV), 78 and
+  492 at 150 ns (-0.075 uV; sample 1 0.458, with the sources 0.343 to 0.414), 76 and 492 at 194 ns
+  (-0.107 uV); but 7 of 13 distinct sequences at caps of 94 to 200 ns, and all 4 at 300 ns and
+  above, stopped at a clock edge 5 to 15 chop periods into the run (10.7 to 29.3 us), and no
+  finished run stopped later. Gear with the edge sources: 194.8 points and 809 iterations at
+  100 ns, 184.8 and 789 uncapped, vos -0.1620 uV at every cap; without them it stopped at 4.89 us
+  in 9 of 12 caps. Power: 2.5454 mW at 100 ns and 2.54544 uncapped with the edge sources,
+  2.54551 at 194 ns without. The 1 ms start-up ramp at 100 ns ran its 1.25 ms in 738 s of CPU
+  (130 points a period) against 1034 s at 20 ns (201), t_us 0 in both, the bias currents in their
+  5 % band for good from 413.72 and 413.70 us; the 1 us ramp at 100, 97 and 94 ns stopped at 0.80,
+  1.52 and 0.78 us, and passed its first 30 us at 20 ns.
 - **Seeding cost more than the benches' own runs** (385 of the 668 CPU-minutes of the CI run of
   391e124): each bench run settled its own operating point, most of them through a ramp that
   stopped first (psrr tt sample 1: 18 s for CLK high, 61 + 54 + 35 s for CLK low, against 1.7 s
