@@ -6,6 +6,7 @@
 #   make test                the project's own tests (post scripts, model)
 #   make crossings           each block bench at the crossings of the ranges (outside CI)
 #   make joins               records joined from many runs against whole ones, at tt (outside CI)
+#   make duty                the offset row at both ends of CLK's allowed duty range (outside CI)
 #   make signoff             the whole sign-off, every configuration in signoff/
 SHELL := bash
 PDK_ROOT ?= /opt/pdk
@@ -16,7 +17,7 @@ BENCH ?= gain
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup netlists sim block test signoff crossings joins clean
+.PHONY: all setup netlists sim block test signoff crossings joins duty clean
 all: netlists
 
 # scripts/setup once a machine (and again where it changes); the stamp lives outside build/, which
@@ -62,6 +63,11 @@ joins: netlists
 	scripts/joins $(SIMS).startup/spec/startup/tt_tramp_1e-06 benches/startup.sp post/startup.py 3u $(P10) 12.765625u $(P10)
 	signoff sim signoff/sisfeed.toml overload --corner tt
 	scripts/joins $(SIMS).overload/spec/overload/tt benches/overload.sp post/overload.py 100u $(P10) 109.765625u $(P10)
+
+# The offset row (10 samples at tt) at both ends of CLK's allowed duty range, 50 % +- 0.08 %
+# (doc/design.md); doc/duty.md records its results.
+duty: netlists
+	signoff sim signoff/sisfeed.toml offset --corner tt --samples 10 --at duty=0.4992,0.5008 --out build/duty
 
 signoff: $(SETUP) netlists
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
