@@ -9,24 +9,26 @@ every ngspice run, in $SIGNOFF_DIR). The deck states on comment lines
     *> start zero          (optional) its transient starts from 0 V (uic): the final run gets no
                            nodeset, which ngspice would take as a uic transient's initial values
 and names its clock source Vclk. For each CLK state:
-  0. shared_STATE: where another run of the same bench has found the operating point of the
-     same corner (any mismatch sample or swept condition), netlist and state, Newton from its
-     nodeset (SHARED, in <out>/spec/opseed/). The first run to need one finds its own by the
-     steps below, by whichever route, and shares it; the runs after it wait for it;
-  1. newton_STATE: the deck's circuit with Vclk held at the state, and its operating point by
-     ngspice's plain Newton iteration (optran 1 0 0: no gmin or source stepping);
-  2. where Newton fails, a settled transient of the same corner, sample and state seeds it: in
-     the same run, ngspice's pseudo-transient with the supplies ramped over 20 us and 300 us
-     long (optran ... 100n 300u 20u); where that stops, fresh ramped runs with other steps
-     (rampN_STATE, RAMPS), since the ramp after a failed Newton starts from its NaN node
-     voltages; or, where those stop too, settle_STATE, a 300 us transient that
-     starts at the other state's converged operating point and switches CLK to this state in a
-     50 ns edge of ten pieces (the other state is converged for this where the deck does not
-     need it), with Newton from its last point or, where that fails, from the points 10 and
-     20 us before it; or, in a mismatch sample
-     where every state's settling run stops, nominal_STATE, a 300 us transient from the same
-     state's operating point without mismatch (.ic, uic). Its node voltages become
-     nodeset_STATE.inc, and seeded_STATE must then converge by Newton at once;
+  0. shared_STATE: Newton from the mismatch-free operating point of the same bench, corner, netlist
+     and state (SHARED, in <out>/spec/opseed/; any mismatch sample or swept condition of the
+     bench starts from it). The first run to need it finds it and shares it, and the runs after
+     it wait for it (a file lock held only while it is found): a run without mismatch by its own
+     routes (1 and 2), a mismatch sample by the same routes on its circuit without mismatch
+     (files nominal_STATE);
+  1. where that fails (or no seed could be found): otherN_STATE, Newton from the other CLK state's
+     operating point of the same circuit where that is found already (the two states differ in
+     the clock logic alone); newton_STATE, ngspice's plain Newton from its own start, only where
+     PLAIN_NEWTON says it pays; then ramped settling runs of the same corner, sample and state
+     (rampN_STATE, RAMPS: ngspice's pseudo-transient with the supplies ramped over 20 us, 60 to
+     300 us long, each in a fresh run), and Newton from each one's end (seeded_STATE). Every
+     Newton attempt is Newton alone (NEWTON_ALONE), so that a failing one costs about a second;
+  2. where those stop too, settle_STATE, a 300 us transient that starts at the other state's
+     converged operating point and switches CLK to this state in a 50 ns edge of ten pieces (the
+     other state is converged for this where the deck does not need it), with Newton from its
+     last point or, where that fails, from the points 10 and 20 us before it; or, in a mismatch
+     sample where every state's settling run stops, nominal_STATE, a 300 us transient from the
+     same state's operating point without mismatch (.ic, uic). The seed that Newton converged from
+     (or, for plain Newton, the converged point) is nodeset_STATE.inc, which later runs start from;
   3. the converged operating point's health (post/health.py) is printed as op_STATE_*, and fails
      outside its bounds;
   4. run_STATE: the deck itself with that nodeset (a frozen deck's Vclk held at the state; a
@@ -54,12 +56,28 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from post import common, health, measure, opnodes  # noqa: E402
 
 STATES = ("high", "low")
-ROUTES = ("newton", "ramp", "settle", "nominal", "shared")  # printed as op_STATE_route, by index
-RAMP_AFTER_NEWTON = "optran 1 0 0 100n 300u 20u"
-# Fresh ramped runs (no Newton before them), tried in turn where Newton and the ramp after it
-# stopped: a failed Newton run leaves NaN node voltages, which the ramp after it in the same run
-# starts from, and a ramp's stop depends on its step sequence (doc/failures.md).
-RAMPS = ("optran 0 0 0 80n 300u 20u", "optran 0 0 0 50n 300u 20u", "optran 0 0 0 125n 300u 20u")
+ROUTES = ("newton", "ramp", "settle", "nominal", "shared", "other")  # printed as op_STATE_route, by index
+# Every Newton attempt is Newton alone: no gmin or source stepping and no pseudo-transient after it
+# (a step of 0 turns optran off), so that a failure ends at once (1 to 3 s) rather than in
+# stepping and a pseudo-transient from NaN (15 to 60 s); a converging Newton is the same.
+NEWTON_ALONE = "optran 1 0 0 0 1n 0"
+# Plain Newton from ngspice's own start is tried before the ramps only where this is set: it
+# converged for no bench, corner or state measured (doc/failures.md).
+PLAIN_NEWTON = False
+# A clock-logic node of a frozen CLK state sits within a leakage voltage of a rail: the other state's
+# point with those nodes mirrored (v -> supply - v) seeds Newton in this state. The leakage
+# voltage moves with the corner, and so does that of the analog nodes nearest a rail (clamp and
+# cascode nodes): at most 1.7e-9, 1.3e-8 and 2e-10 V in the clock logic against at least
+# 8.7e-8, 1.2e-6 and 2e-9 V in the analog nodes at tt, ss_hot and ss_cold (loop and psrr
+# benches, without mismatch). So each bound is tried in turn where it mirrors another set.
+MIRROR_V = (1e-8, 1e-7, 5e-10, 1e-6)
+# Ramped runs (ngspice's pseudo-transient with no Newton before it and the supplies ramped over
+# 20 us), each in its own ngspice run, tried in turn: a ramp's stop depends on its step sequence,
+# and a stop costs three to seven times a finished ramp (doc/failures.md). A 50 ns step through
+# 60 us finished, and Newton from its end converged, where 80 and 100 ns through 300 us had
+# stopped (tt: loop0 CLK high, offset and overload CLK low); where Newton from its end failed
+# (ss_hot, CLK low), a 30 ns step through 100 us served.
+RAMPS = ("optran 0 0 0 50n 60u 20u", "optran 0 0 0 30n 100u 20u", "optran 0 0 0 80n 300u 20u")
 # Step caps of a final run's transient, as fractions of the deck's own, tried in turn where a run
 # stops with 'timestep too small': the stop comes from one step's Newton attempt ending in NaN,
 # from which ngspice's compiled (OSDI) devices do not recover, and depends on the step sequence,
@@ -235,8 +253,34 @@ def simulate(place, name, lines, allow_fallback=False):
     return text
 
 
-def op_control(probe, file, before=()):
+def op_control(probe, file, before=(NEWTON_ALONE,)):
+    """An operating point printed to file: by Newton alone, or after the given commands (a ramp)."""
     return [".control", "save all " + " ".join(health.vectors(probe)), *before, "op", f"print all > {file}", ".endc"]
+
+
+def mirrored(values, limit, fixed=()):
+    """Nodeset lines of an operating point of the other CLK state with the clock logic's levels
+    mirrored: a node within limit of ground (not on it: a resistor's thermal node) or of the
+    highest node voltage (the supply; on it too), other than the nodes that the bench's sources
+    hold (fixed), becomes that supply less its value. The frozen states of a circuit without
+    mismatch differ in those nodes alone (tt, loop bench: 20 nodes from rail to rail; the two
+    nodes of the clock logic's series stacks swap, every other node within 1 mV)."""
+    nodes = opnodes.nodeset_lines(values)
+    supply = max(float(line.split("=", 1)[1]) for line in nodes)
+    out = []
+    for line in nodes:
+        name, value = line.split("=", 1)
+        volts = float(value)
+        if name[len(".nodeset v("):-1] not in fixed and (0 < abs(volts) < limit or abs(supply - volts) < limit):
+            line = f"{name}={supply - volts:.12g}"
+        out.append(line)
+    return out
+
+
+def source_nodes(circuit):
+    """The nodes of the circuit's own (top-level) independent sources, lower case."""
+    return {node.lower() for line in circuit if (source := SOURCE.match(line)) and not line.lstrip().startswith(("*", "."))
+            for node in source.group(2, 3)}
 
 
 def held(start, circuit, state):
@@ -251,40 +295,50 @@ def write_nodeset(place, key, values):
                                               "\n".join(opnodes.nodeset_lines(values)) + "\n")
 
 
-def first_try(place, start, circuit, probe, state, key=None):
-    """Newton, else a ramped settling run and Newton from its nodeset: (values, route), or None
-    where every ramped run stopped or gave no converging seed. Files are named by key (the state
-    unless given)."""
+def first_try(place, start, circuit, probe, state, key=None, other=None):
+    """The state's own operating point where no shared seed gave it: (values, route), or None where
+    every route below stopped or gave no converging seed. Files are named by key (the state unless
+    given). In turn:
+    - other: Newton from the other CLK state's converged operating point of the same circuit (its
+      values given as other) with its clock-logic levels mirrored (mirrored(), each of MIRROR_V);
+    - newton: Newton from ngspice's own start, where PLAIN_NEWTON says it pays;
+    - ramp: a ramped settling run (RAMPS, each in a fresh run) and Newton from its end."""
     key = key or state
     lines = held(start, circuit, state)
-    try:
-        # Newton from ngspice's own start; where it fails, the same run goes on with the ramped
-        # pseudo-transient (no gmin or source stepping: they fail here and cost more than the ramp).
-        text = simulate(place, f"newton_{key}", lines + op_control(probe, f"op_{key}.txt", [RAMP_AFTER_NEWTON]),
-                        allow_fallback=True)
-    except SimulationError as error:
-        print(f"note: {key}: Newton failed and the ramped settling run stopped: {error}", file=sys.stderr)
-        text = None
-    if text is not None and not fallback(text):
-        values = health.read_print(place / f"op_{key}.txt")
-        write_nodeset(place, key, values)
-        return values, "newton"
-    if text is not None:
-        print(f"note: {key}: Newton failed; seeding from the ramped settling run", file=sys.stderr)
-        (place / f"op_{key}.txt").rename(place / f"settled_{key}.txt")
+    tried = []
+    for index, limit in enumerate(MIRROR_V if other is not None else (), 1):
+        seed = mirrored(other, limit, source_nodes(circuit))
+        if seed in tried:
+            continue
+        tried.append(seed)
+        path = place / f"mirrored{index}_{key}.inc"
+        path.write_text(f"* The other CLK state's operating point, clock logic within {limit:g} V of a rail mirrored\n" +
+                        "\n".join(seed) + "\n")
         try:
-            return seeded(place, lines, probe, key, "ramp"), "ramp"
+            simulate(place, f"other{index}_{key}", lines + [f".include {path}"] + op_control(probe, f"op_{key}.txt"))
         except SimulationError as error:
-            print(f"note: {key}: Newton from the ramped run's end failed: {error}", file=sys.stderr)
+            print(f"note: {key}: Newton from the other CLK state's operating point ({limit:g} V) failed: {error}", file=sys.stderr)
+            continue
+        (place / f"nodeset_{key}.inc").write_text(path.read_text())
+        return health.read_print(place / f"op_{key}.txt"), "other"
+    if PLAIN_NEWTON:
+        try:
+            simulate(place, f"newton_{key}", lines + op_control(probe, f"op_{key}.txt"))
+        except SimulationError as error:
+            print(f"note: {key}: Newton from ngspice's own start failed: {error}", file=sys.stderr)
+        else:
+            values = health.read_print(place / f"op_{key}.txt")
+            write_nodeset(place, key, values)
+            return values, "newton"
     for index, ramp in enumerate(RAMPS, 1):
         try:
             simulate(place, f"ramp{index}_{key}", lines + op_control(probe, f"settled_{key}.txt", [ramp]),
                      allow_fallback=True)
             values = seeded(place, lines, probe, key, "ramp")
         except SimulationError as error:
-            print(f"note: {key}: the fresh ramped run '{ramp}' or Newton from its end failed: {error}", file=sys.stderr)
+            print(f"note: {key}: the ramped run '{ramp}' or Newton from its end failed: {error}", file=sys.stderr)
             continue
-        print(f"note: {key}: seeded from the fresh ramped run '{ramp}'", file=sys.stderr)
+        print(f"note: {key}: seeded from the ramped run '{ramp}'", file=sys.stderr)
         return values, "ramp"
     return None
 
@@ -311,7 +365,7 @@ def edge(state, source_state):
     return f"pwl({' '.join(points)})"
 
 
-def settle_from(place, start, circuit, probe, state, source, source_state, route):
+def settle_from(place, start, circuit, probe, state, source, source_state, route, key=None):
     """A 300 us transient in the state that starts at a converged operating point (its nodeset
     as .ic, with CLK at that point's state, switched to this state by edge()), and Newton from
     its end. The settling transient is held to a 100 ns step: it is a seed, not a figure. Where
@@ -320,6 +374,7 @@ def settle_from(place, start, circuit, probe, state, source, source_state, route
     condition (uic). Where Newton from the run's last point fails, Newton starts from the points
     10 and 20 us before it in turn: whether Newton from a settled point converges depends on the
     point, not on how well it has settled (doc/failures.md)."""
+    key = key or state
     at_source = static_sources(clocked(circuit, source_state, keep_pulse=False))
     lines = [f"Vclk {line.split()[1]} {line.split()[2]} {edge(state, source_state)}"
              if CLOCK.match(line) else line for line in at_source]
@@ -328,22 +383,26 @@ def settle_from(place, start, circuit, probe, state, source, source_state, route
         start_at, analysis = [f".include {place / f'nodeset_{source}.inc'}"], SETTLE
     else:
         start_at, analysis = [line.replace(".nodeset", ".ic", 1) for line in nodeset if line.startswith(".nodeset")], SETTLE + " uic"
-    simulate(place, f"{route}_{state}", start + start_at + lines +
-             [".options interp", ".control", "set wr_vecnames", analysis, f"wrdata settled_{state}.wr all", ".endc"])
+    simulate(place, f"{route}_{key}", start + start_at + lines +
+             [".options interp", ".control", "set wr_vecnames", analysis, f"wrdata settled_{key}.wr all", ".endc"])
     for back in range(SETTLE_POINTS):
-        (place / f"settled_{state}.txt").write_text(
-            "".join(f"{name} = {value!r}\n" for name, value in opnodes.read_op(place / f"settled_{state}.wr", back).items()))
+        (place / f"settled_{key}.txt").write_text(
+            "".join(f"{name} = {value!r}\n" for name, value in opnodes.read_op(place / f"settled_{key}.wr", back).items()))
         try:
-            return seeded(place, held(start, circuit, state), probe, state, route), route
+            return seeded(place, held(start, circuit, state), probe, key, route), route
         except SimulationError as error:
             if back == SETTLE_POINTS - 1:
                 raise
-            print(f"note: {state}: Newton from the {route} run's point {SETTLE_STEP_US * back} us before its end failed: {error}",
+            print(f"note: {key}: Newton from the {route} run's point {SETTLE_STEP_US * back} us before its end failed: {error}",
                   file=sys.stderr)
 
 
 def seeded(place, lines, probe, key, route):
-    """Newton from the nodeset of a settled run's end; it must converge with no fallback."""
+    """Newton from the nodeset of a settled run's end; it must converge with no fallback. That
+    nodeset stays the state's nodeset_KEY.inc: Newton from the converged point's own node voltages
+    can fail where Newton from the seed converged (loop0 bench, ff_hot, CLK high: the 50 ns ramp's
+    end converged in 1.3 s, and Newton from the converged point's nodeset failed), so every route
+    keeps the seed that it converged from."""
     nodes = opnodes.nodeset_lines(health.read_print(place / f"settled_{key}.txt"))
     (place / f"nodeset_{key}.inc").write_text(f"* The end of the {key} settling run ({route}), as a nodeset\n" + "\n".join(nodes) + "\n")
     simulate(place, f"seeded_{key}", lines + [f".include {place / f'nodeset_{key}.inc'}"] + op_control(probe, f"op_{key}.txt"))
@@ -394,7 +453,8 @@ def shared_key(header, netlist, circuit=()):
 
 
 def shared_newton(place, start, circuit, probe, state, path):
-    """Newton from a shared seed: (values, "shared"), or None where there is none or it fails."""
+    """Newton from a shared seed, the mismatch-free operating point of the same bench, corner and
+    state: (values, "shared"), or None where there is none or it fails."""
     if not path.is_file():
         return None
     lines = held(start, circuit, state)
@@ -403,49 +463,74 @@ def shared_newton(place, start, circuit, probe, state, path):
     except SimulationError as error:
         print(f"note: {state}: Newton from the shared seed {path.name} failed: {error}", file=sys.stderr)
         return None
-    values = health.read_print(place / f"op_{state}.txt")
-    write_nodeset(place, state, values)
-    return values, "shared"
+    (place / f"nodeset_{state}.inc").write_text(path.read_text())
+    return health.read_print(place / f"op_{state}.txt"), "shared"
+
+
+def share(place, seeds, key, states, tag):
+    """The nodesets nodeset_TAGSTATE.inc of this run as the shared seeds KEY_STATE.inc (each written
+    whole, then renamed, so that no run reads half of one)."""
+    for state in states:
+        partial = seeds / f"{key}_{state}.{os.getpid()}.tmp"
+        partial.write_text((place / f"nodeset_{tag}{state}.inc").read_text())
+        partial.rename(seeds / f"{key}_{state}.inc")
 
 
 def operating_points(place, start, circuit, probe, states, header, seeds=None, key=None):
-    """{state: (values, route)} for every state the deck needs. With shared seeds, Newton from the
-    seed of each state first, under the key's lock; the states left are found by their own routes
-    (own_points), and their nodesets become the shared seeds. One bench run at a time holds the
-    lock, so that the runs of one corner wait for the first one's seeds rather than each settle
-    its own; every run still converges by its own Newton iteration."""
+    """{state: (values, route)} for every state the deck needs. With shared seeds (one set a bench
+    and corner, named by key, which leaves out the mismatch draw and a row's swept conditions), the
+    first run to take the key's lock finds the mismatch-free operating points and shares them:
+    a run without mismatch finds its own (own_points) and shares those; a mismatch sample finds
+    those of the same circuit without mismatch (own_points on the nominal header, files named
+    nominal_STATE) and shares them before it looks at its own. That run holds the lock only
+    while it finds the mismatch-free points; the runs after it wait for them, then each converges
+    by its own Newton iteration from them (route shared), and a state where that fails is found by
+    its own routes (own_points). Where the mismatch-free points cannot be found, KEY.failed says
+    so, and the runs after it go to their own routes at once."""
     if seeds is None:
         return own_points(place, start, circuit, probe, states, header, {})
     seeds.mkdir(parents=True, exist_ok=True)
+    nominal = nominal_start(place, start, header)
+    paths = {state: seeds / f"{key}_{state}.inc" for state in states}
+    failed = seeds / f"{key}.failed"
     with open(seeds / f"{key}.lock", "w") as lock:
         fcntl.flock(lock, fcntl.LOCK_EX)
-        found = {state: shared_newton(place, start, circuit, probe, state, seeds / f"{key}_{state}.inc") for state in states}
-        found = {state: point for state, point in found.items() if point is not None}
-        if len(found) == len(states):
-            return found
-        if all((seeds / f"{key}_{state}.inc").is_file() for state in states):
-            # every seed exists but one did not converge here: this run finds its own without
-            # holding up the others
-            fcntl.flock(lock, fcntl.LOCK_UN)
-            return own_points(place, start, circuit, probe, states, header, found)
-        points = own_points(place, start, circuit, probe, states, header, found)
-        for state, (_, route) in points.items():
-            path = seeds / f"{key}_{state}.inc"
-            if route != "shared" and not path.is_file():
-                partial = seeds / f"{key}_{state}.{os.getpid()}.tmp"
-                partial.write_text((place / f"nodeset_{state}.inc").read_text())
-                partial.rename(path)
-        return points
+        if not failed.is_file() and not all(path.is_file() for path in paths.values()):
+            try:
+                if nominal is None:
+                    # this run's circuit is the mismatch-free one
+                    points = own_points(place, start, circuit, probe, states, header, {})
+                    share(place, seeds, key, states, "")
+                    return points
+                own_points(place, nominal, circuit, probe, states, None, {}, tag="nominal_")
+                share(place, seeds, key, states, "nominal_")
+            except SimulationError as error:
+                failed.write_text(f"{error}\n")
+                if nominal is None:
+                    raise
+                print(f"note: no mismatch-free operating point to start from: {error}", file=sys.stderr)
+    found = {}
+    for state in states:
+        if paths[state].is_file() and nominal is not None and not (place / f"nodeset_nominal_{state}.inc").is_file():
+            # the mismatch-free point is also the start of own_points' last route (nominal)
+            (place / f"nodeset_nominal_{state}.inc").write_text(paths[state].read_text())
+        point = shared_newton(place, start, circuit, probe, state, paths[state])
+        if point is not None:
+            found[state] = point
+    return own_points(place, start, circuit, probe, states, header, found)
 
 
-def own_points(place, start, circuit, probe, states, header, found):
-    """{state: (values, route)} for every state the deck needs, beside those already found. A state
-    whose settling run stops is settled from another state's operating point (converged for that
-    purpose if the deck does not need it); where every state's settling run stops in a mismatch
-    sample, from the same state's operating point without mismatch."""
+def own_points(place, start, circuit, probe, states, header, found, tag=""):
+    """{state: (values, route)} for every state the deck needs, beside those already found (files
+    named TAGSTATE). Each state by first_try (from the other state's point where that is found
+    already); a state whose routes all stop is settled from another state's operating point
+    (converged for that purpose if the deck does not need it); where every state's routes stop in
+    a mismatch sample, from the same state's operating point without mismatch (the shared seed, or
+    else found here). header None: no such last route (the circuit is the mismatch-free one)."""
     for state in states:
         if state not in found:
-            found[state] = first_try(place, start, circuit, probe, state)
+            other = [found[other][0] for other in STATES if other != state and found.get(other)]
+            found[state] = first_try(place, start, circuit, probe, state, f"{tag}{state}", other[0] if other else None)
     for state in states:
         if found[state] is not None:
             continue
@@ -453,13 +538,15 @@ def own_points(place, start, circuit, probe, states, header, found):
         if not others:
             others = [other for other in STATES if other != state and other not in found]
             for other in others:
-                found[other] = first_try(place, start, circuit, probe, other)
+                found[other] = first_try(place, start, circuit, probe, other, f"{tag}{other}")
             others = [other for other in others if found[other]]
         if others:
-            found[state] = settle_from(place, start, circuit, probe, state, others[0], others[0], "settle")
+            found[state] = settle_from(place, start, circuit, probe, state, f"{tag}{others[0]}", others[0], "settle",
+                                       key=f"{tag}{state}")
             continue
-        nominal = nominal_start(place, start, header)
-        if nominal is None or first_try(place, nominal, circuit, probe, state, key=f"nominal_{state}") is None:
+        nominal = None if header is None else nominal_start(place, start, header)
+        if nominal is None or (not (place / f"nodeset_nominal_{state}.inc").is_file() and
+                               first_try(place, nominal, circuit, probe, state, key=f"nominal_{state}") is None):
             raise SimulationError(f"CLK {state}: Newton failed and every settling run stopped")
         found[state] = settle_from(place, start, circuit, probe, state, f"nominal_{state}", state, "nominal")
     return {state: found[state] for state in states}

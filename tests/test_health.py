@@ -245,7 +245,8 @@ def test_shared_seed_key_drops_only_the_mismatch_draw(tmp_path):
 
 def fake_ngspice(monkeypatch, failing):
     """Stands in for twopass.simulate: the runs whose names start with one of `failing` stop, the
-    others write the files that ngspice would (an operating point, a settling run's end)."""
+    others write the files that ngspice would (an operating point, a ramped run's end, a settling
+    run's end)."""
     runs = {}
 
     def simulate(place, name, lines, allow_fallback=False):
@@ -253,10 +254,12 @@ def fake_ngspice(monkeypatch, failing):
         if name.startswith(failing):
             raise twopass.SimulationError(f"ngspice failed in {name}.sp: timestep too small")
         state = name.rsplit("_", 1)[1]
+        key = name.split("_", 1)[1]
         if name.startswith(("settle_", "nominal_")) and not name.startswith("nominal_high_") and "newton" not in name:
             (place / f"settled_{state}.wr").write_text("time a time b\n0 1.0 0 2.0\n1e-4 1.5 1e-4 2.5\n")
+        elif name.startswith("ramp"):
+            (place / f"settled_{key}.txt").write_text("a = 1.45\nb = 2.45\n")
         else:
-            key = name.split("_", 1)[1]
             (place / f"op_{key}.txt").write_text("a = 1.5\nb = 2.5\n")
         return "ngspice ran"
 
@@ -268,16 +271,81 @@ CHOPPED = ["*> clk high low", AMP, "Vclk clks 0 pulse(0 {vdd} 0 1n 1n 1u 2u)", "
 
 
 def test_a_state_whose_runs_stop_is_settled_from_the_other_state(tmp_path, monkeypatch):
-    runs = fake_ngspice(monkeypatch, ("newton_high", "ramp1_high", "ramp2_high", "ramp3_high"))
+    runs = fake_ngspice(monkeypatch, ("ramp1_high", "ramp2_high", "ramp3_high"))
     states, probe, _ = twopass.directives(CHOPPED)
     points = twopass.own_points(tmp_path, ["* start"], CHOPPED, probe, states, "/nonexistent", {})
-    assert {state: route for state, (_, route) in points.items()} == {"high": "settle", "low": "newton"}
+    assert {state: route for state, (_, route) in points.items()} == {"high": "settle", "low": "ramp"}
     assert points["high"][0] == {"a": 1.5, "b": 2.5}
+    # plain Newton from ngspice's own start is not tried (PLAIN_NEWTON), nor Newton from the other
+    # state where that has no point yet
+    assert not any(name.startswith(("newton_", "other_")) for name in runs)
+    assert list(runs).index("ramp1_low") > list(runs).index("ramp3_high")
     # the settling run starts in the low state and switches CLK to high; Newton then holds it high
     assert any(line.startswith("Vclk clks 0 pwl(0.000u {vdd*0.00} 1.000u {vdd*0.00} 1.005u {vdd*0.10}")
                for line in runs["settle_high"])
     assert "Vclk clks 0 {vdd}" in runs["seeded_high"]
     assert ".nodeset v(a)=1.5" in (tmp_path / "nodeset_high.inc").read_text()
+
+
+def test_the_second_state_starts_from_the_first_in_either_order(tmp_path, monkeypatch):
+    runs = fake_ngspice(monkeypatch, ())
+    states, probe, _ = twopass.directives(CHOPPED)
+    points = twopass.own_points(tmp_path, ["* start"], CHOPPED, probe, states, "/nonexistent", {})
+    assert {state: route for state, (_, route) in points.items()} == {"high": "ramp", "low": "other"}
+    # the ramp's end seeded Newton, and stays the nodeset; the mirrored seed that converged for
+    # low is low's nodeset
+    assert ".nodeset v(a)=1.45" in (tmp_path / "nodeset_high.inc").read_text()
+    assert (tmp_path / "nodeset_low.inc").read_text() == (tmp_path / "mirrored1_low.inc").read_text()
+    assert f".include {tmp_path / 'mirrored1_low.inc'}" in runs["other1_low"]
+    assert ".nodeset v(a)=1.5" in (tmp_path / "mirrored1_low.inc").read_text()
+    assert "Vclk clks 0 0" in runs["other1_low"] and "ramp1_low" not in runs
+    # the other order: low already found (a shared seed), high from it
+    place = tmp_path / "reverse"
+    place.mkdir()
+    runs.clear()
+    points = twopass.own_points(place, ["* start"], CHOPPED, probe, states, "/nonexistent", {"low": ({"a": 1.2, "b": 2.5}, "shared")})
+    assert {state: route for state, (_, route) in points.items()} == {"high": "other", "low": "shared"}
+    assert f".include {place / 'mirrored1_high.inc'}" in runs["other1_high"] and "Vclk clks 0 {vdd}" in runs["other1_high"]
+    assert ".nodeset v(a)=1.2\n" in (place / "mirrored1_high.inc").read_text()
+
+
+def test_the_other_state_mirrors_the_clock_logic_alone():
+    values = {"vdd": 3.3, "clks": 3.3, "clk": 3.3, "xi1.ck1": 3.3 - 3e-10, "xi1.ck0b": 9e-10, "y1p": 1.49,
+              "px1": 3.3 - 8.7e-8, "f1": 1.3e-7, "xr1.dt": 0.0, "vdd#branch": -7e-4, "@n.xm1[ids]": 1e-10}
+    lines = twopass.mirrored(values, 1e-8, {"vdd", "clks"})
+    got = {line.split("=")[0][len(".nodeset v("):-1]: float(line.split("=")[1]) for line in lines}
+    assert got == pytest.approx({"vdd": 3.3, "clks": 3.3, "clk": 0.0, "xi1.ck1": 3e-10, "xi1.ck0b": 3.3 - 9e-10,
+                                 "y1p": 1.49, "px1": 3.3 - 8.7e-8, "f1": 1.3e-7, "xr1.dt": 0.0}, abs=1e-15)
+    # a tighter bound leaves the node 9e-10 V from ground alone; the supply is the highest node,
+    # whichever comes first
+    tight = twopass.mirrored(dict(reversed(list(values.items()))), 5e-10, {"vdd", "clks"})[::-1]
+    assert [line for line in tight if line not in lines] == [".nodeset v(xi1.ck0b)=9e-10"]
+    with pytest.raises(MeasureError):
+        twopass.mirrored({"a": float("nan"), "vdd": 3.3}, 1e-8)
+    assert twopass.source_nodes(["Vdd vdd 0 dc {vdd} ac 1", "Vclk clks 0 {vdd}", "* V1 x y 1", "R1 a b 1k",
+                                 "Iin 0 IN1 1u"]) == {"vdd", "0", "clks", "in1"}
+
+
+def test_where_newton_from_the_other_state_fails_the_ramps_follow(tmp_path, monkeypatch):
+    runs = fake_ngspice(monkeypatch, ("other", "ramp1_low"))
+    monkeypatch.setattr(twopass, "MIRROR_V", (1e-8, 5e-10, 1e-12))
+    states, probe, _ = twopass.directives(CHOPPED)
+    points = twopass.own_points(tmp_path, ["* start"], CHOPPED, probe, states, "/nonexistent", {})
+    assert {state: route for state, (_, route) in points.items()} == {"high": "ramp", "low": "ramp"}
+    # every bound mirrors the same nodes of the fake's point (its supply alone): one seed, tried once
+    assert list(runs)[-4:] == ["other1_low", "ramp1_low", "ramp2_low", "seeded_low"]
+
+
+def test_plain_newton_where_asked_first_then_the_ramps(tmp_path, monkeypatch):
+    monkeypatch.setattr(twopass, "PLAIN_NEWTON", True)
+    runs = fake_ngspice(monkeypatch, ("newton_high",))
+    states, probe, _ = twopass.directives(CHOPPED)
+    points = twopass.own_points(tmp_path, ["* start"], CHOPPED, probe, ["high"], "/nonexistent", {})
+    assert points["high"][1] == "ramp" and list(runs) == ["newton_high", "ramp1_high", "seeded_high"]
+    assert twopass.NEWTON_ALONE in runs["newton_high"]
+    runs = fake_ngspice(monkeypatch, ())
+    points = twopass.own_points(tmp_path, ["* start"], CHOPPED, probe, ["high"], "/nonexistent", {})
+    assert points["high"][1] == "newton" and list(runs) == ["newton_high"]
 
 
 def test_the_settling_edge_known_answer():
@@ -336,25 +404,106 @@ def test_newton_that_fails_from_every_settled_point_fails(tmp_path, monkeypatch)
 def test_a_sample_whose_every_run_stops_is_settled_from_its_nominal_point(tmp_path, monkeypatch):
     header = tmp_path / "header.spice"
     header.write_text(".lib /pdk/cornerMOSlv.lib mos_tt_mismatch\n")
-    runs = fake_ngspice(monkeypatch, ("newton_high", "newton_low", "ramp"))
+    runs = fake_ngspice(monkeypatch, ("ramp",))
     runs_ok = {}
-    states, probe, _ = twopass.directives(CHOPPED)
     start = [f".include {header}"]
-    # the nominal header's own Newton converges: only runs of the mismatch sample stop
+    # the nominal header's own ramp converges: only runs of the mismatch sample stop
     original = twopass.simulate
 
     def simulate(place, name, lines, allow_fallback=False):
-        if name.startswith("newton_nominal_"):
+        if name.startswith("ramp1_nominal_"):
             runs_ok[name] = lines
+            (place / f"settled_{name.split('_', 1)[1]}.txt").write_text("a = 1.3\nb = 2.3\n")
+            return "ngspice ran"
+        if name.startswith("seeded_nominal_"):
             (place / f"op_{name.split('_', 1)[1]}.txt").write_text("a = 1.4\nb = 2.4\n")
             return "ngspice ran"
         return original(place, name, lines, allow_fallback)
 
     monkeypatch.setattr(twopass, "simulate", simulate)
+    states, probe, _ = twopass.directives(CHOPPED)
     points = twopass.own_points(tmp_path, start, CHOPPED, probe, ["high"], str(header), {})
     assert points["high"][1] == "nominal"
-    assert str(tmp_path / "nominal_header.spice") in runs_ok["newton_nominal_high"][0]
-    assert any(line.startswith(".ic v(a)=1.4") for line in runs["nominal_high"])
+    assert str(tmp_path / "nominal_header.spice") in runs_ok["ramp1_nominal_high"][0]
+    assert any(line.startswith(".ic v(a)=1.3") for line in runs["nominal_high"])
+
+
+def test_samples_start_from_the_shared_mismatch_free_point(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text(".lib /pdk/cornerMOSlv.lib mos_tt_mismatch\n.option seed=1\n")
+    seeds = tmp_path / "opseed"
+    runs = fake_ngspice(monkeypatch, ())
+    states, probe, _ = twopass.directives(CHOPPED)
+    first, second = tmp_path / "sample1", tmp_path / "sample2"
+    first.mkdir(), second.mkdir()
+    points = twopass.operating_points(first, [f".include {header}"], CHOPPED, probe, states, str(header), seeds, "k")
+    # the first run finds the mismatch-free points (high by a ramp, low from high), shares them,
+    # and converges its own sample by Newton from them
+    assert list(runs) == ["ramp1_nominal_high", "seeded_nominal_high", "other1_nominal_low", "shared_high", "shared_low"]
+    assert str(first / "nominal_header.spice") in runs["ramp1_nominal_high"][0]
+    assert {state: route for state, (_, route) in points.items()} == {"high": "shared", "low": "shared"}
+    assert (seeds / "k_high.inc").read_text() == (first / "nodeset_nominal_high.inc").read_text()
+    assert f".include {seeds / 'k_low.inc'}" in runs["shared_low"] and str(header) in runs["shared_low"][0]
+    assert (first / "nodeset_low.inc").read_text() == (seeds / "k_low.inc").read_text()
+    runs.clear()
+    points = twopass.operating_points(second, [f".include {header}"], CHOPPED, probe, states, str(header), seeds, "k")
+    assert list(runs) == ["shared_high", "shared_low"]
+    assert (second / "nodeset_nominal_low.inc").read_text() == (seeds / "k_low.inc").read_text()
+
+
+def test_a_sample_where_newton_from_the_shared_point_fails_takes_its_own_routes(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text(".lib /pdk/cornerMOSlv.lib mos_tt_mismatch\n")
+    seeds = tmp_path / "opseed"
+    states, probe, _ = twopass.directives(CHOPPED)
+    for failing, routes in ((("shared_low",), {"high": "shared", "low": "other"}),
+                            (("shared_high",), {"high": "other", "low": "shared"}),
+                            (("shared", "other"), {"high": "ramp", "low": "ramp"})):
+        runs = fake_ngspice(monkeypatch, failing)
+        place = tmp_path / "_".join(failing)
+        place.mkdir()
+        points = twopass.operating_points(place, [f".include {header}"], CHOPPED, probe, states, str(header), seeds, "k")
+        assert {state: route for state, (_, route) in points.items()} == routes
+        assert not any("nominal" in name for name in runs) or failing == ("shared_low",)
+
+
+def test_where_the_mismatch_free_point_fails_later_runs_do_not_retry_it(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text(".lib /pdk/cornerMOSlv.lib mos_tt_mismatch\n")
+    seeds = tmp_path / "opseed"
+    states, probe, _ = twopass.directives(CHOPPED)
+    runs = fake_ngspice(monkeypatch, ("ramp1_nominal", "ramp2_nominal", "ramp3_nominal", "other1_nominal"))
+    first, second = tmp_path / "sample1", tmp_path / "sample2"
+    first.mkdir(), second.mkdir()
+    points = twopass.operating_points(first, [f".include {header}"], CHOPPED, probe, states, str(header), seeds, "k")
+    assert {state: route for state, (_, route) in points.items()} == {"high": "ramp", "low": "other"}
+    assert "every settling run stopped" in (seeds / "k.failed").read_text()
+    assert not (seeds / "k_high.inc").exists()
+    runs.clear()
+    points = twopass.operating_points(second, [f".include {header}"], CHOPPED, probe, states, str(header), seeds, "k")
+    assert list(runs) == ["ramp1_high", "seeded_high", "other1_low"]
+
+
+def test_a_run_without_mismatch_shares_its_own_point(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text(".lib /pdk/cornerMOSlv.lib mos_tt\n")
+    seeds = tmp_path / "opseed"
+    states, probe, _ = twopass.directives(CHOPPED)
+    runs = fake_ngspice(monkeypatch, ())
+    first, second = tmp_path / "duty1", tmp_path / "duty2"
+    first.mkdir(), second.mkdir()
+    points = twopass.operating_points(first, [f".include {header}"], CHOPPED, probe, states, str(header), seeds, "k")
+    assert list(runs) == ["ramp1_high", "seeded_high", "other1_low"]
+    assert {state: route for state, (_, route) in points.items()} == {"high": "ramp", "low": "other"}
+    assert (seeds / "k_low.inc").read_text() == (first / "nodeset_low.inc").read_text()
+    runs.clear()
+    points = twopass.operating_points(second, [f".include {header}"], CHOPPED, probe, states, str(header), seeds, "k")
+    assert list(runs) == ["shared_high", "shared_low"]
+    # a run without mismatch whose every route stops fails, and says so to the runs after it
+    runs = fake_ngspice(monkeypatch, ("ramp", "other"))
+    with pytest.raises(twopass.SimulationError, match="every settling run stopped"):
+        twopass.operating_points(first, [f".include {header}"], CHOPPED, probe, states, str(header), seeds, "k2")
+    assert (seeds / "k2.failed").is_file()
 
 
 def test_a_circuit_whose_every_route_stops_fails(tmp_path, monkeypatch):
