@@ -97,8 +97,8 @@ circuit), the bench or run that answers it, and its state. Figures are from the 
      - fixed
    * - R11
      - no working seed for a static clock
-     - post/twopass.py routes: ramp, settle from the other state, mismatch-free state
-     - built; seeds shared between the runs of a bench and corner (post/twopass.py, <out>/spec/opseed); in the CI sign-off run of 0bf117a every seed converged
+     - post/twopass.py routes: Newton from the bench and corner's shared mismatch-free point, the other state mirrored, short ramps, settle from the other state, mismatch-free state
+     - built; seeds shared between the runs of a bench and corner (post/twopass.py, <out>/spec/opseed); in the CI sign-off run of 0bf117a every seed converged; seed-only runs of every two-state and sample bench at the four corners converged with their health met, at a fifth of the old routes' CPU (doc/failures.md)
    * - R12
      - both CLK states need their own operating point, and their health
      - post/twopass.py per state; post/health.py bounds bias, common mode, knees, supply current

@@ -11,7 +11,8 @@ every ngspice run, in $SIGNOFF_DIR). The deck states on comment lines
 and names its clock source Vclk. For each CLK state:
   0. shared_STATE: Newton from the mismatch-free operating point of the same bench, corner, netlist
      and state (SHARED, in <out>/spec/opseed/; any mismatch sample or swept condition of the
-     bench starts from it). The first run to need it finds it and shares it, and the runs after
+     bench starts from it), from its converged node voltages, else (shared2_STATE) from the seed
+     that it converged from. The first run to need it finds it and shares it, and the runs after
      it wait for it (a file lock held only while it is found): a run without mismatch by its own
      routes (1 and 2), a mismatch sample by the same routes on its circuit without mismatch
      (files nominal_STATE);
@@ -69,8 +70,10 @@ PLAIN_NEWTON = False
 # voltage moves with the corner, and so does that of the analog nodes nearest a rail (clamp and
 # cascode nodes): at most 1.7e-9, 1.3e-8 and 2e-10 V in the clock logic against at least
 # 8.7e-8, 1.2e-6 and 2e-9 V in the analog nodes at tt, ss_hot and ss_cold (loop and psrr
-# benches, without mismatch). So each bound is tried in turn where it mirrors another set.
-MIRROR_V = (1e-8, 1e-7, 5e-10, 1e-6)
+# benches, without mismatch). So each bound is tried in turn where it mirrors another set. At
+# ff_hot none served (loop, loop0, noise, psrr; 1e-6 V neither), nor at ss_hot every time: the
+# stack nodes inside the clock logic's gates do not mirror (doc/failures.md).
+MIRROR_V = (1e-8, 1e-7, 5e-10)
 # Ramped runs (ngspice's pseudo-transient with no Newton before it and the supplies ramped over
 # 20 us), each in its own ngspice run, tried in turn: a ramp's stop depends on its step sequence,
 # and a stop costs three to seven times a finished ramp (doc/failures.md). A 50 ns step through
@@ -452,28 +455,38 @@ def shared_key(header, netlist, circuit=()):
     return hashlib.sha256(body.encode()).hexdigest()[:20]
 
 
-def shared_newton(place, start, circuit, probe, state, path):
+def shared_newton(place, start, circuit, probe, state, paths):
     """Newton from a shared seed, the mismatch-free operating point of the same bench, corner and
-    state: (values, "shared"), or None where there is none or it fails."""
-    if not path.is_file():
-        return None
+    state: from its converged node voltages, then from the seed that it converged from (each
+    fails in some cases where the other converges: Newton from a converged point's node voltages
+    failed for the loop0 bench at ff_hot, CLK high, and from a mirrored seed for a psrr sample at
+    ss_cold, CLK low). (values, "shared"), or None where there is none or each fails; the seed
+    that converged becomes the state's nodeset."""
     lines = held(start, circuit, state)
-    try:
-        simulate(place, f"shared_{state}", lines + [f".include {path}"] + op_control(probe, f"op_{state}.txt"))
-    except SimulationError as error:
-        print(f"note: {state}: Newton from the shared seed {path.name} failed: {error}", file=sys.stderr)
-        return None
-    (place / f"nodeset_{state}.inc").write_text(path.read_text())
-    return health.read_print(place / f"op_{state}.txt"), "shared"
+    for index, path in enumerate(paths, 1):
+        if not path.is_file():
+            continue
+        name = f"shared_{state}" if index == 1 else f"shared{index}_{state}"
+        try:
+            simulate(place, name, lines + [f".include {path}"] + op_control(probe, f"op_{state}.txt"))
+        except SimulationError as error:
+            print(f"note: {state}: Newton from the shared seed {path.name} failed: {error}", file=sys.stderr)
+            continue
+        (place / f"nodeset_{state}.inc").write_text(path.read_text())
+        return health.read_print(place / f"op_{state}.txt"), "shared"
+    return None
 
 
-def share(place, seeds, key, states, tag):
-    """The nodesets nodeset_TAGSTATE.inc of this run as the shared seeds KEY_STATE.inc (each written
-    whole, then renamed, so that no run reads half of one)."""
-    for state in states:
-        partial = seeds / f"{key}_{state}.{os.getpid()}.tmp"
-        partial.write_text((place / f"nodeset_{tag}{state}.inc").read_text())
-        partial.rename(seeds / f"{key}_{state}.inc")
+def share(place, seeds, key, points, tag):
+    """This run's mismatch-free operating points as the shared seeds: KEY_STATE.inc its converged
+    node voltages, KEY_STATE_seed.inc the seed that Newton converged from (nodeset_TAGSTATE.inc).
+    Each is written whole, then renamed, so that no run reads half of one."""
+    for state, (values, _) in points.items():
+        for suffix, text in (("_seed", (place / f"nodeset_{tag}{state}.inc").read_text()),
+                             ("", f"* The mismatch-free {state} operating point\n" + "\n".join(opnodes.nodeset_lines(values)) + "\n")):
+            partial = seeds / f"{key}_{state}{suffix}.{os.getpid()}.tmp"
+            partial.write_text(text)
+            partial.rename(seeds / f"{key}_{state}{suffix}.inc")
 
 
 def operating_points(place, start, circuit, probe, states, header, seeds=None, key=None):
@@ -500,10 +513,9 @@ def operating_points(place, start, circuit, probe, states, header, seeds=None, k
                 if nominal is None:
                     # this run's circuit is the mismatch-free one
                     points = own_points(place, start, circuit, probe, states, header, {})
-                    share(place, seeds, key, states, "")
+                    share(place, seeds, key, points, "")
                     return points
-                own_points(place, nominal, circuit, probe, states, None, {}, tag="nominal_")
-                share(place, seeds, key, states, "nominal_")
+                share(place, seeds, key, own_points(place, nominal, circuit, probe, states, None, {}, tag="nominal_"), "nominal_")
             except SimulationError as error:
                 failed.write_text(f"{error}\n")
                 if nominal is None:
@@ -512,9 +524,9 @@ def operating_points(place, start, circuit, probe, states, header, seeds=None, k
     found = {}
     for state in states:
         if paths[state].is_file() and nominal is not None and not (place / f"nodeset_nominal_{state}.inc").is_file():
-            # the mismatch-free point is also the start of own_points' last route (nominal)
+            # the mismatch-free point is also the start of own_points' last route (nominal, as .ic)
             (place / f"nodeset_nominal_{state}.inc").write_text(paths[state].read_text())
-        point = shared_newton(place, start, circuit, probe, state, paths[state])
+        point = shared_newton(place, start, circuit, probe, state, [paths[state], seeds / f"{key}_{state}_seed.inc"])
         if point is not None:
             found[state] = point
     return own_points(place, start, circuit, probe, states, header, found)

@@ -442,7 +442,10 @@ def test_samples_start_from_the_shared_mismatch_free_point(tmp_path, monkeypatch
     assert list(runs) == ["ramp1_nominal_high", "seeded_nominal_high", "other1_nominal_low", "shared_high", "shared_low"]
     assert str(first / "nominal_header.spice") in runs["ramp1_nominal_high"][0]
     assert {state: route for state, (_, route) in points.items()} == {"high": "shared", "low": "shared"}
-    assert (seeds / "k_high.inc").read_text() == (first / "nodeset_nominal_high.inc").read_text()
+    # shared: the converged mismatch-free point, and the seed that it converged from
+    assert ".nodeset v(a)=1.5" in (seeds / "k_high.inc").read_text()
+    assert (seeds / "k_high_seed.inc").read_text() == (first / "nodeset_nominal_high.inc").read_text()
+    assert ".nodeset v(a)=1.45" in (seeds / "k_high_seed.inc").read_text()
     assert f".include {seeds / 'k_low.inc'}" in runs["shared_low"] and str(header) in runs["shared_low"][0]
     assert (first / "nodeset_low.inc").read_text() == (seeds / "k_low.inc").read_text()
     runs.clear()
@@ -456,15 +459,25 @@ def test_a_sample_where_newton_from_the_shared_point_fails_takes_its_own_routes(
     header.write_text(".lib /pdk/cornerMOSlv.lib mos_tt_mismatch\n")
     seeds = tmp_path / "opseed"
     states, probe, _ = twopass.directives(CHOPPED)
-    for failing, routes in ((("shared_low",), {"high": "shared", "low": "other"}),
-                            (("shared_high",), {"high": "other", "low": "shared"}),
+    for failing, routes in ((("shared_low", "shared2_low"), {"high": "shared", "low": "other"}),
+                            (("shared_high", "shared2_high"), {"high": "other", "low": "shared"}),
                             (("shared", "other"), {"high": "ramp", "low": "ramp"})):
         runs = fake_ngspice(monkeypatch, failing)
         place = tmp_path / "_".join(failing)
         place.mkdir()
         points = twopass.operating_points(place, [f".include {header}"], CHOPPED, probe, states, str(header), seeds, "k")
         assert {state: route for state, (_, route) in points.items()} == routes
-        assert not any("nominal" in name for name in runs) or failing == ("shared_low",)
+        assert not any("nominal" in name for name in runs) or failing == ("shared_low", "shared2_low")
+    # Newton from the converged point fails, from the seed it converged from it converges, and
+    # that seed is the state's nodeset
+    runs = fake_ngspice(monkeypatch, ("shared_low",))
+    place = tmp_path / "second_seed"
+    place.mkdir()
+    points = twopass.operating_points(place, [f".include {header}"], CHOPPED, probe, states, str(header), seeds, "k")
+    assert {state: route for state, (_, route) in points.items()} == {"high": "shared", "low": "shared"}
+    assert list(runs) == ["shared_high", "shared_low", "shared2_low"]
+    assert (place / "nodeset_low.inc").read_text() == (seeds / "k_low_seed.inc").read_text()
+    assert (place / "nodeset_high.inc").read_text() == (seeds / "k_high.inc").read_text()
 
 
 def test_where_the_mismatch_free_point_fails_later_runs_do_not_retry_it(tmp_path, monkeypatch):
@@ -495,7 +508,7 @@ def test_a_run_without_mismatch_shares_its_own_point(tmp_path, monkeypatch):
     points = twopass.operating_points(first, [f".include {header}"], CHOPPED, probe, states, str(header), seeds, "k")
     assert list(runs) == ["ramp1_high", "seeded_high", "other1_low"]
     assert {state: route for state, (_, route) in points.items()} == {"high": "ramp", "low": "other"}
-    assert (seeds / "k_low.inc").read_text() == (first / "nodeset_low.inc").read_text()
+    assert (seeds / "k_low_seed.inc").read_text() == (first / "nodeset_low.inc").read_text()
     runs.clear()
     points = twopass.operating_points(second, [f".include {header}"], CHOPPED, probe, states, str(header), seeds, "k")
     assert list(runs) == ["shared_high", "shared_low"]

@@ -394,6 +394,69 @@ bench, corner and view (schematic, model or extracted layout) that gave them.
   gain margin), loop_gain 150.1 dB (signoff sim loop, ss_cold, schematic); 22 um gave 64.3
   degrees.
 
+- **Seeding: where its CPU went, and Newton from the mismatch-free point** (schematic; each
+  bench deck's seeding alone, post/twopass.py's operating_points run on the sign-off's corner
+  header and cells, samples 1 and 2 in turn; CPU seconds from each run's cpu.txt, with two other
+  jobs sharing the machine). What the old routes cost:
+  - A ramped pseudo-transient that stops ('timestep too small') costs three to seven times one
+    that finishes: the first run (Newton, then the 100 ns ramp in the same run) stopped in 60 to
+    63 s at tt (loop, loop0 CLK high, overload, psrr sample 1, offset sample 1) and in 181 to
+    234 s at ss_cold (loop, loop0, cmfb, psrr and offset sample 1), against 15 to 21 s (tt) and
+    75 s (noise, ss_cold) where it finished. Offset sample 1 at ss_cold took 1624 s, psrr
+    sample 1 at ss_cold 1175 s, offset sample 1 at tt 339 s (four stopped ramps, then the
+    settle route).
+  - Plain Newton from ngspice's own start converged in none of 42 runs (7 benches, 4 corners).
+    Alone (optran 1 0 0 0 1n 0: a step of 0 turns optran off) its failure cost 0.97 s (loop, tt,
+    CLK high); the same Newton with a 2 ns pseudo-transient after it cost 58 s, which stopped:
+    the 14 to 78 s that a failed Newton had been seen to cost were the pseudo-transient after it.
+    A failed Newton from a seed (old seeded_STATE, with ngspice's default gmin and source
+    stepping and its 10 us fallback) cost 15 to 16 s (loop, tt CLK low from CLK high's point;
+    loop, ss_hot, CLK high).
+  - The stop lies in the first 100 us and depends on the step (psrr without mismatch, tt, CLK
+    high): 80 ns through 300 us stopped (66 s), 80 ns through 100 us stopped (66 s), 50 ns through
+    100 us finished (18 s), 20 ns through 60 us finished (29 s); Newton converged from each end
+    that finished. 50 ns through 60 us then finished and seeded Newton at tt in 8 to 11 s (loop0
+    CLK high, offset and overload CLK low, which had stopped at 80 and 100 ns) and at ss_cold in
+    22 to 37 s (loop, loop0, noise, psrr, offset, overload).
+  - Newton from the other CLK state's converged point failed (loop, tt, CLK low: 14.9 s into the
+    fallback). The two frozen states of a circuit without mismatch differ in the clock logic
+    alone (20 nodes of I1's non-overlap logic from rail to rail, two stack nodes swapped, every
+    other node within 1 mV); with the rail nodes mirrored (v to VDD - v) Newton converged in 1.3
+    to 1.5 s. The clock logic's distance from the rail is a leakage voltage (at most 1.7e-9,
+    1.3e-8 and 2e-10 V at tt, ss_hot, ss_cold, against at least 8.7e-8, 1.2e-6 and 2e-9 V for the
+    analog nodes nearest a rail), so three bounds are tried in turn. It served at tt and ss_cold
+    for every two-state bench, at ss_hot for loop0 and noise, and at ff_hot for none.
+  - Newton from a converged point's own node voltages failed where Newton from its seed had
+    converged (loop0, ff_hot, CLK high: the 50 ns ramp's end converged in 1.3 s; the converged
+    point's nodeset failed, and the settling run that starts from it fell into the fallback), and
+    a psrr sample at ss_cold failed from the mirrored seed that the mismatch-free CLK low point
+    had converged from but converged from that point's own voltages.
+  Fix in post/twopass.py: the shared seed of a bench and corner is its mismatch-free operating
+  point (a mismatch sample's first run finds it on the nominal header and holds the lock only for
+  that); every sample converges by Newton from its converged voltages, else from its seed; every
+  Newton attempt is Newton alone; the other CLK state starts from the first one mirrored; the
+  ramps go 50 ns through 60 us, 30 ns through 100 us, 80 ns through 300 us; plain Newton from
+  ngspice's start is not tried; each route keeps the seed it converged from as the state's
+  nodeset. Seeding CPU seconds of one bench run (before -> after; psrr and offset: sample 1,
+  which finds the shared points, and sample 2): loop tt 103 -> 18, ss_cold 541 -> 30, ss_hot 388
+  -> 98, ff_hot 50 -> 15; loop0 183 -> 13, 595 -> 41, 40 -> 101, 408 -> 148; noise 32 -> 17,
+  154 -> 41, 172 -> 21, 64 -> 16; cmfb 21 -> 21, 266 -> 246, 18 -> 14, 28 -> 13; overload 85 ->
+  14, 63 -> 28, 28 -> 36, 32 -> 11; psrr sample 1 236 -> 22, 1175 -> 33, 49 -> 65, 302 -> 36, sample
+  2 2.5 to 4.1 s before and after; offset sample 1 339 -> 16, 1624 -> 36, 104 -> 43, 26 -> 19,
+  sample 2 1.3 to 2.3 s. Every operating point met its health at every corner and state; only
+  the ramps' own logs show the pseudo-transient. The nodes agree with the old routes' (y1..y4
+  differential within 0.15 uV at tt, ss_cold and ff_hot without mismatch, 11 to 20 uV for noise
+  and overload at ss_hot, 0.6 to 34 uV in the samples, where the old route started from another
+  sample's point; the stack nodes of the clock logic within 1.3 mV); both are Newton solutions at
+  reltol 1e-3. `signoff sim psrr --corner tt --samples 2` gave the same 116.073 and 120.7 dB in
+  23 s of wall time; `signoff sim loop --corner ss_cold`: loop_gain 149.108 dB, pm_30db 58.77
+  degrees, seeding 35 s. Open: at ss_hot Newton from the 50 ns ramp's end failed in 5 of the 9 states
+  that needed a ramp (loop both, overload, psrr and offset CLK low without mismatch), and the
+  loop0 CLK high ramp stopped at 50 ns (72 s),
+  so loop0, psrr and overload cost more there than the old 100 ns ramp; cmfb at ss_cold stops in
+  its first ramp (184 s) before the 80 ns one finishes (59 s); loop0 at ff_hot, CLK low, reaches
+  its point only by the settle route (148 s in all); no mirror bound served at ff_hot.
+
 ## sisfeed_in, chopper phases (benches/blocks/sisfeed_in_tb.sp, schematic)
 - **Demodulators made before they break, the input chopper breaks before it makes:** a NAND
   pair with an RC delay for pd1/pd2 and the NOR pair for pi1/pi2. Overlap 1.9 ns at tt, 2.78
