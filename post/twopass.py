@@ -646,7 +646,8 @@ def final_records(place, start, body, state, header, zero, saves, wanted, post, 
         end, upto = records.number(end, params), None if upto is None else records.number(upto, params)
         kept = {"upto": upto, "done": post_passes(post)}
         if split:
-            kept = {"upto": end, "done": lambda place: False, "extend": split[1]}
+            # the whole record's end, or, where it goes on while the post fails, as far as that
+            kept = {"upto": upto or end, "done": post_passes(post) if upto else (lambda place: False), "extend": split[1]}
             end = split[0]
         runs = records.run_record(place, record_run, start + lines, nodes, saves, name, end,
                                   records.number(cap, params), params, nodeset=None if zero else nodeset,
