@@ -17,7 +17,7 @@ Rsn sn vin {rs}
 * Chopper clock: 0/VDD square at 512 kHz, 5 ns edges, through 1 kOhm; low at t = 0, so the transient
 * starts from CLK low's Newton-converged operating point (post/twopass.py).
 *> clk low
-*> health amp=xdut.xamp out=outp,outn
+*> health amp=xdut.xamp out=outp,outn drive=vsp,vsn
 Vclk clks 0 pulse(0 {vdd} 0 {tclk} {tclk} {0.5/fchop-tclk} {1/fchop})
 * Four more corners in each of CLK's edges, from sources that load nothing: ngspice's step
 * restarts small at every source corner, so the edges where I1's clock logic switches are

@@ -7,8 +7,10 @@ A bench names what to probe in its deck, on one comment line:
 (amp: the path of a sisfeed_amp, which stands for its bias cell, VCM, y1..y4 and its blocks), or
 term by term, for a bench that builds its own chain of blocks:
     *> health bias=xb vcm=vcm y=y1p:y1n:in,y2p:y2n:gmc out=outp,outn blocks=bias,in,int2,sum,out
-and optionally supply=vdd (the supply source) and inject=vcm (the source of the input common mode,
-whose current reaches the output stage through the feedback network; none if the bench has none).
+and optionally supply=vdd (the supply source), and the sources through which the input network draws
+DC current out of the output stage: drive=P,N names the two sources in series with the VIP and
+VIN sides (a differential input, as the overload bench's 20 mV), or inject=vcm the one source of
+the input common mode, whose current the two outputs share equally; none if the bench has none.
 
 Bounds:
 - bias currents: each of the 13 sinks of sisfeed_bias (XMO1..XMO13, 5 uA each at tt) within 5% of
@@ -17,10 +19,16 @@ Bounds:
 - integrator outputs: each differential y_k inside its clamp's knee, 0.6 V for I1 (kind in: its knee is
   0.67 to 0.73 V over the four corners, benches/blocks/sisfeed_in_tb.sp) and
   0.19 V for a gm-C integrator (kind gmc); the output pair (kind out) is printed, not bounded;
-- supply current within 10% of the blocks' bias budget: the bias cell's own current times the sum
-  of each block's current in units of its bias input (BUDGET), less half of the current that the
-  input common mode drives into the output stage through the feedback network (a class-AB output
-  stage lowers its supply-side device by about half of a current forced into its output).
+- supply current within 10% of the expected: the bias cell's own current times the sum of each
+  block's current in units of its bias input (BUDGET), plus what the current that the input
+  network forces through each output adds to that output's supply-side device (CLASS_AB).
+
+The network's current: at DC the load capacitors carry none and the amplifier's inputs draw
+none, so all the current of a side's input source runs through Rin and Rf into that side's output.
+ngspice's branch current of a source is the current that enters its positive terminal from the
+circuit, which for a source whose positive node feeds one side (Vsp sp cms) is the current that
+the side's output sources round the network (negative where the output sinks it). With one common
+source of both sides (Vcm cms 0), each output sources half of its branch current.
 """
 
 import math
@@ -33,7 +41,21 @@ BIAS_SHARE = 0.05
 CM_V = 0.05
 KNEE_V = {"in": 0.6, "gmc": 0.19, "out": None}
 SUPPLY_SHARE = 0.10
-INJECT_SHARE = 0.5
+
+# sisfeed_out's class-AB output, one side: the current of its supply-side device (XMPOa, XMPOb)
+# against the current that the side's output sources (negative: sinks), both in units of the bias
+# cell's own current (XMN1). The floating class-AB control holds the other device near a floor,
+# so a sourced current passes almost whole through the supply-side device (slope about 1 above 30
+# units), while a sunk one lowers it only to a few units. Measured by
+# benches/blocks/sisfeed_out_force.sp (S5 and I5 with a current forced into their outputs: OUTP-OUTN
+# set from -1.6 to 1.6 V, the network's stand-in at VDD/2 -0.3 to +0.3 V; DC points with the outputs
+# 0.6 V or more from either rail; schematic) at tt, ss_cold, ss_hot and ff_hot, and derived by
+# scripts/class_ab_table: the mean of the corners at each point, from which no corner lies more than
+# 2.6 units. Outside the table a sunk current leaves the floor of its end, and a sourced one adds
+# to the device one for one.
+CLASS_AB = ((-60, 5.09), (-50, 5.47), (-40, 6.12), (-30, 7.62), (-20, 9.79), (-10, 13.16), (0, 18.69),
+            (10, 25.43), (20, 33.45), (30, 42.36), (40, 51.71), (50, 59.99), (60, 69.89), (70, 79.73),
+            (80, 89.33))
 
 # Each block's supply current in units of its bias input (one 5 uA sink of sisfeed_bias), counted
 # from the mirror ratios (W/L against the block's diode) of its schematic; the class-AB output's
@@ -80,8 +102,9 @@ def expand(spec):
         spec.setdefault("vcm", f"{amp}.vcm")
         spec.setdefault("y", ",".join(f"{amp}.y{k}p:{amp}.y{k}n:{'in' if k == 1 else 'gmc'}" for k in range(1, 5)))
         spec.setdefault("blocks", "bias,in,int2,int,int,sum,out")
-        spec.setdefault("inject", "vcm")
-    unknown = set(spec) - {"bias", "vcm", "y", "out", "blocks", "supply", "inject"}
+        if "drive" not in spec:
+            spec.setdefault("inject", "vcm")
+    unknown = set(spec) - {"bias", "vcm", "y", "out", "blocks", "supply", "inject", "drive"}
     if unknown:
         raise MeasureError(f"health line: unknown keys {sorted(unknown)}")
     for key in ("bias", "vcm", "y", "out", "blocks"):
@@ -102,8 +125,16 @@ def expand(spec):
         if block not in BUDGET:
             raise MeasureError(f"health line: block {block!r} has no budget (known: {sorted(BUDGET)})")
     inject = spec.get("inject", "none")
+    drive = spec.get("drive", "none")
+    if drive != "none":
+        if inject != "none":
+            raise MeasureError("health line: drive= and inject= both name the network's sources; give one")
+        drive = drive.split(",")
+        if len(drive) != 2 or not all(drive):
+            raise MeasureError("health line: drive= names two sources, the VIP side's and the VIN side's")
     return {"bias": spec["bias"].lower(), "vcm": spec["vcm"].lower(), "stages": [(a, p.lower(), n.lower(), kind) for a, p, n, kind in stages],
-            "blocks": blocks, "supply": spec.get("supply", "vdd").lower(), "inject": None if inject == "none" else inject.lower()}
+            "blocks": blocks, "supply": spec.get("supply", "vdd").lower(), "inject": None if inject == "none" else inject.lower(),
+            "drive": None if drive == "none" else [name.lower() for name in drive]}
 
 
 def device(bias, name):
@@ -149,8 +180,11 @@ def evaluate(values, spec):
         knee = KNEE_V[kind]
         rows.append((f"{name}_v", p - n, knee, knee is None or abs(p - n) <= knee))
     supply = -_get(values, f"{spec['supply']}#branch")
-    inject = -_get(values, f"{spec['inject']}#branch") if spec["inject"] else 0.0
-    expected = own * sum(BUDGET[block] for block in spec["blocks"]) - INJECT_SHARE * inject
+    sourced = forced(values, spec)
+    rows.append(("iout_p_ua", sourced[0] * 1e6, None, True))
+    rows.append(("iout_n_ua", sourced[1] * 1e6, None, True))
+    expected = own * (sum(BUDGET[block] for block in spec["blocks"])
+                      + sum(class_ab(current / own) - class_ab(0.0) for current in sourced))
     if expected <= 0:
         raise MeasureError(f"the expected supply current is {expected:g} A")
     share = supply / expected - 1
@@ -158,6 +192,31 @@ def evaluate(values, spec):
     rows.append(("idd_expected_ua", expected * 1e6, None, True))
     rows.append(("idd_dev_pct", share * 100, SUPPLY_SHARE * 100, abs(share) <= SUPPLY_SHARE))
     return rows
+
+
+def forced(values, spec):
+    """(OUTP's, OUTN's) sourced DC current, A, from the network's sources (module docstring)."""
+    if spec.get("drive"):
+        return tuple(_get(values, f"{name}#branch") for name in spec["drive"])
+    if spec["inject"]:
+        half = _get(values, f"{spec['inject']}#branch") / 2
+        return half, half
+    return 0.0, 0.0
+
+
+def class_ab(x):
+    """One output's supply-side device current for a sourced current x, both in bias units (CLASS_AB)."""
+    if not math.isfinite(x):
+        raise MeasureError(f"the forced output current is {x} bias units")
+    (x0, h0), (x1, h1) = CLASS_AB[0], CLASS_AB[-1]
+    if x <= x0:
+        return h0
+    if x >= x1:
+        return h1 + (x - x1)
+    for (xa, ha), (xb, hb) in zip(CLASS_AB, CLASS_AB[1:]):
+        if x <= xb:
+            return ha + (hb - ha) * (x - xa) / (xb - xa)
+    raise AssertionError("unreachable")
 
 
 def failures(rows):

@@ -20,7 +20,10 @@ def healthy(own=5e-6, sinks=None, supply=None, inject=165e-6):
         values[f"xdut.xamp.y{k}p"] = 1.49 + 0.001
         values[f"xdut.xamp.y{k}n"] = 1.49 - 0.001
     values["outp"], values["outn"] = 1.48, 1.48
-    budget = own * sum(health.BUDGET[b] for b in ("bias", "in", "int2", "int", "int", "sum", "out")) - 0.5 * inject
+    budget = own * sum(health.BUDGET[b] for b in ("bias", "in", "int2", "int", "int", "sum", "out"))
+    # each output sinks half of the common source's current (test_healthy_known_answer checks it)
+    if own > 0:
+        budget += 2 * own * (health.class_ab(-inject / 2 / own) - health.class_ab(0.0))
     values["vdd#branch"] = -(budget if supply is None else supply)
     values["vcm#branch"] = -inject
     return values
@@ -38,8 +41,11 @@ def test_healthy_known_answer():
     assert found["ib_dev_pct"] == pytest.approx(0.0)
     assert found["cm_y1_mv"] == pytest.approx(10.0)
     assert found["y1_v"] == pytest.approx(0.002)
-    # 5 uA x 160.33 (the budget) less half of 165 uA: 719.2 uA.
-    assert found["idd_expected_ua"] == pytest.approx(5 * 160.33 - 82.5, rel=1e-6)
+    # 165 uA into the outputs from the common source: each sinks 82.5 uA, -16.5 bias units, where
+    # its supply-side device carries 9.79 + 0.35 (13.16 - 9.79) = 10.97 units of 18.69.
+    assert found["iout_p_ua"] == pytest.approx(-82.5) and found["iout_n_ua"] == pytest.approx(-82.5)
+    per_side = 9.79 + 0.35 * (13.16 - 9.79) - 18.69
+    assert found["idd_expected_ua"] == pytest.approx(5 * (160.33 + 2 * per_side), rel=1e-6)
     assert found["idd_dev_pct"] == pytest.approx(0.0, abs=1e-9)
 
 
@@ -68,8 +74,7 @@ def test_common_mode_and_knees():
 
 
 def test_supply_current_factor_and_sign():
-    values = healthy()
-    expected = -values["vdd#branch"]
+    expected = figures(healthy())[0]["idd_expected_ua"] * 1e-6
     found, bad = figures(healthy(supply=expected * 1.12))
     assert found["idd_dev_pct"] == pytest.approx(12.0) and bad[0].startswith("idd_dev_pct")
     found, bad = figures(healthy(supply=expected * 0.92))
@@ -78,6 +83,75 @@ def test_supply_current_factor_and_sign():
     assert bad
     found, bad = figures(healthy(supply=-expected))    # a supply that takes current in
     assert bad
+
+
+DRIVE = AMP + " drive=vsp,vsn"
+
+
+def driven(p, n, own=5e-6):
+    """An operating point whose input sources make OUTP source p and OUTN source n (A)."""
+    values = healthy(own=own, inject=0.0)     # supply on the bias budget alone
+    del values["vcm#branch"]
+    values["vsp#branch"], values["vsn#branch"] = p, n
+    return values
+
+
+def test_class_ab_table_known_answers():
+    assert health.class_ab(0.0) == pytest.approx(18.69)
+    assert health.class_ab(25.0) == pytest.approx((33.45 + 42.36) / 2)   # between 20 and 30
+    assert health.class_ab(-25.0) == pytest.approx((9.79 + 7.62) / 2)
+    assert health.class_ab(-200.0) == pytest.approx(5.09)          # a sunk current leaves the floor
+    assert health.class_ab(100.0) == pytest.approx(89.33 + 20)      # a sourced one adds one for one
+    for x in range(-60, 90, 3):                                      # monotonic: more sourced, more supply
+        assert health.class_ab(x + 1) > health.class_ab(x)
+
+
+def test_differential_forced_current_known_answer_both_signs():
+    # 20 mV in at 5 uA of bias: OUTP sinks 158 uA (-31.6 units), OUTN sources 158 uA (+31.6).
+    found, bad = figures(driven(-158e-6, 158e-6), DRIVE)
+    up = 42.36 + 0.16 * (51.71 - 42.36)      # 43.86 units at +31.6
+    down = 7.62 + 0.16 * (6.12 - 7.62)       # 7.38 units at -31.6
+    assert found["iout_p_ua"] == pytest.approx(-158.0) and found["iout_n_ua"] == pytest.approx(158.0)
+    assert found["idd_expected_ua"] == pytest.approx(5 * (160.33 + up + down - 2 * 18.69), rel=1e-9)
+    # about 13.9 units (69 uA) more than the budget: the supply that the old rule took for 10 %
+    # too high (the overload bench's 20 mV operating point) is expected here
+    assert 60 < found["idd_expected_ua"] - 5 * 160.33 < 80
+    assert found["idd_dev_pct"] == pytest.approx(100 * (160.33 / (160.33 + up + down - 2 * 18.69) - 1))
+    # the other sign, and the two sides swapped with unequal currents: the same expectation
+    assert figures(driven(158e-6, -158e-6), DRIVE)[0]["idd_expected_ua"] == pytest.approx(found["idd_expected_ua"])
+    a = figures(driven(-240e-6, 77e-6), DRIVE)[0]["idd_expected_ua"]
+    b = figures(driven(77e-6, -240e-6), DRIVE)[0]["idd_expected_ua"]
+    assert a == pytest.approx(b) and a != pytest.approx(found["idd_expected_ua"])
+    # the units follow the bias current: twice the bias and twice the currents, twice the expectation
+    assert figures(driven(-316e-6, 316e-6, own=10e-6), DRIVE)[0]["idd_expected_ua"] == pytest.approx(2 * found["idd_expected_ua"])
+
+
+def test_differential_forced_current_decides_the_bound():
+    values = driven(-158e-6, 158e-6)
+    expected = figures(values, DRIVE)[0]["idd_expected_ua"] * 1e-6
+    values["vdd#branch"] = -expected * 1.08
+    found, bad = figures(values, DRIVE)
+    assert found["idd_dev_pct"] == pytest.approx(8.0) and bad == []
+    # the same supply without the forced current counted (no drive): over the bound
+    values["vcm#branch"] = 0.0
+    found, bad = figures(values)
+    assert found["idd_dev_pct"] > 10 and bad[0].startswith("idd_dev_pct")
+
+
+def test_forced_current_missing_or_garbled_fails():
+    values = driven(-158e-6, 158e-6)
+    del values["vsn#branch"]
+    with pytest.raises(MeasureError, match="no vsn#branch"):
+        figures(values, DRIVE)
+    values = driven(-158e-6, float("nan"))
+    with pytest.raises(MeasureError, match="nan"):
+        figures(values, DRIVE)
+    with pytest.raises(MeasureError, match="no vcm#branch"):       # the default common source
+        figures(driven(0.0, 0.0))
+    for line in (AMP + " drive=vsp", AMP + " drive=vsp,", AMP + " drive=vsp,vsn,vx", AMP + " drive=vsp,vsn inject=vcm"):
+        with pytest.raises(MeasureError):
+            health.parse_directive(line)
+    assert health.parse_directive(DRIVE)["inject"] is None
 
 
 def test_bias_cell_that_never_started_fails():

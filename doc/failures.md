@@ -393,6 +393,28 @@ bench, corner and view (schematic, model or extracted layout) that gave them.
   (0.94 pF each, Cm 1.9 pF a side, from 2.7): pm_30db at ss_cold 57.9 degrees (7.7 dB lowest
   gain margin), loop_gain 150.1 dB (signoff sim loop, ss_cold, schematic); 22 um gave 64.3
   degrees.
+- **The supply-current bound missed a current that the network forces through the output**
+  (post/health.py; overload's operating point at 20 mV in: 10.74 % at tt and 26.46 % at ss_cold,
+  bound 10 %). Cause: at 20 mV in, Rin and Rf carry about 158 uA a side between the source and
+  the outputs, and the class-AB output carries it on top of its quiescent current, while the
+  expected current counted only half of the source common mode's current (a straight share of
+  0.5, INJECT_SHARE). Measured with a current forced into sisfeed_out's outputs
+  (benches/blocks/sisfeed_out_force.sp: S5's inputs in a DC loop that sets OUTP-OUTN, the
+  network's stand-in swept about VDD/2; schematic, scripts/ngsim): the output's supply rises
+  by 0.413, 0.558, 0.451 and 0.227 times a differential current of about 158 uA a side at tt,
+  ss_cold, ss_hot and ff_hot (with the stand-in at VDD/2), and the share is no constant: it grows
+  with the current, about 0.07 at 24 uA and 0.48 at 195 uA at tt, since a sourced current passes
+  almost whole through the supply-side device while a sunk one lowers it only to a floor. Fix:
+  post/health.py takes each output's sourced current from the deck's sources (drive=vsp,vsn on
+  the gain and overload decks, or half of the common source's current) and adds, for each side,
+  what that current adds to its supply-side device, by one class-AB table in units of the bias
+  cell's current (CLASS_AB, derived by scripts/class_ab_table from the four corners; no corner
+  more than 2.6 units from it). SUPPLY_SHARE stays 10 %. The 20 mV operating point of a scratch
+  copy of benches/overload.sp (20 mV from t = 0, run by post/twopass.py on the sign-off's netlist
+  and on each corner's header as signoff writes it; schematic), the saved operating point judged
+  by the rule before and after: 10.74 % and 1.51 % at tt, 26.46 % and 1.26 % at
+  ss_cold, 4.43 % and 0.03 % at ss_hot, 2.76 % and 0.09 % at ff_hot. The zero-input operating
+  point of benches/overload.sp: 2.02 % and 1.52 % at tt, -0.60 % and -0.18 % at ss_hot.
 
 ## sisfeed_in, chopper phases (benches/blocks/sisfeed_in_tb.sp, schematic)
 - **Demodulators made before they break, the input chopper breaks before it makes:** a NAND
