@@ -115,3 +115,7 @@ circuit), the bench or run that answers it, and its state. Figures are from the 
      - noise post told devices by instance name
      - post/noise.py tells them by the nets they touch inside the choppers; tests/test_noise.py on schematic and extracted naming
      - fixed
+   * - R18
+     - overload's 20 mV operating point fails the supply-current bound (10.74 % at tt, 26.46 % at ss_cold): the class-AB output carries about 158 uA a side of the network's current
+     - post/health.py: each output's sourced current from the deck's sources (drive=vsp,vsn), and what it adds to that side's supply-side device by a class-AB table measured on sisfeed_out with a current forced into its outputs (benches/blocks/sisfeed_out_force.sp, scripts/class_ab_table, four corners); tests/test_health.py
+     - fixed: the 20 mV operating point (scratch copy of benches/overload.sp, schematic) at 1.51 / 1.26 / 0.03 / 0.09 % at tt / ss_cold / ss_hot / ff_hot, from 10.74 / 26.46 / 4.43 / 2.76 %; bound kept at 10 %
