@@ -1,7 +1,7 @@
 """overload bench: settling of the load-capacitor voltage's chop-period mean after the step
-from 150 mV to 20 mV, and the check that no oscillation is left (against the bench's first run,
-at 20 mV with no overload). Prints settle_us and the chop mean's peak-to-peak over the last
-100 us."""
+from 150 mV to 20 mV, and the check that no oscillation is left (against the ripple of the bench's
+first run, at 20 mV with no overload, over its settled last 20 us). Prints settle_us and the chop
+mean's peak-to-peak over the last 100 us."""
 
 import sys
 from pathlib import Path
@@ -12,7 +12,12 @@ from post import common, measure  # noqa: E402
 
 CHOP = 1 / 512e3
 T_STEP, T_END, TAIL = 100e-6, 700e-6, 100e-6
-REF_END = 150e-6
+# The reference's ripple over its last ten chop periods: its run starts with its own 10 us ramp to
+# 20 mV, whose settling (2 mV in the chop-period mean at 50 to 65 us at tt) a window of its last
+# 100 us would count as ripple (1693 uV peak-to-peak against 18 uV of ripple at tt, loosening the
+# oscillation bound 40 times). The reference must have settled there: its chop-period means within
+# the band of the settling figure.
+REF_END, REF_TAIL = 150e-6, 20e-6
 BAND = 1e-4  # 0.01% of the final value
 RIPPLE_FACTOR, RIPPLE_FLOOR = 1.25, 20e-6
 
@@ -32,14 +37,19 @@ def evaluate(place):
     reference = measure.read_table(place / "overload_ref.txt")
     t_ref = measure.vector(reference, "time")
     routp, routn = measure.vector(reference, "v(outp)"), measure.vector(reference, "v(outn)")
+    _, ref_means = measure.period_means(t_ref, routp - routn, CHOP, REF_END - REF_TAIL, REF_END)
+    common.figure("ref_mean_pp_uv", (ref_means.max() - ref_means.min()) * 1e6)
+    if ref_means.max() - ref_means.min() > BAND * abs(final):
+        raise measure.MeasureError(f"the reference run's chop-period means move {(ref_means.max() - ref_means.min()) * 1e6:.1f} uV "
+                                   f"over its last {REF_TAIL * 1e6:.0f} us: it has not settled, so it gives no ripple to compare")
     for what, dut, ref in (("differential", outp - outn, routp - routn), ("common-mode", (outp + outn) / 2, (routp + routn) / 2)):
         moved = measure.peak_to_peak(t, dut, T_END - TAIL, T_END)
-        ripple = measure.peak_to_peak(t_ref, ref, REF_END - TAIL, REF_END)
+        ripple = measure.peak_to_peak(t_ref, ref, REF_END - REF_TAIL, REF_END)
         common.figure(f"tail_pp_{what.split('-')[0]}_uv", moved * 1e6)
         common.figure(f"ref_pp_{what.split('-')[0]}_uv", ripple * 1e6)
         if moved > RIPPLE_FACTOR * ripple + RIPPLE_FLOOR:
             raise measure.MeasureError(f"the {what} output moves {moved * 1e6:.0f} uV peak-to-peak over the last 100 us, "
-                                       f"against {ripple * 1e6:.0f} uV without overload: a sustained oscillation")
+                                       f"against {ripple * 1e6:.0f} uV of ripple without overload: a sustained oscillation")
 
 
 if __name__ == "__main__":

@@ -211,16 +211,18 @@ def test_psrr_garbled_fails(tmp_path):
 
 # ---- overload ----
 
-def overload_folder(tmp_path, tau=10e-6, oscillation=0.0):
+def overload_folder(tmp_path, tau=10e-6, oscillation=0.0, frequency=3e6, ref_tau=0.0):
     t = np.linspace(0, 700e-6, 140001)
     final = -0.6334
     load = np.where(t < 100e-6, -2.0, final + (-2.0 - final) * np.exp(-(t - 100e-6) / tau))
     chop = 0.001 * np.sign(np.sin(2 * np.pi * 512e3 * t))
-    out = load + chop + oscillation * np.sin(2 * np.pi * 3e6 * t)
+    out = load + chop + oscillation * np.sin(2 * np.pi * frequency * t)
     write_table(tmp_path / "overload.txt", {"time": t, "v(lp)": 1.5 + load / 2, "v(ln)": 1.5 - load / 2,
                                             "v(outp)": 1.5 + out / 2, "v(outn)": 1.5 - out / 2})
     t_ref = np.linspace(0, 150e-6, 30001)
     ref = final + 0.001 * np.sign(np.sin(2 * np.pi * 512e3 * t_ref))
+    if ref_tau:   # the reference's own settling after its 10 us ramp, 2 mV at 50 us
+        ref = ref + 0.002 * np.exp(-(t_ref - 50e-6) / ref_tau)
     write_table(tmp_path / "overload_ref.txt", {"time": t_ref, "v(outp)": 1.5 + ref / 2, "v(outn)": 1.5 - ref / 2})
     return tmp_path
 
@@ -242,6 +244,21 @@ def test_overload_slower_settling_is_seen(tmp_path):
 def test_overload_sustained_oscillation_fails(tmp_path):
     code, _, error = run_post("overload.py", overload_folder(tmp_path, oscillation=0.2))
     assert code == 1 and "oscillation" in error
+
+
+def test_overload_small_oscillation_fails_against_a_settling_reference(tmp_path):
+    # 0.5 mV at 40 kHz, sustained: 1 mV peak-to-peak over 2 mV of chop ripple. The reference still
+    # settles in its last 100 us (2 mV at 50 us, tau 8 us), but not in its last 20 us.
+    code, _, error = run_post("overload.py", overload_folder(tmp_path, oscillation=0.5e-3, frequency=40e3, ref_tau=8e-6))
+    assert code == 1 and "oscillation" in error
+    code, figures, error = run_post("overload.py", overload_folder(tmp_path, ref_tau=8e-6))
+    assert code == 0, error
+    assert figures["ref_pp_differential_uv"] == pytest.approx(2000, rel=0.01)
+
+
+def test_overload_unsettled_reference_fails(tmp_path):
+    code, _, error = run_post("overload.py", overload_folder(tmp_path, ref_tau=40e-6))
+    assert code == 1 and "not settled" in error
 
 
 def test_overload_never_settled_fails(tmp_path):

@@ -414,7 +414,8 @@ bench, corner and view (schematic, model or extracted layout) that gave them.
   and on each corner's header as signoff writes it; schematic), the saved operating point judged
   by the rule before and after: 10.74 % and 1.51 % at tt, 26.46 % and 1.26 % at
   ss_cold, 4.43 % and 0.03 % at ss_hot, 2.76 % and 0.09 % at ff_hot. The zero-input operating
-  point of benches/overload.sp: 2.02 % and 1.52 % at tt, -0.60 % and -0.18 % at ss_hot.
+  point of the same deck (the sign-off benches' common mode): 2.02 % and 1.52 % at tt, 4.51 % and
+  -0.42 % at ss_cold, -0.60 % and -0.18 % at ss_hot, 0.56 % and -0.11 % at ff_hot.
 
 ## sisfeed_in, chopper phases (benches/blocks/sisfeed_in_tb.sp, schematic)
 - **Demodulators made before they break, the input chopper breaks before it makes:** a NAND
