@@ -348,6 +348,34 @@ bench, corner and view (schematic, model or extracted layout) that gave them.
   settle_us 107.03 at tt, 146.09 at ss_cold, 97.27 at ss_hot and 108.98 at ff_hot, every corner at its
   first attempt, about 23 CPU-minutes each (signoff sim overload, four corners, schematic; the
   trapezoidal and gear figures agree at ss_hot and tt to the printed digit).
+- **The settle figure no longer moves with the window taken as final** (design-review F13; a
+  scratch copy of benches/overload.sp with 1100 us after the step, run by post/twopass.py on the
+  sign-off's netlist, gear at trtol 1, schematic). Before the clamp pull-ups of sisfeed_gmc the
+  chop-period mean of the load voltage drifted 55 uV from 300 to 700 us after the step at tt, and
+  settle_us was 154, 183 and 187 us against the windows 300-400, 500-600 and 600-700 us. With
+  them, post/overload.py's own functions against the windows 300-400, 500-600, 700-800 and
+  1000-1100 us after the step give 108.98 us at every window at tt and 112.89 us at every window
+  at ss_hot (the CI figures of the 600 us record); the 100 us means of the chop-period means are
+  -632.331896 mV at tt and -632.588371 mV at ss_hot from 250 us after the step to the end, equal
+  to the nanovolt, and the chop-period means within any 100 us window after 250 us lie within
+  1 nV of each other. No slow component is left, so no circuit change. Both records ran at the
+  first attempt, with no stop (run_low 2454 s of CPU at tt and 2398 s at ss_hot, 1350 us of
+  chopping each). Records of every length from 150 us after the step in 1 us steps, each with its
+  own last 100 us as final: the figure is the long record's from 222 us on at tt (107.03 us at
+  221 us and shorter) and from 203 us on at ss_hot (126.56 us at 202 us), so the 600 us after the
+  step of the bench could be trimmed to about 250 us at these corners without moving the figure.
+- **The oscillation check of the overload bench compared against a settling reference**
+  (post/overload.py; the long records above). Its reference, the run at 20 mV with no overload,
+  ramps its input to 20 mV in 10 us and was read over its last 100 us (50 to 150 us), where its
+  own chop-period mean still settles by about 2 mV: its peak-to-peak there was 1693 uV at tt and
+  3264 uV at ss_hot, against 18.3 and 10.1 uV of chopping ripple over its settled last 20 us, so
+  a sustained oscillation of up to about 2 to 4 mV peak-to-peak would have passed (bound 1.25
+  times the reference plus 20 uV). Fix: the reference's ripple is read over its last 20 us (ten
+  chop periods), where its chop-period means must lie within the settling band (0.044 uV at tt,
+  1.28 uV at ss_hot, band 63 uV), else the bench fails; tests/test_posts.py plants a 1 mV
+  oscillation at 40 kHz against a reference that settles in its last 100 us (caught now, passed
+  before) and an unsettled reference. On the long records the overload tail's peak-to-peak, 18.2
+  uV at tt and 8.8 uV at ss_hot (differential), against 18.3 and 10.1 uV, passes.
 - **Crossings of the ranges** (`make crossings`: each block bench at six crossings that the four
   sign-off corners leave out, schematic; its tables are doc/crossings.md, copied from
   build/crossings/summary.md). First run: 7 of 24 runs failed, 5 of them because the block
