@@ -119,3 +119,15 @@ circuit), the bench or run that answers it, and its state. Figures are from the 
      - overload's 20 mV operating point fails the supply-current bound (10.74 % at tt, 26.46 % at ss_cold): the class-AB output carries about 158 uA a side of the network's current
      - post/health.py: each output's sourced current from the deck's sources (drive=vsp,vsn), and what it adds to that side's supply-side device by a class-AB table measured on sisfeed_out with a current forced into its outputs (benches/blocks/sisfeed_out_force.sp, scripts/class_ab_table, four corners); tests/test_health.py
      - fixed: the 20 mV operating point (scratch copy of benches/overload.sp, schematic) at 1.51 / 1.26 / 0.03 / 0.09 % at tt / ss_cold / ss_hot / ff_hot, from 10.74 / 26.46 / 4.43 / 2.76 %; bound kept at 10 %
+   * - F10
+     - overload recovery at tt about 187 us of 200 (6 % margin), slower corners unmeasured
+     - the clamp pull-ups of sisfeed_gmc (PU1/PU2) and C1 265 um (doc/failures.md, attempts 1 to 4); benches/overload.sp at every corner
+     - met: settle_us 108.98 / 116.80 / 112.89 / 108.98 at tt / ss_cold / ss_hot / ff_hot (CI sign-off run of 0bf117a, schematic); 108.98 at tt and 112.89 at ss_hot again in 1100 us records (scratch copies of benches/overload.sp, schematic)
+   * - F11
+     - the overload deck's meas ... find par('...') inside .control failed ("no such vector")
+     - benches/overload.sp measures y1..y4 and OUTP-OUTN at 99 us from vectors made by let
+     - fixed: the 1350 us scratch records at tt and ss_hot printed y1..y4 at the hold (-0.805 / -0.251 / -0.253 / -0.253 V at tt) and ran to their end
+   * - F13
+     - after overload the chop-period mean drifted 55 uV from 300 to 700 us at tt, so settle_us moved with the final window (154, 183, 187 us)
+     - 1100 us after the step at tt and ss_hot (scratch copies of benches/overload.sp), settle_us by post/overload.py's functions against final windows 300-400, 500-600, 700-800 and 1000-1100 us
+     - fixed by the clamp pull-ups: 108.98 us at tt and 112.89 us at ss_hot at every window; the chop-period mean equal to the nanovolt from 250 us after the step on; the figure is the long record's for every record from 222 us (tt) and 203 us (ss_hot) after the step (doc/failures.md)
