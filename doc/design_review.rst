@@ -129,5 +129,5 @@ circuit), the bench or run that answers it, and its state. Figures are from the 
      - fixed: the 1350 us scratch records at tt and ss_hot printed y1..y4 at the hold (-0.805 / -0.251 / -0.253 / -0.253 V at tt) and ran to their end
    * - F13
      - after overload the chop-period mean drifted 55 uV from 300 to 700 us at tt, so settle_us moved with the final window (154, 183, 187 us)
-     - 1100 us after the step at tt, ss_hot and ss_cold (scratch copies of benches/overload.sp), settle_us by post/overload.py's functions against final windows 300-400, 500-600, 700-800 and 1000-1100 us
-     - fixed by the clamp pull-ups: 108.98 us at tt, 112.89 us at ss_hot and 116.80 us at ss_cold at every window; the chop-period mean equal to the nanovolt from 250 us after the step on, and every saved node still at ss_cold; the figure is the long record's for every record from 222 us (tt), 203 us (ss_hot) and 219 us (ss_cold) after the step (doc/failures.md)
+     - 1100 us after the step at every corner (scratch copies of benches/overload.sp), settle_us by post/overload.py's functions against final windows 300-400, 500-600, 700-800 and 1000-1100 us
+     - fixed by the clamp pull-ups: 108.98 / 116.80 / 112.89 / 108.98 us at tt / ss_cold / ss_hot / ff_hot at every window; the chop-period mean equal to the nanovolt from 250 us after the step on, and every saved node still at ss_cold; the figure is the long record's for every record from 222 / 219 / 203 / 226 us after the step on (doc/failures.md)

@@ -354,22 +354,22 @@ bench, corner and view (schematic, model or extracted layout) that gave them.
   chop-period mean of the load voltage drifted 55 uV from 300 to 700 us after the step at tt, and
   settle_us was 154, 183 and 187 us against the windows 300-400, 500-600 and 600-700 us. With
   them, post/overload.py's own functions against the windows 300-400, 500-600, 700-800 and
-  1000-1100 us after the step give 108.98 us at every window at tt, 112.89 us at ss_hot and
-  116.80 us at ss_cold (the CI figures of the 600 us record); the 100 us means of the chop-period
-  means are -632.331896 mV at tt, -632.588371 mV at ss_hot and -632.226044 mV at ss_cold from 250
-  us after the step to the end, equal to the nanovolt, and the chop-period means within any 100 us
+  1000-1100 us after the step give 108.98 us at every window at tt, 112.89 us at ss_hot, 116.80
+  us at ss_cold and 108.98 us at ff_hot (the CI figures of the 600 us record); the 100 us means of
+  the chop-period means are -632.331896 mV at tt, -632.588371 mV at ss_hot, -632.226044 mV at
+  ss_cold and -632.348092 mV at ff_hot from 250 us after the step to the end, equal to the nanovolt, and the chop-period means within any 100 us
   window after 250 us lie within 1 nV of each other. At ss_cold, 4-period means of y1..y4 and
   their common modes, S5's output, the error e, the summers' tails, the clamps' PX1/PX2 (held at
   VDD by the pull-ups), N1/N2 and CMFB nodes, I1's clamp and CMFB nodes and the bias lines at 200,
   300, 500, 700 and 1090 us after the step agree to a microvolt (y4 -0.321718 mV, e 0.04 nV
-  from 300 us on). No slow component is left, so no circuit change. The three records ran at the
-  first attempt, with no stop (run_low 2454, 2398 and 2882 s of CPU at tt, ss_hot and ss_cold,
-  1350 us of chopping each). The nodes of the tt and ss_hot records were not written: the deck's
+  from 300 us on). No slow component is left, so no circuit change. The four records ran at the
+  first attempt, with no stop (run_low 2454, 2398, 2882 and 2809 s of CPU at tt, ss_hot, ss_cold
+  and ff_hot, 1350 us of chopping each). The nodes of the tt and ss_hot records were not written: the deck's
   write named two port nets of sisfeed_int by inner names, and ngspice then writes no vector. Records of every length from 150 us after the step in 1 us steps, each with its
   own last 100 us as final: the figure is the long record's from 222 us on at tt (107.03 us at
-  221 us and shorter), from 203 us on at ss_hot (126.56 us at 202 us) and from 219 us on at
-  ss_cold, so the 600 us after the step of the bench could be trimmed to about 250 us at these
-  corners without moving the figure.
+  221 us and shorter), from 203 us on at ss_hot (126.56 us at 202 us), from 219 us on at
+  ss_cold and from 226 us on at ff_hot, so the 600 us after the step of the bench could be
+  trimmed to about 250 us at every corner without moving the figure.
 - **The oscillation check of the overload bench compared against a settling reference**
   (post/overload.py; the long records above). Its reference, the run at 20 mV with no overload,
   ramps its input to 20 mV in 10 us and was read over its last 100 us (50 to 150 us), where its
@@ -378,11 +378,11 @@ bench, corner and view (schematic, model or extracted layout) that gave them.
   a sustained oscillation of up to about 2 to 4 mV peak-to-peak would have passed (bound 1.25
   times the reference plus 20 uV). Fix: the reference's ripple is read over its last 20 us (ten
   chop periods), where its chop-period means must lie within the settling band (0.044 uV at tt,
-  1.28 uV at ss_hot, 3.98 uV at ss_cold, band 63 uV), else the bench fails; tests/test_posts.py plants a 1 mV
+  1.28 uV at ss_hot, 3.98 uV at ss_cold, 0.0014 uV at ff_hot, band 63 uV), else the bench fails; tests/test_posts.py plants a 1 mV
   oscillation at 40 kHz against a reference that settles in its last 100 us (caught now, passed
   before) and an unsettled reference. On the long records the overload tail's peak-to-peak, 18.2
-  uV at tt, 8.8 uV at ss_hot and 5.6 uV at ss_cold (differential), against 18.3, 10.1 and 9.6 uV,
-  passes.
+  uV at tt, 8.8 at ss_hot, 5.6 at ss_cold and 17.1 at ff_hot (differential), against 18.3, 10.1,
+  9.6 and 17.1 uV, passes.
 - **Crossings of the ranges** (`make crossings`: each block bench at six crossings that the four
   sign-off corners leave out, schematic; its tables are doc/crossings.md, copied from
   build/crossings/summary.md). First run: 7 of 24 runs failed, 5 of them because the block
