@@ -370,6 +370,41 @@ bench, corner and view (schematic, model or extracted layout) that gave them.
   settle_us 107.03 at tt, 146.09 at ss_cold, 97.27 at ss_hot and 108.98 at ff_hot, every corner at its
   first attempt, about 23 CPU-minutes each (signoff sim overload, four corners, schematic; the
   trapezoidal and gear figures agree at ss_hot and tt to the printed digit).
+- **The settle figure no longer moves with the window taken as final** (design-review F13; a
+  scratch copy of benches/overload.sp with 1100 us after the step, run by post/twopass.py on the
+  sign-off's netlist, gear at trtol 1, schematic). Before the clamp pull-ups of sisfeed_gmc the
+  chop-period mean of the load voltage drifted 55 uV from 300 to 700 us after the step at tt, and
+  settle_us was 154, 183 and 187 us against the windows 300-400, 500-600 and 600-700 us. With
+  them, post/overload.py's own functions against the windows 300-400, 500-600, 700-800 and
+  1000-1100 us after the step give 108.98 us at every window at tt, 112.89 us at ss_hot, 116.80
+  us at ss_cold and 108.98 us at ff_hot (the CI figures of the 600 us record); the 100 us means of
+  the chop-period means are -632.331896 mV at tt, -632.588371 mV at ss_hot, -632.226044 mV at
+  ss_cold and -632.348092 mV at ff_hot from 250 us after the step to the end, equal to the nanovolt, and the chop-period means within any 100 us
+  window after 250 us lie within 1 nV of each other. At ss_cold, 4-period means of y1..y4 and
+  their common modes, S5's output, the error e, the summers' tails, the clamps' PX1/PX2 (held at
+  VDD by the pull-ups), N1/N2 and CMFB nodes, I1's clamp and CMFB nodes and the bias lines at 200,
+  300, 500, 700 and 1090 us after the step agree to a microvolt (y4 -0.321718 mV, e 0.04 nV
+  from 300 us on). No slow component is left, so no circuit change. The four records ran at the
+  first attempt, with no stop (run_low 2454, 2398, 2882 and 2809 s of CPU at tt, ss_hot, ss_cold
+  and ff_hot, 1350 us of chopping each). The nodes of the tt and ss_hot records were not written: the deck's
+  write named two port nets of sisfeed_int by inner names, and ngspice then writes no vector. Records of every length from 150 us after the step in 1 us steps, each with its
+  own last 100 us as final: the figure is the long record's from 222 us on at tt (107.03 us at
+  221 us and shorter), from 203 us on at ss_hot (126.56 us at 202 us), from 219 us on at
+  ss_cold and from 226 us on at ff_hot, so the 600 us after the step of the bench could be
+  trimmed to about 250 us at every corner without moving the figure.
+- **The oscillation check of the overload bench compared against a settling reference**
+  (post/overload.py; the long records above). Its reference, the run at 20 mV with no overload,
+  ramps its input to 20 mV in 10 us and was read over its last 100 us (50 to 150 us), where its
+  own chop-period mean still settles by about 2 mV: its peak-to-peak there was 1693 uV at tt and
+  3264 uV at ss_hot, against 18.3 and 10.1 uV of chopping ripple over its settled last 20 us, so
+  a sustained oscillation of up to about 2 to 4 mV peak-to-peak would have passed (bound 1.25
+  times the reference plus 20 uV). Fix: the reference's ripple is read over its last 20 us (ten
+  chop periods), where its chop-period means must lie within the settling band (0.044 uV at tt,
+  1.28 uV at ss_hot, 3.98 uV at ss_cold, 0.0014 uV at ff_hot, band 63 uV), else the bench fails; tests/test_posts.py plants a 1 mV
+  oscillation at 40 kHz against a reference that settles in its last 100 us (caught now, passed
+  before) and an unsettled reference. On the long records the overload tail's peak-to-peak, 18.2
+  uV at tt, 8.8 at ss_hot, 5.6 at ss_cold and 17.1 at ff_hot (differential), against 18.3, 10.1,
+  9.6 and 17.1 uV, passes.
 - **Crossings of the ranges** (`make crossings`: each block bench at six crossings that the four
   sign-off corners leave out, schematic; its tables are doc/crossings.md, copied from
   build/crossings/summary.md). First run: 7 of 24 runs failed, 5 of them because the block
@@ -415,6 +450,29 @@ bench, corner and view (schematic, model or extracted layout) that gave them.
   (0.94 pF each, Cm 1.9 pF a side, from 2.7): pm_30db at ss_cold 57.9 degrees (7.7 dB lowest
   gain margin), loop_gain 150.1 dB (signoff sim loop, ss_cold, schematic); 22 um gave 64.3
   degrees.
+- **The supply-current bound missed a current that the network forces through the output**
+  (post/health.py; overload's operating point at 20 mV in: 10.74 % at tt and 26.46 % at ss_cold,
+  bound 10 %). Cause: at 20 mV in, Rin and Rf carry about 158 uA a side between the source and
+  the outputs, and the class-AB output carries it on top of its quiescent current, while the
+  expected current counted only half of the source common mode's current (a straight share of
+  0.5, INJECT_SHARE). Measured with a current forced into sisfeed_out's outputs
+  (benches/blocks/sisfeed_out_force.sp: S5's inputs in a DC loop that sets OUTP-OUTN, the
+  network's stand-in swept about VDD/2; schematic, scripts/ngsim): the output's supply rises
+  by 0.413, 0.558, 0.451 and 0.227 times a differential current of about 158 uA a side at tt,
+  ss_cold, ss_hot and ff_hot (with the stand-in at VDD/2), and the share is no constant: it grows
+  with the current, about 0.07 at 24 uA and 0.48 at 195 uA at tt, since a sourced current passes
+  almost whole through the supply-side device while a sunk one lowers it only to a floor. Fix:
+  post/health.py takes each output's sourced current from the deck's sources (drive=vsp,vsn on
+  the gain and overload decks, or half of the common source's current) and adds, for each side,
+  what that current adds to its supply-side device, by one class-AB table in units of the bias
+  cell's current (CLASS_AB, derived by scripts/class_ab_table from the four corners; no corner
+  more than 2.6 units from it). SUPPLY_SHARE stays 10 %. The 20 mV operating point of a scratch
+  copy of benches/overload.sp (20 mV from t = 0, run by post/twopass.py on the sign-off's netlist
+  and on each corner's header as signoff writes it; schematic), the saved operating point judged
+  by the rule before and after: 10.74 % and 1.51 % at tt, 26.46 % and 1.26 % at
+  ss_cold, 4.43 % and 0.03 % at ss_hot, 2.76 % and 0.09 % at ff_hot. The zero-input operating
+  point of the same deck (the sign-off benches' common mode): 2.02 % and 1.52 % at tt, 4.51 % and
+  -0.42 % at ss_cold, -0.60 % and -0.18 % at ss_hot, 0.56 % and -0.11 % at ff_hot.
 
 - **Checkpointed records: what a stop costs now** (post/records.py; runs by hand of twopass.py
   on the decks of `signoff sim`, tt, schematic). Every chopping bench (gain, power, offset,
