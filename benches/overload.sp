@@ -2,15 +2,16 @@
 * Two checkpointed records (post/records.py) of one amplifier, one supply and one clock, each from
 * CLK low's Newton-converged operating point at zero input, where its health is bounded like every
 * bench's (post/twopass.py).
-* First the reference: up to 20 mV in 10 us, then held (no overload) until 150 us; its last 100 us
+* First the reference: up to 20 mV in 10 us, then held (no overload) until 150 us; its last 20 us
 * give the chopping ripple of a settled run. Then the overload: up to 150 mV in 10 us, held until
 * 100 us, so that y1..y4 sit at their limits (post/overload.py prints them at 99 us), a step
-* (100 ns) to 20 mV, and
-* 600 us on. post/overload.py takes the load-capacitor voltage v(lp)-v(ln), averaged over each
-* chop period, against its mean over the last 100 us; settle_us is the time after the step when it
-* last left +-0.01% of that value. It fails if, over the last 100 us, OUTP-OUTN or the output
-* common mode moves by more than 1.25 times the reference's (plus 20 uV): a sustained oscillation
-* that the chop-period mean would hide.
+* (100 ns) to 20 mV, and 350 us on (records of 1100 us gave the same figure from 203 to 226 us
+* after the step on, at the four corners; doc/failures.md). post/overload.py takes the
+* load-capacitor voltage v(lp)-v(ln), averaged over each chop period, against its mean over the
+* last 100 us; settle_us is the time after the step when it last left +-0.01% of that value. It
+* fails if, over the last 100 us, OUTP-OUTN or the output common mode moves by more than 1.25
+* times the reference's ripple (plus 20 uV): a sustained oscillation that the chop-period mean
+* would hide.
 .include ../spice/sisfeed.spice
 .param fchop=512k rs=0.1 tclk=5n tstep=100u held=10m
 Vdd vdd 0 {vdd}
@@ -43,5 +44,5 @@ Cln ln 0 20n
 * Step held to 100 ns, a twentieth of a chop period: the clock's corners bound it at the edges.
 *> save v(outp) v(outn) v(lp) v(ln) v(xdut.xamp.y1p) v(xdut.xamp.y1n) v(xdut.xamp.y2p) v(xdut.xamp.y2n) v(xdut.xamp.y3p) v(xdut.xamp.y3n) v(xdut.xamp.y4p) v(xdut.xamp.y4n)
 *> record overload_ref 150u step=100n held=10m
-*> record overload 700u step=100n held=75m
+*> record overload 450u step=100n held=75m
 .end

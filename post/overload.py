@@ -14,7 +14,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from post import common, measure  # noqa: E402
 
 CHOP = 1 / 512e3
-T_STEP, T_END, TAIL = 100e-6, 700e-6, 100e-6
+# 350 us after the step, its last 100 us as final: the figure is the one of 1100 us records from
+# 203 to 226 us after the step on at the four corners (doc/failures.md, F13)
+T_STEP, T_END, TAIL = 100e-6, 450e-6, 100e-6
 HOLD = 99e-6
 # The reference's ripple over its last ten chop periods: its run starts with its own 10 us ramp to
 # 20 mV, whose settling (2 mV in the chop-period mean at 50 to 65 us at tt) a window of its last
