@@ -158,8 +158,9 @@ def directives(lines):
     return states, probe, zero
 
 
-def circuit_lines(lines):
-    """The deck's circuit: every line outside .control blocks that is not an analysis or output."""
+def circuit_lines(lines, leave_out=ANALYSIS):
+    """The deck's circuit: every line outside .control blocks that `leave_out` does not match (an
+    analysis, an output, options or initial conditions)."""
     kept, inside = [], False
     for line in lines:
         word = line.strip().lower()
@@ -167,7 +168,7 @@ def circuit_lines(lines):
             inside = True
         elif word.startswith(".endc"):
             inside = False
-        elif not inside and not ANALYSIS.match(line):
+        elif not inside and not leave_out.match(line):
             kept.append(line)
     return kept
 
@@ -598,18 +599,8 @@ ANALYSIS_OR_OUTPUT = re.compile(r"(?i)\s*\.(tran|ac|noise|op|dc|meas\w*|save|pri
 
 
 def record_base(lines):
-    """The deck's circuit for its records: every line outside .control blocks that is not an
-    analysis or an output (its .options and .param lines kept)."""
-    kept, inside = [], False
-    for line in lines:
-        word = line.strip().lower()
-        if word.startswith(".control"):
-            inside = True
-        elif word.startswith(".endc"):
-            inside = False
-        elif not inside and not ANALYSIS_OR_OUTPUT.match(line):
-            kept.append(line)
-    return kept
+    """The deck's circuit for its records: as circuit_lines, with its .options lines kept."""
+    return circuit_lines(lines, ANALYSIS_OR_OUTPUT)
 
 
 def nodeset_nodes(path):
