@@ -54,7 +54,10 @@ BRIDGE, SOON, BRIDGE_MAX = 2 * CHOP, 4 * CHOP, 64 * CHOP
 MAX_FRUITLESS = 2 * len(RETRY_MODES)
 MAX_RUNS = 400
 PRINT_CHUNK = 40  # vectors a print command
-TIME_SLACK = 1e-12  # a pause's time against its designated one: rounding, not time
+# a pause's time against its designated one: `stop when time > $&tk` reads tk as ngspice prints
+# it, to six digits, so a pause can come up to 0.5 ns before tk at 1 ms (the 1 ms start-up at
+# ff_hot paused at 714.355000 us for 714.35546875)
+TIME_SLACK = 5e-9
 EXTEND = 10 * CHOP  # how much longer a record that is not done goes on
 
 SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3, "u": 1e-6, "n": 1e-9,
@@ -257,16 +260,15 @@ def control(nodes, saves, first_check, count, stop, cap, name, zero):
     tran = f"tran {min(1e-6, stop / 50):.6g} {stop:.15g} 0 {cap:.6g}" + (" uic" if zero else "")
     # each pause writes its checkpoint and sets the next one, but the last, which only resumes; a
     # run that stopped (no point past the pause's time) leaves the loop, since each resume after a
-    # stop sets the analysis up again for nothing. The pause's time is compared within a picosecond:
-    # `stop when` reads tk from its 15 printed digits, and a pause on a point at tk itself had ended
-    # a run as if it had stopped (the 1 ms start-up at ff_hot, at 714.355 us)
+    # stop sets the analysis up again for nothing. The pause's time is compared with tk within
+    # TIME_SLACK: a pause before tk by its rounding had ended a run as if it had stopped
     reached = ["let n = length(time)-1", "let tlast = time[$&n]"]
     if count:
         lines += ["stop when time > $&tk", tran]
         if count > 1:
-            lines += [f"repeat {count - 1}", *reached, "if tlast < tk - 1e-12", "break", "end", *prints, "delete all",
+            lines += [f"repeat {count - 1}", *reached, f"if tlast < tk - {TIME_SLACK:g}", "break", "end", *prints, "delete all",
                       "let tk = tk + dt", "stop when time > $&tk", "resume", "end"]
-        lines += [*reached, "if tlast >= tk - 1e-12", *prints, "delete all", "resume", "end"]
+        lines += [*reached, f"if tlast >= tk - {TIME_SLACK:g}", *prints, "delete all", "resume", "end"]
     else:
         lines += [tran]
     lines += [f"wrdata {name}.txt " + " ".join(saves), ".endc"]

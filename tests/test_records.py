@@ -116,9 +116,9 @@ def test_checkpoints_keep_only_designated_times(tmp_path):
     found = records.checkpoints(path, 0.75 / 512e3, 100e-9, 10e-6)
     assert list(found) == [pytest.approx(11.5e-6)]
     assert found[list(found)[0]] == {"a": 1.0}
-    # a pause on a point at the designated time itself, a rounding below it
+    # a pause on the designated time as ngspice's stop reads it, to six digits, 0.47 ns before it
     designated = 0.75 / 512e3 + 365 / 512e3
-    path.write_text(f"time[10] = {designated * (1 - 1e-15):.15e}\nv(a)[10] = 4.0\n")
+    path.write_text(f"time[10] = {float(f'{designated:.6g}'):.15e}\nv(a)[10] = 4.0\n")
     assert list(records.checkpoints(path, 0.75 / 512e3, 100e-9, 0.0)) == [pytest.approx(designated)]
     path.write_text("time[10] = 1.5e-06\nv(a)[10] = oops\n")
     with pytest.raises(ValueError):

@@ -11,7 +11,7 @@ Its loop is a five-stage multipath (nested) feedforward amplifier after Thomsen,
 cascade for loop gain in band, and each is bypassed by the error itself through the through pair
 of its summer, so the loop crosses unity near 100 kHz with a modest phase lag while its
 gain at 1 kHz is far above 110 dB (at ss_cold, schematic, benches/loop.sp in the CI sign-off
-run of 0bf117a: 58.8 degrees of margin, 149.1 dB at 1 kHz). Each summer's bypass input has the
+run of 6377493: 58.8 degrees of margin, 149.1 dB at 1 kHz). Each summer's bypass input has the
 smaller tail, so a saturated slow integrator can push only its small tail current, which the
 through pair cancels with a few mV of error: the summers saturate in a controlled way, so that the
 conditionally stable loop recovers from overload (the overload row, met at every corner).
@@ -30,9 +30,11 @@ conditionally stable loop recovers from overload (the overload row, met at every
 ## Results
 
 Figures are from the schematic (xschem netlists of the leaf cells, SPICE levels above), from
-the clean-clone CI sign-off run of commit 0bf117a (`signoff run`), every one from a
-Newton-converged operating point (post/twopass.py). In that run every chopping record finished
-at its first attempt (the step cap of each deck as written). No block is drawn yet, and the
+the clean-clone CI sign-off run of commit 6377493 (`signoff run`), every one from a
+Newton-converged operating point (post/twopass.py). Every chopping figure comes from a
+checkpointed record (post/records.py): one ngspice run a record, and, where it stopped, runs from
+its last checkpoint that bridge the stop (overload: 13 to 18 runs a corner, its 150 mV hold; the
+1 us start-up at ff_hot: 4; every other record in one run). No block is drawn yet, and the
 SystemVerilog model is not built yet.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | state |
@@ -45,15 +47,23 @@ SystemVerilog model is not built yet.
 | pm_cmfb | at least 45 degrees | 67.2 | 70.8 | 69.2 | 61.3 | met |
 | power | at most 4 mW at tt | 2.545 | | | | met |
 | psrr (1 kHz, worst of 10 samples) | at least 90 dB | 116.1 | 113.2 | 114.2 | 115.5 | met |
-| offset (10 samples, uV) | +-25 uV (3 sigma) | -1.75 to 1.82 (3.35) | -1.83 to 1.98 (3.61) | -1.29 to 1.79 (3.47) | -3.16 to 2.47 (5.17) | met |
-| offset_duty (tt, 49.92 % and 50.08 %) | +-25 uV (3 sigma) | -2.69 to 2.79 (4.88); -3.83 to 2.35 (5.87) | | | | met |
+| offset (10 samples, uV) | +-25 uV (3 sigma) | -1.70 to 1.79 (-3.11 to 3.51) | -1.84 to 1.98 (-3.38 to 3.90) | -1.28 to 1.79 (-3.29 to 3.65) | -3.13 to 2.51 (-4.93 to 5.37) | met |
 | overload | 200 us | 108.98 | 116.80 | 112.89 | 108.98 | met |
-| startup, 1 us ramp | 200 us | 6.91 | 8.86 | 6.91 | 4.96 | met |
-| startup, 1 ms ramp | 200 us | 0.00 | 0.00 | 0.00 | 0.00 | met (settled as VDD reached 90 %) |
+| startup, 1 us ramp | 200 us | 6.91 | 8.86 | 6.90 | 4.96 | met |
+| startup, 1 ms ramp | 200 us | 0.00 | 0.00 | 0.00 | see below | met at three corners (settled as VDD reached 90 %) |
+
+Offset gives the samples' range and, in brackets, mean +- 3 sigma. At ff_hot the 1 ms start-up
+gave no figure in that run: its record's run ended at 714.355 us on a pause whose time equalled
+its designated one to the last digit, which post/records.py took for a stop (fixed since, doc/failures.md);
+`signoff sim signoff/sisfeed.toml startup --corner ff_hot --at tramp=1e-3` then gave
+SU_FF_FIGURE. The offset row at both ends of CLK's allowed duty range is `make duty`, outside
+CI: met, mean +- 3 sigma within -4.55 to 5.28 uV at 49.92 % and -5.76 to 5.84 uV at 50.08 %
+(doc/duty.md). Records joined from many runs give the whole records' figures (doc/joins.md, `make
+joins`).
 
 The planted fault (tests/faults/miller_unloaded.patch, Miller capacitors at twice their area)
 is caught by pm_30db in the same run: 26.55 degrees at ss_cold, 37.27 at ss_hot and 43.87 at tt,
-under the 45 of the row.
+under the 45 of the row (60.68 at ff_hot).
 
 Every open row and part, with its reason, stands in signoff/pending; design failures and attempts
 are in doc/failures.md, the review findings in doc/design_review.rst, and the block benches at
@@ -89,24 +99,44 @@ that signoff, xschem, ngspice, iverilog and the kit are there), so either works 
 
 `.ci/run` does both from a clean clone: it installs what it uses, builds every netlist from its
 schematic, runs the tests, then `signoff run` on each configuration in signoff/, prints
-signoff/pending and fails on SIGNOFF FAIL or ERROR. The clean-clone run of commit 0bf117a took
-6409 s (107 minutes) on 8 cores, over the sign-off's aim of 30 minutes and under CI's hard limit
-of 120: 432 CPU-minutes of ngspice in the benches' runs (offset 143 for its 60 runs, overload
-100, startup 81, psrr 31, gain 30, loop0 17, loop 17, noise 6, cmfb 6, power 1), of which 118
-went to settling and seeding the operating points and none to stopped attempts (sums of the
-runs' cpu.txt files; the planted-fault run, 814 s, and the ripple deck are not in them). The
-run of 3f4cfbb had taken 72 minutes and 404 CPU-minutes. The cores are not all busy all the
-time: the first run of a bench at a corner settles its operating points while the runs of the
-same bench and corner wait for its seeds (post/twopass.py), and the 1 ms start-up records
-(about 15 CPU-minutes each at their 20 ns step cap) and the overload records (about 25, by
-gear) end the run. On a 2-core machine the same 432 CPU-minutes would take over 200 minutes,
-past CI's hard limit of 120 (240
-CPU-minutes there): the run time is still open.
+signoff/pending, the CI's time and the CPU-minutes of its whole process tree (bash's `times`),
+and fails on SIGNOFF FAIL or ERROR. The clean-clone run of commit 6377493 on 8 cores took 2294 s
+(38 minutes, within the 45 allowed, over the sign-off's aim of 30) and 244.6 CPU-minutes of its
+whole process tree, 2 % over the 240 aimed at: on a 2-core machine it would take about 122
+minutes, just past CI's limit of 120. The locked rows alone fill that aim, so the offset row at
+the duty limits (about 42 CPU-minutes) runs as `make duty`. The ngspice runs of the benches
+(sums of their cpu.txt files, in CPU-minutes):
+
+| bench | runs | seeding | records and final runs | stopped record runs | all |
+|---|---|---|---|---|---|
+| offset | 40 | 2.6 | 80.7 | 0.0 | 83.3 |
+| overload | 4 | 1.5 | 42.3 | 8.7 | 52.5 |
+| startup | 8 | 1.5 | 42.5 | 0.1 | 44.1 |
+| gain | 4 | 1.4 | 21.0 | 0.0 | 22.4 |
+| psrr | 40 | 4.0 | 2.6 | 0.0 | 6.7 |
+| loop0 | 4 | 4.6 | 0.4 | 0.0 | 5.0 |
+| cmfb | 4 | 4.1 | 0.2 | 0.0 | 4.4 |
+| loop | 4 | 2.2 | 0.5 | 0.0 | 2.7 |
+| noise | 4 | 2.1 | 0.4 | 0.0 | 2.5 |
+| power | 1 | 0.2 | 0.8 | 0.0 | 1.0 |
+| all | 113 | 24.2 | 191.7 | 8.7 | 224.6 |
+
+The ripple deck and the planted-fault run (134 s, 3.6 CPU-minutes) come on top, and the 1 ms
+start-up at ff_hot counts only to the 714 us where it ended. "Stopped record runs" are the runs
+of a record that met a NaN stop, counted up to the stop; the bridges after them are in the
+records' column. The run of 0bf117a, before the records, had taken 107 minutes and 432
+CPU-minutes (118 of them seeding). Where the time goes: the 40 offset records (71 chop periods
+each at about 1.4 to 2 s of CPU a period, the two edges of each period taking most of its points;
+doc/failures.md), the overload records (their 150 mV hold stops every few us and is bridged by
+gear) and the four 1 ms start-up records.
 
 While designing: `make sim BENCH=gain CORNER=tt` runs one sign-off bench at one corner
 (`signoff sim`); `make block TB=benches/blocks/sisfeed_in_tb.sp CORNER=tt` runs a block bench
 (scripts/ngsim); `make crossings` runs every block bench at the crossings of the ranges and
-writes build/crossings/summary.md (doc/crossings.md is a copy).
+writes build/crossings/summary.md (doc/crossings.md is a copy); `make duty` runs the offset row
+at the duty limits (doc/duty.md); `make joins` makes the gain, 1 us start-up and overload
+records again from runs of 10 chop periods and prints their figures beside the whole records'
+(doc/joins.md).
 
 ## Sign-off
 

@@ -492,6 +492,16 @@ bench, corner and view (schematic, model or extracted layout) that gave them.
   another; progress only past half a chop period. Pausing every period costs nothing measurable
   (power at tt: 45.1 s of CPU for its 59 us, against 48.3 s for the same deck's transient with no pause;
   2.5452 mW against 2.5454 mW from ngspice's .meas over the same window).
+- **A pause before its own time ended a record as if it had stopped** (CI sign-off run of
+  6377493: the 1 ms start-up at ff_hot gave no figure; its run ended at 714.355 us of 1041 us with
+  no error). A run that stopped is told by a last point before its pause's time tk. But `stop when
+  time > $&tk` reads tk as ngspice prints it, to six digits: 0.000714355 for 714.35546875 us, so
+  the run paused on a point at 714.355000 us, 0.47 ns before tk, and left its loop. A first fix
+  that compared within a picosecond (taking the fault for a rounding of the summed tk) ended the
+  same run at the same point (signoff sim startup, ff_hot, tramp 1 ms). Fix: the run and the
+  reading of its checkpoints compare a pause's time with tk within 5 ns, more than the six
+  digits' rounding of any record up to 10 ms (post/records.py, TIME_SLACK; tests/test_records.py
+  plants a pause 0.47 ns early, which the first cut dropped). SU_FF_FAIL
 - **Gear at trtol 1 had cost 2.4 times the CPU of the trapezoidal rule** (overload's 150 us
   reference at tt: 287.3 s by gear at trtol 1, 121.5 s by the trapezoidal rule at ngspice's own
   trtol, 100 ns cap). The bench had integrated by gear only to get past the stops; it now
