@@ -42,7 +42,7 @@ circuit), the bench or run that answers it, and its state. Figures are from the 
    * - R8
      - The start-up check can pass a bias that never starts
      - benches/startup.sp: whole sisfeed from VDD = 0, CLK running, 13 bias currents within 5% of the forced-start operating point, VCM and output common mode within 50 mV, load voltage within 1 mV; fails if never
-     - met: start-up 6.91 / 8.86 / 6.90 / 4.96 us after a 1 us ramp and 0.00 / 0.00 / 0.00 us after a 1 ms ramp at tt / ss_cold / ss_hot (CI sign-off run of 6377493, schematic); the 1 ms ramp at ff_hot: SU_FF_ROW
+     - met: start-up 6.91 / 8.86 / 6.90 / 4.96 us after a 1 us ramp and 0.00 / 0.00 / 0.00 us after a 1 ms ramp at tt / ss_cold / ss_hot (CI sign-off run of 6377493, schematic); the 1 ms ramp at ff_hot 0.00 us once post/records.py was mended (signoff sim startup, ff_hot, tramp 1 ms, schematic)
    * - R9
      - C2..C4 counted twice
      - spice/sisfeed_amp.spice holds C1 only; C2..C4 are in spice/sisfeed_int.spice only; Cm in sisfeed_out
@@ -58,7 +58,7 @@ circuit), the bench or run that answers it, and its state. Figures are from the 
    * - 2nd-2
      - A 10 Hz VCM filter takes tens of ms; the start-up bench passes a dead amplifier
      - VCM from the bias with a fast RC; the startup bench also holds VCM and the output common mode to 50 mV of the operating point
-     - fixed in the design (VCM from the bias with a fast RC) and in the startup bench's checks; startup met at every corner but the 1 ms ramp at ff_hot, which ended early in the CI sign-off run of 6377493 (a fault of post/records.py, fixed since) and SU_FF_SHORT
+     - fixed in the design (VCM from the bias with a fast RC) and in the startup bench's checks; startup met at every corner but the 1 ms ramp at ff_hot, which ended early in the CI sign-off run of 6377493 (a fault of post/records.py, fixed since) and gave 0.00 us after it (signoff sim startup, ff_hot, tramp 1 ms, schematic)
    * - 2nd-3
      - Clock duty error turns I1's raw offset into residual offset
      - CLK duty limit in the datasheet from I1's offset; the offset bench at both duty limits
@@ -138,7 +138,7 @@ circuit), the bench or run that answers it, and its state. Figures are from the 
    * - F9
      - every stop is a NaN of the compiled models, and ngspice retries from it
      - post/records.py: one run a record, paused every chop period to write the node voltages; after a stop a fresh run from the last checkpoint (.ic, sources shifted) bridges it with another cap or by gear; tests/test_records.py joins a stopping record to the uninterrupted one on a small deck; `make joins` on the gain sine, the 1 us start-up and overload at tt
-     - built: no row of the CI sign-off run of 6377493 is pending because a run stopped; its records met 30 stops (overload 29 over four corners, in the 150 mV hold and at the step; the 1 us start-up at ff_hot 1) and every one was bridged; the 1 ms start-up at ff_hot ended early on a pause that post/records.py took for a stop (fixed since: SU_FF_SHORT)
+     - built: no row of the CI sign-off run of 6377493 is pending because a run stopped; its records met 30 stops (overload 29 over four corners, in the 150 mV hold and at the step; the 1 us start-up at ff_hot 1) and every one was bridged; the 1 ms start-up at ff_hot ended early on a pause that post/records.py took for a stop (fixed since; the same run then gave 0.00 us)
    * - F12
      - review states from the fallback era
      - this table, from the CI sign-off run of 6377493

@@ -50,13 +50,13 @@ SystemVerilog model is not built yet.
 | offset (10 samples, uV) | +-25 uV (3 sigma) | -1.70 to 1.79 (-3.11 to 3.51) | -1.84 to 1.98 (-3.38 to 3.90) | -1.28 to 1.79 (-3.29 to 3.65) | -3.13 to 2.51 (-4.93 to 5.37) | met |
 | overload | 200 us | 108.98 | 116.80 | 112.89 | 108.98 | met |
 | startup, 1 us ramp | 200 us | 6.91 | 8.86 | 6.90 | 4.96 | met |
-| startup, 1 ms ramp | 200 us | 0.00 | 0.00 | 0.00 | see below | met at three corners (settled as VDD reached 90 %) |
+| startup, 1 ms ramp | 200 us | 0.00 | 0.00 | 0.00 | 0.00 (below) | met (settled as VDD reached 90 %) |
 
 Offset gives the samples' range and, in brackets, mean +- 3 sigma. At ff_hot the 1 ms start-up
 gave no figure in that run: its record's run ended at 714.355 us on a pause whose time equalled
 its designated one to the last digit, which post/records.py took for a stop (fixed since, doc/failures.md);
 `signoff sim signoff/sisfeed.toml startup --corner ff_hot --at tramp=1e-3` then gave
-SU_FF_FIGURE. The offset row at both ends of CLK's allowed duty range is `make duty`, outside
+0.00 us from one run of its record (625 s of CPU; schematic). The offset row at both ends of CLK's allowed duty range is `make duty`, outside
 CI: met, mean +- 3 sigma within -4.55 to 5.28 uV at 49.92 % and -5.76 to 5.84 uV at 50.08 %
 (doc/duty.md). Records joined from many runs give the whole records' figures (doc/joins.md, `make
 joins`).

@@ -501,7 +501,8 @@ bench, corner and view (schematic, model or extracted layout) that gave them.
   same run at the same point (signoff sim startup, ff_hot, tramp 1 ms). Fix: the run and the
   reading of its checkpoints compare a pause's time with tk within 5 ns, more than the six
   digits' rounding of any record up to 10 ms (post/records.py, TIME_SLACK; tests/test_records.py
-  plants a pause 0.47 ns early, which the first cut dropped). SU_FF_FAIL
+  plants a pause 0.47 ns early, which the first cut dropped). The same run then finished in one
+  run: t_us 0, 625 s of CPU (signoff sim startup, ff_hot, tramp 1 ms, schematic).
 - **Gear at trtol 1 had cost 2.4 times the CPU of the trapezoidal rule** (overload's 150 us
   reference at tt: 287.3 s by gear at trtol 1, 121.5 s by the trapezoidal rule at ngspice's own
   trtol, 100 ns cap). The bench had integrated by gear only to get past the stops; it now
