@@ -14,7 +14,7 @@ Rsn cms vin {rs}
 * starts from CLK low's Newton-converged operating point (post/twopass.py).
 *> clk low
 *> health amp=xdut.xamp out=outp,outn
-* CLK high for {duty} of each period (the row offset_duty runs both ends of the allowed range)
+* CLK high for {duty} of each period (make duty runs both ends of the allowed range, doc/duty.md)
 Vclk clks 0 pulse(0 {vdd} 0 {tclk} {tclk} {duty/fchop-tclk} {1/fchop})
 * Four more corners in each of CLK's edges, from sources that load nothing: ngspice's step
 * restarts small at every source corner, so the edges where I1's clock logic switches are
