@@ -57,5 +57,6 @@ sign-off, schematic, seeds 1 to 10; 8 of the 10 gave a figure): from 0.07 to 1.5
 so about 3 mV is taken as its 3-sigma figure.
 Allowing this term 5 uV of the 25 uV offset limit, the duty cycle must stay within
 50 % +- 0.08 % (|2D - 1| <= 5 uV / 3 mV). A clock from a divide-by-two of a double-rate clock
-meets that; a clock that cannot must be regenerated so. The offset bench runs at D = 50 % only;
-runs at both duty limits are not built yet and stand in signoff/pending.
+meets that; a clock that cannot must be regenerated so. The offset row runs at D = 50 % in CI;
+`make duty` runs it at both duty limits (doc/duty.md: met, mean +- 3 sigma within -5.76 to
+5.84 uV at tt, 10 samples, schematic).
