@@ -11,7 +11,7 @@ Its loop is a five-stage multipath (nested) feedforward amplifier after Thomsen,
 cascade for loop gain in band, and each is bypassed by the error itself through the through pair
 of its summer, so the loop crosses unity near 100 kHz with a modest phase lag while its
 gain at 1 kHz is far above 110 dB (at ss_cold, schematic, benches/loop.sp in the CI sign-off
-run of 6377493: 58.8 degrees of margin, 149.1 dB at 1 kHz). Each summer's bypass input has the
+run of facdd5b: 58.8 degrees of margin, 149.1 dB at 1 kHz). Each summer's bypass input has the
 smaller tail, so a saturated slow integrator can push only its small tail current, which the
 through pair cancels with a few mV of error: the summers saturate in a controlled way, so that the
 conditionally stable loop recovers from overload (the overload row, met at every corner).
@@ -30,8 +30,8 @@ conditionally stable loop recovers from overload (the overload row, met at every
 ## Results
 
 Figures are from the schematic (xschem netlists of the leaf cells, SPICE levels above), from
-the clean-clone CI sign-off run of commit 6377493 (`signoff run`), every one from a
-Newton-converged operating point (post/twopass.py). Every chopping figure comes from a
+the clean-clone CI sign-off run of commit facdd5b (`signoff run`; the run of 6377493 gave the
+same figures but for the 1 ms start-up at ff_hot, below), every one from a Newton-converged operating point (post/twopass.py). Every chopping figure comes from a
 checkpointed record (post/records.py): one ngspice run a record, and, where it stopped, runs from
 its last checkpoint that bridge the stop (overload: 13 to 18 runs a corner, its 150 mV hold; the
 1 us start-up at ff_hot: 4; every other record in one run). No block is drawn yet, and the
@@ -50,13 +50,12 @@ SystemVerilog model is not built yet.
 | offset (10 samples, uV) | +-25 uV (3 sigma) | -1.70 to 1.79 (-3.11 to 3.51) | -1.84 to 1.98 (-3.38 to 3.90) | -1.28 to 1.79 (-3.29 to 3.65) | -3.13 to 2.51 (-4.93 to 5.37) | met |
 | overload | 200 us | 108.98 | 116.80 | 112.89 | 108.98 | met |
 | startup, 1 us ramp | 200 us | 6.91 | 8.86 | 6.90 | 4.96 | met |
-| startup, 1 ms ramp | 200 us | 0.00 | 0.00 | 0.00 | 0.00 (below) | met (settled as VDD reached 90 %) |
+| startup, 1 ms ramp | 200 us | 0.00 | 0.00 | 0.00 | 0.00 | met (settled as VDD reached 90 %) |
 
-Offset gives the samples' range and, in brackets, mean +- 3 sigma. At ff_hot the 1 ms start-up
-gave no figure in that run: its record's run ended at 714.355 us on a pause whose time equalled
-its designated one to the last digit, which post/records.py took for a stop (fixed since, doc/failures.md);
-`signoff sim signoff/sisfeed.toml startup --corner ff_hot --at tramp=1e-3` then gave
-0.00 us from one run of its record (625 s of CPU; schematic). The offset row at both ends of CLK's allowed duty range is `make duty`, outside
+Offset gives the samples' range and, in brackets, mean +- 3 sigma. In the run of 6377493 the 1 ms
+start-up at ff_hot had given no figure: its record's run ended at 714.355 us on a pause 0.47 ns
+before its designated time, which post/records.py took for a stop (fixed since, doc/failures.md).
+The offset row at both ends of CLK's allowed duty range is `make duty`, outside
 CI: met, mean +- 3 sigma within -4.55 to 5.28 uV at 49.92 % and -5.76 to 5.84 uV at 50.08 %
 (doc/duty.md). Records joined from many runs give the whole records' figures (doc/joins.md, `make
 joins`).
@@ -100,29 +99,28 @@ that signoff, xschem, ngspice, iverilog and the kit are there), so either works 
 `.ci/run` does both from a clean clone: it installs what it uses, builds every netlist from its
 schematic, runs the tests, then `signoff run` on each configuration in signoff/, prints
 signoff/pending, the CI's time and the CPU-minutes of its whole process tree (bash's `times`),
-and fails on SIGNOFF FAIL or ERROR. The clean-clone run of commit 6377493 on 8 cores took 2294 s
-(38 minutes, within the 45 allowed, over the sign-off's aim of 30) and 244.6 CPU-minutes of its
-whole process tree, 2 % over the 240 aimed at: on a 2-core machine it would take about 122
-minutes, just past CI's limit of 120. The locked rows alone fill that aim, so the offset row at
+and fails on SIGNOFF FAIL or ERROR. The clean-clone run of commit facdd5b on 8 cores took 2457 s
+(41 minutes, within the 45 allowed, over the sign-off's aim of 30) and 256.5 CPU-minutes of its
+whole process tree, 7 % over the 240 aimed at: on a 2-core machine it would take about 128
+minutes, past CI's limit of 120 (open). The locked rows alone fill that aim, so the offset row at
 the duty limits (about 42 CPU-minutes) runs as `make duty`. The ngspice runs of the benches
 (sums of their cpu.txt files, in CPU-minutes):
 
 | bench | runs | seeding | records and final runs | stopped record runs | all |
 |---|---|---|---|---|---|
-| offset | 40 | 2.6 | 80.7 | 0.0 | 83.3 |
-| overload | 4 | 1.5 | 42.3 | 8.7 | 52.5 |
-| startup | 8 | 1.5 | 42.5 | 0.1 | 44.1 |
-| gain | 4 | 1.4 | 21.0 | 0.0 | 22.4 |
-| psrr | 40 | 4.0 | 2.6 | 0.0 | 6.7 |
-| loop0 | 4 | 4.6 | 0.4 | 0.0 | 5.0 |
-| cmfb | 4 | 4.1 | 0.2 | 0.0 | 4.4 |
-| loop | 4 | 2.2 | 0.5 | 0.0 | 2.7 |
-| noise | 4 | 2.1 | 0.4 | 0.0 | 2.5 |
+| offset | 40 | 2.6 | 73.9 | 0.0 | 76.5 |
+| overload | 4 | 1.5 | 45.0 | 9.8 | 56.4 |
+| startup | 8 | 1.5 | 52.9 | 0.1 | 54.5 |
+| gain | 4 | 1.6 | 23.1 | 0.0 | 24.7 |
+| psrr | 40 | 4.3 | 2.7 | 0.0 | 7.0 |
+| loop0 | 4 | 5.0 | 0.5 | 0.0 | 5.4 |
+| cmfb | 4 | 4.5 | 0.3 | 0.0 | 4.8 |
+| loop | 4 | 2.1 | 0.4 | 0.0 | 2.5 |
+| noise | 4 | 1.3 | 0.3 | 0.0 | 1.6 |
 | power | 1 | 0.2 | 0.8 | 0.0 | 1.0 |
-| all | 113 | 24.2 | 191.7 | 8.7 | 224.6 |
+| all | 113 | 24.5 | 200.0 | 9.9 | 234.4 |
 
-The ripple deck and the planted-fault run (134 s, 3.6 CPU-minutes) come on top, and the 1 ms
-start-up at ff_hot counts only to the 714 us where it ended. "Stopped record runs" are the runs
+The ripple deck and the planted-fault run (180 s) come on top. "Stopped record runs" are the runs
 of a record that met a NaN stop, counted up to the stop; the bridges after them are in the
 records' column. The run of 0bf117a, before the records, had taken 107 minutes and 432
 CPU-minutes (118 of them seeding). Where the time goes: the 40 offset records (71 chop periods
