@@ -1,6 +1,7 @@
 # sisfeed: netlists from the schematics, benches, tests and the sign-off.
 #   make setup               installs what the build, benches and tests use (scripts/setup), once
 #   make netlists            xschem netlists of every leaf cell into build/netlists/
+#   make layout              sisfeed_in's GDS from layout/sisfeed_in.tcl (Magic), into build/layout/
 #   make sim BENCH=gain CORNER=tt   one sign-off bench at one corner (signoff sim)
 #   make block TB=benches/blocks/sisfeed_in_tb.sp CORNER=tt   a block bench (scripts/ngsim)
 #   make test                the project's own tests (post scripts, model)
@@ -16,9 +17,12 @@ NETLISTS := $(CELLS:%=build/netlists/%.spice)
 BENCH ?= gain
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+PYTHON_EXE ?= python3
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT := build/layout/sisfeed_in.gds
 
-.PHONY: all setup netlists sim block test signoff crossings joins duty clean
-all: netlists
+.PHONY: all setup netlists layout sim block test signoff crossings joins duty clean
+all: netlists layout
 
 # scripts/setup once a machine (and again where it changes); the stamp lives outside build/, which
 # make clean removes.
@@ -40,13 +44,23 @@ build/netlists/%.spice: cells/%.sch | $(SETUP)
 	sed -i -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $@
 	@grep -q '^\.subckt $* ' $@ || { echo "$@ has no .subckt $*"; exit 1; }
 
-sim: netlists
+# Magic draws the cell and its device subcells in build/layout/magic/; the kit's rhigh layers that
+# Magic leaves out are added to the GDS (layout/rhigh_marks.py). A Magic error stops the build.
+layout: $(LAYOUT)
+$(LAYOUT): layout/sisfeed_in.tcl layout/rhigh_marks.py | $(SETUP)
+	@rm -rf $(@D)/magic && mkdir -p $(@D)/magic
+	cd $(@D)/magic && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/sisfeed_in.tcl < /dev/null > ../sisfeed_in.magic.log 2>&1
+	@! grep -E '^(Error|.*problems occurred)' $(@D)/sisfeed_in.magic.log || { echo "Magic reported errors: $(@D)/sisfeed_in.magic.log"; exit 1; }
+	@test -s $(@D)/magic/sisfeed_in.gds || { echo "Magic wrote no GDS: $(@D)/sisfeed_in.magic.log"; exit 1; }
+	$(PYTHON_EXE) layout/rhigh_marks.py $(@D)/magic/sisfeed_in.gds $@
+
+sim: netlists layout
 	signoff sim signoff/sisfeed.toml $(BENCH) --corner $(CORNER)
 
 block: netlists
 	scripts/ngsim $(TB) $(CORNER)
 
-test: $(SETUP) netlists
+test: $(SETUP) netlists layout
 	python3 -m pytest -q tests
 
 crossings: netlists
@@ -56,7 +70,7 @@ crossings: netlists
 # gain sine, the start-up after its uic start (1 us ramp), and overload (doc/failures.md).
 SIMS := build/signoff/sisfeed.sim
 P10 := 19.53125u
-joins: netlists
+joins: netlists layout
 	signoff sim signoff/sisfeed.toml gain --corner tt
 	scripts/joins $(SIMS).gain/spec/gain/tt benches/gain.sp post/gain.py 100u $(P10) 109.765625u $(P10)
 	signoff sim signoff/sisfeed.toml startup --corner tt --at tramp=1e-6
@@ -66,10 +80,10 @@ joins: netlists
 
 # The offset row (10 samples at tt) at both ends of CLK's allowed duty range, 50 % +- 0.08 %
 # (doc/design.md); doc/duty.md records its results.
-duty: netlists
+duty: netlists layout
 	signoff sim signoff/sisfeed.toml offset --corner tt --samples 10 --at duty=0.4992,0.5008 --out build/duty
 
-signoff: $(SETUP) netlists
+signoff: $(SETUP) netlists layout
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
 
 clean:
