@@ -47,10 +47,45 @@ xlr vdd ls 0 rhigh w=0.5u l=60u
 + v(xb.o7)=0.3080293 v(xb.o8)=0.3080293 v(xb.o9)=0.3080293 v(xb.sr)=0.05529245 v(xb.vc0)=1.596564 v(xb.vc1)=0.733403
 + v(xb.x)=0.011049
 .options method=gear reltol=1e-4 itl1=1000
-.save y1p y1n vdd
+.save y1p y1n vdd v(x1.pd1) v(x1.pd2) v(x1.pd1b) v(x1.pd2b) v(x1.pi1) v(x1.pi2) v(x1.pi1b) v(x1.pi2b)
 .control
 set wr_singlescale
 tran 2n 60u 0 1u
+* the choppers' phases in the reference run, at the third CLK edges (near 4.1 and 5.1 us), read at
+* VDD/2: the demodulators' overlap (both sets conduct: make before break) and the input chopper's
+* non-overlap (neither conducts: break before make), the smallest of the four of each
+let vh = v(vdd)[0]/2
+set vhs = "$&vh"
+meas tran dr1 when v(x1.pd1)=$vhs rise=3
+meas tran df2 when v(x1.pd2)=$vhs fall=3
+meas tran dr2 when v(x1.pd2)=$vhs rise=3
+meas tran df1 when v(x1.pd1)=$vhs fall=3
+meas tran br1 when v(x1.pd1b)=$vhs rise=3
+meas tran bf2 when v(x1.pd2b)=$vhs fall=3
+meas tran br2 when v(x1.pd2b)=$vhs rise=3
+meas tran bf1 when v(x1.pd1b)=$vhs fall=3
+meas tran ir1 when v(x1.pi1)=$vhs rise=3
+meas tran if2 when v(x1.pi2)=$vhs fall=3
+meas tran ir2 when v(x1.pi2)=$vhs rise=3
+meas tran if1 when v(x1.pi1)=$vhs fall=3
+meas tran jr1 when v(x1.pi1b)=$vhs rise=3
+meas tran jf2 when v(x1.pi2b)=$vhs fall=3
+meas tran jr2 when v(x1.pi2b)=$vhs rise=3
+meas tran jf1 when v(x1.pi1b)=$vhs fall=3
+let ov1 = df2-dr1
+let ov2 = df1-dr2
+let ov3 = br2-bf1
+let ov4 = br1-bf2
+let no1 = ir1-if2
+let no2 = ir2-if1
+let no3 = jf1-jr2
+let no4 = jf2-jr1
+compose ovv values $&ov1 $&ov2 $&ov3 $&ov4
+compose nov values $&no1 $&no2 $&no3 $&no4
+let overlap_min = 1e9*vecmin(ovv)
+let nonoverlap_min = 1e9*vecmin(nov)
+echo "overlap_min_ns = $&overlap_min"
+echo "nonoverlap_min_ns = $&nonoverlap_min"
 let vlo = v(vdd)[0] - 0.025
 let vhi = v(vdd)[0] + 0.025
 set vlos = "$&vlo"

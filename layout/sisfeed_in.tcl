@@ -60,19 +60,20 @@ proc mos {name type w l nf d g s b {orient {}}} {
     # size: place at the origin of the row, then move to abut
     set bb [place $cell $name 0 0 $orient]
     set hw [expr {-[lindex $bb 0]}]
+    set hr [lindex $bb 2]
     set hb [expr {-[lindex $bb 1]}]
     select cell $name
     delete
     # nwells of other nets, and nwell beside an nmos ring, keep 2 um apart
     if {$::last ne "" && $::last ne "$type$b" && ($type eq "pmos" || [string match pmos* $::last])} {
-        set ::rowx [expr {$::rowx - $::gap + 2.0}]
+        set ::rowx [expr {$::rowx + $::dir*(2.0 - $::gap)}]
     }
     set ::last "$type$b"
-    set x0 [expr {$::rowx + $hw}]
+    set x0 [expr {$::dir > 0 ? $::rowx + $hw : $::rowx - $hr}]
     set yc [expr {$::rowy + 0.6 + $hb}]
     set bb [place $cell $name $x0 $yc $orient]
     set xl [lindex $bb 0]; set yb [lindex $bb 1]; set xr [lindex $bb 2]; set yt [lindex $bb 3]
-    set ::rowx [expr {$xr + $::gap}]
+    set ::rowx [expr {$::dir > 0 ? $xr + $::gap : $xl - $::gap}]
     if {$yt > $::rowtop} { set ::rowtop $yt }
     # finger strips: even strips drains, odd strips sources
     if {$nf == 1} {
@@ -172,6 +173,13 @@ proc row {y {x0 0} {gap 0.7}} {
     set ::rowx $x0
     set ::rowtop $y
     set ::gap $gap
+    set ::dir 1
+    set ::last ""
+}
+# mirrored rows: from the pair's axis outwards, to the left (-1) or to the right (1)
+proc side {dir} {
+    set ::dir $dir
+    set ::rowx [expr {$::axis + $dir*$::gap/2.0}]
     set ::last ""
 }
 # the channel above the current row: one m3 track a net, risers from the feet up to them
@@ -246,34 +254,39 @@ set ports {VDD VSS INP INN CLK OUTP OUTN IBIAS VCM}
 set row 0
 load $top
 
-# ---- nmos: bias, folding-node sinks (interdigitated), booster loads
+# ---- nmos: folding-node sinks interdigitated ABBAABBA about the pair's axis, booster loads, bias
+set axis 80
 row 0
-mos MB3 nmos 4 4 1 vbn vbn VSS VSS
-mos MB4 nmos 4 4 1 vbc vbn VSS VSS
-mos MA7 nmos 1 4 1 gpp vbn VSS VSS
-mos MN3a nmos 13 2 1 fa vcmfb VSS VSS
-mos MN4a nmos 13 2 1 fb vcmfb VSS VSS
-mos MN1a nmos 13 4 1 fa vbn VSS VSS
-mos MN2a nmos 13 4 1 fb vbn VSS VSS
-mos MN2b nmos 13 4 1 fb vbn VSS VSS
+side -1
 mos MN1b nmos 13 4 1 fa vbn VSS VSS
-mos MN1c nmos 13 4 1 fa vbn VSS VSS
-mos MN2c nmos 13 4 1 fb vbn VSS VSS
-mos MN2d nmos 13 4 1 fb vbn VSS VSS
-mos MN1d nmos 13 4 1 fa vbn VSS VSS
-mos MN4b nmos 13 2 1 fb vcmfb VSS VSS
-mos MN3b nmos 13 2 1 fa vcmfb VSS VSS
-mos MA8 nmos 1 4 1 gpn vbn VSS VSS
+mos MN2b nmos 13 4 1 fb vbn VSS VSS
+mos MN2a nmos 13 4 1 fb vbn VSS VSS
+mos MN1a nmos 13 4 1 fa vbn VSS VSS
+mos MN4a nmos 13 2 1 fb vcmfb VSS VSS
+mos MN3a nmos 13 2 1 fa vcmfb VSS VSS
+mos MA7 nmos 1 4 1 gpp vbn VSS VSS
+mos MB4 nmos 4 4 1 vbc vbn VSS VSS
+mos MB3 nmos 4 4 1 vbn vbn VSS VSS
+side 1
+mos MN1c nmos 13 4 1 fa vbn VSS VSS h
+mos MN2c nmos 13 4 1 fb vbn VSS VSS h
+mos MN2d nmos 13 4 1 fb vbn VSS VSS h
+mos MN1d nmos 13 4 1 fa vbn VSS VSS h
+mos MN4b nmos 13 2 1 fb vcmfb VSS VSS h
+mos MN3b nmos 13 2 1 fa vcmfb VSS VSS h
+mos MA8 nmos 1 4 1 gpn vbn VSS VSS h
 set y [channel]
 
-# ---- nmos: boosters, booster chopper, folding-node demodulator, cascodes; mirrored about the axis
+# ---- nmos: cascodes, folding-node demodulator, booster chopper, boosters; mirrored about the axis
 row $y
-mos MA1 nmos 40 4 4 ga fa VSS VSS
-mos SG1 nmos 1 0.45 1 ga pd1 gnn VSS
-mos SG3 nmos 1 0.45 1 ga pd2 gnp VSS
-mos SF1 nmos 4 0.45 1 fa pd1 nsn VSS
-mos SF3 nmos 4 0.45 1 fa pd2 nsp VSS
+side -1
 mos MC1 nmos 40 1 4 OUTP gnp nsp VSS
+mos SF3 nmos 4 0.45 1 fa pd2 nsp VSS
+mos SF1 nmos 4 0.45 1 fa pd1 nsn VSS
+mos SG3 nmos 1 0.45 1 ga pd2 gnp VSS
+mos SG1 nmos 1 0.45 1 ga pd1 gnn VSS
+mos MA1 nmos 40 4 4 ga fa VSS VSS
+side 1
 mos MC2 nmos 40 1 4 OUTN gnn nsn VSS h
 mos SF4 nmos 4 0.45 1 fb pd2 nsn VSS h
 mos SF2 nmos 4 0.45 1 fb pd1 nsp VSS h
@@ -284,29 +297,36 @@ set y [channel]
 
 # ---- input chopper, mirrored about the pair's axis (g1 side left, g2 side right)
 row $y
-mos SI1N nmos 10 0.45 2 INP pi1 g1 VSS
+side -1
 mos SI4N nmos 10 0.45 2 INN pi2 g1 VSS
+mos SI1N nmos 10 0.45 2 INP pi1 g1 VSS
+mos SI4P pmos 20 0.45 4 INN pi2b g1 VDD
+mos SI1P pmos 20 0.45 4 INP pi1b g1 VDD
+side 1
 mos SI3N nmos 10 0.45 2 INP pi2 g2 VSS h
 mos SI2N nmos 10 0.45 2 INN pi1 g2 VSS h
-mos SI1P pmos 20 0.45 4 INP pi1b g1 VDD
-mos SI4P pmos 20 0.45 4 INN pi2b g1 VDD
 mos SI3P pmos 20 0.45 4 INP pi2b g2 VDD h
 mos SI2P pmos 20 0.45 4 INN pi1b g2 VDD h
 set y [channel]
 
-# ---- input pair: common centroid ABBA / BAAB, dummies at both ends, in the tail's nwell
+# ---- input pair: common centroid ABBA / BAAB about the axis, dummies at both ends, in the
+# tail's nwell, each unit in its own guard ring tied to the tail
 row $y
-mos MY1 pmos 40 0.5 2 tail tail tail tail
-mos M1a pmos 200 0.5 10 fa g1 tail tail
+side -1
 mos M2a pmos 200 0.5 10 fb g2 tail tail
+mos M1a pmos 200 0.5 10 fa g1 tail tail
+mos MY1 pmos 40 0.5 2 tail tail tail tail
+side 1
 mos M2b pmos 200 0.5 10 fb g2 tail tail h
 mos M1b pmos 200 0.5 10 fa g1 tail tail h
 mos MY2 pmos 40 0.5 2 tail tail tail tail h
 set y [channel]
 row $y
-mos MY3 pmos 40 0.5 2 tail tail tail tail
-mos M2c pmos 200 0.5 10 fb g2 tail tail
+side -1
 mos M1c pmos 200 0.5 10 fa g1 tail tail
+mos M2c pmos 200 0.5 10 fb g2 tail tail
+mos MY3 pmos 40 0.5 2 tail tail tail tail
+side 1
 mos M1d pmos 200 0.5 10 fa g1 tail tail h
 mos M2d pmos 200 0.5 10 fb g2 tail tail h
 mos MY4 pmos 40 0.5 2 tail tail tail tail h
@@ -322,16 +342,23 @@ mos MT1a pmos 192 2 24 tc IBIAS VDD VDD
 mos MT1b pmos 192 2 24 tc IBIAS VDD VDD
 set y [channel]
 
-# ---- pmos: top sources (interdigitated), their demodulator and the regulated cascodes
+# ---- pmos: top sources interdigitated ABBAAB|BAABBA about the axis, their demodulator, the
+# regulated cascodes and their boosters, mirrored
 row $y
-mos MA5 pmos 4 2 1 gpp psp VDD VDD
-mos MA3 pmos 8 8 1 ga IBIAS VDD VDD
-mos ST1 pmos 4 0.45 1 ta pd1b psp VDD
-mos ST3 pmos 4 0.45 1 ta pd2b psn VDD
-mos MC3 pmos 80 1 8 OUTP gpp psp VDD
-foreach {n a} {a ta b tb c tb d ta e ta f tb g tb h ta i ta j tb k tb l ta} {
-    if {$a eq "ta"} { mos MP1$n pmos 4 2 1 ta IBIAS VDD VDD } else { mos MP2$n pmos 4 2 1 tb IBIAS VDD VDD }
+proc sources {o} {
+    foreach {n a} {a tb b ta c ta d tb e tb f ta} {
+        if {$a eq "ta"} { mos MP1$n$o pmos 4 2 1 ta IBIAS VDD VDD $o } else { mos MP2$n$o pmos 4 2 1 tb IBIAS VDD VDD $o }
+    }
 }
+side -1
+sources {}
+mos MC3 pmos 80 1 8 OUTP gpp psp VDD
+mos ST3 pmos 4 0.45 1 ta pd2b psn VDD
+mos ST1 pmos 4 0.45 1 ta pd1b psp VDD
+mos MA3 pmos 8 8 1 ga IBIAS VDD VDD
+mos MA5 pmos 4 2 1 gpp psp VDD VDD
+side 1
+sources h
 mos MC4 pmos 80 1 8 OUTN gpn psn VDD h
 mos ST4 pmos 4 0.45 1 tb pd2b psp VDD h
 mos ST2 pmos 4 0.45 1 tb pd1b psn VDD h
