@@ -1,7 +1,8 @@
 # sisfeed: netlists from the schematics, benches, tests and the sign-off.
 #   make setup               installs what the build, benches and tests use (scripts/setup), once
 #   make netlists            xschem netlists of every leaf cell into build/netlists/
-#   make layout              sisfeed_in's GDS from layout/sisfeed_in.tcl (Magic), into build/layout/
+#   make layout              sisfeed_in's GDS from layout/sisfeed_in.tcl (Magic), into build/layout/,
+#                            and its extraction with each device's fingers merged (build/extracted/)
 #   make sim BENCH=gain CORNER=tt   one sign-off bench at one corner (signoff sim)
 #   make block TB=benches/blocks/sisfeed_in_tb.sp CORNER=tt   a block bench (scripts/ngsim)
 #   make test                the project's own tests (post scripts, model)
@@ -20,9 +21,10 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT := build/layout/sisfeed_in.gds
+EXTRACTED := build/extracted/sisfeed_in.spice
 
-.PHONY: all setup netlists layout sim block test signoff crossings joins duty clean
-all: netlists layout
+.PHONY: all setup netlists layout extracted sim block test signoff crossings joins duty clean
+all: netlists layout extracted
 
 # scripts/setup once a machine (and again where it changes); the stamp lives outside build/, which
 # make clean removes.
@@ -54,13 +56,21 @@ $(LAYOUT): layout/sisfeed_in.tcl layout/rhigh_marks.py | $(SETUP)
 	@test -s $(@D)/magic/sisfeed_in.gds || { echo "Magic wrote no GDS: $(@D)/sisfeed_in.magic.log"; exit 1; }
 	$(PYTHON_EXE) layout/rhigh_marks.py $(@D)/magic/sisfeed_in.gds $@
 
-sim: netlists layout
+# The project's extraction of sisfeed_in: Magic's (signoff extract, which matches it against the
+# schematic first), each device's parallel fingers merged back into one multi-finger device so
+# that the amplifier's records cost what the schematic's do; every wiring capacitor kept.
+extracted: $(EXTRACTED)
+$(EXTRACTED): $(LAYOUT) build/netlists/sisfeed_in.spice layout/merge_fingers.py
+	signoff extract signoff/sisfeed_in.toml sisfeed_in -D own= --to $(@D)/magic --out $(@D)/log
+	python3 layout/merge_fingers.py $(@D)/magic/sisfeed_in.spice $@
+
+sim: netlists layout extracted
 	signoff sim signoff/sisfeed.toml $(BENCH) --corner $(CORNER)
 
 block: netlists
 	scripts/ngsim $(TB) $(CORNER)
 
-test: $(SETUP) netlists layout
+test: $(SETUP) netlists layout extracted
 	python3 -m pytest -q tests
 
 crossings: netlists
@@ -70,7 +80,7 @@ crossings: netlists
 # gain sine, the start-up after its uic start (1 us ramp), and overload (doc/failures.md).
 SIMS := build/signoff/sisfeed.sim
 P10 := 19.53125u
-joins: netlists layout
+joins: netlists layout extracted
 	signoff sim signoff/sisfeed.toml gain --corner tt
 	scripts/joins $(SIMS).gain/spec/gain/tt benches/gain.sp post/gain.py 100u $(P10) 109.765625u $(P10)
 	signoff sim signoff/sisfeed.toml startup --corner tt --at tramp=1e-6
@@ -80,10 +90,10 @@ joins: netlists layout
 
 # The offset row (10 samples at tt) at both ends of CLK's allowed duty range, 50 % +- 0.08 %
 # (doc/design.md); doc/duty.md records its results.
-duty: netlists layout
+duty: netlists layout extracted
 	signoff sim signoff/sisfeed.toml offset --corner tt --samples 10 --at duty=0.4992,0.5008 --out build/duty
 
-signoff: $(SETUP) netlists layout
+signoff: $(SETUP) netlists layout extracted
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
 
 clean:

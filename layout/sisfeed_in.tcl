@@ -182,53 +182,82 @@ proc side {dir} {
     set ::rowx [expr {$::axis + $dir*$::gap/2.0}]
     set ::last ""
 }
-# the channel above the current row: one m3 track a net, risers from the feet up to them
+# the channel above the current row: an m3 track a net across the whole row, each differential
+# pair's two tracks side by side between vss shields, so that both see the same neighbours and
+# the same risers; risers from the feet up to their net's first track
 proc channel {} {
     set nets {}
+    set xs {}
     foreach net [array names ::term] {
-        foreach t $::term($net) { if {[lindex $t 2] == $::row} { lappend nets $net; break } }
+        foreach t $::term($net) {
+            if {[lindex $t 2] != $::row} continue
+            if {[lsearch $nets $net] < 0} { lappend nets $net }
+            lappend xs [lindex $t 0]
+        }
     }
-    set nets [lsort $nets]
+    set ::rowext($::row) [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+    set order {}
+    foreach pair $::pairs {
+        set here {}
+        foreach net $pair { if {[lsearch $nets $net] >= 0} { lappend here $net } }
+        if {$here ne ""} { lappend order VSS {*}$here }
+    }
+    lappend order VSS
+    foreach net [lsort $nets] { if {[lsearch $order $net] < 0} { lappend order $net } }
     set ybot [expr {$::rowtop + 0.6}]
     set i 0
+    foreach net $order {
+        lappend ::chan($::row,$net) [expr {$ybot + $i*$::P}]
+        incr i
+    }
     foreach net $nets {
-        set yt [expr {$ybot + $i*$::P}]
-        set xs {}
+        set yt [lindex $::chan($::row,$net) 0]
         foreach t $::term($net) {
             lassign $t x y r
             if {$r != $::row} continue
             vwire metal4 $x [expr {$y-0.15}] [expr {$yt+0.15}]
             via 3 $x $yt
-            lappend xs $x
         }
-        set ::chan($::row,$net) [list $yt [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
-        incr i
     }
-    return [expr {$ybot + [llength $nets]*$::P + 0.6}]
+    return [expr {$ybot + [llength $order]*$::P + 0.6}]
 }
-# spines: an m4 wire at the left margin for every net on more than one track, each track run to it
+# spines: an m4 wire at the left margin for every net on more than one track, each of its tracks
+# run from it to the row's right end; a pair's two side by side between vss spines
 proc spines {xmargin} {
     set nets {}
     foreach k [array names ::chan] { lappend nets [lindex [split $k ,] 1] }
-    set nets [lsort -unique $nets]
+    set order {}
+    foreach pair $::pairs {
+        set here {}
+        foreach net $pair { if {[lsearch $nets $net] >= 0} { lappend here $net } }
+        if {$here ne ""} { lappend order VSS {*}$here }
+    }
+    lappend order VSS
+    foreach net [lsort -unique $nets] { if {[lsearch $order $net] < 0} { lappend order $net } }
     set i 0
-    foreach net $nets {
-        set ks [array names ::chan "*,$net"]
-        set ys {}
-        foreach k $ks { lappend ys [lindex $::chan($k) 0] }
-        if {[llength $ks] > 1 || [lsearch $::ports $net] >= 0} {
+    foreach net $order {
+        set tracks {}
+        foreach k [array names ::chan "*,$net"] {
+            set r [lindex [split $k ,] 0]
+            foreach yt $::chan($k) { lappend tracks [list $r $yt] }
+        }
+        if {[llength $tracks] > 1 || [lsearch $::ports $net] >= 0} {
             set x [expr {$xmargin + $i*$::P}]
             set ::spine($net) $x
-            foreach k $ks {
-                lassign $::chan($k) yt x1 x2
-                hwire metal3 [expr {$x-0.15}] [expr {$x2+0.15}] $yt
+            set ys {}
+            foreach t $tracks {
+                lassign $t r yt
+                hwire metal3 [expr {$x-0.15}] [expr {[lindex $::rowext($r) 1]+0.15}] $yt
                 via 3 $x $yt
+                lappend ys $yt
             }
             set y1 [expr {[tcl::mathfunc::min {*}$ys]-0.15}]
             vwire metal4 $x $y1 [expr {max([tcl::mathfunc::max {*}$ys]+0.15, $y1+0.8)}]
+            if {![info exists ::port($net)]} { set ::port($net) [list $x [lindex $ys 0]] }
             incr i
         } else {
-            lassign $::chan([lindex $ks 0]) yt x1 x2
+            lassign [lindex $tracks 0] r yt
+            lassign $::rowext($r) x1 x2
             hwire metal3 [expr {$x1-0.15}] [expr {$x2+0.15}] $yt
         }
     }
@@ -237,9 +266,7 @@ proc spines {xmargin} {
 proc ports {} {
     set n 1
     foreach net $::ports {
-        set x $::spine($net)
-        set k [lindex [array names ::chan "*,$net"] 0]
-        set y [lindex $::chan($k) 0]
+        lassign $::port($net) x y
         box [um [expr {$x-0.1}]] [um [expr {$y-0.1}]] [um [expr {$x+0.1}]] [um [expr {$y+0.1}]]
         label $net c metal4
         select area label
@@ -251,6 +278,9 @@ proc ports {} {
 # ==== sisfeed_in
 set top sisfeed_in
 set ports {VDD VSS INP INN CLK OUTP OUTN IBIAS VCM}
+set pairs {{INP INN} {g1 g2} {fa fb} {OUTP OUTN} {nsp nsn} {psp psn} {ta tb} {ga gb} {gnp gnn}
+           {gpp gpn} {pi1 pi2} {pi1b pi2b} {pd1 pd2} {pd1b pd2b} {pd1d pd2d} {csa csc} {csb csd}
+           {kd1 kd2} {e1 e2} {f1 f2} {ks1 ks2}}
 set row 0
 load $top
 
