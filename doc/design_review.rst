@@ -90,7 +90,7 @@ circuit), the bench or run that answers it, and its state. Figures are from the 
    * - F6
      - schematics written by generators
      - redraw by hand in xschem
-     - open (a later part)
+     - sisfeed_in redrawn by hand (cells/sisfeed_in.sch), its netlist identical to the generated one's in every device line and order, netgen LVS: circuits match uniquely (doc/design.md, sisfeed_in schematic); the other leaf cells open
    * - F7
      - review table in the wrong file
      - this file

@@ -60,3 +60,24 @@ Allowing this term 5 uV of the 25 uV offset limit, the duty cycle must stay with
 meets that; a clock that cannot must be regenerated so. The offset row runs at D = 50 % in CI;
 `make duty` runs it at both duty limits (doc/duty.md: met, mean +- 3 sigma within -5.76 to
 5.84 uV at tt, 10 samples, schematic).
+
+## sisfeed_in schematic
+cells/sisfeed_in.sch is drawn by hand in xschem: the signal runs from left to right (input
+chopper, pair on its cascoded tail, folding nodes with their sinks and demodulator, regulated
+NMOS cascodes with their boosters and booster chopper, PMOS top sources, top demodulator and
+regulated PMOS cascodes, outputs with CCM1/CCM2), VDD at the top, VSS at the bottom; the bias is
+framed on the left, the CMFB and the y1 clamp right of the outputs, the clock buffer below. The
+reason for each size stands beside the device; the cap_cpara wire loads are the estimates as
+before. Its netlist (`make netlists`, build/netlists/sisfeed_in.spice) was compared with the
+reference, the netlist of the generated cells/sisfeed_in.sch of commit def9379 (made by the same
+xschem command; ref.spice below):
+- device lines, sorted after normalising white space (instance, nets, model, parameters):
+  `python3 -c "d=lambda p: sorted(' '.join(l.split()) for l in open(p) if l[0] in 'XMRC'); a, b = d('ref.spice'), d('new.spice'); print(len(a), len(b), a == b)"`
+  printed `154 154 True`. The two files differ in their `** sch_path` comment line alone, so the
+  device lines also stand in the same order.
+- `netgen -batch lvs "ref.spice sisfeed_in" "new.spice sisfeed_in" $PDK_ROOT/ihp-sg13g2/libs.tech/netgen/ihp-sg13g2_setup.tcl out.txt`
+  (netgen 1.5.321): 141 devices and 69 nets a side (the kit's setup ignores cparasitic, which the
+  first comparison covers), `Final result: Circuits match uniquely.`
+
+With identical device lines the netlist is the same circuit, so no sign-off row moves; the
+sign-off benches were not rerun for the redrawing.

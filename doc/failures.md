@@ -36,7 +36,7 @@ bench, corner and view (schematic, model or extracted layout) that gave them.
   frequency into about 0.3 pF of output capacitance. Fix: 2.4 pF cap_cmim from each output to
   VSS (1 pF still rang, 2 pF settled).
 - **Asymmetric schematic** after a resize (one twin edited, not the other) put y1 on its clamp.
-  Fix: both edited; the generator writes every twin's size explicitly.
+  Fix: both edited; every twin carries its own size in the schematic.
 - **Bench: the static-high CLK case ran low** (`if $st eq high` does not compare strings in
   ngspice); fixed by looping over the numeric level. **Bench: g1 and noise figures failed
   silently** (vectors of an earlier plot; `[0]` on noise scalars); fixed with `set` values and
