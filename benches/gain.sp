@@ -6,6 +6,8 @@
 * phase is 180 +- 5 degrees (design-review R3, R4, R13). The step is bounded by the clock's edges
 * (breakpoints) and ngspice's accuracy control, and held to 100 ns (doc/failures.md).
 .include ../spice/sisfeed.spice
+.options chgtol=1e-12
+* chgtol 1e-12, not ngspice's 1e-14: doc/failures.md, "Charge tolerance of the offset and gain records"
 .param fchop=512k fsig=1k vamp=10m rs=0.1 tclk=5n
 Vdd vdd 0 {vdd}
 * Source: common mode VDD/2, +-10 mV a side, 0.1 Ohm a side.

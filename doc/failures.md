@@ -588,3 +588,49 @@ bench, corner and view (schematic, model or extracted layout) that gave them.
   ss_cold and ff_hot (open).
 - **Two copies of sisfeed_in in one ripple deck found no Newton solution;** the ripple bench runs
   one copy twice (clean and rippled supply). 0.17 / 0.019 / 0.020 / 0.004 uV in plain ngsim runs.
+
+## Charge tolerance of the offset and gain records (sign-off benches, extracted sisfeed_in)
+The offset and gain records at ngspice's default charge tolerance (chgtol 1e-14) and at 1e-12 at
+the four sign-off corners, and the offset record at 1e-15 at tt and ss_hot as a tighter
+reference: `signoff sim signoff/sisfeed.toml offset --corner C --samples 2` and `signoff sim
+signoff/sisfeed.toml gain --corner C` (out folders build/study/BENCH_C_base, _chg12, _chg15), on
+commit d858aa2 after `make netlists layout extracted`, so sisfeed_in ran on its extraction
+(build/extracted/sisfeed_in.spice, fingers merged) and the other blocks on their schematics; each
+deck as committed there, and again with the one line `.options chgtol=...` after its `.include`.
+The figures are the benches' own (post/offset.py, post/gain.py), taken again from each run's
+joined record to more digits than printed (gain_db printed 30.012 in all eight runs). Record CPU
+is the record's ngspice run in cpu.txt (offset_000, gain_000: every record ran in one run); the
+seeding runs (ramp1, seeded, shared) took 1.2 to 31 s a run, the same at either tolerance. No run
+stopped: no retries.txt in any run folder and no 'timestep too small' in any log, seeding
+included. Four ngspice runs at a time on the 8-core machine, which other runs shared at times.
+
+| record, corner, sample | 1e-14 | 1e-12 | change | 1e-15 | record CPU s, 1e-14 / 1e-12 / 1e-15 | ratio | stops |
+|---|---|---|---|---|---|---|---|
+| offset tt 1 (uV) | -1.350 | -1.284 | +0.066 | -1.321 | 111.4 / 65.6 / 127.1 | 1.70 | 0 / 0 / 0 |
+| offset tt 2 | 3.008 | 2.822 | -0.186 | 2.969 | 112.7 / 65.0 / 132.4 | 1.74 | 0 / 0 / 0 |
+| offset ss_cold 1 | -0.982 | -0.688 | +0.294 | | 105.3 / 69.2 | 1.52 | 0 / 0 |
+| offset ss_cold 2 | 4.597 | 4.526 | -0.071 | | 111.3 / 66.5 | 1.67 | 0 / 0 |
+| offset ss_hot 1 | -1.509 | -1.562 | -0.052 | -1.444 | 105.8 / 62.5 / 123.9 | 1.69 | 0 / 0 / 0 |
+| offset ss_hot 2 | 4.046 | 3.768 | -0.277 | 4.081 | 105.8 / 61.8 / 126.3 | 1.71 | 0 / 0 / 0 |
+| offset ff_hot 1 | -1.495 | -1.665 | -0.171 | | 107.0 / 62.2 | 1.72 | 0 / 0 |
+| offset ff_hot 2 | 1.690 | 1.508 | -0.182 | | 103.7 / 63.3 | 1.64 | 0 / 0 |
+| gain tt (dB) | 30.0120435 | 30.0120434 | -1.0e-7 | | 297.7 / 210.4 | 1.42 | 0 / 0 |
+| gain ss_cold | 30.0120421 | 30.0120420 | -1.1e-7 | | 316.4 / 214.5 | 1.48 | 0 / 0 |
+| gain ss_hot | 30.0120395 | 30.0120395 | -0.4e-7 | | 285.2 / 188.0 | 1.52 | 0 / 0 |
+| gain ff_hot | 30.0120368 | 30.0120368 | +0.03e-7 | | 281.1 / 183.5 | 1.53 | 0 / 0 |
+
+- **Gain: chgtol 1e-12 adopted.** The figure moved by 1e-7 dB at most (the bound for adopting
+  was 0.002 dB), no record stopped at either tolerance, and the records took 1.42 to 1.53 times
+  less CPU (796 s against 1180 s for the four corners; 21100 to 21300 points a record against
+  34600 to 36100). benches/gain.sp keeps `.options chgtol=1e-12`; as committed it gave the same
+  record at tt (30.0120434 dB, 21318 points, 191 s; build/study/gain_tt_final).
+- **Offset: not adopted; the deck stays at the default.** At every corner a sample moved by more
+  than 0.1 uV (tt 0.186, ss_cold 0.294, ss_hot 0.277, ff_hot 0.171 and 0.182 uV), while the
+  default lay within 0.029 to 0.065 uV of the 1e-15 reference at tt and ss_hot and 1e-12 within
+  0.037 to 0.312 uV of it. The moves are small against the samples' spread (the two samples 3.2
+  to 5.6 uV apart; the row's 3 sigma of two samples moved by 0.04 to 0.66 uV, 10.07 to 9.48 uV at
+  tt) and no record stopped, but they exceed a tenth of a microvolt, so the 1.52 to 1.74 times
+  less CPU a record (516 s against 863 s for the eight) is not taken. 1e-15 cost 1.14 to 1.19
+  times the default. On the schematic of def9379 the same line had moved the two ss_cold samples
+  by 0.006 and 0.046 uV (signoff sim offset, ss_cold, 2 samples): on the extracted input stage
+  the offset record depends more on the charge tolerance.
