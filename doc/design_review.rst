@@ -2,7 +2,8 @@ Design review: findings, the runs that answer them, and their state
 ====================================================================
 
 Each finding of the plan's reviews (R1 to R15, second-review cases, F1 to F7 on the first
-circuit), the bench or run that answers it, and its state. Figures are from the schematic.
+circuit, L1 to L5 on the drawn input stage), the bench or run that answers it, and its state.
+Figures are from the schematic unless they say the extraction.
 
 .. list-table::
    :header-rows: 1
@@ -159,3 +160,23 @@ circuit), the bench or run that answers it, and its state. Figures are from the 
      - a join checked on power or offset never shifts a source
      - `make joins` (scripts/joins): gain (shifted sine), the 1 us start-up (after its uic start, shifted supply ramp) and overload (shifted input PWL) made from runs of 10 chop periods on two grids 5 periods apart, against the whole records
      - shown at tt (doc/joins.md): gain 30.012 dB and -180 degrees whole and on both grids; start-up 6.911 us whole, 6.902 and 6.905 joined (the first point past 90 % of VDD placed differently); overload settle_us 108.984 us whole and on both grids, y1..y4 at the hold within 3 uV
+   * - L1
+     - the input pair's matching in layout: gradients and well edges reach M1 and M2 unequally
+     - layout/sisfeed_in.tcl: M1 and M2 as four units each, common centroid ABBA over BAAB about the block's axis, two-finger dummies at the row ends, each unit in its own guard ring on the tail; offset and psrr rows under mismatch on the extraction
+     - built; offset met in the 38 samples that gave a figure and in the two ff_hot samples whose own figures were printed (mean +- 3 sigma -13.36 to 11.26 / -17.98 to 16.18 / -15.95 to 14.06 / -11.20 to 8.66 uV at tt / ss_cold / ss_hot / ff_hot), psrr worst 116.5 / 110.1 / 113.7 / 114.7 dB (sign-off run of 55aad0a, extracted sisfeed_in); open in signoff/pending for ff_hot samples 5 and 6 (I2's common-mode health bound, L4)
+   * - L2
+     - the choppers' switches and phase wires in layout: a chopper whose two sides differ injects unequal charge
+     - the input chopper, both demodulators and the booster chopper placed in mirror about the pair's axis, each switch facing its partner; phase tracks shared by both sides; the ripple deck prints the overlap and non-overlap of the extracted block (rows overlap and nonoverlap of signoff/sisfeed_in.toml)
+     - met: overlap 4.08 to 7.72 ns, non-overlap 1.26 to 1.96 ns at the four corners (sign-off run of 55aad0a of signoff/sisfeed_in.toml); the phase wiring stretched the overlap from 1.9 ns at tt on the schematic to 5.6 ns (doc/failures.md, sisfeed_in layout), which fits the offset's growth in L1 (not separated)
+   * - L3
+     - wiring asymmetry turns supply ripple and clock edges into a differential error
+     - each differential pair's tracks and spines side by side between vss shields, tracks across whole rows; the extraction's pair-to-net capacitances compared with their mirrors; the ripple row on the extracted block
+     - fixed: every such capacitance within 1 fF of its mirror (it had been 26 fF apart from VDD to OUTP and OUTN, 15 fF from pi1 to g1 and g2); ripple 1.13 / 0.59 / 0.77 / 0.61 uV at tt / ss_cold / ss_hot / ff_hot against 124 to 295 uV first (signoff/sisfeed_in.toml, run of 55aad0a; doc/failures.md)
+   * - L4
+     - I2's output common mode at ff_hot under mismatch reaches the benches' 50 mV health bound
+     - post/health.py's bound on every stage's common mode; offset and psrr samples at ff_hot
+     - open: -18.2 to -50.6 mV over ten ff_hot samples, two outside (sign-off run of 55aad0a); the bound stays, the mend is in I2's CMFB (doc/failures.md)
+   * - L5
+     - one PSP instance a finger makes every record dearer
+     - layout/merge_fingers.py (tests/test_merge_fingers.py): the project's extraction, Magic's with each device's fingers merged; signoff checks it against the schematic and Magic's capacitance
+     - fixed: power record at tt 50.6 s of CPU against 87.3 s with one device a finger and 48.5 s on the schematic; 220.2 CPU-minutes of ngspice in the whole sign-off run of 55aad0a against 234.4 in facdd5b's (gain at chgtol 1e-12 included)

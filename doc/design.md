@@ -67,8 +67,7 @@ chopper, pair on its cascoded tail, folding nodes with their sinks and demodulat
 NMOS cascodes with their boosters and booster chopper, PMOS top sources, top demodulator and
 regulated PMOS cascodes, outputs with CCM1/CCM2), VDD at the top, VSS at the bottom; the bias is
 framed on the left, the CMFB and the y1 clamp right of the outputs, the clock buffer below. The
-reason for each size stands beside the device; the cap_cpara wire loads are the estimates as
-before. Its netlist (`make netlists`, build/netlists/sisfeed_in.spice) was compared with the
+reason for each size stands beside the device. Its netlist (`make netlists`, build/netlists/sisfeed_in.spice) was compared with the
 reference, the netlist of the generated cells/sisfeed_in.sch of commit def9379 (made by the same
 xschem command; ref.spice below):
 - device lines, sorted after normalising white space (instance, nets, model, parameters):
@@ -80,4 +79,43 @@ xschem command; ref.spice below):
   first comparison covers), `Final result: Circuits match uniquely.`
 
 With identical device lines the netlist is the same circuit, so no sign-off row moves; the
-sign-off benches were not rerun for the redrawing.
+sign-off benches were not rerun for the redrawing. The 13 estimated wire loads (cap_cpara) then
+left the schematic, since the layout's extraction carries the wiring; the other 141 device lines
+stand as compared above (the same sorted comparison, against the reference less its cparasitic
+lines: `141 141 True`).
+
+## sisfeed_in layout
+layout/sisfeed_in.tcl draws sisfeed_in in Magic (`make layout`, build/layout/sisfeed_in.gds) on
+the kit's own device generators, one kit device a call: rows of devices, each in its own guard
+ring tied to its body net; in each device the source and drain fingers reach metal3 straps
+across it, the gate a metal3 strap above it (metal1 up through the ring's open top side), the
+ring a metal3 strap below it; from each strap a metal4 riser goes up to its net's metal3 track in
+the channel above the row; metal4 spines in the left margin join a net's tracks across channels.
+Ports are labelled on their spines' metal4 in the top cell. layout/rhigh_marks.py adds the rhigh
+layers that Magic leaves out of the GDS (EXTBlock, nSD). doc/sisfeed_in_layout.png is drawn from
+the GDS by layout/png.py.
+
+Matching:
+- input pair: M1 and M2 each as four units of 10 fingers (20 um each), common centroid in two
+  rows, ABBA above BAAB about the block's axis (x = 80 um), a two-finger dummy at each row end
+  (all four terminals on the tail), every unit in its own nwell guard ring tied to the tail;
+- the input chopper (SI*), the folding-node demodulator (SF*), the booster chopper (SG*) and the
+  top demodulator (ST*) placed in mirror about the same axis, each switch facing its partner of
+  the other side (SI1 and SI2, SI4 and SI3, SF1 and SF2, SF3 and SF4, SG and ST alike), their
+  phase tracks shared by both sides;
+- the folding-node sinks MN1/MN2 as single-finger units interdigitated ABBA ABBA about the
+  axis, MN3/MN4 as ABBA around them; the top sources MP1/MP2 as twelve single-finger units
+  ABBAAB BAABBA about the axis;
+- the gain-boost amplifiers (MA1/MA2, MA3/MA4, MA5/MA6, MA7/MA8), the cascodes (MC1/MC2,
+  MC3/MC4) and the clamp's and CMFB's twins placed in mirror;
+- every differential pair's two tracks lie side by side between vss shield tracks, run across
+  the whole row, and their two spines lie side by side between vss shield spines, so that both
+  nets of a pair see the same neighbours and the same crossings.
+
+The project's extraction (`make extracted`, build/extracted/sisfeed_in.spice) is Magic's, as
+`signoff extract` writes it (flat, with the schematic's net names), with each device's parallel
+fingers merged back into one multi-finger device by layout/merge_fingers.py (w summed, ng
+counted, drain and source areas and perimeters summed): 397 MOS lines into 127 devices, every
+wiring capacitor kept. One PSP instance a finger had made the amplifier's power record 1.8x
+dearer (87.3 s of CPU against 48.5 s for the schematic, `signoff sim power --corner tt`); merged,
+50.6 s. Both configurations simulate sisfeed_in from this netlist.

@@ -634,3 +634,66 @@ included. Four ngspice runs at a time on the 8-core machine, which other runs sh
   times the default. On the schematic of def9379 the same line had moved the two ss_cold samples
   by 0.006 and 0.046 uV (signoff sim offset, ss_cold, 2 samples): on the extracted input stage
   the offset record depends more on the charge tolerance.
+
+## sisfeed_in layout (layout/sisfeed_in.tcl, Magic, the kit's KLayout deck, extracted)
+- **Cuts that Magic could not place.** The first via helper painted each via as a 0.19 um
+  square; Magic's GDS output found "no room for contacts" (65 places on a probe cell): its via
+  cuts need a 0.2 um contact area (0.19 um cut with a 5 nm border, ihp-sg13g2-cifout.tech), and
+  TopVia1 a 0.62 um one. Fix: 0.2 um contact areas, each metal 0.05 um beyond the cut along its
+  wire; stacked vias with 0.4 um pads on the metals between (minimum area of metal2 to metal4).
+- **Pads too close.** Square 0.3 um via pads on tracks and risers 0.5 um apart broke the metal3
+  and metal4 spacing (M3.b, M4.b): each via now carries its lower metal along x and its upper
+  along y, so that a pad is no wider than its wire across the pitch.
+- **Nwells 0.6 um apart** (NW.b, 94 places): devices now sit 0.7 um apart, and 2 um apart where
+  the body net or the device type changes (the pair's tail nwell, the CMFB sense devices' own
+  nwells, an nmos ring beside an nwell).
+- **Devices drawn over each other.** A mirrored row placed its second half from the axis again
+  after a loop, over the first (267 CIF problems, every layer): each side is now placed once,
+  outwards from the axis.
+- **Ripple 124 to 295 uV on the first extraction** (signoff run signoff/sisfeed_in.toml, four
+  corners; 0.04 uV on the schematic at tt). Cause: the channel tracks were in alphabetical order
+  and ran only as far as their own risers, and the spines were alphabetical too, so each net of a
+  pair had other neighbours and crossings than its twin: VDD 51.8 fF to OUTP against 26.4 fF to
+  OUTN, 22.5 against 4.0 fF to INP and INN, pi1 0.6 against 15.6 fF to g1 and g2, IBIAS 0.4
+  against 37.4 fF to OUTP and OUTN (sums of the extraction's capacitors). Fix: every pair's two
+  tracks side by side between vss shield tracks across the whole row, and its two spines side by
+  side between vss shield spines. Every pair-to-net capacitance then matches its mirror within
+  1 fF (the largest differences: fa and fb to VSS 161.95 against 161.12 fF, ta and tb to VDD
+  22.83 against 23.46 fF), and the ripple row gave 0.59 to 1.13 uV at the four corners (signoff
+  run signoff/sisfeed_in.toml of the same layout).
+- **One device a finger.** Magic's extraction writes each finger as a device (412 device lines
+  against the schematic's 141), and the amplifier's power record at tt took 87.3 s of CPU
+  against 48.5 s on the schematic. Fix: the project's own extraction, Magic's with each device's
+  parallel fingers merged (layout/merge_fingers.py, make extracted): 50.6 s.
+- **The demodulators' overlap stretched by the phase wiring.** The phase nets carry 166 to 250 fF
+  of wiring in the extraction (pd1 250 fF, pd1d 169 fF, pi1 182 fF), where the schematic had no
+  estimate on them, and the RC delay that sets the overlap (RE1/CE1, 20 kOhm and 96 fF) now sees
+  CE1 plus the wiring: the overlap read 4.1 ns at ff_hot to 7.7 ns at ss_cold, 5.6 ns at tt
+  (1.9 ns at tt on the schematic); the input chopper's non-overlap 1.26 to 1.96 ns (0.34 ns at tt
+  on the schematic). Both stay on the right side of their rows (make before break, break before
+  make); the overlap's cost is about 1 uV of offset a ns of overlap times the boosters' mismatch,
+  inside the offset row's figures on the extraction. Not mended: the tracks of the clock buffer's
+  local nets run from the left margin's spines across whole rows; spines beside the clock rows or
+  a smaller RE would bring the overlap back to about 2 ns.
+
+## Whole amplifier on the extracted input stage (signoff run signoff/sisfeed.toml, 55aad0a)
+The sign-off's first whole run with sisfeed_in from its extraction (make extracted; the other
+blocks from their schematics), 2119 s of spec on 8 cores:
+- **I2's common mode at ff_hot under mismatch.** Samples 5 and 6 of offset and psrr at ff_hot
+  failed the benches' own operating-point health bound: y2's common mode at -50.10 and -50.56 mV
+  of +-50 mV (CLK high and low alike), where every other bound held; their figures were within
+  the rows (offset -4.50 and -9.08 uV, psrr 121.4 and 122.7 dB). Over the ten ff_hot samples y2's
+  common mode lay at -18.2 to -50.6 mV (ss_hot -38 mV at worst; -13 mV at tt without mismatch),
+  so the margin was thin before: the cause is I2's common-mode feedback (sisfeed_sum2's currents
+  into sisfeed_gmc, both schematic blocks), not the layout; the extraction only changed the
+  mismatch draws (a merged device a draw, and sisfeed_in's devices in another order). Not mended
+  in this run: the bound stays at 50 mV, and offset and psrr stand in signoff/pending for these
+  two samples until I2's CMFB error is brought inside it (a larger CMFB loop gain in sisfeed_gmc
+  or a balanced current from sisfeed_sum2 into I2).
+- **Offset grew on the extraction.** 3 sigma about the mean -13.36 to 11.26 uV at tt, -17.98 to
+  16.18 at ss_cold, -15.95 to 14.06 at ss_hot, -11.20 to 8.66 at ff_hot (10 samples each, the two
+  ff_hot samples above included), against -3.11 to 3.51 ... -4.93 to 5.37 uV on the schematic in
+  the CI sign-off run of facdd5b. The row holds (25 uV), with less margin. The demodulators'
+  overlap, stretched from 1.9 to 5.6 ns at tt by the phase wiring (section above), lets the
+  unchopped boosters' mismatch reach C1 for longer (about 1 uV a ns, doc/design.md), which fits
+  the growth; the sample draws also differ from the schematic run's. Not separated in this run.
