@@ -4,459 +4,283 @@ K {}
 V {}
 S {}
 E {}
-C {ipin.sym} -300 100 0 0 {name=p1 lab=VIP}
-N -300 100 -240 100 {lab=VIP}
-C {ipin.sym} -300 140 0 0 {name=p2 lab=VIN}
-N -300 140 -240 140 {lab=VIN}
-C {iopin.sym} -300 180 0 0 {name=p3 lab=INP}
-N -300 180 -240 180 {lab=INP}
-C {iopin.sym} -300 220 0 0 {name=p4 lab=INN}
-N -300 220 -240 220 {lab=INN}
-C {iopin.sym} -300 260 0 0 {name=p5 lab=OUTP}
-N -300 260 -240 260 {lab=OUTP}
-C {iopin.sym} -300 300 0 0 {name=p6 lab=OUTN}
-N -300 300 -240 300 {lab=OUTN}
-C {iopin.sym} -300 340 0 0 {name=p7 lab=VSS}
-N -300 340 -240 340 {lab=VSS}
-C {sg13g2_pr/rsil.sym} 200 300 0 0 {name=RD1 w=10e-6 l=149.4e-6 model=rsil body=VSS b=0 m=1 spiceprefix=X}
-N 200 270 200 230 {lab=VSS}
-C {lab_pin.sym} 200 230 0 0 {name=l1 sig_type=std_logic lab=VSS}
-N 200 330 200 370 {lab=VSS}
-C {lab_pin.sym} 200 370 0 0 {name=l2 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/rsil.sym} 540 300 0 0 {name=RFP1 w=10e-6 l=149.4e-6 model=rsil body=VSS b=0 m=1 spiceprefix=X}
-N 540 270 540 230 {lab=OUTP}
-C {lab_pin.sym} 540 230 0 0 {name=l3 sig_type=std_logic lab=OUTP}
-N 540 330 540 370 {lab=rfp_1}
-C {lab_pin.sym} 540 370 0 0 {name=l4 sig_type=std_logic lab=rfp_1}
-C {sg13g2_pr/rsil.sym} 880 300 0 0 {name=RFN1 w=10e-6 l=149.4e-6 model=rsil body=VSS b=0 m=1 spiceprefix=X}
-N 880 270 880 230 {lab=OUTN}
-C {lab_pin.sym} 880 230 0 0 {name=l5 sig_type=std_logic lab=OUTN}
-N 880 330 880 370 {lab=rfn_1}
-C {lab_pin.sym} 880 370 0 0 {name=l6 sig_type=std_logic lab=rfn_1}
-C {sg13g2_pr/rsil.sym} 1220 300 0 0 {name=RFP2 w=10e-6 l=149.4e-6 model=rsil body=VSS b=0 m=1 spiceprefix=X}
-N 1220 270 1220 230 {lab=rfp_1}
-C {lab_pin.sym} 1220 230 0 0 {name=l7 sig_type=std_logic lab=rfp_1}
-N 1220 330 1220 370 {lab=rfp_2}
-C {lab_pin.sym} 1220 370 0 0 {name=l8 sig_type=std_logic lab=rfp_2}
-C {sg13g2_pr/rsil.sym} 1560 300 0 0 {name=RFN2 w=10e-6 l=149.4e-6 model=rsil body=VSS b=0 m=1 spiceprefix=X}
-N 1560 270 1560 230 {lab=rfn_1}
-C {lab_pin.sym} 1560 230 0 0 {name=l9 sig_type=std_logic lab=rfn_1}
-N 1560 330 1560 370 {lab=rfn_2}
-C {lab_pin.sym} 1560 370 0 0 {name=l10 sig_type=std_logic lab=rfn_2}
-C {sg13g2_pr/rsil.sym} 1900 300 0 0 {name=RFP3 w=10e-6 l=149.4e-6 model=rsil body=VSS b=0 m=1 spiceprefix=X}
-N 1900 270 1900 230 {lab=rfp_2}
-C {lab_pin.sym} 1900 230 0 0 {name=l11 sig_type=std_logic lab=rfp_2}
-N 1900 330 1900 370 {lab=rfp_3}
-C {lab_pin.sym} 1900 370 0 0 {name=l12 sig_type=std_logic lab=rfp_3}
-C {sg13g2_pr/rsil.sym} 2240 300 0 0 {name=RFN3 w=10e-6 l=149.4e-6 model=rsil body=VSS b=0 m=1 spiceprefix=X}
-N 2240 270 2240 230 {lab=rfn_2}
-C {lab_pin.sym} 2240 230 0 0 {name=l13 sig_type=std_logic lab=rfn_2}
-N 2240 330 2240 370 {lab=rfn_3}
-C {lab_pin.sym} 2240 370 0 0 {name=l14 sig_type=std_logic lab=rfn_3}
-C {sg13g2_pr/rsil.sym} 2580 300 0 0 {name=RFP4 w=10e-6 l=149.4e-6 model=rsil body=VSS b=0 m=1 spiceprefix=X}
-N 2580 270 2580 230 {lab=rfp_3}
-C {lab_pin.sym} 2580 230 0 0 {name=l15 sig_type=std_logic lab=rfp_3}
-N 2580 330 2580 370 {lab=rfp_4}
-C {lab_pin.sym} 2580 370 0 0 {name=l16 sig_type=std_logic lab=rfp_4}
-C {sg13g2_pr/rsil.sym} 2920 300 0 0 {name=RFN4 w=10e-6 l=149.4e-6 model=rsil body=VSS b=0 m=1 spiceprefix=X}
-N 2920 270 2920 230 {lab=rfn_3}
-C {lab_pin.sym} 2920 230 0 0 {name=l17 sig_type=std_logic lab=rfn_3}
-N 2920 330 2920 370 {lab=rfn_4}
-C {lab_pin.sym} 2920 370 0 0 {name=l18 sig_type=std_logic lab=rfn_4}
-C {sg13g2_pr/rsil.sym} 3260 300 0 0 {name=RFP5 w=10e-6 l=149.4e-6 model=rsil body=VSS b=0 m=1 spiceprefix=X}
-N 3260 270 3260 230 {lab=rfp_4}
-C {lab_pin.sym} 3260 230 0 0 {name=l19 sig_type=std_logic lab=rfp_4}
-N 3260 330 3260 370 {lab=rfp_5}
-C {lab_pin.sym} 3260 370 0 0 {name=l20 sig_type=std_logic lab=rfp_5}
-C {sg13g2_pr/rsil.sym} 200 600 0 0 {name=RFN5 w=10e-6 l=149.4e-6 model=rsil body=VSS b=0 m=1 spiceprefix=X}
-N 200 570 200 530 {lab=rfn_4}
-C {lab_pin.sym} 200 530 0 0 {name=l21 sig_type=std_logic lab=rfn_4}
-N 200 630 200 670 {lab=rfn_5}
-C {lab_pin.sym} 200 670 0 0 {name=l22 sig_type=std_logic lab=rfn_5}
-C {sg13g2_pr/rsil.sym} 540 600 0 0 {name=RFP6 w=10e-6 l=149.4e-6 model=rsil body=VSS b=0 m=1 spiceprefix=X}
-N 540 570 540 530 {lab=rfp_5}
-C {lab_pin.sym} 540 530 0 0 {name=l23 sig_type=std_logic lab=rfp_5}
-N 540 630 540 670 {lab=rfp_6}
-C {lab_pin.sym} 540 670 0 0 {name=l24 sig_type=std_logic lab=rfp_6}
-C {sg13g2_pr/rsil.sym} 880 600 0 0 {name=RFN6 w=10e-6 l=149.4e-6 model=rsil body=VSS b=0 m=1 spiceprefix=X}
-N 880 570 880 530 {lab=rfn_5}
-C {lab_pin.sym} 880 530 0 0 {name=l25 sig_type=std_logic lab=rfn_5}
-N 880 630 880 670 {lab=rfn_6}
-C {lab_pin.sym} 880 670 0 0 {name=l26 sig_type=std_logic lab=rfn_6}
-C {sg13g2_pr/rsil.sym} 1220 600 0 0 {name=RFP7 w=10e-6 l=149.4e-6 model=rsil body=VSS b=0 m=1 spiceprefix=X}
-N 1220 570 1220 530 {lab=rfp_6}
-C {lab_pin.sym} 1220 530 0 0 {name=l27 sig_type=std_logic lab=rfp_6}
-N 1220 630 1220 670 {lab=rfp_7}
-C {lab_pin.sym} 1220 670 0 0 {name=l28 sig_type=std_logic lab=rfp_7}
-C {sg13g2_pr/rsil.sym} 1560 600 0 0 {name=RFN7 w=10e-6 l=149.4e-6 model=rsil body=VSS b=0 m=1 spiceprefix=X}
-N 1560 570 1560 530 {lab=rfn_6}
-C {lab_pin.sym} 1560 530 0 0 {name=l29 sig_type=std_logic lab=rfn_6}
-N 1560 630 1560 670 {lab=rfn_7}
-C {lab_pin.sym} 1560 670 0 0 {name=l30 sig_type=std_logic lab=rfn_7}
-C {sg13g2_pr/rsil.sym} 1900 600 0 0 {name=RFP8 w=10e-6 l=149.4e-6 model=rsil body=VSS b=0 m=1 spiceprefix=X}
-N 1900 570 1900 530 {lab=rfp_7}
-C {lab_pin.sym} 1900 530 0 0 {name=l31 sig_type=std_logic lab=rfp_7}
-N 1900 630 1900 670 {lab=rfp_8}
-C {lab_pin.sym} 1900 670 0 0 {name=l32 sig_type=std_logic lab=rfp_8}
-C {sg13g2_pr/rsil.sym} 2240 600 0 0 {name=RFN8 w=10e-6 l=149.4e-6 model=rsil body=VSS b=0 m=1 spiceprefix=X}
-N 2240 570 2240 530 {lab=rfn_7}
-C {lab_pin.sym} 2240 530 0 0 {name=l33 sig_type=std_logic lab=rfn_7}
-N 2240 630 2240 670 {lab=rfn_8}
-C {lab_pin.sym} 2240 670 0 0 {name=l34 sig_type=std_logic lab=rfn_8}
-C {sg13g2_pr/rsil.sym} 2580 600 0 0 {name=RFP9 w=10e-6 l=149.4e-6 model=rsil body=VSS b=0 m=1 spiceprefix=X}
-N 2580 570 2580 530 {lab=rfp_8}
-C {lab_pin.sym} 2580 530 0 0 {name=l35 sig_type=std_logic lab=rfp_8}
-N 2580 630 2580 670 {lab=rfp_9}
-C {lab_pin.sym} 2580 670 0 0 {name=l36 sig_type=std_logic lab=rfp_9}
-C {sg13g2_pr/rsil.sym} 2920 600 0 0 {name=RFN9 w=10e-6 l=149.4e-6 model=rsil body=VSS b=0 m=1 spiceprefix=X}
-N 2920 570 2920 530 {lab=rfn_8}
-C {lab_pin.sym} 2920 530 0 0 {name=l37 sig_type=std_logic lab=rfn_8}
-N 2920 630 2920 670 {lab=rfn_9}
-C {lab_pin.sym} 2920 670 0 0 {name=l38 sig_type=std_logic lab=rfn_9}
-C {sg13g2_pr/rsil.sym} 3260 600 0 0 {name=RFP10 w=10e-6 l=149.4e-6 model=rsil body=VSS b=0 m=1 spiceprefix=X}
-N 3260 570 3260 530 {lab=rfp_9}
-C {lab_pin.sym} 3260 530 0 0 {name=l39 sig_type=std_logic lab=rfp_9}
-N 3260 630 3260 670 {lab=rfp_10}
-C {lab_pin.sym} 3260 670 0 0 {name=l40 sig_type=std_logic lab=rfp_10}
-C {sg13g2_pr/rsil.sym} 200 900 0 0 {name=RFN10 w=10e-6 l=149.4e-6 model=rsil body=VSS b=0 m=1 spiceprefix=X}
-N 200 870 200 830 {lab=rfn_9}
-C {lab_pin.sym} 200 830 0 0 {name=l41 sig_type=std_logic lab=rfn_9}
-N 200 930 200 970 {lab=rfn_10}
-C {lab_pin.sym} 200 970 0 0 {name=l42 sig_type=std_logic lab=rfn_10}
-C {sg13g2_pr/rsil.sym} 540 900 0 0 {name=RFP11 w=10e-6 l=149.4e-6 model=rsil body=VSS b=0 m=1 spiceprefix=X}
-N 540 870 540 830 {lab=rfp_10}
-C {lab_pin.sym} 540 830 0 0 {name=l43 sig_type=std_logic lab=rfp_10}
-N 540 930 540 970 {lab=rfp_11}
-C {lab_pin.sym} 540 970 0 0 {name=l44 sig_type=std_logic lab=rfp_11}
-C {sg13g2_pr/rsil.sym} 880 900 0 0 {name=RFN11 w=10e-6 l=149.4e-6 model=rsil body=VSS b=0 m=1 spiceprefix=X}
-N 880 870 880 830 {lab=rfn_10}
-C {lab_pin.sym} 880 830 0 0 {name=l45 sig_type=std_logic lab=rfn_10}
-N 880 930 880 970 {lab=rfn_11}
-C {lab_pin.sym} 880 970 0 0 {name=l46 sig_type=std_logic lab=rfn_11}
-C {sg13g2_pr/rsil.sym} 1220 900 0 0 {name=RFP12 w=10e-6 l=149.4e-6 model=rsil body=VSS b=0 m=1 spiceprefix=X}
-N 1220 870 1220 830 {lab=rfp_11}
-C {lab_pin.sym} 1220 830 0 0 {name=l47 sig_type=std_logic lab=rfp_11}
-N 1220 930 1220 970 {lab=rfp_12}
-C {lab_pin.sym} 1220 970 0 0 {name=l48 sig_type=std_logic lab=rfp_12}
-C {sg13g2_pr/rsil.sym} 1560 900 0 0 {name=RFN12 w=10e-6 l=149.4e-6 model=rsil body=VSS b=0 m=1 spiceprefix=X}
-N 1560 870 1560 830 {lab=rfn_11}
-C {lab_pin.sym} 1560 830 0 0 {name=l49 sig_type=std_logic lab=rfn_11}
-N 1560 930 1560 970 {lab=rfn_12}
-C {lab_pin.sym} 1560 970 0 0 {name=l50 sig_type=std_logic lab=rfn_12}
-C {sg13g2_pr/rsil.sym} 1900 900 0 0 {name=RFP13 w=10e-6 l=149.4e-6 model=rsil body=VSS b=0 m=1 spiceprefix=X}
-N 1900 870 1900 830 {lab=rfp_12}
-C {lab_pin.sym} 1900 830 0 0 {name=l51 sig_type=std_logic lab=rfp_12}
-N 1900 930 1900 970 {lab=rfp_13}
-C {lab_pin.sym} 1900 970 0 0 {name=l52 sig_type=std_logic lab=rfp_13}
-C {sg13g2_pr/rsil.sym} 2240 900 0 0 {name=RFN13 w=10e-6 l=149.4e-6 model=rsil body=VSS b=0 m=1 spiceprefix=X}
-N 2240 870 2240 830 {lab=rfn_12}
-C {lab_pin.sym} 2240 830 0 0 {name=l53 sig_type=std_logic lab=rfn_12}
-N 2240 930 2240 970 {lab=rfn_13}
-C {lab_pin.sym} 2240 970 0 0 {name=l54 sig_type=std_logic lab=rfn_13}
-C {sg13g2_pr/rsil.sym} 2580 900 0 0 {name=RFP14 w=10e-6 l=149.4e-6 model=rsil body=VSS b=0 m=1 spiceprefix=X}
-N 2580 870 2580 830 {lab=rfp_13}
-C {lab_pin.sym} 2580 830 0 0 {name=l55 sig_type=std_logic lab=rfp_13}
-N 2580 930 2580 970 {lab=rfp_14}
-C {lab_pin.sym} 2580 970 0 0 {name=l56 sig_type=std_logic lab=rfp_14}
-C {sg13g2_pr/rsil.sym} 2920 900 0 0 {name=RFN14 w=10e-6 l=149.4e-6 model=rsil body=VSS b=0 m=1 spiceprefix=X}
-N 2920 870 2920 830 {lab=rfn_13}
-C {lab_pin.sym} 2920 830 0 0 {name=l57 sig_type=std_logic lab=rfn_13}
-N 2920 930 2920 970 {lab=rfn_14}
-C {lab_pin.sym} 2920 970 0 0 {name=l58 sig_type=std_logic lab=rfn_14}
-C {sg13g2_pr/rsil.sym} 3260 900 0 0 {name=RFP15 w=10e-6 l=149.4e-6 model=rsil body=VSS b=0 m=1 spiceprefix=X}
-N 3260 870 3260 830 {lab=rfp_14}
-C {lab_pin.sym} 3260 830 0 0 {name=l59 sig_type=std_logic lab=rfp_14}
-N 3260 930 3260 970 {lab=rfp_15}
-C {lab_pin.sym} 3260 970 0 0 {name=l60 sig_type=std_logic lab=rfp_15}
-C {sg13g2_pr/rsil.sym} 200 1200 0 0 {name=RFN15 w=10e-6 l=149.4e-6 model=rsil body=VSS b=0 m=1 spiceprefix=X}
-N 200 1170 200 1130 {lab=rfn_14}
-C {lab_pin.sym} 200 1130 0 0 {name=l61 sig_type=std_logic lab=rfn_14}
-N 200 1230 200 1270 {lab=rfn_15}
-C {lab_pin.sym} 200 1270 0 0 {name=l62 sig_type=std_logic lab=rfn_15}
-C {sg13g2_pr/rsil.sym} 540 1200 0 0 {name=RFP16 w=10e-6 l=149.4e-6 model=rsil body=VSS b=0 m=1 spiceprefix=X}
-N 540 1170 540 1130 {lab=rfp_15}
-C {lab_pin.sym} 540 1130 0 0 {name=l63 sig_type=std_logic lab=rfp_15}
-N 540 1230 540 1270 {lab=rfp_16}
-C {lab_pin.sym} 540 1270 0 0 {name=l64 sig_type=std_logic lab=rfp_16}
-C {sg13g2_pr/rsil.sym} 880 1200 0 0 {name=RFN16 w=10e-6 l=149.4e-6 model=rsil body=VSS b=0 m=1 spiceprefix=X}
-N 880 1170 880 1130 {lab=rfn_15}
-C {lab_pin.sym} 880 1130 0 0 {name=l65 sig_type=std_logic lab=rfn_15}
-N 880 1230 880 1270 {lab=rfn_16}
-C {lab_pin.sym} 880 1270 0 0 {name=l66 sig_type=std_logic lab=rfn_16}
-C {sg13g2_pr/rsil.sym} 1220 1200 0 0 {name=RFP17 w=10e-6 l=149.4e-6 model=rsil body=VSS b=0 m=1 spiceprefix=X}
-N 1220 1170 1220 1130 {lab=rfp_16}
-C {lab_pin.sym} 1220 1130 0 0 {name=l67 sig_type=std_logic lab=rfp_16}
-N 1220 1230 1220 1270 {lab=rfp_17}
-C {lab_pin.sym} 1220 1270 0 0 {name=l68 sig_type=std_logic lab=rfp_17}
-C {sg13g2_pr/rsil.sym} 1560 1200 0 0 {name=RFN17 w=10e-6 l=149.4e-6 model=rsil body=VSS b=0 m=1 spiceprefix=X}
-N 1560 1170 1560 1130 {lab=rfn_16}
-C {lab_pin.sym} 1560 1130 0 0 {name=l69 sig_type=std_logic lab=rfn_16}
-N 1560 1230 1560 1270 {lab=rfn_17}
-C {lab_pin.sym} 1560 1270 0 0 {name=l70 sig_type=std_logic lab=rfn_17}
-C {sg13g2_pr/rsil.sym} 1900 1200 0 0 {name=RFP18 w=10e-6 l=149.4e-6 model=rsil body=VSS b=0 m=1 spiceprefix=X}
-N 1900 1170 1900 1130 {lab=rfp_17}
-C {lab_pin.sym} 1900 1130 0 0 {name=l71 sig_type=std_logic lab=rfp_17}
-N 1900 1230 1900 1270 {lab=rfp_18}
-C {lab_pin.sym} 1900 1270 0 0 {name=l72 sig_type=std_logic lab=rfp_18}
-C {sg13g2_pr/rsil.sym} 2240 1200 0 0 {name=RFN18 w=10e-6 l=149.4e-6 model=rsil body=VSS b=0 m=1 spiceprefix=X}
-N 2240 1170 2240 1130 {lab=rfn_17}
-C {lab_pin.sym} 2240 1130 0 0 {name=l73 sig_type=std_logic lab=rfn_17}
-N 2240 1230 2240 1270 {lab=rfn_18}
-C {lab_pin.sym} 2240 1270 0 0 {name=l74 sig_type=std_logic lab=rfn_18}
-C {sg13g2_pr/rsil.sym} 2580 1200 0 0 {name=RFP19 w=10e-6 l=149.4e-6 model=rsil body=VSS b=0 m=1 spiceprefix=X}
-N 2580 1170 2580 1130 {lab=rfp_18}
-C {lab_pin.sym} 2580 1130 0 0 {name=l75 sig_type=std_logic lab=rfp_18}
-N 2580 1230 2580 1270 {lab=INN}
-C {lab_pin.sym} 2580 1270 0 0 {name=l76 sig_type=std_logic lab=INN}
-C {sg13g2_pr/rsil.sym} 2920 1200 0 0 {name=RFN19 w=10e-6 l=149.4e-6 model=rsil body=VSS b=0 m=1 spiceprefix=X}
-N 2920 1170 2920 1130 {lab=rfn_18}
-C {lab_pin.sym} 2920 1130 0 0 {name=l77 sig_type=std_logic lab=rfn_18}
-N 2920 1230 2920 1270 {lab=INP}
-C {lab_pin.sym} 2920 1270 0 0 {name=l78 sig_type=std_logic lab=INP}
-C {sg13g2_pr/rsil.sym} 3260 1200 0 0 {name=RD2 w=10e-6 l=149.4e-6 model=rsil body=VSS b=0 m=1 spiceprefix=X}
-N 3260 1170 3260 1130 {lab=VSS}
-C {lab_pin.sym} 3260 1130 0 0 {name=l79 sig_type=std_logic lab=VSS}
-N 3260 1230 3260 1270 {lab=VSS}
-C {lab_pin.sym} 3260 1270 0 0 {name=l80 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/rsil.sym} 200 1500 0 0 {name=RD3 w=10e-6 l=149.4e-6 model=rsil body=VSS b=0 m=1 spiceprefix=X}
-N 200 1470 200 1430 {lab=VSS}
-C {lab_pin.sym} 200 1430 0 0 {name=l81 sig_type=std_logic lab=VSS}
-N 200 1530 200 1570 {lab=VSS}
-C {lab_pin.sym} 200 1570 0 0 {name=l82 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/rsil.sym} 540 1500 0 0 {name=RIP1_1 w=10e-6 l=149.4e-6 model=rsil body=VSS b=0 m=1 spiceprefix=X}
-N 540 1470 540 1430 {lab=VIP}
-C {lab_pin.sym} 540 1430 0 0 {name=l83 sig_type=std_logic lab=VIP}
-N 540 1530 540 1570 {lab=rip1_1}
-C {lab_pin.sym} 540 1570 0 0 {name=l84 sig_type=std_logic lab=rip1_1}
-C {sg13g2_pr/rsil.sym} 880 1500 0 0 {name=RIN1_1 w=10e-6 l=149.4e-6 model=rsil body=VSS b=0 m=1 spiceprefix=X}
-N 880 1470 880 1430 {lab=VIN}
-C {lab_pin.sym} 880 1430 0 0 {name=l85 sig_type=std_logic lab=VIN}
-N 880 1530 880 1570 {lab=rin1_1}
-C {lab_pin.sym} 880 1570 0 0 {name=l86 sig_type=std_logic lab=rin1_1}
-C {sg13g2_pr/rsil.sym} 1220 1500 0 0 {name=RIP1_2 w=10e-6 l=149.4e-6 model=rsil body=VSS b=0 m=1 spiceprefix=X}
-N 1220 1470 1220 1430 {lab=rip1_1}
-C {lab_pin.sym} 1220 1430 0 0 {name=l87 sig_type=std_logic lab=rip1_1}
-N 1220 1530 1220 1570 {lab=rip1_2}
-C {lab_pin.sym} 1220 1570 0 0 {name=l88 sig_type=std_logic lab=rip1_2}
-C {sg13g2_pr/rsil.sym} 1560 1500 0 0 {name=RIN1_2 w=10e-6 l=149.4e-6 model=rsil body=VSS b=0 m=1 spiceprefix=X}
-N 1560 1470 1560 1430 {lab=rin1_1}
-C {lab_pin.sym} 1560 1430 0 0 {name=l89 sig_type=std_logic lab=rin1_1}
-N 1560 1530 1560 1570 {lab=rin1_2}
-C {lab_pin.sym} 1560 1570 0 0 {name=l90 sig_type=std_logic lab=rin1_2}
-C {sg13g2_pr/rsil.sym} 1900 1500 0 0 {name=RIP1_3 w=10e-6 l=149.4e-6 model=rsil body=VSS b=0 m=1 spiceprefix=X}
-N 1900 1470 1900 1430 {lab=rip1_2}
-C {lab_pin.sym} 1900 1430 0 0 {name=l91 sig_type=std_logic lab=rip1_2}
-N 1900 1530 1900 1570 {lab=INN}
-C {lab_pin.sym} 1900 1570 0 0 {name=l92 sig_type=std_logic lab=INN}
-C {sg13g2_pr/rsil.sym} 2240 1500 0 0 {name=RIN1_3 w=10e-6 l=149.4e-6 model=rsil body=VSS b=0 m=1 spiceprefix=X}
-N 2240 1470 2240 1430 {lab=rin1_2}
-C {lab_pin.sym} 2240 1430 0 0 {name=l93 sig_type=std_logic lab=rin1_2}
-N 2240 1530 2240 1570 {lab=INP}
-C {lab_pin.sym} 2240 1570 0 0 {name=l94 sig_type=std_logic lab=INP}
-C {sg13g2_pr/rsil.sym} 2580 1500 0 0 {name=RIP2_1 w=10e-6 l=149.4e-6 model=rsil body=VSS b=0 m=1 spiceprefix=X}
-N 2580 1470 2580 1430 {lab=VIP}
-C {lab_pin.sym} 2580 1430 0 0 {name=l95 sig_type=std_logic lab=VIP}
-N 2580 1530 2580 1570 {lab=rip2_1}
-C {lab_pin.sym} 2580 1570 0 0 {name=l96 sig_type=std_logic lab=rip2_1}
-C {sg13g2_pr/rsil.sym} 2920 1500 0 0 {name=RIN2_1 w=10e-6 l=149.4e-6 model=rsil body=VSS b=0 m=1 spiceprefix=X}
-N 2920 1470 2920 1430 {lab=VIN}
-C {lab_pin.sym} 2920 1430 0 0 {name=l97 sig_type=std_logic lab=VIN}
-N 2920 1530 2920 1570 {lab=rin2_1}
-C {lab_pin.sym} 2920 1570 0 0 {name=l98 sig_type=std_logic lab=rin2_1}
-C {sg13g2_pr/rsil.sym} 3260 1500 0 0 {name=RIP2_2 w=10e-6 l=149.4e-6 model=rsil body=VSS b=0 m=1 spiceprefix=X}
-N 3260 1470 3260 1430 {lab=rip2_1}
-C {lab_pin.sym} 3260 1430 0 0 {name=l99 sig_type=std_logic lab=rip2_1}
-N 3260 1530 3260 1570 {lab=rip2_2}
-C {lab_pin.sym} 3260 1570 0 0 {name=l100 sig_type=std_logic lab=rip2_2}
-C {sg13g2_pr/rsil.sym} 200 1800 0 0 {name=RIN2_2 w=10e-6 l=149.4e-6 model=rsil body=VSS b=0 m=1 spiceprefix=X}
-N 200 1770 200 1730 {lab=rin2_1}
-C {lab_pin.sym} 200 1730 0 0 {name=l101 sig_type=std_logic lab=rin2_1}
-N 200 1830 200 1870 {lab=rin2_2}
-C {lab_pin.sym} 200 1870 0 0 {name=l102 sig_type=std_logic lab=rin2_2}
-C {sg13g2_pr/rsil.sym} 540 1800 0 0 {name=RIP2_3 w=10e-6 l=149.4e-6 model=rsil body=VSS b=0 m=1 spiceprefix=X}
-N 540 1770 540 1730 {lab=rip2_2}
-C {lab_pin.sym} 540 1730 0 0 {name=l103 sig_type=std_logic lab=rip2_2}
-N 540 1830 540 1870 {lab=INN}
-C {lab_pin.sym} 540 1870 0 0 {name=l104 sig_type=std_logic lab=INN}
-C {sg13g2_pr/rsil.sym} 880 1800 0 0 {name=RIN2_3 w=10e-6 l=149.4e-6 model=rsil body=VSS b=0 m=1 spiceprefix=X}
-N 880 1770 880 1730 {lab=rin2_2}
-C {lab_pin.sym} 880 1730 0 0 {name=l105 sig_type=std_logic lab=rin2_2}
-N 880 1830 880 1870 {lab=INP}
-C {lab_pin.sym} 880 1870 0 0 {name=l106 sig_type=std_logic lab=INP}
-C {sg13g2_pr/rsil.sym} 1220 1800 0 0 {name=RIP3_1 w=10e-6 l=149.4e-6 model=rsil body=VSS b=0 m=1 spiceprefix=X}
-N 1220 1770 1220 1730 {lab=VIP}
-C {lab_pin.sym} 1220 1730 0 0 {name=l107 sig_type=std_logic lab=VIP}
-N 1220 1830 1220 1870 {lab=rip3_1}
-C {lab_pin.sym} 1220 1870 0 0 {name=l108 sig_type=std_logic lab=rip3_1}
-C {sg13g2_pr/rsil.sym} 1560 1800 0 0 {name=RIN3_1 w=10e-6 l=149.4e-6 model=rsil body=VSS b=0 m=1 spiceprefix=X}
-N 1560 1770 1560 1730 {lab=VIN}
-C {lab_pin.sym} 1560 1730 0 0 {name=l109 sig_type=std_logic lab=VIN}
-N 1560 1830 1560 1870 {lab=rin3_1}
-C {lab_pin.sym} 1560 1870 0 0 {name=l110 sig_type=std_logic lab=rin3_1}
-C {sg13g2_pr/rsil.sym} 1900 1800 0 0 {name=RIP3_2 w=10e-6 l=149.4e-6 model=rsil body=VSS b=0 m=1 spiceprefix=X}
-N 1900 1770 1900 1730 {lab=rip3_1}
-C {lab_pin.sym} 1900 1730 0 0 {name=l111 sig_type=std_logic lab=rip3_1}
-N 1900 1830 1900 1870 {lab=rip3_2}
-C {lab_pin.sym} 1900 1870 0 0 {name=l112 sig_type=std_logic lab=rip3_2}
-C {sg13g2_pr/rsil.sym} 2240 1800 0 0 {name=RIN3_2 w=10e-6 l=149.4e-6 model=rsil body=VSS b=0 m=1 spiceprefix=X}
-N 2240 1770 2240 1730 {lab=rin3_1}
-C {lab_pin.sym} 2240 1730 0 0 {name=l113 sig_type=std_logic lab=rin3_1}
-N 2240 1830 2240 1870 {lab=rin3_2}
-C {lab_pin.sym} 2240 1870 0 0 {name=l114 sig_type=std_logic lab=rin3_2}
-C {sg13g2_pr/rsil.sym} 2580 1800 0 0 {name=RIP3_3 w=10e-6 l=149.4e-6 model=rsil body=VSS b=0 m=1 spiceprefix=X}
-N 2580 1770 2580 1730 {lab=rip3_2}
-C {lab_pin.sym} 2580 1730 0 0 {name=l115 sig_type=std_logic lab=rip3_2}
-N 2580 1830 2580 1870 {lab=INN}
-C {lab_pin.sym} 2580 1870 0 0 {name=l116 sig_type=std_logic lab=INN}
-C {sg13g2_pr/rsil.sym} 2920 1800 0 0 {name=RIN3_3 w=10e-6 l=149.4e-6 model=rsil body=VSS b=0 m=1 spiceprefix=X}
-N 2920 1770 2920 1730 {lab=rin3_2}
-C {lab_pin.sym} 2920 1730 0 0 {name=l117 sig_type=std_logic lab=rin3_2}
-N 2920 1830 2920 1870 {lab=INP}
-C {lab_pin.sym} 2920 1870 0 0 {name=l118 sig_type=std_logic lab=INP}
-C {sg13g2_pr/rsil.sym} 3260 1800 0 0 {name=RIP4_1 w=10e-6 l=149.4e-6 model=rsil body=VSS b=0 m=1 spiceprefix=X}
-N 3260 1770 3260 1730 {lab=VIP}
-C {lab_pin.sym} 3260 1730 0 0 {name=l119 sig_type=std_logic lab=VIP}
-N 3260 1830 3260 1870 {lab=rip4_1}
-C {lab_pin.sym} 3260 1870 0 0 {name=l120 sig_type=std_logic lab=rip4_1}
-C {sg13g2_pr/rsil.sym} 200 2100 0 0 {name=RIN4_1 w=10e-6 l=149.4e-6 model=rsil body=VSS b=0 m=1 spiceprefix=X}
-N 200 2070 200 2030 {lab=VIN}
-C {lab_pin.sym} 200 2030 0 0 {name=l121 sig_type=std_logic lab=VIN}
-N 200 2130 200 2170 {lab=rin4_1}
-C {lab_pin.sym} 200 2170 0 0 {name=l122 sig_type=std_logic lab=rin4_1}
-C {sg13g2_pr/rsil.sym} 540 2100 0 0 {name=RIP4_2 w=10e-6 l=149.4e-6 model=rsil body=VSS b=0 m=1 spiceprefix=X}
-N 540 2070 540 2030 {lab=rip4_1}
-C {lab_pin.sym} 540 2030 0 0 {name=l123 sig_type=std_logic lab=rip4_1}
-N 540 2130 540 2170 {lab=rip4_2}
-C {lab_pin.sym} 540 2170 0 0 {name=l124 sig_type=std_logic lab=rip4_2}
-C {sg13g2_pr/rsil.sym} 880 2100 0 0 {name=RIN4_2 w=10e-6 l=149.4e-6 model=rsil body=VSS b=0 m=1 spiceprefix=X}
-N 880 2070 880 2030 {lab=rin4_1}
-C {lab_pin.sym} 880 2030 0 0 {name=l125 sig_type=std_logic lab=rin4_1}
-N 880 2130 880 2170 {lab=rin4_2}
-C {lab_pin.sym} 880 2170 0 0 {name=l126 sig_type=std_logic lab=rin4_2}
-C {sg13g2_pr/rsil.sym} 1220 2100 0 0 {name=RIP4_3 w=10e-6 l=149.4e-6 model=rsil body=VSS b=0 m=1 spiceprefix=X}
-N 1220 2070 1220 2030 {lab=rip4_2}
-C {lab_pin.sym} 1220 2030 0 0 {name=l127 sig_type=std_logic lab=rip4_2}
-N 1220 2130 1220 2170 {lab=INN}
-C {lab_pin.sym} 1220 2170 0 0 {name=l128 sig_type=std_logic lab=INN}
-C {sg13g2_pr/rsil.sym} 1560 2100 0 0 {name=RIN4_3 w=10e-6 l=149.4e-6 model=rsil body=VSS b=0 m=1 spiceprefix=X}
-N 1560 2070 1560 2030 {lab=rin4_2}
-C {lab_pin.sym} 1560 2030 0 0 {name=l129 sig_type=std_logic lab=rin4_2}
-N 1560 2130 1560 2170 {lab=INP}
-C {lab_pin.sym} 1560 2170 0 0 {name=l130 sig_type=std_logic lab=INP}
-C {sg13g2_pr/rsil.sym} 1900 2100 0 0 {name=RIP5_1 w=10e-6 l=149.4e-6 model=rsil body=VSS b=0 m=1 spiceprefix=X}
-N 1900 2070 1900 2030 {lab=VIP}
-C {lab_pin.sym} 1900 2030 0 0 {name=l131 sig_type=std_logic lab=VIP}
-N 1900 2130 1900 2170 {lab=rip5_1}
-C {lab_pin.sym} 1900 2170 0 0 {name=l132 sig_type=std_logic lab=rip5_1}
-C {sg13g2_pr/rsil.sym} 2240 2100 0 0 {name=RIN5_1 w=10e-6 l=149.4e-6 model=rsil body=VSS b=0 m=1 spiceprefix=X}
-N 2240 2070 2240 2030 {lab=VIN}
-C {lab_pin.sym} 2240 2030 0 0 {name=l133 sig_type=std_logic lab=VIN}
-N 2240 2130 2240 2170 {lab=rin5_1}
-C {lab_pin.sym} 2240 2170 0 0 {name=l134 sig_type=std_logic lab=rin5_1}
-C {sg13g2_pr/rsil.sym} 2580 2100 0 0 {name=RIP5_2 w=10e-6 l=149.4e-6 model=rsil body=VSS b=0 m=1 spiceprefix=X}
-N 2580 2070 2580 2030 {lab=rip5_1}
-C {lab_pin.sym} 2580 2030 0 0 {name=l135 sig_type=std_logic lab=rip5_1}
-N 2580 2130 2580 2170 {lab=rip5_2}
-C {lab_pin.sym} 2580 2170 0 0 {name=l136 sig_type=std_logic lab=rip5_2}
-C {sg13g2_pr/rsil.sym} 2920 2100 0 0 {name=RIN5_2 w=10e-6 l=149.4e-6 model=rsil body=VSS b=0 m=1 spiceprefix=X}
-N 2920 2070 2920 2030 {lab=rin5_1}
-C {lab_pin.sym} 2920 2030 0 0 {name=l137 sig_type=std_logic lab=rin5_1}
-N 2920 2130 2920 2170 {lab=rin5_2}
-C {lab_pin.sym} 2920 2170 0 0 {name=l138 sig_type=std_logic lab=rin5_2}
-C {sg13g2_pr/rsil.sym} 3260 2100 0 0 {name=RIP5_3 w=10e-6 l=149.4e-6 model=rsil body=VSS b=0 m=1 spiceprefix=X}
-N 3260 2070 3260 2030 {lab=rip5_2}
-C {lab_pin.sym} 3260 2030 0 0 {name=l139 sig_type=std_logic lab=rip5_2}
-N 3260 2130 3260 2170 {lab=INN}
-C {lab_pin.sym} 3260 2170 0 0 {name=l140 sig_type=std_logic lab=INN}
-C {sg13g2_pr/rsil.sym} 200 2400 0 0 {name=RIN5_3 w=10e-6 l=149.4e-6 model=rsil body=VSS b=0 m=1 spiceprefix=X}
-N 200 2370 200 2330 {lab=rin5_2}
-C {lab_pin.sym} 200 2330 0 0 {name=l141 sig_type=std_logic lab=rin5_2}
-N 200 2430 200 2470 {lab=INP}
-C {lab_pin.sym} 200 2470 0 0 {name=l142 sig_type=std_logic lab=INP}
-C {sg13g2_pr/rsil.sym} 540 2400 0 0 {name=RD4 w=10e-6 l=149.4e-6 model=rsil body=VSS b=0 m=1 spiceprefix=X}
-N 540 2370 540 2330 {lab=VSS}
-C {lab_pin.sym} 540 2330 0 0 {name=l143 sig_type=std_logic lab=VSS}
-N 540 2430 540 2470 {lab=VSS}
-C {lab_pin.sym} 540 2470 0 0 {name=l144 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} -240 100 0 1 {name=l145 sig_type=std_logic lab=VIP}
-C {lab_pin.sym} -240 140 0 1 {name=l146 sig_type=std_logic lab=VIN}
-C {lab_pin.sym} -240 180 0 1 {name=l147 sig_type=std_logic lab=INP}
-C {lab_pin.sym} -240 220 0 1 {name=l148 sig_type=std_logic lab=INN}
-C {lab_pin.sym} -240 260 0 1 {name=l149 sig_type=std_logic lab=OUTP}
-C {lab_pin.sym} -240 300 0 1 {name=l150 sig_type=std_logic lab=OUTN}
-C {lab_pin.sym} -240 340 0 1 {name=l151 sig_type=std_logic lab=VSS}
-T {sisfeed_gain30: inverting network, VIP-Rin-INN, OUTP-Rf-INN, VIN-Rin-INP, OUTN-Rf-INP; one rsil unit, the two sides interdigitated (P N P N ...), dummies at each row end} -300 -200 0 0 0.3 0.3 {}
-T {Generated by scripts/gen_schematics.py; edit the generator, not this file.} -300 -140 0 0 0.2 0.2 {}
-T {RD1: dummy unit, both ends at VSS: keeps the row ends alike} 140 375 0 0 0.14 0.14 {}
-T {RFP1: Rf unit (1/19 of 2 kOhm)} 480 375 0 0 0.14 0.14 {}
-T {RFN1: Rf unit (1/19 of 2 kOhm)} 820 375 0 0 0.14 0.14 {}
-T {RFP2: Rf unit (2/19 of 2 kOhm)} 1160 375 0 0 0.14 0.14 {}
-T {RFN2: Rf unit (2/19 of 2 kOhm)} 1500 375 0 0 0.14 0.14 {}
-T {RFP3: Rf unit (3/19 of 2 kOhm)} 1840 375 0 0 0.14 0.14 {}
-T {RFN3: Rf unit (3/19 of 2 kOhm)} 2180 375 0 0 0.14 0.14 {}
-T {RFP4: Rf unit (4/19 of 2 kOhm)} 2520 375 0 0 0.14 0.14 {}
-T {RFN4: Rf unit (4/19 of 2 kOhm)} 2860 375 0 0 0.14 0.14 {}
-T {RFP5: Rf unit (5/19 of 2 kOhm)} 3200 375 0 0 0.14 0.14 {}
-T {RFN5: Rf unit (5/19 of 2 kOhm)} 140 675 0 0 0.14 0.14 {}
-T {RFP6: Rf unit (6/19 of 2 kOhm)} 480 675 0 0 0.14 0.14 {}
-T {RFN6: Rf unit (6/19 of 2 kOhm)} 820 675 0 0 0.14 0.14 {}
-T {RFP7: Rf unit (7/19 of 2 kOhm)} 1160 675 0 0 0.14 0.14 {}
-T {RFN7: Rf unit (7/19 of 2 kOhm)} 1500 675 0 0 0.14 0.14 {}
-T {RFP8: Rf unit (8/19 of 2 kOhm)} 1840 675 0 0 0.14 0.14 {}
-T {RFN8: Rf unit (8/19 of 2 kOhm)} 2180 675 0 0 0.14 0.14 {}
-T {RFP9: Rf unit (9/19 of 2 kOhm)} 2520 675 0 0 0.14 0.14 {}
-T {RFN9: Rf unit (9/19 of 2 kOhm)} 2860 675 0 0 0.14 0.14 {}
-T {RFP10: Rf unit (10/19 of 2 kOhm)} 3200 675 0 0 0.14 0.14 {}
-T {RFN10: Rf unit (10/19 of 2 kOhm)} 140 975 0 0 0.14 0.14 {}
-T {RFP11: Rf unit (11/19 of 2 kOhm)} 480 975 0 0 0.14 0.14 {}
-T {RFN11: Rf unit (11/19 of 2 kOhm)} 820 975 0 0 0.14 0.14 {}
-T {RFP12: Rf unit (12/19 of 2 kOhm)} 1160 975 0 0 0.14 0.14 {}
-T {RFN12: Rf unit (12/19 of 2 kOhm)} 1500 975 0 0 0.14 0.14 {}
-T {RFP13: Rf unit (13/19 of 2 kOhm)} 1840 975 0 0 0.14 0.14 {}
-T {RFN13: Rf unit (13/19 of 2 kOhm)} 2180 975 0 0 0.14 0.14 {}
-T {RFP14: Rf unit (14/19 of 2 kOhm)} 2520 975 0 0 0.14 0.14 {}
-T {RFN14: Rf unit (14/19 of 2 kOhm)} 2860 975 0 0 0.14 0.14 {}
-T {RFP15: Rf unit (15/19 of 2 kOhm)} 3200 975 0 0 0.14 0.14 {}
-T {RFN15: Rf unit (15/19 of 2 kOhm)} 140 1275 0 0 0.14 0.14 {}
-T {RFP16: Rf unit (16/19 of 2 kOhm)} 480 1275 0 0 0.14 0.14 {}
-T {RFN16: Rf unit (16/19 of 2 kOhm)} 820 1275 0 0 0.14 0.14 {}
-T {RFP17: Rf unit (17/19 of 2 kOhm)} 1160 1275 0 0 0.14 0.14 {}
-T {RFN17: Rf unit (17/19 of 2 kOhm)} 1500 1275 0 0 0.14 0.14 {}
-T {RFP18: Rf unit (18/19 of 2 kOhm)} 1840 1275 0 0 0.14 0.14 {}
-T {RFN18: Rf unit (18/19 of 2 kOhm)} 2180 1275 0 0 0.14 0.14 {}
-T {RFP19: Rf unit (19/19 of 2 kOhm)} 2520 1275 0 0 0.14 0.14 {}
-T {RFN19: Rf unit (19/19 of 2 kOhm)} 2860 1275 0 0 0.14 0.14 {}
-T {RD2: dummy unit, both ends at VSS: keeps the row ends alike} 3200 1275 0 0 0.14 0.14 {}
-T {RD3: dummy unit, both ends at VSS: keeps the row ends alike} 140 1575 0 0 0.14 0.14 {}
-T {RIP1_1: Rin unit (3 in series x 5 in parallel)} 480 1575 0 0 0.14 0.14 {}
-T {RIN1_1: Rin unit (3 in series x 5 in parallel)} 820 1575 0 0 0.14 0.14 {}
-T {RIP1_2: Rin unit (3 in series x 5 in parallel)} 1160 1575 0 0 0.14 0.14 {}
-T {RIN1_2: Rin unit (3 in series x 5 in parallel)} 1500 1575 0 0 0.14 0.14 {}
-T {RIP1_3: Rin unit (3 in series x 5 in parallel)} 1840 1575 0 0 0.14 0.14 {}
-T {RIN1_3: Rin unit (3 in series x 5 in parallel)} 2180 1575 0 0 0.14 0.14 {}
-T {RIP2_1: Rin unit (3 in series x 5 in parallel)} 2520 1575 0 0 0.14 0.14 {}
-T {RIN2_1: Rin unit (3 in series x 5 in parallel)} 2860 1575 0 0 0.14 0.14 {}
-T {RIP2_2: Rin unit (3 in series x 5 in parallel)} 3200 1575 0 0 0.14 0.14 {}
-T {RIN2_2: Rin unit (3 in series x 5 in parallel)} 140 1875 0 0 0.14 0.14 {}
-T {RIP2_3: Rin unit (3 in series x 5 in parallel)} 480 1875 0 0 0.14 0.14 {}
-T {RIN2_3: Rin unit (3 in series x 5 in parallel)} 820 1875 0 0 0.14 0.14 {}
-T {RIP3_1: Rin unit (3 in series x 5 in parallel)} 1160 1875 0 0 0.14 0.14 {}
-T {RIN3_1: Rin unit (3 in series x 5 in parallel)} 1500 1875 0 0 0.14 0.14 {}
-T {RIP3_2: Rin unit (3 in series x 5 in parallel)} 1840 1875 0 0 0.14 0.14 {}
-T {RIN3_2: Rin unit (3 in series x 5 in parallel)} 2180 1875 0 0 0.14 0.14 {}
-T {RIP3_3: Rin unit (3 in series x 5 in parallel)} 2520 1875 0 0 0.14 0.14 {}
-T {RIN3_3: Rin unit (3 in series x 5 in parallel)} 2860 1875 0 0 0.14 0.14 {}
-T {RIP4_1: Rin unit (3 in series x 5 in parallel)} 3200 1875 0 0 0.14 0.14 {}
-T {RIN4_1: Rin unit (3 in series x 5 in parallel)} 140 2175 0 0 0.14 0.14 {}
-T {RIP4_2: Rin unit (3 in series x 5 in parallel)} 480 2175 0 0 0.14 0.14 {}
-T {RIN4_2: Rin unit (3 in series x 5 in parallel)} 820 2175 0 0 0.14 0.14 {}
-T {RIP4_3: Rin unit (3 in series x 5 in parallel)} 1160 2175 0 0 0.14 0.14 {}
-T {RIN4_3: Rin unit (3 in series x 5 in parallel)} 1500 2175 0 0 0.14 0.14 {}
-T {RIP5_1: Rin unit (3 in series x 5 in parallel)} 1840 2175 0 0 0.14 0.14 {}
-T {RIN5_1: Rin unit (3 in series x 5 in parallel)} 2180 2175 0 0 0.14 0.14 {}
-T {RIP5_2: Rin unit (3 in series x 5 in parallel)} 2520 2175 0 0 0.14 0.14 {}
-T {RIN5_2: Rin unit (3 in series x 5 in parallel)} 2860 2175 0 0 0.14 0.14 {}
-T {RIP5_3: Rin unit (3 in series x 5 in parallel)} 3200 2175 0 0 0.14 0.14 {}
-T {RIN5_3: Rin unit (3 in series x 5 in parallel)} 140 2475 0 0 0.14 0.14 {}
-T {RD4: dummy unit, both ends at VSS: keeps the row ends alike} 480 2475 0 0 0.14 0.14 {}
-T {Unit: rsil unit 10u x 149.4u, 105.26 Ohm: wide against end-resistance spread (R4). Placement order is the instance order: dummy, P, N, P, N, ..., dummy in each row.}} -300 -100 0 0 0.2 0.2 {{}}
+T {sisfeed_gain30: inverting gain network} 760 1970 0 0 0.45 0.45 {}
+T {Rf / Rin = 2000 / 63.16 Ohm = 31.67 (30.01 dB)} 760 2020 0 0 0.3 0.3 {}
+T {P side: VIP-Rin-INN, OUTP-Rf-INN; N side: VIN-Rin-INP, OUTN-Rf-INP
+one unit for every resistor: rsil 10u x 149.4u, 105.26 Ohm at tt,
+wide against the end-resistance spread (R4)
+layout: the P and N units interdigitated (P N P N ...),
+a dummy at each row end} 760 2070 0 0 0.25 0.25 {}
+C {ipin.sym} -140 360 0 0 {name=p1 lab=VIP}
+C {ipin.sym} -140 1420 0 0 {name=p2 lab=VIN}
+C {iopin.sym} 380 1860 0 0 {name=p3 lab=INP}
+C {iopin.sym} 380 800 0 0 {name=p4 lab=INN}
+C {iopin.sym} 1380 720 0 0 {name=p5 lab=OUTP}
+C {iopin.sym} 1380 1780 0 0 {name=p6 lab=OUTN}
+C {iopin.sym} -140 2210 0 1 {name=p7 lab=VSS}
+C {sg13g2_pr/rsil.sym} 0 2150 1 1 {name=RD1 w=10e-6 l=149.4e-6 model=rsil body=VSS b=0 m=1 spiceprefix=X value=105.26}
+C {sg13g2_pr/rsil.sym} 1240 720 1 0 {name=RFP1 w=10e-6 l=149.4e-6 model=rsil body=VSS b=0 m=1 spiceprefix=X value=105.26}
+C {sg13g2_pr/rsil.sym} 1240 1780 1 0 {name=RFN1 w=10e-6 l=149.4e-6 model=rsil body=VSS b=0 m=1 spiceprefix=X value=105.26}
+C {sg13g2_pr/rsil.sym} 1120 720 1 0 {name=RFP2 w=10e-6 l=149.4e-6 model=rsil body=VSS b=0 m=1 spiceprefix=X value=105.26}
+C {sg13g2_pr/rsil.sym} 1120 1780 1 0 {name=RFN2 w=10e-6 l=149.4e-6 model=rsil body=VSS b=0 m=1 spiceprefix=X value=105.26}
+C {sg13g2_pr/rsil.sym} 1000 720 1 0 {name=RFP3 w=10e-6 l=149.4e-6 model=rsil body=VSS b=0 m=1 spiceprefix=X value=105.26}
+C {sg13g2_pr/rsil.sym} 1000 1780 1 0 {name=RFN3 w=10e-6 l=149.4e-6 model=rsil body=VSS b=0 m=1 spiceprefix=X value=105.26}
+C {sg13g2_pr/rsil.sym} 880 720 1 0 {name=RFP4 w=10e-6 l=149.4e-6 model=rsil body=VSS b=0 m=1 spiceprefix=X value=105.26}
+C {sg13g2_pr/rsil.sym} 880 1780 1 0 {name=RFN4 w=10e-6 l=149.4e-6 model=rsil body=VSS b=0 m=1 spiceprefix=X value=105.26}
+C {sg13g2_pr/rsil.sym} 760 720 1 0 {name=RFP5 w=10e-6 l=149.4e-6 model=rsil body=VSS b=0 m=1 spiceprefix=X value=105.26}
+C {sg13g2_pr/rsil.sym} 760 1780 1 0 {name=RFN5 w=10e-6 l=149.4e-6 model=rsil body=VSS b=0 m=1 spiceprefix=X value=105.26}
+C {sg13g2_pr/rsil.sym} 640 720 1 0 {name=RFP6 w=10e-6 l=149.4e-6 model=rsil body=VSS b=0 m=1 spiceprefix=X value=105.26}
+C {sg13g2_pr/rsil.sym} 640 1780 1 0 {name=RFN6 w=10e-6 l=149.4e-6 model=rsil body=VSS b=0 m=1 spiceprefix=X value=105.26}
+C {sg13g2_pr/rsil.sym} 640 360 3 1 {name=RFP7 w=10e-6 l=149.4e-6 model=rsil body=VSS b=0 m=1 spiceprefix=X value=105.26}
+C {sg13g2_pr/rsil.sym} 640 1420 3 1 {name=RFN7 w=10e-6 l=149.4e-6 model=rsil body=VSS b=0 m=1 spiceprefix=X value=105.26}
+C {sg13g2_pr/rsil.sym} 760 360 3 1 {name=RFP8 w=10e-6 l=149.4e-6 model=rsil body=VSS b=0 m=1 spiceprefix=X value=105.26}
+C {sg13g2_pr/rsil.sym} 760 1420 3 1 {name=RFN8 w=10e-6 l=149.4e-6 model=rsil body=VSS b=0 m=1 spiceprefix=X value=105.26}
+C {sg13g2_pr/rsil.sym} 880 360 3 1 {name=RFP9 w=10e-6 l=149.4e-6 model=rsil body=VSS b=0 m=1 spiceprefix=X value=105.26}
+C {sg13g2_pr/rsil.sym} 880 1420 3 1 {name=RFN9 w=10e-6 l=149.4e-6 model=rsil body=VSS b=0 m=1 spiceprefix=X value=105.26}
+C {sg13g2_pr/rsil.sym} 1000 360 3 1 {name=RFP10 w=10e-6 l=149.4e-6 model=rsil body=VSS b=0 m=1 spiceprefix=X value=105.26}
+C {sg13g2_pr/rsil.sym} 1000 1420 3 1 {name=RFN10 w=10e-6 l=149.4e-6 model=rsil body=VSS b=0 m=1 spiceprefix=X value=105.26}
+C {sg13g2_pr/rsil.sym} 1120 360 3 1 {name=RFP11 w=10e-6 l=149.4e-6 model=rsil body=VSS b=0 m=1 spiceprefix=X value=105.26}
+C {sg13g2_pr/rsil.sym} 1120 1420 3 1 {name=RFN11 w=10e-6 l=149.4e-6 model=rsil body=VSS b=0 m=1 spiceprefix=X value=105.26}
+C {sg13g2_pr/rsil.sym} 1240 360 3 1 {name=RFP12 w=10e-6 l=149.4e-6 model=rsil body=VSS b=0 m=1 spiceprefix=X value=105.26}
+C {sg13g2_pr/rsil.sym} 1240 1420 3 1 {name=RFN12 w=10e-6 l=149.4e-6 model=rsil body=VSS b=0 m=1 spiceprefix=X value=105.26}
+C {sg13g2_pr/rsil.sym} 1240 0 1 0 {name=RFP13 w=10e-6 l=149.4e-6 model=rsil body=VSS b=0 m=1 spiceprefix=X value=105.26}
+C {sg13g2_pr/rsil.sym} 1240 1060 1 0 {name=RFN13 w=10e-6 l=149.4e-6 model=rsil body=VSS b=0 m=1 spiceprefix=X value=105.26}
+C {sg13g2_pr/rsil.sym} 1120 0 1 0 {name=RFP14 w=10e-6 l=149.4e-6 model=rsil body=VSS b=0 m=1 spiceprefix=X value=105.26}
+C {sg13g2_pr/rsil.sym} 1120 1060 1 0 {name=RFN14 w=10e-6 l=149.4e-6 model=rsil body=VSS b=0 m=1 spiceprefix=X value=105.26}
+C {sg13g2_pr/rsil.sym} 1000 0 1 0 {name=RFP15 w=10e-6 l=149.4e-6 model=rsil body=VSS b=0 m=1 spiceprefix=X value=105.26}
+C {sg13g2_pr/rsil.sym} 1000 1060 1 0 {name=RFN15 w=10e-6 l=149.4e-6 model=rsil body=VSS b=0 m=1 spiceprefix=X value=105.26}
+C {sg13g2_pr/rsil.sym} 880 0 1 0 {name=RFP16 w=10e-6 l=149.4e-6 model=rsil body=VSS b=0 m=1 spiceprefix=X value=105.26}
+C {sg13g2_pr/rsil.sym} 880 1060 1 0 {name=RFN16 w=10e-6 l=149.4e-6 model=rsil body=VSS b=0 m=1 spiceprefix=X value=105.26}
+C {sg13g2_pr/rsil.sym} 760 0 1 0 {name=RFP17 w=10e-6 l=149.4e-6 model=rsil body=VSS b=0 m=1 spiceprefix=X value=105.26}
+C {sg13g2_pr/rsil.sym} 760 1060 1 0 {name=RFN17 w=10e-6 l=149.4e-6 model=rsil body=VSS b=0 m=1 spiceprefix=X value=105.26}
+C {sg13g2_pr/rsil.sym} 640 0 1 0 {name=RFP18 w=10e-6 l=149.4e-6 model=rsil body=VSS b=0 m=1 spiceprefix=X value=105.26}
+C {sg13g2_pr/rsil.sym} 640 1060 1 0 {name=RFN18 w=10e-6 l=149.4e-6 model=rsil body=VSS b=0 m=1 spiceprefix=X value=105.26}
+C {sg13g2_pr/rsil.sym} 520 0 1 0 {name=RFP19 w=10e-6 l=149.4e-6 model=rsil body=VSS b=0 m=1 spiceprefix=X value=105.26}
+C {sg13g2_pr/rsil.sym} 520 1060 1 0 {name=RFN19 w=10e-6 l=149.4e-6 model=rsil body=VSS b=0 m=1 spiceprefix=X value=105.26}
+C {sg13g2_pr/rsil.sym} 120 2150 1 1 {name=RD2 w=10e-6 l=149.4e-6 model=rsil body=VSS b=0 m=1 spiceprefix=X value=105.26}
+C {sg13g2_pr/rsil.sym} 240 2150 1 1 {name=RD3 w=10e-6 l=149.4e-6 model=rsil body=VSS b=0 m=1 spiceprefix=X value=105.26}
+C {sg13g2_pr/rsil.sym} 0 0 3 1 {name=RIP1_1 w=10e-6 l=149.4e-6 model=rsil body=VSS b=0 m=1 spiceprefix=X value=105.26}
+C {sg13g2_pr/rsil.sym} 0 1060 3 1 {name=RIN1_1 w=10e-6 l=149.4e-6 model=rsil body=VSS b=0 m=1 spiceprefix=X value=105.26}
+C {sg13g2_pr/rsil.sym} 120 0 3 1 {name=RIP1_2 w=10e-6 l=149.4e-6 model=rsil body=VSS b=0 m=1 spiceprefix=X value=105.26}
+C {sg13g2_pr/rsil.sym} 120 1060 3 1 {name=RIN1_2 w=10e-6 l=149.4e-6 model=rsil body=VSS b=0 m=1 spiceprefix=X value=105.26}
+C {sg13g2_pr/rsil.sym} 240 0 3 1 {name=RIP1_3 w=10e-6 l=149.4e-6 model=rsil body=VSS b=0 m=1 spiceprefix=X value=105.26}
+C {sg13g2_pr/rsil.sym} 240 1060 3 1 {name=RIN1_3 w=10e-6 l=149.4e-6 model=rsil body=VSS b=0 m=1 spiceprefix=X value=105.26}
+C {sg13g2_pr/rsil.sym} 0 180 3 1 {name=RIP2_1 w=10e-6 l=149.4e-6 model=rsil body=VSS b=0 m=1 spiceprefix=X value=105.26}
+C {sg13g2_pr/rsil.sym} 0 1240 3 1 {name=RIN2_1 w=10e-6 l=149.4e-6 model=rsil body=VSS b=0 m=1 spiceprefix=X value=105.26}
+C {sg13g2_pr/rsil.sym} 120 180 3 1 {name=RIP2_2 w=10e-6 l=149.4e-6 model=rsil body=VSS b=0 m=1 spiceprefix=X value=105.26}
+C {sg13g2_pr/rsil.sym} 120 1240 3 1 {name=RIN2_2 w=10e-6 l=149.4e-6 model=rsil body=VSS b=0 m=1 spiceprefix=X value=105.26}
+C {sg13g2_pr/rsil.sym} 240 180 3 1 {name=RIP2_3 w=10e-6 l=149.4e-6 model=rsil body=VSS b=0 m=1 spiceprefix=X value=105.26}
+C {sg13g2_pr/rsil.sym} 240 1240 3 1 {name=RIN2_3 w=10e-6 l=149.4e-6 model=rsil body=VSS b=0 m=1 spiceprefix=X value=105.26}
+C {sg13g2_pr/rsil.sym} 0 360 3 1 {name=RIP3_1 w=10e-6 l=149.4e-6 model=rsil body=VSS b=0 m=1 spiceprefix=X value=105.26}
+C {sg13g2_pr/rsil.sym} 0 1420 3 1 {name=RIN3_1 w=10e-6 l=149.4e-6 model=rsil body=VSS b=0 m=1 spiceprefix=X value=105.26}
+C {sg13g2_pr/rsil.sym} 120 360 3 1 {name=RIP3_2 w=10e-6 l=149.4e-6 model=rsil body=VSS b=0 m=1 spiceprefix=X value=105.26}
+C {sg13g2_pr/rsil.sym} 120 1420 3 1 {name=RIN3_2 w=10e-6 l=149.4e-6 model=rsil body=VSS b=0 m=1 spiceprefix=X value=105.26}
+C {sg13g2_pr/rsil.sym} 240 360 3 1 {name=RIP3_3 w=10e-6 l=149.4e-6 model=rsil body=VSS b=0 m=1 spiceprefix=X value=105.26}
+C {sg13g2_pr/rsil.sym} 240 1420 3 1 {name=RIN3_3 w=10e-6 l=149.4e-6 model=rsil body=VSS b=0 m=1 spiceprefix=X value=105.26}
+C {sg13g2_pr/rsil.sym} 0 540 3 1 {name=RIP4_1 w=10e-6 l=149.4e-6 model=rsil body=VSS b=0 m=1 spiceprefix=X value=105.26}
+C {sg13g2_pr/rsil.sym} 0 1600 3 1 {name=RIN4_1 w=10e-6 l=149.4e-6 model=rsil body=VSS b=0 m=1 spiceprefix=X value=105.26}
+C {sg13g2_pr/rsil.sym} 120 540 3 1 {name=RIP4_2 w=10e-6 l=149.4e-6 model=rsil body=VSS b=0 m=1 spiceprefix=X value=105.26}
+C {sg13g2_pr/rsil.sym} 120 1600 3 1 {name=RIN4_2 w=10e-6 l=149.4e-6 model=rsil body=VSS b=0 m=1 spiceprefix=X value=105.26}
+C {sg13g2_pr/rsil.sym} 240 540 3 1 {name=RIP4_3 w=10e-6 l=149.4e-6 model=rsil body=VSS b=0 m=1 spiceprefix=X value=105.26}
+C {sg13g2_pr/rsil.sym} 240 1600 3 1 {name=RIN4_3 w=10e-6 l=149.4e-6 model=rsil body=VSS b=0 m=1 spiceprefix=X value=105.26}
+C {sg13g2_pr/rsil.sym} 0 720 3 1 {name=RIP5_1 w=10e-6 l=149.4e-6 model=rsil body=VSS b=0 m=1 spiceprefix=X value=105.26}
+C {sg13g2_pr/rsil.sym} 0 1780 3 1 {name=RIN5_1 w=10e-6 l=149.4e-6 model=rsil body=VSS b=0 m=1 spiceprefix=X value=105.26}
+C {sg13g2_pr/rsil.sym} 120 720 3 1 {name=RIP5_2 w=10e-6 l=149.4e-6 model=rsil body=VSS b=0 m=1 spiceprefix=X value=105.26}
+C {sg13g2_pr/rsil.sym} 120 1780 3 1 {name=RIN5_2 w=10e-6 l=149.4e-6 model=rsil body=VSS b=0 m=1 spiceprefix=X value=105.26}
+C {sg13g2_pr/rsil.sym} 240 720 3 1 {name=RIP5_3 w=10e-6 l=149.4e-6 model=rsil body=VSS b=0 m=1 spiceprefix=X value=105.26}
+C {sg13g2_pr/rsil.sym} 240 1780 3 1 {name=RIN5_3 w=10e-6 l=149.4e-6 model=rsil body=VSS b=0 m=1 spiceprefix=X value=105.26}
+C {sg13g2_pr/rsil.sym} 360 2150 1 1 {name=RD4 w=10e-6 l=149.4e-6 model=rsil body=VSS b=0 m=1 spiceprefix=X value=105.26}
+L 4 -110 -90 310 -90 {dash=8}
+L 4 310 -90 310 880 {dash=8}
+L 4 310 880 -110 880 {dash=8}
+L 4 -110 880 -110 -90 {dash=8}
+T {rin (VIP to INN)} -100 -85 0 0 0.4 0.4 {}
+T {3 units in series x 5 in parallel
+= 63.16 Ohm} -100 -55 0 0 0.25 0.25 {}
+N -140 360 -80 360 {lab=VIP}
+N -80 0 -80 720 {lab=VIP}
+N -80 0 -30 0 {lab=VIP}
+N 30 0 90 0 {lab=rip1_1}
+C {lab_wire.sym} 80 0 0 0 {name=l1 sig_type=std_logic lab=rip1_1}
+N 150 0 210 0 {lab=rip1_2}
+C {lab_wire.sym} 200 0 0 0 {name=l2 sig_type=std_logic lab=rip1_2}
+N 270 0 340 0 {lab=INN}
+N -80 180 -30 180 {lab=VIP}
+N 30 180 90 180 {lab=rip2_1}
+C {lab_wire.sym} 80 180 0 0 {name=l3 sig_type=std_logic lab=rip2_1}
+N 150 180 210 180 {lab=rip2_2}
+C {lab_wire.sym} 200 180 0 0 {name=l4 sig_type=std_logic lab=rip2_2}
+N 270 180 340 180 {lab=INN}
+N -80 360 -30 360 {lab=VIP}
+N 30 360 90 360 {lab=rip3_1}
+C {lab_wire.sym} 80 360 0 0 {name=l5 sig_type=std_logic lab=rip3_1}
+N 150 360 210 360 {lab=rip3_2}
+C {lab_wire.sym} 200 360 0 0 {name=l6 sig_type=std_logic lab=rip3_2}
+N 270 360 340 360 {lab=INN}
+N -80 540 -30 540 {lab=VIP}
+N 30 540 90 540 {lab=rip4_1}
+C {lab_wire.sym} 80 540 0 0 {name=l7 sig_type=std_logic lab=rip4_1}
+N 150 540 210 540 {lab=rip4_2}
+C {lab_wire.sym} 200 540 0 0 {name=l8 sig_type=std_logic lab=rip4_2}
+N 270 540 340 540 {lab=INN}
+N -80 720 -30 720 {lab=VIP}
+N 30 720 90 720 {lab=rip5_1}
+C {lab_wire.sym} 80 720 0 0 {name=l9 sig_type=std_logic lab=rip5_1}
+N 150 720 210 720 {lab=rip5_2}
+C {lab_wire.sym} 200 720 0 0 {name=l10 sig_type=std_logic lab=rip5_2}
+N 270 720 340 720 {lab=INN}
+N 340 0 340 800 {lab=INN}
+N 340 800 380 800 {lab=INN}
+L 4 460 -90 1350 -90 {dash=8}
+L 4 1350 -90 1350 880 {dash=8}
+L 4 1350 880 460 880 {dash=8}
+L 4 460 880 460 -90 {dash=8}
+T {rf (OUTP to INN)} 470 -85 0 0 0.4 0.4 {}
+T {19 units in series = 2000 Ohm} 470 -55 0 0 0.25 0.25 {}
+N 340 0 490 0 {lab=INN}
+N 550 0 610 0 {lab=rfp_18}
+C {lab_wire.sym} 600 0 0 0 {name=l11 sig_type=std_logic lab=rfp_18}
+N 670 0 730 0 {lab=rfp_17}
+C {lab_wire.sym} 720 0 0 0 {name=l12 sig_type=std_logic lab=rfp_17}
+N 790 0 850 0 {lab=rfp_16}
+C {lab_wire.sym} 840 0 0 0 {name=l13 sig_type=std_logic lab=rfp_16}
+N 910 0 970 0 {lab=rfp_15}
+C {lab_wire.sym} 960 0 0 0 {name=l14 sig_type=std_logic lab=rfp_15}
+N 1030 0 1090 0 {lab=rfp_14}
+C {lab_wire.sym} 1080 0 0 0 {name=l15 sig_type=std_logic lab=rfp_14}
+N 1150 0 1210 0 {lab=rfp_13}
+C {lab_wire.sym} 1200 0 0 0 {name=l16 sig_type=std_logic lab=rfp_13}
+N 1270 0 1330 0 {lab=rfp_12}
+N 1330 0 1330 360 {lab=rfp_12}
+N 1330 360 1270 360 {lab=rfp_12}
+C {lab_wire.sym} 1330 180 0 0 {name=l17 sig_type=std_logic lab=rfp_12}
+N 1150 360 1210 360 {lab=rfp_11}
+C {lab_wire.sym} 1200 360 0 0 {name=l18 sig_type=std_logic lab=rfp_11}
+N 1030 360 1090 360 {lab=rfp_10}
+C {lab_wire.sym} 1080 360 0 0 {name=l19 sig_type=std_logic lab=rfp_10}
+N 910 360 970 360 {lab=rfp_9}
+C {lab_wire.sym} 960 360 0 0 {name=l20 sig_type=std_logic lab=rfp_9}
+N 790 360 850 360 {lab=rfp_8}
+C {lab_wire.sym} 840 360 0 0 {name=l21 sig_type=std_logic lab=rfp_8}
+N 670 360 730 360 {lab=rfp_7}
+C {lab_wire.sym} 720 360 0 0 {name=l22 sig_type=std_logic lab=rfp_7}
+N 610 360 550 360 {lab=rfp_6}
+N 550 360 550 720 {lab=rfp_6}
+N 550 720 610 720 {lab=rfp_6}
+C {lab_wire.sym} 550 540 0 0 {name=l23 sig_type=std_logic lab=rfp_6}
+N 670 720 730 720 {lab=rfp_5}
+C {lab_wire.sym} 720 720 0 0 {name=l24 sig_type=std_logic lab=rfp_5}
+N 790 720 850 720 {lab=rfp_4}
+C {lab_wire.sym} 840 720 0 0 {name=l25 sig_type=std_logic lab=rfp_4}
+N 910 720 970 720 {lab=rfp_3}
+C {lab_wire.sym} 960 720 0 0 {name=l26 sig_type=std_logic lab=rfp_3}
+N 1030 720 1090 720 {lab=rfp_2}
+C {lab_wire.sym} 1080 720 0 0 {name=l27 sig_type=std_logic lab=rfp_2}
+N 1150 720 1210 720 {lab=rfp_1}
+C {lab_wire.sym} 1200 720 0 0 {name=l28 sig_type=std_logic lab=rfp_1}
+N 1270 720 1380 720 {lab=OUTP}
+L 4 -110 970 310 970 {dash=8}
+L 4 310 970 310 1940 {dash=8}
+L 4 310 1940 -110 1940 {dash=8}
+L 4 -110 1940 -110 970 {dash=8}
+T {rin (VIN to INP)} -100 975 0 0 0.4 0.4 {}
+T {3 units in series x 5 in parallel
+= 63.16 Ohm} -100 1005 0 0 0.25 0.25 {}
+N -140 1420 -80 1420 {lab=VIN}
+N -80 1060 -80 1780 {lab=VIN}
+N -80 1060 -30 1060 {lab=VIN}
+N 30 1060 90 1060 {lab=rin1_1}
+C {lab_wire.sym} 80 1060 0 0 {name=l29 sig_type=std_logic lab=rin1_1}
+N 150 1060 210 1060 {lab=rin1_2}
+C {lab_wire.sym} 200 1060 0 0 {name=l30 sig_type=std_logic lab=rin1_2}
+N 270 1060 340 1060 {lab=INP}
+N -80 1240 -30 1240 {lab=VIN}
+N 30 1240 90 1240 {lab=rin2_1}
+C {lab_wire.sym} 80 1240 0 0 {name=l31 sig_type=std_logic lab=rin2_1}
+N 150 1240 210 1240 {lab=rin2_2}
+C {lab_wire.sym} 200 1240 0 0 {name=l32 sig_type=std_logic lab=rin2_2}
+N 270 1240 340 1240 {lab=INP}
+N -80 1420 -30 1420 {lab=VIN}
+N 30 1420 90 1420 {lab=rin3_1}
+C {lab_wire.sym} 80 1420 0 0 {name=l33 sig_type=std_logic lab=rin3_1}
+N 150 1420 210 1420 {lab=rin3_2}
+C {lab_wire.sym} 200 1420 0 0 {name=l34 sig_type=std_logic lab=rin3_2}
+N 270 1420 340 1420 {lab=INP}
+N -80 1600 -30 1600 {lab=VIN}
+N 30 1600 90 1600 {lab=rin4_1}
+C {lab_wire.sym} 80 1600 0 0 {name=l35 sig_type=std_logic lab=rin4_1}
+N 150 1600 210 1600 {lab=rin4_2}
+C {lab_wire.sym} 200 1600 0 0 {name=l36 sig_type=std_logic lab=rin4_2}
+N 270 1600 340 1600 {lab=INP}
+N -80 1780 -30 1780 {lab=VIN}
+N 30 1780 90 1780 {lab=rin5_1}
+C {lab_wire.sym} 80 1780 0 0 {name=l37 sig_type=std_logic lab=rin5_1}
+N 150 1780 210 1780 {lab=rin5_2}
+C {lab_wire.sym} 200 1780 0 0 {name=l38 sig_type=std_logic lab=rin5_2}
+N 270 1780 340 1780 {lab=INP}
+N 340 1060 340 1860 {lab=INP}
+N 340 1860 380 1860 {lab=INP}
+L 4 460 970 1350 970 {dash=8}
+L 4 1350 970 1350 1940 {dash=8}
+L 4 1350 1940 460 1940 {dash=8}
+L 4 460 1940 460 970 {dash=8}
+T {rf (OUTN to INP)} 470 975 0 0 0.4 0.4 {}
+T {19 units in series = 2000 Ohm} 470 1005 0 0 0.25 0.25 {}
+N 340 1060 490 1060 {lab=INP}
+N 550 1060 610 1060 {lab=rfn_18}
+C {lab_wire.sym} 600 1060 0 0 {name=l39 sig_type=std_logic lab=rfn_18}
+N 670 1060 730 1060 {lab=rfn_17}
+C {lab_wire.sym} 720 1060 0 0 {name=l40 sig_type=std_logic lab=rfn_17}
+N 790 1060 850 1060 {lab=rfn_16}
+C {lab_wire.sym} 840 1060 0 0 {name=l41 sig_type=std_logic lab=rfn_16}
+N 910 1060 970 1060 {lab=rfn_15}
+C {lab_wire.sym} 960 1060 0 0 {name=l42 sig_type=std_logic lab=rfn_15}
+N 1030 1060 1090 1060 {lab=rfn_14}
+C {lab_wire.sym} 1080 1060 0 0 {name=l43 sig_type=std_logic lab=rfn_14}
+N 1150 1060 1210 1060 {lab=rfn_13}
+C {lab_wire.sym} 1200 1060 0 0 {name=l44 sig_type=std_logic lab=rfn_13}
+N 1270 1060 1330 1060 {lab=rfn_12}
+N 1330 1060 1330 1420 {lab=rfn_12}
+N 1330 1420 1270 1420 {lab=rfn_12}
+C {lab_wire.sym} 1330 1240 0 0 {name=l45 sig_type=std_logic lab=rfn_12}
+N 1150 1420 1210 1420 {lab=rfn_11}
+C {lab_wire.sym} 1200 1420 0 0 {name=l46 sig_type=std_logic lab=rfn_11}
+N 1030 1420 1090 1420 {lab=rfn_10}
+C {lab_wire.sym} 1080 1420 0 0 {name=l47 sig_type=std_logic lab=rfn_10}
+N 910 1420 970 1420 {lab=rfn_9}
+C {lab_wire.sym} 960 1420 0 0 {name=l48 sig_type=std_logic lab=rfn_9}
+N 790 1420 850 1420 {lab=rfn_8}
+C {lab_wire.sym} 840 1420 0 0 {name=l49 sig_type=std_logic lab=rfn_8}
+N 670 1420 730 1420 {lab=rfn_7}
+C {lab_wire.sym} 720 1420 0 0 {name=l50 sig_type=std_logic lab=rfn_7}
+N 610 1420 550 1420 {lab=rfn_6}
+N 550 1420 550 1780 {lab=rfn_6}
+N 550 1780 610 1780 {lab=rfn_6}
+C {lab_wire.sym} 550 1600 0 0 {name=l51 sig_type=std_logic lab=rfn_6}
+N 670 1780 730 1780 {lab=rfn_5}
+C {lab_wire.sym} 720 1780 0 0 {name=l52 sig_type=std_logic lab=rfn_5}
+N 790 1780 850 1780 {lab=rfn_4}
+C {lab_wire.sym} 840 1780 0 0 {name=l53 sig_type=std_logic lab=rfn_4}
+N 910 1780 970 1780 {lab=rfn_3}
+C {lab_wire.sym} 960 1780 0 0 {name=l54 sig_type=std_logic lab=rfn_3}
+N 1030 1780 1090 1780 {lab=rfn_2}
+C {lab_wire.sym} 1080 1780 0 0 {name=l55 sig_type=std_logic lab=rfn_2}
+N 1150 1780 1210 1780 {lab=rfn_1}
+C {lab_wire.sym} 1200 1780 0 0 {name=l56 sig_type=std_logic lab=rfn_1}
+N 1270 1780 1380 1780 {lab=OUTN}
+L 4 -110 1960 720 1960 {dash=8}
+L 4 720 1960 720 2240 {dash=8}
+L 4 720 2240 -110 2240 {dash=8}
+L 4 -110 2240 -110 1960 {dash=8}
+T {dummies} -100 1965 0 0 0.4 0.4 {}
+T {both ends at VSS:
+keep the row ends alike} 430 2100 0 0 0.25 0.25 {}
+N -140 2210 390 2210 {lab=VSS}
+N -30 2150 -30 2210 {lab=VSS}
+N 30 2150 30 2210 {lab=VSS}
+N 90 2150 90 2210 {lab=VSS}
+N 150 2150 150 2210 {lab=VSS}
+N 210 2150 210 2210 {lab=VSS}
+N 270 2150 270 2210 {lab=VSS}
+N 330 2150 330 2210 {lab=VSS}
+N 390 2150 390 2210 {lab=VSS}
