@@ -4,489 +4,351 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -300 100 0 0 {name=p1 lab=VDD}
-N -300 100 -240 100 {lab=VDD}
-C {iopin.sym} -300 140 0 0 {name=p2 lab=VSS}
-N -300 140 -240 140 {lab=VSS}
-C {opin.sym} -300 180 0 0 {name=p3 lab=IBIN}
-N -300 180 -240 180 {lab=IBIN}
-C {opin.sym} -300 220 0 0 {name=p4 lab=IBOUT}
-N -300 220 -240 220 {lab=IBOUT}
-C {opin.sym} -300 260 0 0 {name=p5 lab=IBT2}
-N -300 260 -240 260 {lab=IBT2}
-C {opin.sym} -300 300 0 0 {name=p6 lab=IBB2}
-N -300 300 -240 300 {lab=IBB2}
-C {opin.sym} -300 340 0 0 {name=p7 lab=IBG2}
-N -300 340 -240 340 {lab=IBG2}
-C {opin.sym} -300 380 0 0 {name=p8 lab=IBT3}
-N -300 380 -240 380 {lab=IBT3}
-C {opin.sym} -300 420 0 0 {name=p9 lab=IBB3}
-N -300 420 -240 420 {lab=IBB3}
-C {opin.sym} -300 460 0 0 {name=p10 lab=IBG3}
-N -300 460 -240 460 {lab=IBG3}
-C {opin.sym} -300 500 0 0 {name=p11 lab=IBT4}
-N -300 500 -240 500 {lab=IBT4}
-C {opin.sym} -300 540 0 0 {name=p12 lab=IBB4}
-N -300 540 -240 540 {lab=IBB4}
-C {opin.sym} -300 580 0 0 {name=p13 lab=IBG4}
-N -300 580 -240 580 {lab=IBG4}
-C {opin.sym} -300 620 0 0 {name=p14 lab=IBT5}
-N -300 620 -240 620 {lab=IBT5}
-C {opin.sym} -300 660 0 0 {name=p15 lab=IBB5}
-N -300 660 -240 660 {lab=IBB5}
-C {opin.sym} -300 700 0 0 {name=p16 lab=VCM}
-N -300 700 -240 700 {lab=VCM}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 300 0 0 {name=MN1 l=5u w=25u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 220 270 220 230 {lab=n1}
-C {lab_pin.sym} 220 230 0 0 {name=l1 sig_type=std_logic lab=n1}
-N 180 300 140 300 {lab=gn}
-C {lab_pin.sym} 140 300 0 0 {name=l2 sig_type=std_logic lab=gn}
-N 220 330 220 370 {lab=VSS}
-C {lab_pin.sym} 220 370 0 0 {name=l3 sig_type=std_logic lab=VSS}
-N 220 300 260 300 {lab=VSS}
-C {lab_pin.sym} 260 300 0 1 {name=l4 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 540 300 0 0 {name=MN1C l=1u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 560 270 560 230 {lab=gn}
-C {lab_pin.sym} 560 230 0 0 {name=l5 sig_type=std_logic lab=gn}
-N 520 300 480 300 {lab=cn}
-C {lab_pin.sym} 480 300 0 0 {name=l6 sig_type=std_logic lab=cn}
-N 560 330 560 370 {lab=n1}
-C {lab_pin.sym} 560 370 0 0 {name=l7 sig_type=std_logic lab=n1}
-N 560 300 600 300 {lab=VSS}
-C {lab_pin.sym} 600 300 0 1 {name=l8 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 880 300 0 0 {name=MN2 l=5u w=100u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 900 270 900 230 {lab=n2}
-C {lab_pin.sym} 900 230 0 0 {name=l9 sig_type=std_logic lab=n2}
-N 860 300 820 300 {lab=gn}
-C {lab_pin.sym} 820 300 0 0 {name=l10 sig_type=std_logic lab=gn}
-N 900 330 900 370 {lab=sr}
-C {lab_pin.sym} 900 370 0 0 {name=l11 sig_type=std_logic lab=sr}
-N 900 300 940 300 {lab=VSS}
-C {lab_pin.sym} 940 300 0 1 {name=l12 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1220 300 0 0 {name=MN2C l=1u w=40u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 1240 270 1240 230 {lab=dp}
-C {lab_pin.sym} 1240 230 0 0 {name=l13 sig_type=std_logic lab=dp}
-N 1200 300 1160 300 {lab=cn}
-C {lab_pin.sym} 1160 300 0 0 {name=l14 sig_type=std_logic lab=cn}
-N 1240 330 1240 370 {lab=n2}
-C {lab_pin.sym} 1240 370 0 0 {name=l15 sig_type=std_logic lab=n2}
-N 1240 300 1280 300 {lab=VSS}
-C {lab_pin.sym} 1280 300 0 1 {name=l16 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/rhigh.sym} 1560 300 0 0 {name=R1 w=1e-6 l=10.2e-6 model=rhigh body=VSS b=0 m=1 spiceprefix=X}
-N 1560 270 1560 230 {lab=sr}
-C {lab_pin.sym} 1560 230 0 0 {name=l17 sig_type=std_logic lab=sr}
-N 1560 330 1560 370 {lab=VSS}
-C {lab_pin.sym} 1560 370 0 0 {name=l18 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1900 300 0 0 {name=MP3 l=6u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-N 1920 330 1920 370 {lab=dp}
-C {lab_pin.sym} 1920 370 0 0 {name=l19 sig_type=std_logic lab=dp}
-N 1880 300 1840 300 {lab=dp}
-C {lab_pin.sym} 1840 300 0 0 {name=l20 sig_type=std_logic lab=dp}
-N 1920 270 1920 230 {lab=VDD}
-C {lab_pin.sym} 1920 230 0 0 {name=l21 sig_type=std_logic lab=VDD}
-N 1920 300 1960 300 {lab=VDD}
-C {lab_pin.sym} 1960 300 0 1 {name=l22 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2240 300 0 0 {name=MP4 l=6u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-N 2260 330 2260 370 {lab=gn}
-C {lab_pin.sym} 2260 370 0 0 {name=l23 sig_type=std_logic lab=gn}
-N 2220 300 2180 300 {lab=dp}
-C {lab_pin.sym} 2180 300 0 0 {name=l24 sig_type=std_logic lab=dp}
-N 2260 270 2260 230 {lab=VDD}
-C {lab_pin.sym} 2260 230 0 0 {name=l25 sig_type=std_logic lab=VDD}
-N 2260 300 2300 300 {lab=VDD}
-C {lab_pin.sym} 2300 300 0 1 {name=l26 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2580 300 0 0 {name=MP5 l=6u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-N 2600 330 2600 370 {lab=cn}
-C {lab_pin.sym} 2600 370 0 0 {name=l27 sig_type=std_logic lab=cn}
-N 2560 300 2520 300 {lab=dp}
-C {lab_pin.sym} 2520 300 0 0 {name=l28 sig_type=std_logic lab=dp}
-N 2600 270 2600 230 {lab=VDD}
-C {lab_pin.sym} 2600 230 0 0 {name=l29 sig_type=std_logic lab=VDD}
-N 2600 300 2640 300 {lab=VDD}
-C {lab_pin.sym} 2640 300 0 1 {name=l30 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 600 0 0 {name=MN6 l=1u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 220 570 220 530 {lab=cn}
-C {lab_pin.sym} 220 530 0 0 {name=l31 sig_type=std_logic lab=cn}
-N 180 600 140 600 {lab=cn}
-C {lab_pin.sym} 140 600 0 0 {name=l32 sig_type=std_logic lab=cn}
-N 220 630 220 670 {lab=c6}
-C {lab_pin.sym} 220 670 0 0 {name=l33 sig_type=std_logic lab=c6}
-N 220 600 260 600 {lab=VSS}
-C {lab_pin.sym} 260 600 0 1 {name=l34 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/rhigh.sym} 540 600 0 0 {name=R2 w=1e-6 l=55e-6 model=rhigh body=VSS b=0 m=1 spiceprefix=X}
-N 540 570 540 530 {lab=c6}
-C {lab_pin.sym} 540 530 0 0 {name=l35 sig_type=std_logic lab=c6}
-N 540 630 540 670 {lab=VSS}
-C {lab_pin.sym} 540 670 0 0 {name=l36 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 880 600 0 0 {name=MS1 l=80u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-N 900 630 900 670 {lab=x}
-C {lab_pin.sym} 900 670 0 0 {name=l37 sig_type=std_logic lab=x}
-N 860 600 820 600 {lab=VSS}
-C {lab_pin.sym} 820 600 0 0 {name=l38 sig_type=std_logic lab=VSS}
-N 900 570 900 530 {lab=VDD}
-C {lab_pin.sym} 900 530 0 0 {name=l39 sig_type=std_logic lab=VDD}
-N 900 600 940 600 {lab=VDD}
-C {lab_pin.sym} 940 600 0 1 {name=l40 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1220 600 0 0 {name=MS2 l=5u w=25u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 1240 570 1240 530 {lab=x}
-C {lab_pin.sym} 1240 530 0 0 {name=l41 sig_type=std_logic lab=x}
-N 1200 600 1160 600 {lab=gn}
-C {lab_pin.sym} 1160 600 0 0 {name=l42 sig_type=std_logic lab=gn}
-N 1240 630 1240 670 {lab=VSS}
-C {lab_pin.sym} 1240 670 0 0 {name=l43 sig_type=std_logic lab=VSS}
-N 1240 600 1280 600 {lab=VSS}
-C {lab_pin.sym} 1280 600 0 1 {name=l44 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1560 600 0 0 {name=MS3 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 1580 570 1580 530 {lab=dp}
-C {lab_pin.sym} 1580 530 0 0 {name=l45 sig_type=std_logic lab=dp}
-N 1540 600 1500 600 {lab=x}
-C {lab_pin.sym} 1500 600 0 0 {name=l46 sig_type=std_logic lab=x}
-N 1580 630 1580 670 {lab=VSS}
-C {lab_pin.sym} 1580 670 0 0 {name=l47 sig_type=std_logic lab=VSS}
-N 1580 600 1620 600 {lab=VSS}
-C {lab_pin.sym} 1620 600 0 1 {name=l48 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1900 600 0 0 {name=MP8 l=6u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-N 1920 630 1920 670 {lab=vc0}
-C {lab_pin.sym} 1920 670 0 0 {name=l49 sig_type=std_logic lab=vc0}
-N 1880 600 1840 600 {lab=dp}
-C {lab_pin.sym} 1840 600 0 0 {name=l50 sig_type=std_logic lab=dp}
-N 1920 570 1920 530 {lab=VDD}
-C {lab_pin.sym} 1920 530 0 0 {name=l51 sig_type=std_logic lab=VDD}
-N 1920 600 1960 600 {lab=VDD}
-C {lab_pin.sym} 1960 600 0 1 {name=l52 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2240 600 0 0 {name=MP9 l=2u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-N 2260 630 2260 670 {lab=vc0}
-C {lab_pin.sym} 2260 670 0 0 {name=l53 sig_type=std_logic lab=vc0}
-N 2220 600 2180 600 {lab=vc0}
-C {lab_pin.sym} 2180 600 0 0 {name=l54 sig_type=std_logic lab=vc0}
-N 2260 570 2260 530 {lab=vc1}
-C {lab_pin.sym} 2260 530 0 0 {name=l55 sig_type=std_logic lab=vc1}
-N 2260 600 2300 600 {lab=vc1}
-C {lab_pin.sym} 2300 600 0 1 {name=l56 sig_type=std_logic lab=vc1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2580 600 0 0 {name=MN10 l=2u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 2600 570 2600 530 {lab=vc1}
-C {lab_pin.sym} 2600 530 0 0 {name=l57 sig_type=std_logic lab=vc1}
-N 2560 600 2520 600 {lab=vc1}
-C {lab_pin.sym} 2520 600 0 0 {name=l58 sig_type=std_logic lab=vc1}
-N 2600 630 2600 670 {lab=VSS}
-C {lab_pin.sym} 2600 670 0 0 {name=l59 sig_type=std_logic lab=VSS}
-N 2600 600 2640 600 {lab=VSS}
-C {lab_pin.sym} 2640 600 0 1 {name=l60 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/rhigh.sym} 200 900 0 0 {name=R3 w=0.5e-6 l=67e-6 model=rhigh body=VSS b=0 m=1 spiceprefix=X}
-N 200 870 200 830 {lab=vc0}
-C {lab_pin.sym} 200 830 0 0 {name=l61 sig_type=std_logic lab=vc0}
-N 200 930 200 970 {lab=VCM}
-C {lab_pin.sym} 200 970 0 0 {name=l62 sig_type=std_logic lab=VCM}
-C {sg13g2_pr/cap_cmim.sym} 540 900 0 0 {name=C1 model=cap_cmim w=58e-6 l=58e-6 m=1 spiceprefix=X}
-N 540 870 540 830 {lab=VCM}
-C {lab_pin.sym} 540 830 0 0 {name=l63 sig_type=std_logic lab=VCM}
-N 540 930 540 970 {lab=VSS}
-C {lab_pin.sym} 540 970 0 0 {name=l64 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 880 900 0 0 {name=MO1 l=5u w=25u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 900 870 900 830 {lab=o1}
-C {lab_pin.sym} 900 830 0 0 {name=l65 sig_type=std_logic lab=o1}
-N 860 900 820 900 {lab=gn}
-C {lab_pin.sym} 820 900 0 0 {name=l66 sig_type=std_logic lab=gn}
-N 900 930 900 970 {lab=VSS}
-C {lab_pin.sym} 900 970 0 0 {name=l67 sig_type=std_logic lab=VSS}
-N 900 900 940 900 {lab=VSS}
-C {lab_pin.sym} 940 900 0 1 {name=l68 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1220 900 0 0 {name=MO1C l=1u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 1240 870 1240 830 {lab=IBIN}
-C {lab_pin.sym} 1240 830 0 0 {name=l69 sig_type=std_logic lab=IBIN}
-N 1200 900 1160 900 {lab=cn}
-C {lab_pin.sym} 1160 900 0 0 {name=l70 sig_type=std_logic lab=cn}
-N 1240 930 1240 970 {lab=o1}
-C {lab_pin.sym} 1240 970 0 0 {name=l71 sig_type=std_logic lab=o1}
-N 1240 900 1280 900 {lab=VSS}
-C {lab_pin.sym} 1280 900 0 1 {name=l72 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1560 900 0 0 {name=MO2 l=5u w=25u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 1580 870 1580 830 {lab=o2}
-C {lab_pin.sym} 1580 830 0 0 {name=l73 sig_type=std_logic lab=o2}
-N 1540 900 1500 900 {lab=gn}
-C {lab_pin.sym} 1500 900 0 0 {name=l74 sig_type=std_logic lab=gn}
-N 1580 930 1580 970 {lab=VSS}
-C {lab_pin.sym} 1580 970 0 0 {name=l75 sig_type=std_logic lab=VSS}
-N 1580 900 1620 900 {lab=VSS}
-C {lab_pin.sym} 1620 900 0 1 {name=l76 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1900 900 0 0 {name=MO2C l=1u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 1920 870 1920 830 {lab=IBOUT}
-C {lab_pin.sym} 1920 830 0 0 {name=l77 sig_type=std_logic lab=IBOUT}
-N 1880 900 1840 900 {lab=cn}
-C {lab_pin.sym} 1840 900 0 0 {name=l78 sig_type=std_logic lab=cn}
-N 1920 930 1920 970 {lab=o2}
-C {lab_pin.sym} 1920 970 0 0 {name=l79 sig_type=std_logic lab=o2}
-N 1920 900 1960 900 {lab=VSS}
-C {lab_pin.sym} 1960 900 0 1 {name=l80 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2240 900 0 0 {name=MO3 l=5u w=25u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 2260 870 2260 830 {lab=o3}
-C {lab_pin.sym} 2260 830 0 0 {name=l81 sig_type=std_logic lab=o3}
-N 2220 900 2180 900 {lab=gn}
-C {lab_pin.sym} 2180 900 0 0 {name=l82 sig_type=std_logic lab=gn}
-N 2260 930 2260 970 {lab=VSS}
-C {lab_pin.sym} 2260 970 0 0 {name=l83 sig_type=std_logic lab=VSS}
-N 2260 900 2300 900 {lab=VSS}
-C {lab_pin.sym} 2300 900 0 1 {name=l84 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2580 900 0 0 {name=MO3C l=1u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 2600 870 2600 830 {lab=IBT2}
-C {lab_pin.sym} 2600 830 0 0 {name=l85 sig_type=std_logic lab=IBT2}
-N 2560 900 2520 900 {lab=cn}
-C {lab_pin.sym} 2520 900 0 0 {name=l86 sig_type=std_logic lab=cn}
-N 2600 930 2600 970 {lab=o3}
-C {lab_pin.sym} 2600 970 0 0 {name=l87 sig_type=std_logic lab=o3}
-N 2600 900 2640 900 {lab=VSS}
-C {lab_pin.sym} 2640 900 0 1 {name=l88 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 1200 0 0 {name=MO4 l=5u w=25u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 220 1170 220 1130 {lab=o4}
-C {lab_pin.sym} 220 1130 0 0 {name=l89 sig_type=std_logic lab=o4}
-N 180 1200 140 1200 {lab=gn}
-C {lab_pin.sym} 140 1200 0 0 {name=l90 sig_type=std_logic lab=gn}
-N 220 1230 220 1270 {lab=VSS}
-C {lab_pin.sym} 220 1270 0 0 {name=l91 sig_type=std_logic lab=VSS}
-N 220 1200 260 1200 {lab=VSS}
-C {lab_pin.sym} 260 1200 0 1 {name=l92 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 540 1200 0 0 {name=MO4C l=1u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 560 1170 560 1130 {lab=IBB2}
-C {lab_pin.sym} 560 1130 0 0 {name=l93 sig_type=std_logic lab=IBB2}
-N 520 1200 480 1200 {lab=cn}
-C {lab_pin.sym} 480 1200 0 0 {name=l94 sig_type=std_logic lab=cn}
-N 560 1230 560 1270 {lab=o4}
-C {lab_pin.sym} 560 1270 0 0 {name=l95 sig_type=std_logic lab=o4}
-N 560 1200 600 1200 {lab=VSS}
-C {lab_pin.sym} 600 1200 0 1 {name=l96 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 880 1200 0 0 {name=MO5 l=5u w=25u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 900 1170 900 1130 {lab=o5}
-C {lab_pin.sym} 900 1130 0 0 {name=l97 sig_type=std_logic lab=o5}
-N 860 1200 820 1200 {lab=gn}
-C {lab_pin.sym} 820 1200 0 0 {name=l98 sig_type=std_logic lab=gn}
-N 900 1230 900 1270 {lab=VSS}
-C {lab_pin.sym} 900 1270 0 0 {name=l99 sig_type=std_logic lab=VSS}
-N 900 1200 940 1200 {lab=VSS}
-C {lab_pin.sym} 940 1200 0 1 {name=l100 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1220 1200 0 0 {name=MO5C l=1u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 1240 1170 1240 1130 {lab=IBG2}
-C {lab_pin.sym} 1240 1130 0 0 {name=l101 sig_type=std_logic lab=IBG2}
-N 1200 1200 1160 1200 {lab=cn}
-C {lab_pin.sym} 1160 1200 0 0 {name=l102 sig_type=std_logic lab=cn}
-N 1240 1230 1240 1270 {lab=o5}
-C {lab_pin.sym} 1240 1270 0 0 {name=l103 sig_type=std_logic lab=o5}
-N 1240 1200 1280 1200 {lab=VSS}
-C {lab_pin.sym} 1280 1200 0 1 {name=l104 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1560 1200 0 0 {name=MO6 l=5u w=25u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 1580 1170 1580 1130 {lab=o6}
-C {lab_pin.sym} 1580 1130 0 0 {name=l105 sig_type=std_logic lab=o6}
-N 1540 1200 1500 1200 {lab=gn}
-C {lab_pin.sym} 1500 1200 0 0 {name=l106 sig_type=std_logic lab=gn}
-N 1580 1230 1580 1270 {lab=VSS}
-C {lab_pin.sym} 1580 1270 0 0 {name=l107 sig_type=std_logic lab=VSS}
-N 1580 1200 1620 1200 {lab=VSS}
-C {lab_pin.sym} 1620 1200 0 1 {name=l108 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1900 1200 0 0 {name=MO6C l=1u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 1920 1170 1920 1130 {lab=IBT3}
-C {lab_pin.sym} 1920 1130 0 0 {name=l109 sig_type=std_logic lab=IBT3}
-N 1880 1200 1840 1200 {lab=cn}
-C {lab_pin.sym} 1840 1200 0 0 {name=l110 sig_type=std_logic lab=cn}
-N 1920 1230 1920 1270 {lab=o6}
-C {lab_pin.sym} 1920 1270 0 0 {name=l111 sig_type=std_logic lab=o6}
-N 1920 1200 1960 1200 {lab=VSS}
-C {lab_pin.sym} 1960 1200 0 1 {name=l112 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2240 1200 0 0 {name=MO7 l=5u w=25u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 2260 1170 2260 1130 {lab=o7}
-C {lab_pin.sym} 2260 1130 0 0 {name=l113 sig_type=std_logic lab=o7}
-N 2220 1200 2180 1200 {lab=gn}
-C {lab_pin.sym} 2180 1200 0 0 {name=l114 sig_type=std_logic lab=gn}
-N 2260 1230 2260 1270 {lab=VSS}
-C {lab_pin.sym} 2260 1270 0 0 {name=l115 sig_type=std_logic lab=VSS}
-N 2260 1200 2300 1200 {lab=VSS}
-C {lab_pin.sym} 2300 1200 0 1 {name=l116 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2580 1200 0 0 {name=MO7C l=1u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 2600 1170 2600 1130 {lab=IBB3}
-C {lab_pin.sym} 2600 1130 0 0 {name=l117 sig_type=std_logic lab=IBB3}
-N 2560 1200 2520 1200 {lab=cn}
-C {lab_pin.sym} 2520 1200 0 0 {name=l118 sig_type=std_logic lab=cn}
-N 2600 1230 2600 1270 {lab=o7}
-C {lab_pin.sym} 2600 1270 0 0 {name=l119 sig_type=std_logic lab=o7}
-N 2600 1200 2640 1200 {lab=VSS}
-C {lab_pin.sym} 2640 1200 0 1 {name=l120 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 1500 0 0 {name=MO8 l=5u w=25u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 220 1470 220 1430 {lab=o8}
-C {lab_pin.sym} 220 1430 0 0 {name=l121 sig_type=std_logic lab=o8}
-N 180 1500 140 1500 {lab=gn}
-C {lab_pin.sym} 140 1500 0 0 {name=l122 sig_type=std_logic lab=gn}
-N 220 1530 220 1570 {lab=VSS}
-C {lab_pin.sym} 220 1570 0 0 {name=l123 sig_type=std_logic lab=VSS}
-N 220 1500 260 1500 {lab=VSS}
-C {lab_pin.sym} 260 1500 0 1 {name=l124 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 540 1500 0 0 {name=MO8C l=1u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 560 1470 560 1430 {lab=IBG3}
-C {lab_pin.sym} 560 1430 0 0 {name=l125 sig_type=std_logic lab=IBG3}
-N 520 1500 480 1500 {lab=cn}
-C {lab_pin.sym} 480 1500 0 0 {name=l126 sig_type=std_logic lab=cn}
-N 560 1530 560 1570 {lab=o8}
-C {lab_pin.sym} 560 1570 0 0 {name=l127 sig_type=std_logic lab=o8}
-N 560 1500 600 1500 {lab=VSS}
-C {lab_pin.sym} 600 1500 0 1 {name=l128 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 880 1500 0 0 {name=MO9 l=5u w=25u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 900 1470 900 1430 {lab=o9}
-C {lab_pin.sym} 900 1430 0 0 {name=l129 sig_type=std_logic lab=o9}
-N 860 1500 820 1500 {lab=gn}
-C {lab_pin.sym} 820 1500 0 0 {name=l130 sig_type=std_logic lab=gn}
-N 900 1530 900 1570 {lab=VSS}
-C {lab_pin.sym} 900 1570 0 0 {name=l131 sig_type=std_logic lab=VSS}
-N 900 1500 940 1500 {lab=VSS}
-C {lab_pin.sym} 940 1500 0 1 {name=l132 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1220 1500 0 0 {name=MO9C l=1u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 1240 1470 1240 1430 {lab=IBT4}
-C {lab_pin.sym} 1240 1430 0 0 {name=l133 sig_type=std_logic lab=IBT4}
-N 1200 1500 1160 1500 {lab=cn}
-C {lab_pin.sym} 1160 1500 0 0 {name=l134 sig_type=std_logic lab=cn}
-N 1240 1530 1240 1570 {lab=o9}
-C {lab_pin.sym} 1240 1570 0 0 {name=l135 sig_type=std_logic lab=o9}
-N 1240 1500 1280 1500 {lab=VSS}
-C {lab_pin.sym} 1280 1500 0 1 {name=l136 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1560 1500 0 0 {name=MO10 l=5u w=25u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 1580 1470 1580 1430 {lab=o10}
-C {lab_pin.sym} 1580 1430 0 0 {name=l137 sig_type=std_logic lab=o10}
-N 1540 1500 1500 1500 {lab=gn}
-C {lab_pin.sym} 1500 1500 0 0 {name=l138 sig_type=std_logic lab=gn}
-N 1580 1530 1580 1570 {lab=VSS}
-C {lab_pin.sym} 1580 1570 0 0 {name=l139 sig_type=std_logic lab=VSS}
-N 1580 1500 1620 1500 {lab=VSS}
-C {lab_pin.sym} 1620 1500 0 1 {name=l140 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1900 1500 0 0 {name=MO10C l=1u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 1920 1470 1920 1430 {lab=IBB4}
-C {lab_pin.sym} 1920 1430 0 0 {name=l141 sig_type=std_logic lab=IBB4}
-N 1880 1500 1840 1500 {lab=cn}
-C {lab_pin.sym} 1840 1500 0 0 {name=l142 sig_type=std_logic lab=cn}
-N 1920 1530 1920 1570 {lab=o10}
-C {lab_pin.sym} 1920 1570 0 0 {name=l143 sig_type=std_logic lab=o10}
-N 1920 1500 1960 1500 {lab=VSS}
-C {lab_pin.sym} 1960 1500 0 1 {name=l144 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2240 1500 0 0 {name=MO11 l=5u w=25u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 2260 1470 2260 1430 {lab=o11}
-C {lab_pin.sym} 2260 1430 0 0 {name=l145 sig_type=std_logic lab=o11}
-N 2220 1500 2180 1500 {lab=gn}
-C {lab_pin.sym} 2180 1500 0 0 {name=l146 sig_type=std_logic lab=gn}
-N 2260 1530 2260 1570 {lab=VSS}
-C {lab_pin.sym} 2260 1570 0 0 {name=l147 sig_type=std_logic lab=VSS}
-N 2260 1500 2300 1500 {lab=VSS}
-C {lab_pin.sym} 2300 1500 0 1 {name=l148 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2580 1500 0 0 {name=MO11C l=1u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 2600 1470 2600 1430 {lab=IBG4}
-C {lab_pin.sym} 2600 1430 0 0 {name=l149 sig_type=std_logic lab=IBG4}
-N 2560 1500 2520 1500 {lab=cn}
-C {lab_pin.sym} 2520 1500 0 0 {name=l150 sig_type=std_logic lab=cn}
-N 2600 1530 2600 1570 {lab=o11}
-C {lab_pin.sym} 2600 1570 0 0 {name=l151 sig_type=std_logic lab=o11}
-N 2600 1500 2640 1500 {lab=VSS}
-C {lab_pin.sym} 2640 1500 0 1 {name=l152 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 1800 0 0 {name=MO12 l=5u w=25u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 220 1770 220 1730 {lab=o12}
-C {lab_pin.sym} 220 1730 0 0 {name=l153 sig_type=std_logic lab=o12}
-N 180 1800 140 1800 {lab=gn}
-C {lab_pin.sym} 140 1800 0 0 {name=l154 sig_type=std_logic lab=gn}
-N 220 1830 220 1870 {lab=VSS}
-C {lab_pin.sym} 220 1870 0 0 {name=l155 sig_type=std_logic lab=VSS}
-N 220 1800 260 1800 {lab=VSS}
-C {lab_pin.sym} 260 1800 0 1 {name=l156 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 540 1800 0 0 {name=MO12C l=1u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 560 1770 560 1730 {lab=IBT5}
-C {lab_pin.sym} 560 1730 0 0 {name=l157 sig_type=std_logic lab=IBT5}
-N 520 1800 480 1800 {lab=cn}
-C {lab_pin.sym} 480 1800 0 0 {name=l158 sig_type=std_logic lab=cn}
-N 560 1830 560 1870 {lab=o12}
-C {lab_pin.sym} 560 1870 0 0 {name=l159 sig_type=std_logic lab=o12}
-N 560 1800 600 1800 {lab=VSS}
-C {lab_pin.sym} 600 1800 0 1 {name=l160 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 880 1800 0 0 {name=MO13 l=5u w=25u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 900 1770 900 1730 {lab=o13}
-C {lab_pin.sym} 900 1730 0 0 {name=l161 sig_type=std_logic lab=o13}
-N 860 1800 820 1800 {lab=gn}
-C {lab_pin.sym} 820 1800 0 0 {name=l162 sig_type=std_logic lab=gn}
-N 900 1830 900 1870 {lab=VSS}
-C {lab_pin.sym} 900 1870 0 0 {name=l163 sig_type=std_logic lab=VSS}
-N 900 1800 940 1800 {lab=VSS}
-C {lab_pin.sym} 940 1800 0 1 {name=l164 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1220 1800 0 0 {name=MO13C l=1u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 1240 1770 1240 1730 {lab=IBB5}
-C {lab_pin.sym} 1240 1730 0 0 {name=l165 sig_type=std_logic lab=IBB5}
-N 1200 1800 1160 1800 {lab=cn}
-C {lab_pin.sym} 1160 1800 0 0 {name=l166 sig_type=std_logic lab=cn}
-N 1240 1830 1240 1870 {lab=o13}
-C {lab_pin.sym} 1240 1870 0 0 {name=l167 sig_type=std_logic lab=o13}
-N 1240 1800 1280 1800 {lab=VSS}
-C {lab_pin.sym} 1280 1800 0 1 {name=l168 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1560 1800 0 0 {name=CP1 model=cparasitic C=10f spiceprefix=X}
-N 1560 1770 1560 1730 {lab=gn}
-C {lab_pin.sym} 1560 1730 0 0 {name=l169 sig_type=std_logic lab=gn}
-N 1560 1830 1560 1870 {lab=VSS}
-C {lab_pin.sym} 1560 1870 0 0 {name=l170 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1900 1800 0 0 {name=CP2 model=cparasitic C=10f spiceprefix=X}
-N 1900 1770 1900 1730 {lab=cn}
-C {lab_pin.sym} 1900 1730 0 0 {name=l171 sig_type=std_logic lab=cn}
-N 1900 1830 1900 1870 {lab=VSS}
-C {lab_pin.sym} 1900 1870 0 0 {name=l172 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} -240 100 0 1 {name=l173 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} -240 140 0 1 {name=l174 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} -240 180 0 1 {name=l175 sig_type=std_logic lab=IBIN}
-C {lab_pin.sym} -240 220 0 1 {name=l176 sig_type=std_logic lab=IBOUT}
-C {lab_pin.sym} -240 260 0 1 {name=l177 sig_type=std_logic lab=IBT2}
-C {lab_pin.sym} -240 300 0 1 {name=l178 sig_type=std_logic lab=IBB2}
-C {lab_pin.sym} -240 340 0 1 {name=l179 sig_type=std_logic lab=IBG2}
-C {lab_pin.sym} -240 380 0 1 {name=l180 sig_type=std_logic lab=IBT3}
-C {lab_pin.sym} -240 420 0 1 {name=l181 sig_type=std_logic lab=IBB3}
-C {lab_pin.sym} -240 460 0 1 {name=l182 sig_type=std_logic lab=IBG3}
-C {lab_pin.sym} -240 500 0 1 {name=l183 sig_type=std_logic lab=IBT4}
-C {lab_pin.sym} -240 540 0 1 {name=l184 sig_type=std_logic lab=IBB4}
-C {lab_pin.sym} -240 580 0 1 {name=l185 sig_type=std_logic lab=IBG4}
-C {lab_pin.sym} -240 620 0 1 {name=l186 sig_type=std_logic lab=IBT5}
-C {lab_pin.sym} -240 660 0 1 {name=l187 sig_type=std_logic lab=IBB5}
-C {lab_pin.sym} -240 700 0 1 {name=l188 sig_type=std_logic lab=VCM}
-T {sisfeed_bias: constant-gm beta multiplier on rhigh, start-up, 13 cascoded 5 uA sinks, VCM from the bias current} -300 -200 0 0 0.3 0.3 {}
-T {Generated by scripts/gen_schematics.py; edit the generator, not this file.} -300 -140 0 0 0.2 0.2 {}
-T {MN1: beta-multiplier unit, 5 uA, 25u/5u: moderate inversion, matches the sinks} 140 375 0 0 0.14 0.14 {}
-T {MN1C: cascode of MN1 (wide-swing: gate of MN1 at its drain), holds MN1 like the sinks} 480 375 0 0 0.14 0.14 {}
-T {MN2: K = 4 units: I = 1/(2 uCox (W/L) R^2), gm(MN1) = 1/R} 820 375 0 0 0.14 0.14 {}
-T {MN2C: cascode of MN2, 4 units, fixes MN2's drain against VDD} 1160 375 0 0 0.14 0.14 {}
-T {R1: rhigh 1u x 10u, about 15 kOhm: sets 5 uA at tt (constant gm = 1/R)} 1500 375 0 0 0.14 0.14 {}
-T {MP3: PMOS mirror diode, 8u/6u: long for output resistance (VDD 3.0-3.6 V)} 1840 375 0 0 0.14 0.14 {}
-T {MP4: PMOS mirror to MN1, same as MP3} 2180 375 0 0 0.14 0.14 {}
-T {MP5: 5 uA into the cascode-gate stack} 2520 375 0 0 0.14 0.14 {}
-T {MN6: cascode replica diode, as the cascodes (same body effect)} 140 675 0 0 0.14 0.14 {}
-T {R2: about 80 kOhm: 0.4 V under the cascodes at tt (2-3 Vdsat of the units; I R tracks Vov)} 480 675 0 0 0.14 0.14 {}
-T {MS1: weak pull-up 0.5u/80u, about 0.6 uA: the start-up's only static current} 820 675 0 0 0.14 0.14 {}
-T {MS2: unit mirror: sinks 5 uA once running and holds X near VSS} 1160 675 0 0 0.14 0.14 {}
-T {MS3: start-up pull-down on the PMOS gate while X is high; off (Vgs ~ 0) when running} 1500 675 0 0 0.14 0.14 {}
-T {MP8: 5 uA into the VCM stack (supply independent current)} 1840 675 0 0 0.14 0.14 {}
-T {MP9: PMOS diode, own well; 16u/2u: Vsg tracks the NMOS so the sum stays 1.5 V} 2180 675 0 0 0.14 0.14 {}
-T {MN10: NMOS diode 16u/2u: Vth + small Vov, sum with MP9 about 1.5 V at tt} 2520 675 0 0 0.14 0.14 {}
-T {R3: about 200 kOhm: RC 1 us with C1 (up well within 20 us)} 140 975 0 0 0.14 0.14 {}
-T {C1: 5 pF cmim: filters the stack's noise above 100 kHz, >> 1 pF of CMFB gates} 480 975 0 0 0.14 0.14 {}
-T {MO1: IBIN sink, unit: 5 uA (1:1 with MN1)} 820 975 0 0 0.14 0.14 {}
-T {MO1C: IBIN cascode: port stays saturated above ~0.7 V} 1160 975 0 0 0.14 0.14 {}
-T {MO2: IBOUT sink, unit: 5 uA (1:1 with MN1)} 1500 975 0 0 0.14 0.14 {}
-T {MO2C: IBOUT cascode: port stays saturated above ~0.7 V} 1840 975 0 0 0.14 0.14 {}
-T {MO3: IBT2 sink, unit: 5 uA (1:1 with MN1)} 2180 975 0 0 0.14 0.14 {}
-T {MO3C: IBT2 cascode: port stays saturated above ~0.7 V} 2520 975 0 0 0.14 0.14 {}
-T {MO4: IBB2 sink, unit: 5 uA (1:1 with MN1)} 140 1275 0 0 0.14 0.14 {}
-T {MO4C: IBB2 cascode: port stays saturated above ~0.7 V} 480 1275 0 0 0.14 0.14 {}
-T {MO5: IBG2 sink, unit: 5 uA (1:1 with MN1)} 820 1275 0 0 0.14 0.14 {}
-T {MO5C: IBG2 cascode: port stays saturated above ~0.7 V} 1160 1275 0 0 0.14 0.14 {}
-T {MO6: IBT3 sink, unit: 5 uA (1:1 with MN1)} 1500 1275 0 0 0.14 0.14 {}
-T {MO6C: IBT3 cascode: port stays saturated above ~0.7 V} 1840 1275 0 0 0.14 0.14 {}
-T {MO7: IBB3 sink, unit: 5 uA (1:1 with MN1)} 2180 1275 0 0 0.14 0.14 {}
-T {MO7C: IBB3 cascode: port stays saturated above ~0.7 V} 2520 1275 0 0 0.14 0.14 {}
-T {MO8: IBG3 sink, unit: 5 uA (1:1 with MN1)} 140 1575 0 0 0.14 0.14 {}
-T {MO8C: IBG3 cascode: port stays saturated above ~0.7 V} 480 1575 0 0 0.14 0.14 {}
-T {MO9: IBT4 sink, unit: 5 uA (1:1 with MN1)} 820 1575 0 0 0.14 0.14 {}
-T {MO9C: IBT4 cascode: port stays saturated above ~0.7 V} 1160 1575 0 0 0.14 0.14 {}
-T {MO10: IBB4 sink, unit: 5 uA (1:1 with MN1)} 1500 1575 0 0 0.14 0.14 {}
-T {MO10C: IBB4 cascode: port stays saturated above ~0.7 V} 1840 1575 0 0 0.14 0.14 {}
-T {MO11: IBG4 sink, unit: 5 uA (1:1 with MN1)} 2180 1575 0 0 0.14 0.14 {}
-T {MO11C: IBG4 cascode: port stays saturated above ~0.7 V} 2520 1575 0 0 0.14 0.14 {}
-T {MO12: IBT5 sink, unit: 5 uA (1:1 with MN1)} 140 1875 0 0 0.14 0.14 {}
-T {MO12C: IBT5 cascode: port stays saturated above ~0.7 V} 480 1875 0 0 0.14 0.14 {}
-T {MO13: IBB5 sink, unit: 5 uA (1:1 with MN1)} 820 1875 0 0 0.14 0.14 {}
-T {MO13C: IBB5 cascode: port stays saturated above ~0.7 V} 1160 1875 0 0 0.14 0.14 {}
-T {CP1: wire load on the mirror gate line} 1500 1875 0 0 0.14 0.14 {}
-T {CP2: wire load on the cascode gate line} 1840 1875 0 0 0.14 0.14 {}
+T {sisfeed_bias: constant-gm beta multiplier on rhigh, start-up, 13 cascoded 5 uA sinks, VCM from the bias current} -420 -520 0 0 0.4 0.4 {}
+C {iopin.sym} -420 -440 0 1 {name=p1 lab=VDD}
+C {iopin.sym} -420 260 0 1 {name=p2 lab=VSS}
+C {opin.sym} 120 530 0 0 {name=p3 lab=IBIN}
+C {opin.sym} 280 530 0 0 {name=p4 lab=IBOUT}
+C {opin.sym} 440 530 0 0 {name=p5 lab=IBT2}
+C {opin.sym} 600 530 0 0 {name=p6 lab=IBB2}
+C {opin.sym} 760 530 0 0 {name=p7 lab=IBG2}
+C {opin.sym} 920 530 0 0 {name=p8 lab=IBT3}
+C {opin.sym} 1080 530 0 0 {name=p9 lab=IBB3}
+C {opin.sym} 1240 530 0 0 {name=p10 lab=IBG3}
+C {opin.sym} 1400 530 0 0 {name=p11 lab=IBT4}
+C {opin.sym} 1560 530 0 0 {name=p12 lab=IBB4}
+C {opin.sym} 1720 530 0 0 {name=p13 lab=IBG4}
+C {opin.sym} 1880 530 0 0 {name=p14 lab=IBT5}
+C {opin.sym} 2040 530 0 0 {name=p15 lab=IBB5}
+C {opin.sym} 1780 -150 0 0 {name=p16 lab=VCM}
+N -420 -440 1560 -440 {lab=VDD}
+N -420 260 1700 260 {lab=VSS}
+N -420 260 -420 1020 {lab=VSS}
+N -420 1020 2110 1020 {lab=VSS}
+L 4 -410 -425 850 -425 {dash=8}
+L 4 850 -425 850 245 {dash=8}
+L 4 850 245 -410 245 {dash=8}
+L 4 -410 245 -410 -425 {dash=8}
+T {beta multiplier (K = 4), cascode bias} -400 -420 0 0 0.5 0.5 {}
+T {cascode bias: 5 uA from MP5
+into MN6, a replica of the
+cascodes (same body effect)} -400 -300 0 0 0.25 0.25 {}
+T {R2 ~80 kOhm: 0.4 V under the
+cascodes at tt (2-3 Vdsat of the
+units; I R tracks Vov)} -400 -110 0 0 0.25 0.25 {}
+T {PMOS mirror 8u/6u, long
+for ro (VDD 3.0-3.6 V)} 480 -320 0 0 0.25 0.25 {}
+T {cascodes 10u/1u (MN2C 4 units):
+wide swing, hold MN1, MN2
+like the sinks} 400 -95 0 0 0.25 0.25 {}
+T {MN1 25u/5u, 5 uA: moderate
+inversion, matches the sinks;
+MN2 = 4 units: K = 4,
+gm(MN1) = 1/R1} 360 70 0 0 0.25 0.25 {}
+T {R1 ~15 kOhm:
+sets 5 uA at tt} 20 200 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 20 -340 0 1 {name=MP5 l=6u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 340 -340 0 1 {name=MP3 l=6u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 700 -340 0 0 {name=MP4 l=6u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 0 -370 0 -440 {lab=VDD}
+N 320 -370 320 -440 {lab=VDD}
+N 720 -370 720 -440 {lab=VDD}
+N 0 -340 -60 -340 {lab=VDD}
+C {lab_pin.sym} -60 -340 0 0 {name=l1 sig_type=std_logic lab=VDD}
+N 320 -340 260 -340 {lab=VDD}
+C {lab_pin.sym} 260 -340 0 0 {name=l2 sig_type=std_logic lab=VDD}
+N 720 -340 780 -340 {lab=VDD}
+C {lab_pin.sym} 780 -340 0 1 {name=l3 sig_type=std_logic lab=VDD}
+N 360 -340 680 -340 {lab=dp}
+N 320 -280 460 -280 {lab=dp}
+N 460 -280 460 -340 {lab=dp}
+N 40 -340 140 -340 {lab=dp}
+N 140 -340 140 -260 {lab=dp}
+N 140 -260 320 -260 {lab=dp}
+N 0 -310 0 -170 {lab=cn}
+C {lab_wire.sym} 0 -260 0 0 {name=l4 sig_type=std_logic lab=cn}
+N 320 -310 320 -170 {lab=dp}
+C {lab_wire.sym} 320 -200 0 0 {name=l5 sig_type=std_logic lab=dp}
+N 720 -310 720 -170 {lab=gn}
+C {lab_wire.sym} 720 -200 0 0 {name=l6 sig_type=std_logic lab=gn}
+C {sg13g2_pr/sg13_hv_nmos.sym} 20 -140 0 1 {name=MN6 l=1u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 -140 0 0 {name=MN2C l=1u w=40u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 -140 0 0 {name=MN1C l=1u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 0 -140 -60 -140 {lab=VSS}
+C {lab_pin.sym} -60 -140 0 0 {name=l7 sig_type=std_logic lab=VSS}
+N 320 -140 380 -140 {lab=VSS}
+C {lab_pin.sym} 380 -140 0 1 {name=l8 sig_type=std_logic lab=VSS}
+N 720 -140 780 -140 {lab=VSS}
+C {lab_pin.sym} 780 -140 0 1 {name=l9 sig_type=std_logic lab=VSS}
+N 40 -140 280 -140 {lab=cn}
+N 0 -210 80 -210 {lab=cn}
+N 80 -210 80 -140 {lab=cn}
+C {lab_pin.sym} 680 -140 0 0 {name=l10 sig_type=std_logic lab=cn}
+N 720 -240 640 -240 {lab=gn}
+N 640 -240 640 40 {lab=gn}
+N 0 -110 0 -70 {lab=c6}
+C {lab_wire.sym} 0 -90 0 0 {name=l11 sig_type=std_logic lab=c6}
+C {sg13g2_pr/rhigh.sym} 0 -40 0 1 {name=R2 w=1e-6 l=55e-6 model=rhigh body=VSS b=0 m=1 spiceprefix=X}
+N 0 -10 0 260 {lab=VSS}
+N 320 -110 320 10 {lab=n2}
+C {lab_wire.sym} 320 -50 0 0 {name=l12 sig_type=std_logic lab=n2}
+N 720 -110 720 10 {lab=n1}
+C {lab_wire.sym} 720 -50 0 0 {name=l13 sig_type=std_logic lab=n1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 340 40 0 1 {name=MN2 l=5u w=100u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 40 0 0 {name=MN1 l=5u w=25u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 320 40 260 40 {lab=VSS}
+C {lab_pin.sym} 260 40 0 0 {name=l14 sig_type=std_logic lab=VSS}
+N 720 40 780 40 {lab=VSS}
+C {lab_pin.sym} 780 40 0 1 {name=l15 sig_type=std_logic lab=VSS}
+N 360 40 680 40 {lab=gn}
+N 320 70 320 110 {lab=sr}
+C {lab_wire.sym} 320 90 0 0 {name=l16 sig_type=std_logic lab=sr}
+C {sg13g2_pr/rhigh.sym} 320 140 0 1 {name=R1 w=1e-6 l=10.2e-6 model=rhigh body=VSS b=0 m=1 spiceprefix=X}
+N 320 170 320 260 {lab=VSS}
+N 720 70 720 260 {lab=VSS}
+L 4 880 -425 1310 -425 {dash=8}
+L 4 1310 -425 1310 245 {dash=8}
+L 4 1310 245 880 245 {dash=8}
+L 4 880 245 880 -425 {dash=8}
+T {start-up} 890 -420 0 0 0.5 0.5 {}
+T {0.5u/80u: ~0.6 uA, the
+start-up's only static
+current} 1000 -300 0 0 0.25 0.25 {}
+T {unit: holds x
+near VSS} 1000 80 0 0 0.25 0.25 {}
+T {2u/1u: pulls dp down
+while x is high; off
+once running} 1160 -100 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 960 -340 0 0 {name=MS1 l=80u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 960 40 0 0 {name=MS2 l=5u w=25u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1120 -140 0 0 {name=MS3 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 980 -370 980 -440 {lab=VDD}
+N 980 -340 1040 -340 {lab=VDD}
+C {lab_pin.sym} 1040 -340 0 1 {name=l17 sig_type=std_logic lab=VDD}
+N 940 -340 900 -340 {lab=VSS}
+C {lab_pin.sym} 900 -340 0 0 {name=l18 sig_type=std_logic lab=VSS}
+N 980 -310 980 10 {lab=x}
+N 980 -140 1100 -140 {lab=x}
+C {lab_wire.sym} 1040 -140 0 0 {name=l19 sig_type=std_logic lab=x}
+N 940 40 900 40 {lab=gn}
+C {lab_pin.sym} 900 40 0 0 {name=l20 sig_type=std_logic lab=gn}
+N 980 40 1040 40 {lab=VSS}
+C {lab_pin.sym} 1040 40 0 1 {name=l21 sig_type=std_logic lab=VSS}
+N 980 70 980 260 {lab=VSS}
+N 1140 -170 1140 -220 {lab=dp}
+C {lab_pin.sym} 1140 -220 0 1 {name=l22 sig_type=std_logic lab=dp}
+N 1140 -140 1200 -140 {lab=VSS}
+C {lab_pin.sym} 1200 -140 0 1 {name=l23 sig_type=std_logic lab=VSS}
+N 1140 -110 1140 260 {lab=VSS}
+T {wire loads on the
+gate lines to the
+sinks, estimates} -400 620 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} -200 800 0 0 {name=CP1 model=cparasitic C=10f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} -80 800 0 0 {name=CP2 model=cparasitic C=10f spiceprefix=X}
+N -200 770 -200 740 {lab=gn}
+C {lab_pin.sym} -200 740 0 0 {name=l24 sig_type=std_logic lab=gn}
+N -200 830 -200 1020 {lab=VSS}
+N -80 770 -80 740 {lab=cn}
+C {lab_pin.sym} -80 740 0 0 {name=l25 sig_type=std_logic lab=cn}
+N -80 830 -80 1020 {lab=VSS}
+L 4 -410 380 2140 380 {dash=8}
+L 4 2140 380 2140 1005 {dash=8}
+L 4 2140 1005 -410 1005 {dash=8}
+L 4 -410 1005 -410 380 {dash=8}
+T {13 cascoded sinks, 5 uA each} -400 385 0 0 0.5 0.5 {}
+T {units 25u/5u, 1:1 with MN1: 1.0 % sigma at tt, 1.5 % at ss_cold (10u/2u gave 2.5 % and 3.7 %: the worst of 13 left the 5 % bound);
+cascodes 10u/1u: each port stays saturated above ~0.7 V} -400 430 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 620 0 0 {name=MO1C l=1u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 800 0 0 {name=MO1 l=5u w=25u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 80 620 0 0 {name=lc1 sig_type=std_logic lab=cn}
+C {lab_pin.sym} 80 800 0 0 {name=lg1 sig_type=std_logic lab=gn}
+N 120 590 120 530 {lab=IBIN}
+N 120 650 120 770 {lab=o1}
+C {lab_wire.sym} 120 710 0 0 {name=lo1 sig_type=std_logic lab=o1}
+N 120 830 120 1020 {lab=VSS}
+N 120 620 190 620 {lab=VSS}
+N 120 800 190 800 {lab=VSS}
+N 190 620 190 1020 {lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 260 620 0 0 {name=MO2C l=1u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 260 800 0 0 {name=MO2 l=5u w=25u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 240 620 0 0 {name=lc2 sig_type=std_logic lab=cn}
+C {lab_pin.sym} 240 800 0 0 {name=lg2 sig_type=std_logic lab=gn}
+N 280 590 280 530 {lab=IBOUT}
+N 280 650 280 770 {lab=o2}
+C {lab_wire.sym} 280 710 0 0 {name=lo2 sig_type=std_logic lab=o2}
+N 280 830 280 1020 {lab=VSS}
+N 280 620 350 620 {lab=VSS}
+N 280 800 350 800 {lab=VSS}
+N 350 620 350 1020 {lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 620 0 0 {name=MO3C l=1u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 800 0 0 {name=MO3 l=5u w=25u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 400 620 0 0 {name=lc3 sig_type=std_logic lab=cn}
+C {lab_pin.sym} 400 800 0 0 {name=lg3 sig_type=std_logic lab=gn}
+N 440 590 440 530 {lab=IBT2}
+N 440 650 440 770 {lab=o3}
+C {lab_wire.sym} 440 710 0 0 {name=lo3 sig_type=std_logic lab=o3}
+N 440 830 440 1020 {lab=VSS}
+N 440 620 510 620 {lab=VSS}
+N 440 800 510 800 {lab=VSS}
+N 510 620 510 1020 {lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 580 620 0 0 {name=MO4C l=1u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 580 800 0 0 {name=MO4 l=5u w=25u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 560 620 0 0 {name=lc4 sig_type=std_logic lab=cn}
+C {lab_pin.sym} 560 800 0 0 {name=lg4 sig_type=std_logic lab=gn}
+N 600 590 600 530 {lab=IBB2}
+N 600 650 600 770 {lab=o4}
+C {lab_wire.sym} 600 710 0 0 {name=lo4 sig_type=std_logic lab=o4}
+N 600 830 600 1020 {lab=VSS}
+N 600 620 670 620 {lab=VSS}
+N 600 800 670 800 {lab=VSS}
+N 670 620 670 1020 {lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 740 620 0 0 {name=MO5C l=1u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 740 800 0 0 {name=MO5 l=5u w=25u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 620 0 0 {name=lc5 sig_type=std_logic lab=cn}
+C {lab_pin.sym} 720 800 0 0 {name=lg5 sig_type=std_logic lab=gn}
+N 760 590 760 530 {lab=IBG2}
+N 760 650 760 770 {lab=o5}
+C {lab_wire.sym} 760 710 0 0 {name=lo5 sig_type=std_logic lab=o5}
+N 760 830 760 1020 {lab=VSS}
+N 760 620 830 620 {lab=VSS}
+N 760 800 830 800 {lab=VSS}
+N 830 620 830 1020 {lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 620 0 0 {name=MO6C l=1u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 800 0 0 {name=MO6 l=5u w=25u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 880 620 0 0 {name=lc6 sig_type=std_logic lab=cn}
+C {lab_pin.sym} 880 800 0 0 {name=lg6 sig_type=std_logic lab=gn}
+N 920 590 920 530 {lab=IBT3}
+N 920 650 920 770 {lab=o6}
+C {lab_wire.sym} 920 710 0 0 {name=lo6 sig_type=std_logic lab=o6}
+N 920 830 920 1020 {lab=VSS}
+N 920 620 990 620 {lab=VSS}
+N 920 800 990 800 {lab=VSS}
+N 990 620 990 1020 {lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1060 620 0 0 {name=MO7C l=1u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1060 800 0 0 {name=MO7 l=5u w=25u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1040 620 0 0 {name=lc7 sig_type=std_logic lab=cn}
+C {lab_pin.sym} 1040 800 0 0 {name=lg7 sig_type=std_logic lab=gn}
+N 1080 590 1080 530 {lab=IBB3}
+N 1080 650 1080 770 {lab=o7}
+C {lab_wire.sym} 1080 710 0 0 {name=lo7 sig_type=std_logic lab=o7}
+N 1080 830 1080 1020 {lab=VSS}
+N 1080 620 1150 620 {lab=VSS}
+N 1080 800 1150 800 {lab=VSS}
+N 1150 620 1150 1020 {lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1220 620 0 0 {name=MO8C l=1u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1220 800 0 0 {name=MO8 l=5u w=25u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1200 620 0 0 {name=lc8 sig_type=std_logic lab=cn}
+C {lab_pin.sym} 1200 800 0 0 {name=lg8 sig_type=std_logic lab=gn}
+N 1240 590 1240 530 {lab=IBG3}
+N 1240 650 1240 770 {lab=o8}
+C {lab_wire.sym} 1240 710 0 0 {name=lo8 sig_type=std_logic lab=o8}
+N 1240 830 1240 1020 {lab=VSS}
+N 1240 620 1310 620 {lab=VSS}
+N 1240 800 1310 800 {lab=VSS}
+N 1310 620 1310 1020 {lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1380 620 0 0 {name=MO9C l=1u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1380 800 0 0 {name=MO9 l=5u w=25u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1360 620 0 0 {name=lc9 sig_type=std_logic lab=cn}
+C {lab_pin.sym} 1360 800 0 0 {name=lg9 sig_type=std_logic lab=gn}
+N 1400 590 1400 530 {lab=IBT4}
+N 1400 650 1400 770 {lab=o9}
+C {lab_wire.sym} 1400 710 0 0 {name=lo9 sig_type=std_logic lab=o9}
+N 1400 830 1400 1020 {lab=VSS}
+N 1400 620 1470 620 {lab=VSS}
+N 1400 800 1470 800 {lab=VSS}
+N 1470 620 1470 1020 {lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1540 620 0 0 {name=MO10C l=1u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1540 800 0 0 {name=MO10 l=5u w=25u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 620 0 0 {name=lc10 sig_type=std_logic lab=cn}
+C {lab_pin.sym} 1520 800 0 0 {name=lg10 sig_type=std_logic lab=gn}
+N 1560 590 1560 530 {lab=IBB4}
+N 1560 650 1560 770 {lab=o10}
+C {lab_wire.sym} 1560 710 0 0 {name=lo10 sig_type=std_logic lab=o10}
+N 1560 830 1560 1020 {lab=VSS}
+N 1560 620 1630 620 {lab=VSS}
+N 1560 800 1630 800 {lab=VSS}
+N 1630 620 1630 1020 {lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1700 620 0 0 {name=MO11C l=1u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1700 800 0 0 {name=MO11 l=5u w=25u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1680 620 0 0 {name=lc11 sig_type=std_logic lab=cn}
+C {lab_pin.sym} 1680 800 0 0 {name=lg11 sig_type=std_logic lab=gn}
+N 1720 590 1720 530 {lab=IBG4}
+N 1720 650 1720 770 {lab=o11}
+C {lab_wire.sym} 1720 710 0 0 {name=lo11 sig_type=std_logic lab=o11}
+N 1720 830 1720 1020 {lab=VSS}
+N 1720 620 1790 620 {lab=VSS}
+N 1720 800 1790 800 {lab=VSS}
+N 1790 620 1790 1020 {lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1860 620 0 0 {name=MO12C l=1u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1860 800 0 0 {name=MO12 l=5u w=25u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1840 620 0 0 {name=lc12 sig_type=std_logic lab=cn}
+C {lab_pin.sym} 1840 800 0 0 {name=lg12 sig_type=std_logic lab=gn}
+N 1880 590 1880 530 {lab=IBT5}
+N 1880 650 1880 770 {lab=o12}
+C {lab_wire.sym} 1880 710 0 0 {name=lo12 sig_type=std_logic lab=o12}
+N 1880 830 1880 1020 {lab=VSS}
+N 1880 620 1950 620 {lab=VSS}
+N 1880 800 1950 800 {lab=VSS}
+N 1950 620 1950 1020 {lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2020 620 0 0 {name=MO13C l=1u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2020 800 0 0 {name=MO13 l=5u w=25u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2000 620 0 0 {name=lc13 sig_type=std_logic lab=cn}
+C {lab_pin.sym} 2000 800 0 0 {name=lg13 sig_type=std_logic lab=gn}
+N 2040 590 2040 530 {lab=IBB5}
+N 2040 650 2040 770 {lab=o13}
+C {lab_wire.sym} 2040 710 0 0 {name=lo13 sig_type=std_logic lab=o13}
+N 2040 830 2040 1020 {lab=VSS}
+N 2040 620 2110 620 {lab=VSS}
+N 2040 800 2110 800 {lab=VSS}
+N 2110 620 2110 1020 {lab=VSS}
+L 4 1340 -425 2000 -425 {dash=8}
+L 4 2000 -425 2000 245 {dash=8}
+L 4 2000 245 1340 245 {dash=8}
+L 4 1340 245 1340 -425 {dash=8}
+T {VCM} 1350 -420 0 0 0.5 0.5 {}
+T {5 uA into the stack,
+supply independent} 1350 -390 0 0 0.25 0.25 {}
+T {PMOS 16u/2u, own
+well: Vsg tracks
+the NMOS} 1350 -250 0 0 0.25 0.25 {}
+T {NMOS diode 16u/2u:
+Vth + small Vov,
+sum ~1.5 V at tt} 1350 60 0 0 0.25 0.25 {}
+T {R3 ~200 kOhm:
+RC 1 us with C1,
+up within 20 us} 1810 -290 0 0 0.25 0.25 {}
+T {C1 5 pF: filters the
+stack's noise above
+100 kHz; >> 1 pF of
+CMFB gates} 1810 -110 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1540 -340 0 0 {name=MP8 l=6u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 1560 -370 1560 -440 {lab=VDD}
+N 1560 -340 1620 -340 {lab=VDD}
+C {lab_pin.sym} 1620 -340 0 1 {name=l26 sig_type=std_logic lab=VDD}
+N 1520 -340 1460 -340 {lab=dp}
+C {lab_pin.sym} 1460 -340 0 0 {name=l27 sig_type=std_logic lab=dp}
+N 1560 -310 1560 -230 {lab=vc0}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1540 -200 2 1 {name=MP9 l=2u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 1520 -200 1480 -200 {lab=vc0}
+N 1480 -200 1480 -260 {lab=vc0}
+N 1480 -260 1560 -260 {lab=vc0}
+N 1560 -200 1620 -200 {lab=vc1}
+N 1620 -200 1620 -150 {lab=vc1}
+N 1620 -150 1560 -150 {lab=vc1}
+N 1560 -170 1560 10 {lab=vc1}
+C {lab_wire.sym} 1560 -80 0 0 {name=l28 sig_type=std_logic lab=vc1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1540 40 0 0 {name=MN10 l=2u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 1520 40 1480 40 {lab=vc1}
+N 1480 40 1480 -20 {lab=vc1}
+N 1480 -20 1560 -20 {lab=vc1}
+N 1560 40 1620 40 {lab=VSS}
+C {lab_pin.sym} 1620 40 0 1 {name=l29 sig_type=std_logic lab=VSS}
+N 1560 70 1560 260 {lab=VSS}
+N 1560 -290 1700 -290 {lab=vc0}
+C {lab_wire.sym} 1640 -290 0 0 {name=l30 sig_type=std_logic lab=vc0}
+C {sg13g2_pr/rhigh.sym} 1700 -240 0 0 {name=R3 w=0.5e-6 l=67e-6 model=rhigh body=VSS b=0 m=1 spiceprefix=X}
+N 1700 -290 1700 -270 {lab=vc0}
+N 1700 -210 1700 -100 {lab=VCM}
+N 1700 -150 1780 -150 {lab=VCM}
+C {sg13g2_pr/cap_cmim.sym} 1700 -70 0 0 {name=C1 model=cap_cmim w=58e-6 l=58e-6 m=1 spiceprefix=X}
+N 1700 -40 1700 260 {lab=VSS}
