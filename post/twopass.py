@@ -651,7 +651,7 @@ def run(place, deck, post):
         header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     except KeyError:
         raise measure.MeasureError("run under the sign-off (make sim BENCH=...): $SIGNOFF_HEADER and $SIGNOFF_NETLIST are not set") from None
-    (place / "cpu.txt").write_text("")
+    (place / "cpu.txt").touch()
     start = [f"* {Path(deck).stem}", f'.include "{header}"', f'.include "{netlist}"']
     body = without_params(deck_lines(deck), header_params(Path(header).read_text()))
     states, probe, zero = directives(body)
