@@ -9,6 +9,8 @@
 #   make crossings           each block bench at the crossings of the ranges (outside CI)
 #   make joins               records joined from many runs against whole ones, at tt (outside CI)
 #   make duty                the offset row at both ends of CLK's allowed duty range (outside CI)
+#   make cmrr                the datasheet's common-mode rejection, 10 mismatch samples at tt (outside CI)
+#   make plots               the datasheet's curves from the last sign-off run (needs matplotlib)
 #   make signoff             the whole sign-off, every configuration in signoff/
 SHELL := bash
 PDK_ROOT ?= /opt/pdk
@@ -23,7 +25,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT := build/layout/sisfeed_in.gds
 EXTRACTED := build/extracted/sisfeed_in.spice
 
-.PHONY: all setup netlists layout extracted sim block test signoff crossings joins duty clean
+.PHONY: all setup netlists layout extracted sim block test signoff crossings joins duty cmrr plots clean
 all: netlists layout extracted
 
 # scripts/setup once a machine (and again where it changes); the stamp lives outside build/, which
@@ -92,6 +94,12 @@ joins: netlists layout extracted
 # (doc/design.md); doc/duty.md records its results.
 duty: netlists layout extracted
 	signoff sim signoff/sisfeed.toml offset --corner tt --samples 10 --at duty=0.4992,0.5008 --out build/duty
+
+cmrr: netlists layout extracted
+	signoff sim signoff/sisfeed.toml cmrr --corner tt --samples 10 --out build/cmrr
+
+plots:
+	scripts/plots build/signoff/sisfeed/spec
 
 signoff: $(SETUP) netlists layout extracted
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done

@@ -12,7 +12,7 @@ from post import measure  # noqa: E402
 from post.measure import MeasureError  # noqa: E402
 
 # the span about zero over which a slope is a small-signal one, V
-SMALL = 0.02
+SMALL = 0.03
 # a clamp's knee: where the incremental conductance first reaches this many times the slope at 0
 KNEE_RATIO = 10
 

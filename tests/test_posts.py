@@ -182,11 +182,11 @@ def test_loop_missing_state_fails(tmp_path):
 
 # ---- psrr ----
 
-def psrr_folder(tmp_path, supply_out):
+def psrr_folder(tmp_path, supply_out, name="psrr"):
     for clk, out in supply_out.items():
-        write_table(tmp_path / f"psrr_supply_{clk}.txt", {"frequency": np.array([1e3]),
+        write_table(tmp_path / f"{name}_supply_{clk}.txt", {"frequency": np.array([1e3]),
                                                         "v(outp)": np.array([out / 2 + 0j]), "v(outn)": np.array([-out / 2 + 0j])})
-        write_table(tmp_path / f"psrr_gain_{clk}.txt", {"frequency": np.array([1e3]),
+        write_table(tmp_path / f"{name}_gain_{clk}.txt", {"frequency": np.array([1e3]),
                                                       "v(outp)": np.array([-31.62 / 2 + 0j]), "v(outn)": np.array([31.62 / 2 + 0j]),
                                                       "v(vip)": np.array([0.5 + 0j]), "v(vin)": np.array([-0.5 + 0j])})
     return tmp_path
@@ -200,6 +200,21 @@ def test_psrr_known_answer_worse_in_both_orders(tmp_path):
     code, figures, _ = run_post("psrr.py", psrr_folder(tmp_path, {"high": 1e-4, "low": 1e-3}))
     assert figures["psrr_1k_db"] == pytest.approx(90.0, abs=0.01)
     assert figures["psrr_1k_db_high"] == pytest.approx(110.0, abs=0.01)
+
+
+def test_cmrr_known_answer_worse_in_both_orders(tmp_path):
+    # 31.62 / 1e-5 is 130 dB; 31.62 / 1e-6 is 150 dB.
+    for high, low in ((1e-5, 1e-6), (1e-6, 1e-5)):
+        code, figures, _ = run_post("cmrr.py", psrr_folder(tmp_path, {"high": high, "low": low}, "cmrr"))
+        assert code == 0
+        assert figures["cmrr_1k_db"] == pytest.approx(130.0, abs=0.01)
+
+
+def test_cmrr_missing_fails(tmp_path):
+    psrr_folder(tmp_path, {"high": 1e-5, "low": 1e-5}, "cmrr")
+    (tmp_path / "cmrr_gain_high.txt").unlink()
+    code, _, error = run_post("cmrr.py", tmp_path)
+    assert code == 1 and "no such file" in error
 
 
 def test_psrr_garbled_fails(tmp_path):

@@ -44,18 +44,18 @@ Rhn y1n hn 1m
 .control
 set wr_singlescale
 set wr_vecnames
-dc vep 0 0.2 0.004
+dc vep 0 0.2 0.008
 wrdata i1_ep.txt v(inp) v(inn) i(vhp) i(ehn)
-dc vep 0 -0.2 -0.004
+dc vep 0 -0.2 -0.008
 wrdata i1_en.txt v(inp) v(inn) i(vhp) i(ehn)
 dc vep -0.0002 0.0002 0.00002
 wrdata i1_e0.txt v(inp) v(inn) i(vhp) i(ehn)
 let g = ((i(vhp)[20] - i(ehn)[20]) - (i(vhp)[0] - i(ehn)[0]))/2/((v(inp)[20] - v(inn)[20]) - (v(inp)[0] - v(inn)[0]))
 let null = -(i(vhp)[10] - i(ehn)[10])/2/g/2
 set null = $&null
-dc vhp 0 0.45 0.005
+dc vhp 0 0.45 0.01
 wrdata i1_vp.txt v(y1p) v(y1n) i(vhp) i(ehn)
-dc vhp 0 -0.45 -0.005
+dc vhp 0 -0.45 -0.01
 wrdata i1_vn.txt v(y1p) v(y1n) i(vhp) i(ehn)
 alter @vep[acmag] = 0
 alter @vdd[acmag] = 1

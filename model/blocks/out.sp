@@ -77,15 +77,15 @@ set wr_vecnames
 op
 let vcmo = (v(outp) + v(outn))/2
 print i(vti) i(vtf) vcmo > out_op.txt
-dc vep 0 0.3 0.005
+dc vep 0 0.3 0.01
 wrdata out_ep.txt v(inp) v(inn) i(vh) i(eh)
-dc vep 0 -0.3 -0.005
+dc vep 0 -0.3 -0.01
 wrdata out_en.txt v(inp) v(inn) i(vh) i(eh)
 dc vep -0.0002 0.0002 0.00002
 wrdata out_e0.txt v(inp) v(inn) i(vh) i(eh)
-dc vb5 0 0.3 0.005
+dc vb5 0 0.3 0.01
 wrdata out_xp.txt v(x5p) v(x5n) i(vh) i(eh)
-dc vb5 0 -0.3 -0.005
+dc vb5 0 -0.3 -0.01
 wrdata out_xn.txt v(x5p) v(x5n) i(vh) i(eh)
 dc vb5 -0.002 0.002 0.0002
 wrdata out_x0.txt v(x5p) v(x5n) i(vh) i(eh) v(outp) v(outn)
@@ -100,8 +100,8 @@ alter @vep[acmag] = 0
 alter @vb5[acmag] = 0.5
 ac dec 10 1 10meg
 wrdata out_free_x.txt v(x5p) v(x5n) v(outp) v(outn)
-dc vep 0 0.02 0.0004
+dc vep 0 0.02 0.001
 wrdata out_swp.txt v(inp) v(inn) v(outp) v(outn)
-dc vep 0 -0.02 -0.0004
+dc vep 0 -0.02 -0.001
 wrdata out_swn.txt v(inp) v(inn) v(outp) v(outn)
 .endc
