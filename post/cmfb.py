@@ -1,6 +1,4 @@
-"""cmfb bench: the loop gain of each common-mode feedback loop, T = H/(1-H), from the transfer H
-of its reference (VCM input, 1 V ac) to its output common mode; prints each loop's phase margin
-and unity frequency, and pm_min_deg, the smallest phase margin."""
+"""cmfb bench: phase margin of each common-mode loop, T = H/(1-H); prints pm_min_deg."""
 
 import sys
 from pathlib import Path

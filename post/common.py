@@ -8,7 +8,7 @@ from post.measure import MeasureError
 
 
 def folder():
-    """The run's folder: $SIGNOFF_DIR under the sign-off, else the first argument, else here."""
+    """$SIGNOFF_DIR, else the first argument, else here."""
     place = os.environ.get("SIGNOFF_DIR") or (sys.argv[1] if len(sys.argv) > 1 else ".")
     path = Path(place)
     if not path.is_dir():
@@ -17,7 +17,6 @@ def folder():
 
 
 def log_text(place):
-    """The ngspice log of the run: run.log in the folder."""
     path = place / "run.log"
     if not path.is_file():
         raise MeasureError(f"{path}: no ngspice log")
@@ -29,7 +28,6 @@ def figure(name, value):
 
 
 def main(body):
-    """Run body(folder); a MeasureError ends the script with exit code 1 and its reason."""
     try:
         body(folder())
     except MeasureError as error:

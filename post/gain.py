@@ -1,9 +1,4 @@
-"""gain bench: closed-loop gain and phase at 1 kHz, from the pins (OUTP-OUTN)/(VIP-VIN).
-
-Both are averaged over each chop period (512 kHz), and a sine at 1 kHz with an offset is fitted
-to each over 0.1 ms to 0.4 ms, 0.3 of a signal period after settling (design-review R13). Prints
-gain_db and phase_deg; fails unless the phase is 180 +- 5 degrees (inverting).
-"""
+"""gain bench: closed-loop gain and phase at 1 kHz; prints gain_db and phase_deg."""
 
 import sys
 from pathlib import Path

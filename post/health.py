@@ -1,35 +1,4 @@
-"""Operating-point health: a wrong state converges as cleanly as the right one (design-review R12),
-so every bench prints its operating point's bias currents, common modes, integrator outputs and
-supply current, and fails outside the bounds below.
-
-A bench names what to probe in its deck, on one comment line:
-    *> health amp=xdut.xamp out=outp,outn
-(amp: the path of a sisfeed_amp, which stands for its bias cell, VCM, y1..y4 and its blocks), or
-term by term, for a bench that builds its own chain of blocks:
-    *> health bias=xb vcm=vcm y=y1p:y1n:in,y2p:y2n:gmc out=outp,outn blocks=bias,in,int2,sum,out
-and optionally supply=vdd (the supply source), and the sources through which the input network draws
-DC current out of the output stage: drive=P,N names the two sources in series with the VIP and
-VIN sides (a differential input, as the overload bench's 20 mV), or inject=vcm the one source of
-the input common mode, whose current the two outputs share equally; none if the bench has none.
-
-Bounds:
-- bias currents: each of the 13 sinks of sisfeed_bias (XMO1..XMO13, 5 uA each at tt) within 5% of
-  the bias cell's own reference branch (XMN1, the same device as each sink);
-- common mode: every stage's output pair within 50 mV of VCM;
-- integrator outputs: each differential y_k inside its clamp's knee, 0.6 V for I1 (kind in: its knee is
-  0.67 to 0.73 V over the four corners, benches/blocks/sisfeed_in_tb.sp) and
-  0.19 V for a gm-C integrator (kind gmc); the output pair (kind out) is printed, not bounded;
-- supply current within 10% of the expected: the bias cell's own current times the sum of each
-  block's current in units of its bias input (BUDGET), plus what the current that the input
-  network forces through each output adds to that output's supply-side device (CLASS_AB).
-
-The network's current: at DC the load capacitors carry none and the amplifier's inputs draw
-none, so all the current of a side's input source runs through Rin and Rf into that side's output.
-ngspice's branch current of a source is the current that enters its positive terminal from the
-circuit, which for a source whose positive node feeds one side (Vsp sp cms) is the current that
-the side's output sources round the network (negative where the output sinks it). With one common
-source of both sides (Vcm cms 0), each output sources half of its branch current.
-"""
+"""Operating-point health of a bench: bias currents, common modes, integrator outputs, supply current."""
 
 import math
 import re
@@ -39,28 +8,18 @@ from post.measure import MeasureError
 SINKS = 13
 BIAS_SHARE = 0.05
 CM_V = 0.05
+# inside each clamp's knee (I1's: 0.67 to 0.73 V at the corners); the output's not bounded
 KNEE_V = {"in": 0.6, "gmc": 0.19, "out": None}
 SUPPLY_SHARE = 0.10
 
-# sisfeed_out's class-AB output, one side: the current of its supply-side device (XMPOa, XMPOb)
-# against the current that the side's output sources (negative: sinks), both in units of the bias
-# cell's own current (XMN1). The floating class-AB control holds the other device near a floor,
-# so a sourced current passes almost whole through the supply-side device (slope about 1 above 30
-# units), while a sunk one lowers it only to a few units. Measured by
-# benches/blocks/sisfeed_out_force.sp (S5 and I5 with a current forced into their outputs: OUTP-OUTN
-# set from -1.6 to 1.6 V, the network's stand-in at VDD/2 -0.3 to +0.3 V; DC points with the outputs
-# 0.6 V or more from either rail; schematic) at tt, ss_cold, ss_hot and ff_hot, and derived by
-# scripts/class_ab_table: the mean of the corners at each point, from which no corner lies more than
-# 2.6 units. Outside the table a sunk current leaves the floor of its end, and a sourced one adds
-# to the device one for one.
+# sisfeed_out, one side: supply-side device current against the sourced current (negative: sunk),
+# in bias units; benches/blocks/sisfeed_out_force.sp, scripts/class_ab_table, mean of four corners
 CLASS_AB = ((-60, 5.09), (-50, 5.47), (-40, 6.12), (-30, 7.62), (-20, 9.79), (-10, 13.16), (0, 18.69),
             (10, 25.43), (20, 33.45), (30, 42.36), (40, 51.71), (50, 59.99), (60, 69.89), (70, 79.73),
             (80, 89.33))
 
-# Each block's supply current in units of its bias input (one 5 uA sink of sisfeed_bias), counted
-# from the mirror ratios (W/L against the block's diode) of its schematic; the class-AB output's
-# quiescent current, set by its translinear loop and not by a mirror, is the one term taken from a
-# tt operating point with no current forced into the outputs (254.8 uA for 5.03 uA).
+# supply current in units of a block's 5 uA bias input, from its schematic's mirror ratios;
+# the class-AB quiescent current from a tt operating point (254.8 uA for 5.03 uA)
 BUDGET = {
     # beta multiplier: its two branches, the cascode-bias branch (MP5) and the VCM branch (MP8)
     "bias": 4.0,
@@ -80,7 +39,7 @@ BUDGET = {
 
 
 def parse_directive(line):
-    """{key: value} from a '*> health k=v ...' line."""
+    """{key: value} from a '*> health amp=PATH out=P,N' or 'bias= vcm= y=P:N:KIND,... out= blocks=' line."""
     words = line.split()
     if len(words) < 3 or words[0] != "*>" or words[1] != "health":
         raise MeasureError(f"not a health line: {line.strip()[:80]}")
@@ -138,7 +97,7 @@ def expand(spec):
 
 
 def device(bias, name):
-    """The drain current vector of a kit NMOS of the bias cell, as ngspice names its OSDI instance."""
+    """The drain current vector of a kit NMOS of the bias cell."""
     return f"@n.{bias}.{name}.nsg13_hv_nmos[ids]"
 
 
@@ -195,7 +154,8 @@ def evaluate(values, spec):
 
 
 def forced(values, spec):
-    """(OUTP's, OUTN's) sourced DC current, A, from the network's sources (module docstring)."""
+    """(OUTP's, OUTN's) sourced DC current, A."""
+    # at DC a side's source current all runs through Rin and Rf into its output; a common source's, half each
     if spec.get("drive"):
         return tuple(_get(values, f"{name}#branch") for name in spec["drive"])
     if spec["inject"]:
@@ -205,7 +165,7 @@ def forced(values, spec):
 
 
 def class_ab(x):
-    """One output's supply-side device current for a sourced current x, both in bias units (CLASS_AB)."""
+    """One output's supply-side device current for a sourced current x, in bias units."""
     if not math.isfinite(x):
         raise MeasureError(f"the forced output current is {x} bias units")
     (x0, h0), (x1, h1) = CLASS_AB[0], CLASS_AB[-1]

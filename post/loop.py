@@ -1,17 +1,4 @@
-"""loop and loop0 benches: loop gain, phase margin, lowest gain margin below the crossover, and
-the sign of every path from e = INP-INN to y1..y4, for the chopper frozen high and low.
-
-The loop gain joins Middlebrook's voltage and current injections at the amplifier's inputs.
-Prints the worse state's lg_1k_db, pm_deg and gm_low_db, and each state's figures under names
-of their own. Fails when T or a path has the wrong sign (design-review R3): with five
-non-inverting integrators and the network inverting, T at 1 kHz has the phase of five
-integrators, -450 degrees.
-
-Path signs: every stage is non-inverting, so at 1 kHz (above the stages' own poles, below the
-bypass corners) y_k/e has the phase of k cascaded integrators, -90 k degrees, and at 1 MHz
-(above the bypass corners) that of the one through-path integrator, -90 degrees. A path with
-the wrong sign is 180 degrees away; 75 degrees of tolerance leaves room for the own poles.
-"""
+"""loop and loop0 benches: Middlebrook loop gain, margins and path signs, CLK high and low."""
 
 import math
 import sys
@@ -24,6 +11,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from post import common, measure  # noqa: E402
 
 STATES = ("high", "low")
+# T at 1 kHz: five integrators, -450; y_k/e: -90 k at 1 kHz, -90 at 1 MHz (through-path);
+# a wrong sign is 180 away, 75 leaves room for the stages' own poles
 TOLERANCE = 75
 INJECTED = 1.0  # the differential current of Ijp/Ijn, A
 
@@ -55,7 +44,7 @@ def state(place, name):
 
 
 def worst(figures):
-    """The worse of the states for each figure: the lowest, since every limit is a minimum."""
+    """The lowest of the states: every limit is a minimum."""
     return {key: min(one[key] for one in figures) for key in ("lg_1k_db", "pm_deg", "gm_low_db")}
 
 

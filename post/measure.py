@@ -1,9 +1,4 @@
-"""Measurements of sisfeed's benches: what the ngspice decks write, turned into figures.
-
-Each function takes plain arrays and returns numbers, or raises MeasureError when its input
-cannot give a trustworthy figure (a missing or garbled file, a window outside the data, a signal
-that never settles). A bench's post script prints the figures as `name = number`.
-"""
+"""Measurements of sisfeed's benches: ngspice's output turned into figures."""
 
 import math
 import re
@@ -19,11 +14,7 @@ class MeasureError(Exception):
 # ---- ngspice wrdata tables ----
 
 def read_table(path):
-    """Read a file written by ngspice's wrdata with wr_singlescale and wr_vecnames.
-
-    Returns {name: array}: the scale (time or frequency) under its own name, a real vector as
-    floats, and a complex vector (written as two columns of one name) as complex numbers.
-    """
+    """{name: array} from ngspice's wrdata (wr_singlescale, wr_vecnames); complex where two columns share a name."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such file")
@@ -58,12 +49,7 @@ def read_table(path):
 
 
 def read_raw(path):
-    """Read an ASCII rawfile written by ngspice (`set filetype=ascii`, `write FILE all`).
-
-    Returns a list of plots, each {"name": plot name, "vectors": {name: array}}, in file order.
-    Vector names may hold spaces (ngspice separates the columns of the variable list by tabs).
-    Complex plots are not read: sisfeed writes only noise plots this way.
-    """
+    """[{"name": plot name, "vectors": {name: array}}] from an ASCII rawfile, real plots only."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such file")
@@ -137,11 +123,7 @@ def _uniform(t, v, t0, t1, points):
 
 
 def fundamental(t, v, freq, t0, t1):
-    """Complex amplitude of v at freq over [t0, t1], a whole number of periods.
-
-    v(t) = |a| cos(2 pi f t + arg a) + ...; the projection is made on a uniform grid of at least
-    200 points a period, interpolated from ngspice's uneven steps.
-    """
+    """Complex amplitude of v at freq over [t0, t1], a whole number of periods."""
     _window(t, t0, t1)
     periods = (t1 - t0) * freq
     if abs(periods - round(periods)) > 1e-6 or round(periods) < 1:
@@ -175,8 +157,7 @@ def period_means(t, v, period, t0, t1):
 
 
 def fit_sine(t, v, freq):
-    """Complex amplitude a of v(t) = c + |a| cos(2 pi f t + arg a), fitted by least squares at the
-    known frequency over the points given (they may span only part of a period)."""
+    """Complex amplitude a of v(t) = c + |a| cos(2 pi f t + arg a), least squares."""
     t, v = np.asarray(t, float), np.asarray(v, float)
     if len(t) < 4 or len(t) != len(v):
         raise MeasureError(f"{len(t)} points cannot fit a sine and its offset")
@@ -192,9 +173,8 @@ def fit_sine(t, v, freq):
 
 
 def period_fit(t, vin, vout, freq, period, t0, t1):
-    """Gain (dB) and phase (degrees, in (-180, 180]) of vout against vin at freq, fitted to their
-    means over each whole period (the chopping clock's) from t0 to t1. The means of both carry
-    the same sinc and delay, which cancel in the ratio."""
+    """Gain (dB) and phase (degrees) of vout against vin at freq, fitted to their period means."""
+    # both means carry the same sinc and delay, which cancel in the ratio
     ends, mean_in = period_means(t, vin, period, t0, t1)
     _, mean_out = period_means(t, vout, period, t0, t1)
     centres = ends - period / 2
@@ -217,10 +197,7 @@ def mean(t, v, t0, t1):
 
 
 def settle_time(times, values, t_step, final, band):
-    """Time after t_step at which values last leave final +- band for good.
-
-    Raises MeasureError when the last value is still outside the band (it never settled).
-    """
+    """Time after t_step at which values last leave final +- band."""
     if band <= 0:
         raise MeasureError("the settling band must be positive")
     after = times >= t_step
@@ -252,13 +229,7 @@ def unwrapped_phase(loop):
 
 
 def middlebrook(tv, ti):
-    """The loop gain from Middlebrook's two injections at one break point.
-
-    tv = -v_return / v_forward from the series voltage injection; ti = i_return / i_forward from
-    the shunt current injection (i_forward into the forward side, i_return into the other).
-    Exact for a single loop whatever the impedances on either side of the break point:
-    T = (tv ti - 1) / (tv + ti + 2).
-    """
+    """Middlebrook's loop gain, T = (tv ti - 1) / (tv + ti + 2), tv = -v_return/v_forward, ti = i_return/i_forward."""
     tv, ti = np.asarray(tv, complex), np.asarray(ti, complex)
     return (tv * ti - 1) / (tv + ti + 2)
 
@@ -270,15 +241,7 @@ def wrapped(phase):
 
 
 def loop_margins(freq, loop, at=1e3):
-    """Loop-gain figures of T(f), with T = A beta for negative feedback.
-
-    Returns (gain in dB at `at`, crossover frequency, phase margin in degrees, lowest gain
-    margin in dB below the crossover, or +inf where the phase never crosses -180 there).
-    The crossover is the highest frequency at which |T| falls through 1. The phase margin is
-    180 degrees plus the phase there wrapped into (-360, 0], as read from a Bode plot; a
-    conditionally stable loop is judged with it together with the gain margins below the
-    crossover, at every frequency where the phase passes an odd multiple of 180 degrees.
-    """
+    """(gain dB at `at`, crossover, phase margin, lowest gain margin below the crossover) of T = A beta."""
     freq, loop = np.asarray(freq, float), np.asarray(loop, complex)
     if len(freq) < 3 or np.any(np.diff(freq) <= 0):
         raise MeasureError("the frequency axis is not increasing")
@@ -330,13 +293,8 @@ def angle_within(value, expected, tolerance):
 # ---- noise ----
 
 def device_noise(vectors):
-    """{device path: output noise density array} from a noise plot's vectors.
-
-    ngspice names each device's total onoise_<device> and its parts onoise_<device>_<part>;
-    a device is a name that extends no other one. Its path drops ngspice's own prefixes: the
-    OSDI instance letter 'n.' and the model card at its end (x1.xm1 for
-    onoise_n.x1.xm1.nsg13_hv_nmos; x1.xr1 for onoise_n.x1.xr1.nr1; r2 for onoise_r2).
-    """
+    """{device path: output noise density} from a noise plot's vectors."""
+    # a device's total is the name that extends no other; onoise_n.x1.xm1.nsg13_hv_nmos -> x1.xm1
     names = [name for name in vectors if name.startswith("onoise_") and name != "onoise_spectrum"]
     if not names:
         raise MeasureError("the noise plot has no device contributions (the last .noise argument, points per summary, must be 1)")

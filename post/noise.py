@@ -1,12 +1,4 @@
-"""noise bench: the input noise density estimate of sisfeed at 30 dB, chopper frozen.
-
-Every device but I1's chopped ones: its output density is referred to the input by the
-closed-loop gain at its frequency (onoise_spectrum / inoise_spectrum), at 1 Hz and 1 kHz, the
-worse counted. I1's chopped devices (those touching a net inside sisfeed_in's choppers): their density at
-y1 at 512 kHz, referred by I1's own gain y1/e there and by the network's 1 + Rin/Rf. Prints, for
-the worse CLK state, en_nv = sqrt(chopped^2 + unchopped^2) and both parts, and each state's;
-lists which devices were counted as chopped and the largest contributors.
-"""
+"""noise bench: input noise density estimate, chopper frozen; prints en_nv."""
 
 import math
 import os
@@ -19,24 +11,15 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from post import common, measure  # noqa: E402
 
-# Nets of sisfeed_in (cells/sisfeed_in.sch) that lie inside its choppers: the pair's gates after
-# the input chopper (g1, g2), the folding nodes (fa, fb), the top sources (ta, tb) and the NMOS
-# gain-boost amplifiers' outputs before their chopper (ga, gb). A device of sisfeed_in with a
-# terminal on one of them puts its noise inside the choppers, which move it to 512 kHz: the pair,
-# the folding sinks and their CMFB halves, the NMOS boosters, the top sources and the switches.
-# Every other device is unchopped: the cascodes, the PMOS boosters, the tail, the CMFB sense, the
-# clamp, the bias, the clock buffer, and every device of the later stages. Devices are told apart
-# by these nets, not by instance name, since an extracted netlist renumbers its devices.
+# nets of sisfeed_in inside its choppers: a device on one is chopped to 512 kHz;
+# by net, not by name, since an extracted netlist renumbers its devices
 I1 = "xdut.xamp.xi1."
 I1_CELL = "sisfeed_in"
 INSIDE = {"g1", "g2", "fa", "fb", "ta", "tb", "ga", "gb"}
 
 
 def subckt_devices(text, cell):
-    """{instance name: set of nets} of the devices of `cell` in a SPICE netlist (lower case).
-
-    A device line is its name, its nets, its model or subcircuit, then name=value parameters;
-    continuation lines (+) are joined."""
+    """{instance name: set of nets} of the devices of `cell` in a SPICE netlist (lower case)."""
     lines, inside, found = [], False, {}
     for raw in text.split("\n"):
         line = raw.split(";")[0].strip().lower()
@@ -68,7 +51,6 @@ def subckt_devices(text, cell):
 
 
 def chopped_devices(text):
-    """The noise paths of sisfeed_in's devices that touch a net inside its choppers."""
     devices = subckt_devices(text, I1_CELL)
     if not any(nets & INSIDE for nets in devices.values()):
         raise measure.MeasureError(f"no device of {I1_CELL} touches a net inside the choppers "
@@ -77,7 +59,6 @@ def chopped_devices(text):
 
 
 def netlist_text(place):
-    """The netlist that the run simulated: $SIGNOFF_NETLIST, else the run's cells.spice."""
     for path in (os.environ.get("SIGNOFF_NETLIST"), place / "cells.spice"):
         if path and Path(path).is_file():
             return Path(path).read_text(errors="replace")
@@ -88,7 +69,7 @@ RIN_OVER_RF = 63.16 / 2000  # sisfeed_gain30
 
 
 def spectral(place, name):
-    """The spectral plot of a noise run: (frequencies, {device: output density}, output/input gain)."""
+    """(frequencies, {device: output density}, output/input gain) of a noise run."""
     plots = [plot for plot in measure.read_raw(place / name) if plot["name"].startswith("Noise Spectral")]
     if len(plots) != 1:
         raise measure.MeasureError(f"{name}: expected one spectral noise plot, found {len(plots)}")

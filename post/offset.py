@@ -1,6 +1,4 @@
-"""offset bench: the residual input offset from the chopping record, the mean of OUTP-OUTN over
-20 chop periods after 100 us divided by the network's noise gain 1 + Rf/(Rin + Rs) (design-review
-R4). Prints vos_uv."""
+"""offset bench: residual input offset, mean output over the noise gain; prints vos_uv."""
 
 import sys
 from pathlib import Path
@@ -11,8 +9,7 @@ from post import common, measure  # noqa: E402
 
 CHOP = 1 / 512e3
 T0, PERIODS = 100e-6, 20
-# sisfeed_gain30: Rf = 19 units of 105.26 Ohm, Rin = 3 units in series, 5 in parallel; the bench's
-# source resistance 0.1 Ohm a side
+# sisfeed_gain30: Rf 19 x 105.26 Ohm, Rin 3 series x 5 parallel; source 0.1 Ohm a side
 RF, RIN, RS = 2000.0, 63.16, 0.1
 
 

@@ -1,5 +1,4 @@
-"""A nodeset from the end of a settling run that ngspice wrote, so that a second run's Newton
-iteration starts beside the operating point and must converge on its own (design-review R10)."""
+"""A nodeset from the end of a settling run, to start a second run's Newton iteration."""
 
 import math
 from pathlib import Path
@@ -8,9 +7,7 @@ from post.measure import MeasureError
 
 
 def read_op(path, back=0):
-    """{node: volts} at the last point of `wrdata FILE all` (wr_vecnames, no wr_singlescale), or
-    `back` points before it: a header of name pairs (scale, vector) and rows of value pairs. The
-    scale is left out."""
+    """{node: volts} at the last row of `wrdata FILE all` (wr_vecnames), or `back` rows before."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such file")
@@ -38,10 +35,8 @@ def read_op(path, back=0):
 
 
 def nodeset_lines(voltages):
-    """.nodeset lines for the circuit's own nodes: not branch currents or device quantities (@...),
-    and not the nodes inside a compiled device model (their names hold '#'), which a netlist
-    cannot name."""
     lines = []
+    # not branches, device quantities or nodes inside a compiled model ('#'): a netlist cannot name them
     for name, value in voltages.items():
         if "#" in name or name.startswith(("i(", "n.", "@")) or name.endswith("branch"):
             continue

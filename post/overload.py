@@ -1,8 +1,4 @@
-"""overload bench: settling of the load-capacitor voltage's chop-period mean after the step
-from 150 mV to 20 mV, and the check that no oscillation is left (against the ripple of the bench's
-first run, at 20 mV with no overload, over its settled last 20 us). Prints y1..y4 and OUTP-OUTN at
-the end of the 150 mV hold (99 us), settle_us and the chop mean's peak-to-peak over the last
-100 us."""
+"""overload bench: settling after the 150 mV to 20 mV step, and no oscillation left; prints settle_us."""
 
 import sys
 from pathlib import Path
@@ -14,15 +10,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from post import common, measure  # noqa: E402
 
 CHOP = 1 / 512e3
-# 350 us after the step, its last 100 us as final: the figure is the one of 1100 us records from
-# 203 to 226 us after the step on at the four corners (doc/failures.md, F13)
+# 350 us after the step, its last 100 us as final (doc/failures.md, F13)
 T_STEP, T_END, TAIL = 100e-6, 450e-6, 100e-6
 HOLD = 99e-6
-# The reference's ripple over its last ten chop periods: its run starts with its own 10 us ramp to
-# 20 mV, whose settling (2 mV in the chop-period mean at 50 to 65 us at tt) a window of its last
-# 100 us would count as ripple (1693 uV peak-to-peak against 18 uV of ripple at tt, loosening the
-# oscillation bound 40 times). The reference must have settled there: its chop-period means within
-# the band of the settling figure.
+# reference ripple over its last 20 us: a 100 us window would count its own ramp's settling
 REF_END, REF_TAIL = 150e-6, 20e-6
 BAND = 1e-4  # 0.01% of the final value
 RIPPLE_FACTOR, RIPPLE_FLOOR = 1.25, 20e-6

@@ -1,5 +1,4 @@
-"""power bench: the mean supply power over 20 chop periods after 20 us of the chopping record,
-from the supply's voltage and current. Prints p_mw."""
+"""power bench: mean supply power; prints p_mw."""
 
 import sys
 from pathlib import Path
@@ -15,8 +14,7 @@ T0, PERIODS = 20e-6, 20
 def evaluate(place):
     table = measure.read_table(place / "power.txt")
     t = measure.vector(table, "time")
-    # ngspice's source current flows into the source's positive node: a supply delivers power
-    # where it is negative
+    # source current flows into its + node: negative while it delivers
     power = -measure.vector(table, "v(vdd)") * measure.vector(table, "i(vdd)")
     common.figure("p_mw", measure.mean(t, power, T0, T0 + PERIODS * CHOP) * 1e3)
 

@@ -1,5 +1,4 @@
-"""psrr bench: input-referred supply rejection at 1 kHz, CLK static high and low; prints the
-worse (lower) as psrr_1k_db, and each state's figure under its own name."""
+"""psrr bench: input-referred supply rejection at 1 kHz, CLK high and low; prints psrr_1k_db."""
 
 import math
 import sys

@@ -1,33 +1,4 @@
-"""Checkpointed chopping records: one ngspice run for a whole record, which pauses at checkpoints
-and writes the circuit's node voltages there; only after a stop does a fresh run start, from a
-checkpoint, with every source's time shifted and another step cap (doc/failures.md, the NaN stops).
-
-A chopping deck declares its records on comment lines, beside '*> clk' and '*> health':
-    *> save v(outp) v(outn) i(vdd)        the vectors that every record of the deck writes
-    *> record NAME END step=CAP [upto=LIMIT] [PARAM=VALUE ...]   (no blank inside a value)
-                                          a record from t = 0 to END (a time, or {expression} of
-                                          the deck's and the corner's parameters), its step cap,
-                                          and parameters that differ from the deck's own; with
-                                          upto, a record whose bench's post script fails at END
-                                          goes on until it passes or LIMIT
-and has no analysis of its own. Each record is written, joined, to NAME.txt in the run's folder
-(wrdata's format: time, then the saved vectors), for the bench's post script.
-
-A run of a record:
-  - starts at the operating point (its nodeset), or at 0 V with uic for a deck that starts from
-    zero, or, after a stop, at a checkpoint: its node voltages as .ic lines, no uic, so that the
-    run's own operating point holds them;
-  - pauses once a chop period in CLK's low phase (`stop when time > t`, then `resume`), and there
-    prints the last value of every circuit node with 15 digits to checkpoints_RUN.txt;
-  - writes the saved vectors of the whole run at its end, or at its stop.
-A stop ('timestep too small') comes from a Newton attempt of the kit's compiled models ending in
-NaN, from which ngspice does not recover, and depends on the step sequence, not on the state. So
-the next run starts from the last checkpoint before the stop with another step cap or integration
-(RETRY_MODES) and bridges the stop, two chop periods past it or longer where stops come one after
-another; the run after it goes on with the record's own cap. Where a stop comes again, the next
-mode, from the checkpoint before every second time.
-A record fails after MAX_FRUITLESS runs in a row that reach no new checkpoint, or MAX_RUNS runs.
-"""
+"""Checkpointed chopping records: one ngspice run a record, bridged from a checkpoint after a stop."""
 
 import ast
 import math
@@ -41,22 +12,16 @@ from post import measure
 
 CHOP = 1 / 512e3
 PHASE = 0.75  # checkpoints at this share of a chop period: the middle of CLK's low phase
-# After a stop, a bridge run with another step cap (a share of the record's) or integration takes
-# it; the record's own cap and method take over from the bridge's last checkpoint. Where the stop
-# comes again, the next mode, from the checkpoint before every second time: in the 150 mV hold of
-# overload stops came every 1 to 4 us at any cap, where gear at trtol 1 had run through; a stop at
-# a clock edge comes from the step sequence there, which a few per cent of the cap can change.
+# bridge modes after a stop, (share of the cap, options), the next each time it stops again;
+# gear ran through overload's 150 mV hold, a few per cent of the cap moves a clock edge's steps
 GEAR = ".options method=gear trtol=1"
 RETRY_MODES = ((1.0, GEAR), (0.97, None), (0.5, GEAR), (0.5, None), (0.2, GEAR), (0.2, None))
-# A bridge lasts BRIDGE; twice as long each time the record's own run after a bridge stops within
-# SOON of its start, up to BRIDGE_MAX; BRIDGE again after a stretch without a stop.
+# doubled while the run after a bridge stops within SOON
 BRIDGE, SOON, BRIDGE_MAX = 2 * CHOP, 4 * CHOP, 64 * CHOP
 MAX_FRUITLESS = 2 * len(RETRY_MODES)
 MAX_RUNS = 400
 PRINT_CHUNK = 40  # vectors a print command
-# a pause's time against its designated one: `stop when time > $&tk` reads tk as ngspice prints
-# it, to six digits, so a pause can come up to 0.5 ns before tk at 1 ms (the 1 ms start-up at
-# ff_hot paused at 714.355000 us for 714.35546875)
+# `stop when time > $&tk` reads tk to six digits: a pause up to 0.5 ns early at 1 ms
 TIME_SLACK = 5e-9
 EXTEND = 10 * CHOP  # how much longer a record that is not done goes on
 
@@ -141,8 +106,7 @@ def parameters(lines, params=None):
 
 
 def directives(lines):
-    """(saves, [(name, end word, cap word, upto word or None, {param: value word})]) from the deck's
-    '*> save' and '*> record' lines; ([], []) for a deck with no record."""
+    """(saves, records) from '*> save VECTORS' and '*> record NAME END step=CAP [upto=LIMIT] [PARAM=VALUE]'."""
     saves, records = [], []
     for line in lines:
         words = line.split()
@@ -175,9 +139,7 @@ def directives(lines):
 
 
 def pulse_at(words, start, params):
-    """PULSE(v1 v2 td tr tf pw per) continued from the time `start`: allowed only where the pulse
-    is at v1 there (before its first edge or after its falling edge), so that a later delay alone
-    continues it."""
+    """PULSE(v1 v2 td tr tf pw per) continued from `start`, where it is at v1."""
     if len(words) != 7:
         raise RecordError(f"pulse({' '.join(words)}): a record shifts only a pulse with all seven values")
     v1, v2, td, tr, tf, pw, per = (number(word, params) for word in words)
@@ -248,8 +210,7 @@ def with_params(lines, changed):
 
 
 def control(nodes, saves, first_check, count, stop, cap, name, zero):
-    """The .control block of one run: pauses at `first_check` and every chop period after it,
-    `count` times, each printing the nodes' last values; the record's vectors at the end."""
+    """The .control block of one run: `count` pauses a chop period apart, each writing a checkpoint."""
     prints = []
     for index in range(0, len(nodes), PRINT_CHUNK):
         chunk = " ".join(f"v({node})[$&n]" for node in nodes[index:index + PRINT_CHUNK])
@@ -258,10 +219,7 @@ def control(nodes, saves, first_check, count, stop, cap, name, zero):
              "save " + " ".join(saves) + " " + " ".join(f"v({node})" for node in nodes),
              f"let tk = {first_check:.15g}", f"let dt = {CHOP:.15g}"]
     tran = f"tran {min(1e-6, stop / 50):.6g} {stop:.15g} 0 {cap:.6g}" + (" uic" if zero else "")
-    # each pause writes its checkpoint and sets the next one, but the last, which only resumes; a
-    # run that stopped (no point past the pause's time) leaves the loop, since each resume after a
-    # stop sets the analysis up again for nothing. The pause's time is compared with tk within
-    # TIME_SLACK: a pause before tk by its rounding had ended a run as if it had stopped
+    # a run that stopped leaves the loop: each resume after a stop sets the analysis up again
     reached = ["let n = length(time)-1", "let tlast = time[$&n]"]
     if count:
         lines += ["stop when time > $&tk", tran]
@@ -276,9 +234,8 @@ def control(nodes, saves, first_check, count, stop, cap, name, zero):
 
 
 def checkpoints(path, first_check, cap, start):
-    """{global time: {node: volts}} of the checkpoints in a run's file that lie where they were
-    asked for (within two step caps after a designated time); a pause after a stop repeats the
-    last accepted point, which lies elsewhere and is left out."""
+    """{global time: {node: volts}} of a run's checkpoints that lie within two caps after their time."""
+    # a pause after a stop repeats the last accepted point, elsewhere: left out
     found = {}
     if not Path(path).is_file():
         return found
@@ -306,11 +263,7 @@ def checkpoints(path, first_check, cap, start):
 
 def run_record(place, simulate, base, nodes, saves, name, end, cap, params, nodeset=None, zero=False,
                upto=None, done=None, extend=EXTEND):
-    """Make the record NAME from t = 0 to `end`; write it joined to NAME.txt and return the number
-    of runs it took. `simulate(place, run name, lines)` runs ngspice and returns its log; `base`
-    is the deck's circuit (its title line first, then the header's includes), `nodes` the
-    circuit's node names. With `upto` and `done(place)`, a record that ends where done() is
-    false goes on, `extend` at a time, from its last checkpoint, until done() or `upto`."""
+    """Make the record NAME from t = 0 to `end` into NAME.txt; return the number of runs."""
     states = {}  # global time of a checkpoint: node voltages
     pieces = []  # (start, table) of the runs the record is joined from
     start, runs, fruitless, furthest, stop_at, bridge, after_bridge = 0.0, 0, 0, -1.0, None, BRIDGE, None
@@ -375,8 +328,7 @@ def run_record(place, simulate, base, nodes, saves, name, end, cap, params, node
         if fruitless >= MAX_FRUITLESS:
             raise RecordError(f"record {name}: {fruitless} runs in a row stopped before a new checkpoint "
                               f"(last stop at {last * 1e6:.4f} us; retries.txt)")
-        # the next run: from the last checkpoint before the stop, or from the one before it every
-        # second time where the stop comes again
+        # from the last checkpoint before the stop, or every second time the one before it
         stop_at = last
         earlier = sorted(time for time in states if time < last)
         back = min(len(earlier), 1 + (fruitless - 1) % 2)
@@ -384,8 +336,7 @@ def run_record(place, simulate, base, nodes, saves, name, end, cap, params, node
 
 
 def join(pieces):
-    """One table from (start, table) pieces: each piece's rows shifted by its start, up to the
-    start of the next."""
+    """One table from (start, table) pieces, each shifted by its start, up to the next's."""
     pieces = sorted(pieces, key=lambda piece: piece[0])
     names = list(pieces[0][1])
     parts = []

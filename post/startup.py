@@ -1,12 +1,4 @@
-"""startup bench: the time from VDD reaching 90% until sisfeed has started, for good.
-
-Started means, on chop-period means (512 kHz): each bias current within 5% of its
-operating-point value (op_low.txt, the Newton-converged operating point at full supply that
-post/twopass.py wrote), VCM and the output common mode within 50 mV of theirs, and the
-load-capacitor voltage within 1 mV of zero. Prints t_us; fails unless that has held for the
-last 20 chop periods of the record, counted from the end of the supply ramp (the run ends
-unstarted, or too soon to tell).
-"""
+"""startup bench: time from VDD at 90% until sisfeed has started for good; prints t_us."""
 
 import sys
 from pathlib import Path
@@ -18,6 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from post import common, health, measure  # noqa: E402
 
 CHOP = 1 / 512e3
+# started: bias currents, VCM and output common mode near op_low.txt's, load voltage near zero
 CURRENT_SHARE, LEVEL_V, LOAD_V = 0.05, 0.05, 1e-3
 HELD = 20  # chop periods
 
@@ -30,7 +23,7 @@ def currents(table):
 
 
 def at_op(op, name):
-    """The operating point's value of a transient vector: v(node) is the node, @dev[ids] itself."""
+    """The operating point's value of a transient vector."""
     key = name[2:-1] if name.startswith("v(") else name
     try:
         return op[key]

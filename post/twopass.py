@@ -1,49 +1,4 @@
-"""Runs a bench deck from Newton-converged operating points: `python3 post/twopass.py DECK [POST]`.
-
-Every sign-off bench that needs an operating point runs through here, as a command bench: on the
-signed-off netlist and corner ($SIGNOFF_HEADER, $SIGNOFF_NETLIST, the same mismatch sample for
-every ngspice run, in $SIGNOFF_DIR). The deck states on comment lines
-    *> clk high low        the frozen CLK states it needs (a chopping deck: the state of its
-                           clock pulse at t = 0, low for pulse(0 ...))
-    *> health ...          what post/health.py probes (see there)
-    *> start zero          (optional) its transient starts from 0 V (uic): the final run gets no
-                           nodeset, which ngspice would take as a uic transient's initial values
-and names its clock source Vclk. For each CLK state:
-  0. shared_STATE: Newton from the mismatch-free operating point of the same bench, corner, netlist
-     and state (SHARED, in <out>/spec/opseed/; any mismatch sample or swept condition of the
-     bench starts from it), from its converged node voltages, else (shared2_STATE) from the seed
-     that it converged from. The first run to need it finds it and shares it, and the runs after
-     it wait for it (a file lock held only while it is found): a run without mismatch by its own
-     routes (1 and 2), a mismatch sample by the same routes on its circuit without mismatch
-     (files nominal_STATE);
-  1. where that fails (or no seed could be found): otherN_STATE, Newton from the other CLK state's
-     operating point of the same circuit where that is found already (the two states differ in
-     the clock logic alone); newton_STATE, ngspice's plain Newton from its own start, only where
-     PLAIN_NEWTON says it pays; then ramped settling runs of the same corner, sample and state
-     (rampN_STATE, RAMPS: ngspice's pseudo-transient with the supplies ramped over 20 us, 60 to
-     300 us long, each in a fresh run), and Newton from each one's end (seeded_STATE). Every
-     Newton attempt is Newton alone (NEWTON_ALONE), so that a failing one costs about a second;
-  2. where those stop too, settle_STATE, a 300 us transient that starts at the other state's
-     converged operating point and switches CLK to this state in a 50 ns edge of ten pieces (the
-     other state is converged for this where the deck does not need it), with Newton from its
-     last point or, where that fails, from the points 10 and 20 us before it; or, in a mismatch
-     sample where every state's settling run stops, nominal_STATE, a 300 us transient from the
-     same state's operating point without mismatch (.ic, uic). The seed that Newton converged from
-     (or, for plain Newton, the converged point) is nodeset_STATE.inc, which later runs start from;
-  3. the converged operating point's health (post/health.py) is printed as op_STATE_*, and fails
-     outside its bounds;
-  4. run_STATE: the deck itself with that nodeset (a frozen deck's Vclk held at the state); or,
-     for a chopping deck that declares records ('*> record', '*> save'), each record made by
-     post/records.py from that nodeset (or from 0 V for '*> start zero'), its clock as it is, so
-     that it starts from the converged operating point of CLK's state at t = 0; the runs of a
-     record are NAME_NNN, its stops in retries.txt, and it is written joined to NAME.txt. The
-     control variable clkstate names the state for a frozen deck's output files (wrdata
-     loop_v_{$clkstate}.txt).
-Any ngspice error, a 'timestep too small' outside a record, or a final log that shows the
-transient fallback fails the run. Then the figures that the deck printed are passed on, and POST
-(the bench's own post script) runs on the folder; its figures are printed even where the health
-has failed the run. Each ngspice run's CPU time is written to cpu.txt.
-"""
+"""Runs a bench deck from Newton-converged operating points: `python3 post/twopass.py DECK [POST]`."""
 
 import fcntl
 import hashlib
@@ -60,28 +15,15 @@ from post import common, health, measure, opnodes, records  # noqa: E402
 
 STATES = ("high", "low")
 ROUTES = ("newton", "ramp", "settle", "nominal", "shared", "other")  # printed as op_STATE_route, by index
-# Every Newton attempt is Newton alone: no gmin or source stepping and no pseudo-transient after it
-# (a step of 0 turns optran off), so that a failure ends at once (1 to 3 s) rather than in
-# stepping and a pseudo-transient from NaN (15 to 60 s); a converging Newton is the same.
+# Newton alone, no stepping or pseudo-transient: a failure ends in 1 to 3 s, not 15 to 60 s
 NEWTON_ALONE = "optran 1 0 0 0 1n 0"
-# Plain Newton from ngspice's own start is tried before the ramps only where this is set: it
-# converged for no bench, corner or state measured (doc/failures.md).
+# plain Newton converged for no bench, corner or state (doc/failures.md)
 PLAIN_NEWTON = False
-# A clock-logic node of a frozen CLK state sits within a leakage voltage of a rail: the other state's
-# point with those nodes mirrored (v -> supply - v) seeds Newton in this state. The leakage
-# voltage moves with the corner, and so does that of the analog nodes nearest a rail (clamp and
-# cascode nodes): at most 1.7e-9, 1.3e-8 and 2e-10 V in the clock logic against at least
-# 8.7e-8, 1.2e-6 and 2e-9 V in the analog nodes at tt, ss_hot and ss_cold (loop and psrr
-# benches, without mismatch). So each bound is tried in turn where it mirrors another set. At
-# ff_hot none served (loop, loop0, noise, psrr; 1e-6 V neither), nor at ss_hot every time: the
-# stack nodes inside the clock logic's gates do not mirror (doc/failures.md).
+# clock-logic nodes lie within a leakage voltage of a rail, which moves with the corner:
+# each bound in turn, between the clock logic's and the nearest analog node's (doc/failures.md)
 MIRROR_V = (1e-8, 1e-7, 5e-10)
-# Ramped runs (ngspice's pseudo-transient with no Newton before it and the supplies ramped over
-# 20 us), each in its own ngspice run, tried in turn: a ramp's stop depends on its step sequence,
-# and a stop costs three to seven times a finished ramp (doc/failures.md). A 50 ns step through
-# 60 us finished, and Newton from its end converged, where 80 and 100 ns through 300 us had
-# stopped (tt: loop0 CLK high, offset and overload CLK low); where Newton from its end failed
-# (ss_hot, CLK low), a 30 ns step through 100 us served.
+# pseudo-transients with the supplies ramped over 20 us, each in a fresh run: a stop depends on
+# the step sequence (doc/failures.md)
 RAMPS = ("optran 0 0 0 50n 60u 20u", "optran 0 0 0 30n 100u 20u", "optran 0 0 0 80n 300u 20u")
 SETTLE_STEP_US = 10  # the settling run's print step, the spacing of its points
 SETTLE = f"tran {SETTLE_STEP_US}u 300u 0 100n"
@@ -108,8 +50,7 @@ def deck_lines(deck):
 
 
 def header_params(text):
-    """The names that the sign-off's header sets by .param (the corner's vdd, a row's swept
-    condition such as tramp)."""
+    """The names that the sign-off's header sets by .param."""
     names = set()
     for line in text.split("\n"):
         if line.strip().lower().startswith(".param"):
@@ -118,8 +59,7 @@ def header_params(text):
 
 
 def without_params(lines, names):
-    """The deck's lines with its own .param values for the given names left out, so that the
-    header's stand."""
+    """The deck's lines without its own .param values for the given names."""
     out = []
     for line in lines:
         if line.strip().lower().startswith(".param"):
@@ -133,8 +73,7 @@ def without_params(lines, names):
 
 
 def directives(lines):
-    """The deck's CLK states, its health probes and whether its transient starts from zero, from
-    its '*> clk', '*> health' and '*> start zero' lines."""
+    """(states, probe, zero) from the deck's '*> clk high low', '*> health ...' and '*> start zero' lines."""
     states, probe, zero = None, None, False
     for line in lines:
         words = line.split()
@@ -159,8 +98,7 @@ def directives(lines):
 
 
 def circuit_lines(lines, leave_out=ANALYSIS):
-    """The deck's circuit: every line outside .control blocks that `leave_out` does not match (an
-    analysis, an output, options or initial conditions)."""
+    """The deck's lines outside .control blocks that `leave_out` does not match."""
     kept, inside = [], False
     for line in lines:
         word = line.strip().lower()
@@ -174,8 +112,7 @@ def circuit_lines(lines, leave_out=ANALYSIS):
 
 
 def clocked(lines, state, keep_pulse):
-    """The lines with Vclk held at the state (0 or {vdd}); a pulse is kept where asked, and must
-    then start in the state (a deck's other state may still be converged, as a seed)."""
+    """The lines with Vclk held at the state; a pulse kept where asked must start in the state."""
     found, out = 0, []
     for line in lines:
         clock = CLOCK.match(line)
@@ -201,10 +138,7 @@ FUNCTION = re.compile(r"(?i)\b(sin|pulse|pwl|exp|sffm|am)\s*\(([^)]*)\)")
 
 
 def static_sources(lines):
-    """The lines with every independent source's time function replaced by the value that the
-    operating point takes: its dc value where it has one, else the function's value at t = 0 (the
-    offset of sin, the first level of pulse and exp, the first value of pwl), so that a settling
-    run holds the circuit at that point rather than playing the bench's stimulus."""
+    """The lines with every independent source at its dc value, else its value at t = 0."""
     out = []
     for line in lines:
         source = SOURCE.match(line)
@@ -236,8 +170,7 @@ def cpu_seconds():
 
 
 def ngspice(place, name, lines):
-    """Run one deck as NAME.sp in the folder: (its log, ngspice's exit code); its CPU time goes to
-    cpu.txt."""
+    """Run NAME.sp in the folder: (log, exit code); its CPU time to cpu.txt."""
     deck = place / f"{name}.sp"
     deck.write_text("\n".join(lines + [".end", ""]))
     before = cpu_seconds()
@@ -262,9 +195,7 @@ def simulate(place, name, lines, allow_fallback=False):
 
 
 def record_run(place, name, lines):
-    """One run of a checkpointed record: its log, whether or not it stopped ('timestep too small',
-    which post/records.py handles); any other failure or exit code raises SimulationError, and so
-    does the transient fallback at a record's first operating point."""
+    """One run of a checkpointed record: its log, stopped or not; any other failure raises."""
     text, code = ngspice(place, name, lines)
     stopped = records.STOPPED.search(text)
     found = FAILED.search(text)
@@ -282,12 +213,8 @@ def op_control(probe, file, before=(NEWTON_ALONE,)):
 
 
 def mirrored(values, limit, fixed=()):
-    """Nodeset lines of an operating point of the other CLK state with the clock logic's levels
-    mirrored: a node within limit of ground (not on it: a resistor's thermal node) or of the
-    highest node voltage (the supply; on it too), other than the nodes that the bench's sources
-    hold (fixed), becomes that supply less its value. The frozen states of a circuit without
-    mismatch differ in those nodes alone (tt, loop bench: 20 nodes from rail to rail; the two
-    nodes of the clock logic's series stacks swap, every other node within 1 mV)."""
+    """The other CLK state's nodeset with nodes within limit of a rail mirrored (v -> supply - v)."""
+    # not a node at 0 exactly: a resistor's thermal node
     nodes = opnodes.nodeset_lines(values)
     supply = max(float(line.split("=", 1)[1]) for line in nodes)
     out = []
@@ -307,25 +234,17 @@ def source_nodes(circuit):
 
 
 def held(start, circuit, state):
-    """The run's first lines and the circuit at its operating point: Vclk held at the state and every
-    source at its value at t = 0."""
+    """The circuit at its operating point: Vclk held, every source at t = 0."""
     return start + static_sources(clocked(circuit, state, keep_pulse=False))
 
 
 def write_nodeset(place, key, values):
-    """A converged operating point as nodeset_KEY.inc, which later runs start from."""
     (place / f"nodeset_{key}.inc").write_text(f"* The {key} operating point, as a nodeset\n" +
                                               "\n".join(opnodes.nodeset_lines(values)) + "\n")
 
 
 def first_try(place, start, circuit, probe, state, key=None, other=None):
-    """The state's own operating point where no shared seed gave it: (values, route), or None where
-    every route below stopped or gave no converging seed. Files are named by key (the state unless
-    given). In turn:
-    - other: Newton from the other CLK state's converged operating point of the same circuit (its
-      values given as other) with its clock-logic levels mirrored (mirrored(), each of MIRROR_V);
-    - newton: Newton from ngspice's own start, where PLAIN_NEWTON says it pays;
-    - ramp: a ramped settling run (RAMPS, each in a fresh run) and Newton from its end."""
+    """(values, route) by the routes other, newton and ramp in turn, or None."""
     key = key or state
     lines = held(start, circuit, state)
     tried = []
@@ -371,12 +290,8 @@ SETTLE_POINTS = 3
 
 
 def edge(state, source_state):
-    """The settling run's CLK: held at the source state, switched to the state after 1 us over
-    50 ns in EDGE_SEGMENTS straight pieces (held throughout where the two are the same).
-    ngspice restarts its step at a tenth of the spacing after each corner of a source, so the
-    edge is crossed in steps of 0.5 ns or less: a gate transition inside one step drives a node
-    of the clock logic far out, where the kit's compiled models give NaN (doc/failures.md); a
-    single 50 ns ramp stopped that way in the edge."""
+    """The settling run's CLK: the source state, then the state after 1 us, a 50 ns edge."""
+    # pieces, so that steps stay short in the edge: a single ramp gave NaN there (doc/failures.md)
     level = {"high": 1, "low": 0}
     if state not in level or source_state not in level:
         raise ValueError(f"CLK has no state {state if state not in level else source_state}")
@@ -389,14 +304,8 @@ def edge(state, source_state):
 
 
 def settle_from(place, start, circuit, probe, state, source, source_state, route, key=None):
-    """A 300 us transient in the state that starts at a converged operating point (its nodeset
-    as .ic, with CLK at that point's state, switched to this state by edge()), and Newton from
-    its end. The settling transient is held to a 100 ns step: it is a seed, not a figure. Where
-    the point is this circuit's own (the other CLK state), its nodeset makes the transient's first
-    point converge; a point of another circuit (the mismatch-free one) is the transient's initial
-    condition (uic). Where Newton from the run's last point fails, Newton starts from the points
-    10 and 20 us before it in turn: whether Newton from a settled point converges depends on the
-    point, not on how well it has settled (doc/failures.md)."""
+    """A 300 us transient from a converged operating point into the state, and Newton from its end."""
+    # from an earlier point where Newton fails: it depends on the point, not on settling (doc/failures.md)
     key = key or state
     at_source = static_sources(clocked(circuit, source_state, keep_pulse=False))
     lines = [f"Vclk {line.split()[1]} {line.split()[2]} {edge(state, source_state)}"
@@ -421,11 +330,8 @@ def settle_from(place, start, circuit, probe, state, source, source_state, route
 
 
 def seeded(place, lines, probe, key, route):
-    """Newton from the nodeset of a settled run's end; it must converge with no fallback. That
-    nodeset stays the state's nodeset_KEY.inc: Newton from the converged point's own node voltages
-    can fail where Newton from the seed converged (loop0 bench, ff_hot, CLK high: the 50 ns ramp's
-    end converged in 1.3 s, and Newton from the converged point's nodeset failed), so every route
-    keeps the seed that it converged from."""
+    """Newton from the nodeset of a settled run's end, kept as the state's nodeset."""
+    # the seed, not the converged point: Newton from that failed for loop0 at ff_hot
     nodes = opnodes.nodeset_lines(health.read_print(place / f"settled_{key}.txt"))
     (place / f"nodeset_{key}.inc").write_text(f"* The end of the {key} settling run ({route}), as a nodeset\n" + "\n".join(nodes) + "\n")
     simulate(place, f"seeded_{key}", lines + [f".include {place / f'nodeset_{key}.inc'}"] + op_control(probe, f"op_{key}.txt"))
@@ -436,8 +342,7 @@ MISMATCH = re.compile(r"(?im)^(\s*\.lib\s+\S+\s+\w+?)_mismatch\s*$")
 
 
 def nominal_start(place, start, header):
-    """The run's first lines with the sign-off's header for the same corner without mismatch (its
-    model sections without _mismatch), or None where the header draws no mismatch."""
+    """The run's first lines with the header's corner without mismatch, or None where it has none."""
     text = Path(header).read_text()
     if not MISMATCH.search(text):
         return None
@@ -450,13 +355,8 @@ SHARED = "opseed"
 
 
 def shared_key(header, netlist, circuit=()):
-    """The key of a shared seed: the corner without its mismatch draw (the header's model sections
-    without _mismatch, no seed option, no comment lines), without a row's swept conditions (its
-    .param lines other than vdd, such as duty or tramp, which set no operating point), the netlist
-    without its comment lines, and the bench's own circuit: a seed is shared between the samples
-    and swept conditions of one bench, not between benches, whose circuits around the amplifier
-    differ (a seed from another bench's circuit converged at tt in some cases and took 100 s to
-    fail in others)."""
+    """The key of a shared seed: corner without mismatch or swept conditions, netlist, bench circuit."""
+    # one bench's own: another bench's seed took 100 s to fail
     text = MISMATCH.sub(r"\1", Path(header).read_text())
     text = re.sub(r"(?i)\bseed\s*=\s*\S+", "", text)
     kept = []
@@ -476,12 +376,7 @@ def shared_key(header, netlist, circuit=()):
 
 
 def shared_newton(place, start, circuit, probe, state, paths):
-    """Newton from a shared seed, the mismatch-free operating point of the same bench, corner and
-    state: from its converged node voltages, then from the seed that it converged from (each
-    fails in some cases where the other converges: Newton from a converged point's node voltages
-    failed for the loop0 bench at ff_hot, CLK high, and from a mirrored seed for a psrr sample at
-    ss_cold, CLK low). (values, "shared"), or None where there is none or each fails; the seed
-    that converged becomes the state's nodeset."""
+    """Newton from a shared seed's converged point, then from its seed: (values, "shared") or None."""
     lines = held(start, circuit, state)
     for index, path in enumerate(paths, 1):
         if not path.is_file():
@@ -498,9 +393,7 @@ def shared_newton(place, start, circuit, probe, state, paths):
 
 
 def share(place, seeds, key, points, tag):
-    """This run's mismatch-free operating points as the shared seeds: KEY_STATE.inc its converged
-    node voltages, KEY_STATE_seed.inc the seed that Newton converged from (nodeset_TAGSTATE.inc).
-    Each is written whole, then renamed, so that no run reads half of one."""
+    """This run's mismatch-free operating points as the shared seeds, each written then renamed."""
     for state, (values, _) in points.items():
         for suffix, text in (("_seed", (place / f"nodeset_{tag}{state}.inc").read_text()),
                              ("", f"* The mismatch-free {state} operating point\n" + "\n".join(opnodes.nodeset_lines(values)) + "\n")):
@@ -510,16 +403,7 @@ def share(place, seeds, key, points, tag):
 
 
 def operating_points(place, start, circuit, probe, states, header, seeds=None, key=None):
-    """{state: (values, route)} for every state the deck needs. With shared seeds (one set a bench
-    and corner, named by key, which leaves out the mismatch draw and a row's swept conditions), the
-    first run to take the key's lock finds the mismatch-free operating points and shares them:
-    a run without mismatch finds its own (own_points) and shares those; a mismatch sample finds
-    those of the same circuit without mismatch (own_points on the nominal header, files named
-    nominal_STATE) and shares them before it looks at its own. That run holds the lock only
-    while it finds the mismatch-free points; the runs after it wait for them, then each converges
-    by its own Newton iteration from them (route shared), and a state where that fails is found by
-    its own routes (own_points). Where the mismatch-free points cannot be found, KEY.failed says
-    so, and the runs after it go to their own routes at once."""
+    """{state: (values, route)}; the first run under the key's lock finds and shares the mismatch-free points."""
     if seeds is None:
         return own_points(place, start, circuit, probe, states, header, {})
     seeds.mkdir(parents=True, exist_ok=True)
@@ -553,12 +437,7 @@ def operating_points(place, start, circuit, probe, states, header, seeds=None, k
 
 
 def own_points(place, start, circuit, probe, states, header, found, tag=""):
-    """{state: (values, route)} for every state the deck needs, beside those already found (files
-    named TAGSTATE). Each state by first_try (from the other state's point where that is found
-    already); a state whose routes all stop is settled from another state's operating point
-    (converged for that purpose if the deck does not need it); where every state's routes stop in
-    a mismatch sample, from the same state's operating point without mismatch (the shared seed, or
-    else found here). header None: no such last route (the circuit is the mismatch-free one)."""
+    """{state: (values, route)} beside those found: first_try, else settled from another point."""
     for state in states:
         if state not in found:
             other = [found[other][0] for other in STATES if other != state and found.get(other)]
@@ -585,8 +464,7 @@ def own_points(place, start, circuit, probe, states, header, found, tag=""):
 
 
 def final_lines(body, state, nodeset):
-    """The deck with the state's nodeset (none where None), Vclk held at the state unless it is a
-    pulse, and the control variable clkstate set at the head of each .control block."""
+    """The deck with the state's nodeset, Vclk held unless a pulse, and clkstate set in each .control."""
     out = []
     for line in clocked(body, state, keep_pulse=True):
         out.append(line)
@@ -604,7 +482,6 @@ def record_base(lines):
 
 
 def nodeset_nodes(path):
-    """The node names of a nodeset file (.nodeset v(NAME)=VALUE lines)."""
     nodes = re.findall(r"(?im)^\.nodeset\s+v\(([^)]+)\)\s*=", Path(path).read_text())
     if not nodes:
         raise measure.MeasureError(f"{path} names no node")
@@ -612,7 +489,7 @@ def nodeset_nodes(path):
 
 
 def post_passes(post):
-    """done(place) for a record with upto: whether the bench's post script passes on the folder."""
+    """done(place): whether the bench's post script passes on the folder."""
     def done(place):
         if not post:
             raise measure.MeasureError("a record with upto= needs the bench's post script")
@@ -622,11 +499,7 @@ def post_passes(post):
 
 
 def final_records(place, start, body, state, header, zero, saves, wanted, post, split=None):
-    """The deck's records (post/records.py), each from the state's operating point (or from 0 V
-    where the deck starts from zero), written joined to NAME.txt; prints each record's runs.
-    split = (first, every): each record is made of runs that end at `first` and every `every`
-    after it, each continued from the last one's checkpoint (scripts/joins checks that joining
-    moves no figure)."""
+    """The deck's records from the state's operating point; split = (first, every) for scripts/joins."""
     base_lines = record_base(clocked(body, state, keep_pulse=True))
     corner = records.parameters(Path(header).read_text().split("\n"))
     nodeset = place / f"nodeset_{state}.inc"
@@ -658,8 +531,7 @@ def run(place, deck, post):
     circuit = circuit_lines(body)
     order = sorted(states, key=STATES.index)
     bad = []
-    # Shared seeds of the sign-off run, one set a bench and corner: beside the benches' folders
-    # (<out>/spec/opseed).
+    # <out>/spec/opseed
     seeds = place.resolve().parent.parent / SHARED
     points = operating_points(place, start, circuit, probe, order, header, seeds, shared_key(header, netlist, circuit))
     for state in order:
