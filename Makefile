@@ -1,15 +1,15 @@
 # sisfeed: netlists from the schematics, benches, tests and the sign-off.
-#   make setup               installs what the build, benches and tests use (scripts/setup), once
-#   make netlists            xschem netlists of every leaf cell into build/netlists/
-#   make layout              sisfeed_in's GDS from layout/sisfeed_in.tcl (Magic), into build/layout/,
-#                            and its extraction with each device's fingers merged (build/extracted/)
-#   make sim BENCH=gain CORNER=tt   one sign-off bench at one corner (signoff sim)
-#   make block TB=benches/blocks/sisfeed_in_tb.sp CORNER=tt   a block bench (scripts/ngsim)
-#   make test                the project's own tests (post scripts, model)
-#   make crossings           each block bench at the crossings of the ranges (outside CI)
-#   make joins               records joined from many runs against whole ones, at tt (outside CI)
-#   make duty                the offset row at both ends of CLK's allowed duty range (outside CI)
-#   make signoff             the whole sign-off, every configuration in signoff/
+#   make setup               scripts/setup, once a machine
+#   make netlists            xschem netlists into build/netlists/
+#   make layout              sisfeed_in's GDS (Magic) into build/layout/
+#   make extracted           its extraction, fingers merged, into build/extracted/
+#   make sim BENCH=gain CORNER=tt   one sign-off bench at one corner
+#   make block TB=benches/blocks/sisfeed_in_tb.sp CORNER=tt   one block bench
+#   make test                the tests
+#   make crossings           block benches at the crossings of the ranges (outside CI)
+#   make joins               joined records against whole ones, at tt (outside CI)
+#   make duty                the offset row at both ends of CLK's duty range (outside CI)
+#   make signoff             every configuration in signoff/
 SHELL := bash
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
@@ -26,8 +26,7 @@ EXTRACTED := build/extracted/sisfeed_in.spice
 .PHONY: all setup netlists layout extracted sim block test signoff crossings joins duty clean
 all: netlists layout extracted
 
-# scripts/setup once a machine (and again where it changes); the stamp lives outside build/, which
-# make clean removes.
+# stamp outside build/, which make clean removes
 SETUP := .make/setup.done
 setup: $(SETUP)
 $(SETUP): scripts/setup
@@ -36,9 +35,7 @@ $(SETUP): scripts/setup
 
 netlists: $(NETLISTS)
 
-# xschem writes the top cell's .subckt and .ends as comments; they are restored so that the
-# netlist can be included as it is. xschem -q can exit non-zero on a faulty schematic and still
-# write a netlist, so its exit code stops the build.
+# xschem comments out the top cell's .subckt and .ends: restored; it may fail and still write a netlist
 build/netlists/%.spice: cells/%.sch | $(SETUP)
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(@D) $< > $(@D)/$*.xschem.log 2>&1 || { cat $(@D)/$*.xschem.log; exit 1; }
@@ -46,8 +43,7 @@ build/netlists/%.spice: cells/%.sch | $(SETUP)
 	sed -i -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $@
 	@grep -q '^\.subckt $* ' $@ || { echo "$@ has no .subckt $*"; exit 1; }
 
-# Magic draws the cell and its device subcells in build/layout/magic/; the kit's rhigh layers that
-# Magic leaves out are added to the GDS (layout/rhigh_marks.py). A Magic error stops the build.
+# the kit's rhigh layers that Magic leaves out are added (layout/rhigh_marks.py)
 layout: $(LAYOUT)
 $(LAYOUT): layout/sisfeed_in.tcl layout/rhigh_marks.py | $(SETUP)
 	@rm -rf $(@D)/magic && mkdir -p $(@D)/magic
@@ -56,9 +52,7 @@ $(LAYOUT): layout/sisfeed_in.tcl layout/rhigh_marks.py | $(SETUP)
 	@test -s $(@D)/magic/sisfeed_in.gds || { echo "Magic wrote no GDS: $(@D)/sisfeed_in.magic.log"; exit 1; }
 	$(PYTHON_EXE) layout/rhigh_marks.py $(@D)/magic/sisfeed_in.gds $@
 
-# The project's extraction of sisfeed_in: Magic's (signoff extract, which matches it against the
-# schematic first), each device's parallel fingers merged back into one multi-finger device so
-# that the amplifier's records cost what the schematic's do; every wiring capacitor kept.
+# fingers merged, so that records cost what the schematic's do; wiring capacitors kept
 extracted: $(EXTRACTED)
 $(EXTRACTED): $(LAYOUT) build/netlists/sisfeed_in.spice layout/merge_fingers.py
 	signoff extract signoff/sisfeed_in.toml sisfeed_in -D own= --to $(@D)/magic --out $(@D)/log
@@ -76,8 +70,7 @@ test: $(SETUP) netlists layout extracted
 crossings: netlists
 	scripts/crossings
 
-# Each record made whole and again from runs of 10 chop periods on two grids 5 periods apart: the
-# gain sine, the start-up after its uic start (1 us ramp), and overload (doc/failures.md).
+# runs of 10 chop periods on two grids 5 periods apart
 SIMS := build/signoff/sisfeed.sim
 P10 := 19.53125u
 joins: netlists layout extracted
@@ -88,8 +81,7 @@ joins: netlists layout extracted
 	signoff sim signoff/sisfeed.toml overload --corner tt
 	scripts/joins $(SIMS).overload/spec/overload/tt benches/overload.sp post/overload.py 100u $(P10) 109.765625u $(P10)
 
-# The offset row (10 samples at tt) at both ends of CLK's allowed duty range, 50 % +- 0.08 %
-# (doc/design.md); doc/duty.md records its results.
+# CLK's duty 50 % +- 0.08 % (doc/design.md); results in doc/duty.md
 duty: netlists layout extracted
 	signoff sim signoff/sisfeed.toml offset --corner tt --samples 10 --at duty=0.4992,0.5008 --out build/duty
 
