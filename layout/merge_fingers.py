@@ -1,7 +1,4 @@
-"""Merges the parallel fingers of each MOS in a flat extracted subcircuit into one multi-finger device:
-the same model, l, gate and bulk and the same two diffusion nets in either order. w, ng, ad, as, pd
-and ps are summed (ad/as and pd/ps of a reversed finger swapped); every other line is kept as it is.
-Usage: python3 layout/merge_fingers.py IN.spice OUT.spice"""
+"""Merges each MOS's parallel fingers into one device. Usage: python3 layout/merge_fingers.py IN.spice OUT.spice"""
 import re
 import sys
 

@@ -1,5 +1,4 @@
-"""Draws a GDS as a PNG with the kit's layer colours, for the datasheet and README.
-Usage: python3 layout/png.py IN.gds OUT.png [WIDTH]"""
+"""A GDS as a PNG in the kit's colours. Usage: python3 layout/png.py IN.gds OUT.png [WIDTH]"""
 import os
 import sys
 

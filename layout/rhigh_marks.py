@@ -1,6 +1,4 @@
-"""Adds the layers that Magic leaves out of an rhigh to a GDS: EXTBlock (111/0) and nSD (7/0),
-each a box over the resistor's poly (5/0) under PolyRes (128/0), grown by 0.18 um.
-Usage: $PYTHON_EXE layout/rhigh_marks.py IN.gds OUT.gds"""
+"""Adds an rhigh's EXTBlock and nSD, which Magic leaves out. Usage: $PYTHON_EXE layout/rhigh_marks.py IN.gds OUT.gds"""
 import sys
 
 import klayout.db as db

@@ -1,8 +1,4 @@
-# sisfeed_in: magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-#   layout/sisfeed_in.tcl, run in the folder that gets sisfeed_in.mag and its gds
-# placement and wiring of sisfeed_in: rows of kit devices, each terminal on an m3 strap, an m4
-# riser to its net's m3 track in the channel above the row, m4 spines in the left margin
-# joining a net's tracks across channels
+# sisfeed_in's layout for Magic (make layout): rows of kit devices, m3 channels, m4 risers and spines
 
 set P 0.5          ;# m3 track and m4 riser pitch
 set W 0.2          ;# m3, m4 wire width
@@ -15,8 +11,7 @@ proc rect {layer x1 y1 x2 y2} {
     box [um [expr {min($x1,$x2)}]] [um [expr {min($y1,$y2)}]] [um [expr {max($x1,$x2)}]] [um [expr {max($y1,$y2)}]]
     paint $layer
 }
-# a via: one 0.19 um cut at x y between metal n and n+1; the lower metal 0.05 beyond it along x
-# and the upper along y (o h), or the other way round (o v)
+# a via between metal n and n+1; the lower metal along x, the upper along y (o h), or swapped (o v)
 proc via {n x y {o h}} {
     set a 0.15; set b 0.1
     if {$o eq "v"} { set a 0.1; set b 0.15 }
@@ -49,9 +44,7 @@ proc labelxy {inst lab} {
 }
 proc tap {net x y} { lappend ::term($net) [list $x $y $::row] }
 
-# a MOS: total width w, length l, nf fingers, pins in d g s b order; placed at the row's next
-# place. Source and drain fingers reach m3 straps across the device, the gate an m3 strap
-# above it (m1 up through the ring's open top side), the ring an m3 strap below it.
+# a MOS at the row's next place, pins d g s b, each on an m3 strap
 proc mos {name type w l nf d g s b {orient {}}} {
     set wf [expr {double($w)/$nf}]
     set cell [magic::gencell_makecell sg13g2::sg13_hv_$type w $wf l $l nf $nf m 1 guard 1 \
@@ -139,8 +132,7 @@ proc res {name w l a b} {
     if {[lindex $bb 3] > $::rowtop} { set ::rowtop [lindex $bb 3] }
 }
 
-# a cap_cmim of w x l: top plate (a) by a TopMetal1 tab and TopVia1 to the left, bottom plate
-# (b) by a metal5 tab to the right; each reaches m3 by a via stack
+# a cap_cmim of w x l: top plate (a) by a tab to the left, bottom plate (b) to the right
 proc cap {name w l a b} {
     set cell [magic::gencell_makecell sg13g2::cap_cmim w $w l $l]
     load $::top
@@ -182,9 +174,7 @@ proc side {dir} {
     set ::rowx [expr {$::axis + $dir*$::gap/2.0}]
     set ::last ""
 }
-# the channel above the current row: an m3 track a net across the whole row, each differential
-# pair's two tracks side by side between vss shields, so that both see the same neighbours and
-# the same risers; risers from the feet up to their net's first track
+# the channel above the row: an m3 track a net; a pair's two side by side between vss shields
 proc channel {} {
     set nets {}
     set xs {}
@@ -221,8 +211,7 @@ proc channel {} {
     }
     return [expr {$ybot + [llength $order]*$::P + 0.6}]
 }
-# spines: an m4 wire at the left margin for every net on more than one track, each of its tracks
-# run from it to the row's right end; a pair's two side by side between vss spines
+# spines: an m4 wire in the left margin for each net on more than one track; pairs between vss
 proc spines {xmargin} {
     set nets {}
     foreach k [array names ::chan] { lappend nets [lindex [split $k ,] 1] }
@@ -339,8 +328,7 @@ mos SI3P pmos 20 0.45 4 INP pi2b g2 VDD h
 mos SI2P pmos 20 0.45 4 INN pi1b g2 VDD h
 set y [channel]
 
-# ---- input pair: common centroid ABBA / BAAB about the axis, dummies at both ends, in the
-# tail's nwell, each unit in its own guard ring tied to the tail
+# ---- input pair: common centroid ABBA / BAAB, dummies at both ends, in the tail's nwell
 row $y
 side -1
 mos M2a pmos 200 0.5 10 fb g2 tail tail
@@ -372,8 +360,7 @@ mos MT1a pmos 192 2 24 tc IBIAS VDD VDD
 mos MT1b pmos 192 2 24 tc IBIAS VDD VDD
 set y [channel]
 
-# ---- pmos: top sources interdigitated ABBAAB|BAABBA about the axis, their demodulator, the
-# regulated cascodes and their boosters, mirrored
+# ---- pmos: top sources ABBAAB|BAABBA, their demodulator, regulated cascodes and boosters, mirrored
 row $y
 proc sources {o} {
     foreach {n a} {a tb b ta c ta d tb e tb f ta} {
