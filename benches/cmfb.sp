@@ -1,16 +1,6 @@
 * cmfb: phase margin of every common-mode feedback loop of sisfeed (row pm_cmfb)
-* Each block with a CMFB, fed by its own sisfeed_bias and loaded by its next stage as in
-* sisfeed_amp, gets a 1 V ac in series with its VCM input (its CMFB's reference). Each CMFB
-* compares the average of its outputs with VCM in a symmetric pair, so the reference reaches the
-* output common mode as H = T/(1+T), and the loop gain is T = H/(1-H) (post/cmfb.py), with no
-* inner node broken. CLK static high (the CMFB of I1 acts inside the choppers).
-*   xi1: sisfeed_in with C1, loaded by I2 (sisfeed_int2's bypass inputs).
-*   xi2: sisfeed_int2 (S2 and a sisfeed_gmc with C2), loaded by I3's bypass inputs.
-*   xo5: sisfeed_out fed by S5, in the 30 dB network with the 500 Ohm + 20 nF loads.
-* Each integrator has its inputs on its own outputs, crossed (unity negative feedback through
-* gates alone), so that its differential output has an operating point and nothing loads its
-* common mode; a differential loop does not act on the common mode. The load integrators are
-* closed the same way. Capacitor sizes as sisfeed_amp's defaults.
+* 1 V ac in series with each CMFB's VCM input: H = T/(1+T), no node broken
+* each integrator's inputs on its own outputs, crossed: an operating point, the common mode free
 .include ../spice/sisfeed.spice
 .param rs=0.1 c1side=265 c2side=143 c3side=103
 Vdd vdd 0 {vdd}

@@ -1,21 +1,13 @@
 * loop0: loop gain of sisfeed in the 0 dB network (2 kOhm in, 2 kOhm feedback), chopper frozen (rows pm_0db)
-* The loop is broken at the amplifier's inputs: Middlebrook's two injections at the break between
-* the network's nodes ni_p/ni_n and the amplifier's inputs ai_p/ai_n, so Rf and the 500 Ohm +
-* 20 nF load stay attached on the amplifier side (design-review R5). First a differential voltage
-* in series (Vjp/Vjn), then a differential current into ni_p/ni_n (Ijp/Ijn); post/loop.py joins
-* them, T = (Tv Ti - 1)/(Tv + Ti + 2), exact whatever the input pair's gate capacitance. CLK static
-* high, then static low; post/loop.py prints the worse of the two: lg_1k_db, pm_deg, the lowest
-* gain margin below the crossover, and checks the sign of T and of every path e -> y_k
-* (design-review R3). The sweep starts at 100 Hz: below it the loop gain passes 250 dB and the
-* small-signal solution loses its digits.
+* Middlebrook's injections between the network (ni) and the amplifier's inputs (ai)
+* from 100 Hz: below it T passes 250 dB and loses its digits
 .include ../spice/sisfeed.spice
 .param rs=0.1
 Vdd vdd 0 {vdd}
 Vcm cms 0 {vdd/2}
 Rsp cms vip {rs}
 Rsn cms vin {rs}
-* Frozen chopper clock through 1 kOhm; post/twopass.py runs the deck once with CLK static high, once
-* low, each from its own Newton-converged operating point.
+* frozen clock, high then low
 *> clk high low
 *> health amp=xamp out=outp,outn
 Vclk clks 0 {vdd}

@@ -1,8 +1,5 @@
 * power: supply power of sisfeed at typical, 3.3 V, 27 C, no input, chopping (row power)
-* Inputs at VDD/2 through 0.1 Ohm a side; post/power.py takes the mean supply power over 20 chop
-* periods after 20 us.
-* Chopper clock: 0/VDD square at 512 kHz, 5 ns edges, through 1 kOhm; low at t = 0, so the transient
-* starts from CLK low's Newton-converged operating point (post/twopass.py).
+* clock, low at t = 0
 *> clk low
 *> health amp=xdut.xamp out=outp,outn
 .include ../spice/sisfeed.spice
@@ -12,9 +9,7 @@ Vcm cms 0 {vdd/2}
 Rsp cms vip {rs}
 Rsn cms vin {rs}
 Vclk clks 0 pulse(0 {vdd} 0 {tclk} {tclk} {0.5/fchop-tclk} {1/fchop})
-* Four more corners in each of CLK's edges, from sources that load nothing: ngspice's step
-* restarts small at every source corner, so the edges where I1's clock logic switches are
-* crossed in steps under a nanosecond (in longer ones a Newton attempt diverged, doc/failures.md).
+* four more corners in each CLK edge: short steps where the clock logic switches (doc/failures.md)
 Vedge1 edge1 0 pulse(0 1 {tclk/5} {tclk/5} {tclk/5} {0.5/fchop-tclk/5} {1/fchop})
 Vedge2 edge2 0 pulse(0 1 {3*tclk/5} {tclk/5} {tclk/5} {0.5/fchop-tclk/5} {1/fchop})
 Rclk clks clk 1k
@@ -23,8 +18,7 @@ Rlp outp lp 500
 Clp lp 0 20n
 Rln outn ln 500
 Cln ln 0 20n
-* One checkpointed record (post/records.py); step held to 100 ns, a twentieth of a chop period,
-* the clock's corners bounding it at the edges (5, 20 and 100 ns gave the same power to 5 digits).
+* step held to 100 ns: 5, 20 and 100 ns gave the same power to 5 digits
 *> save v(vdd) i(vdd)
 *> record power 59.0625u step=100n
 .end

@@ -1,19 +1,15 @@
 * psrr: supply rejection of sisfeed at 1 kHz, input-referred, chopper frozen (row psrr)
-* .ac with 1 V on VDD and the source's common mode held by its own source, independent of VDD
-* (design-review R7); then the closed-loop gain from a 1 V differential input with VDD quiet.
-* PSRR = |(OUTP-OUTN)/(VIP-VIN)| / |(OUTP-OUTN)/VDD| at 1 kHz, CLK static high and static low;
-* post/psrr.py prints the worse (lower) of the two. Under mismatch the row draws its samples.
+* 1 V ac on VDD, then a 1 V differential input with VDD quiet
 .include ../spice/sisfeed.spice
 .param rs=0.1
 Vdd vdd 0 dc {vdd} ac 1
-* The source's common mode: a DC level of its own at half the corner's supply, carrying no ripple.
+* the source's common mode, free of the supply's ripple
 Vcm cms 0 dc {vdd/2}
 Vsp sp cms dc 0 ac 0
 Vsn sn cms dc 0 ac 0 180
 Rsp sp vip {rs}
 Rsn sn vin {rs}
-* Frozen chopper clock through 1 kOhm; post/twopass.py runs the deck once with CLK static high, once
-* low, each from its own Newton-converged operating point.
+* frozen clock, high then low
 *> clk high low
 *> health amp=xdut.xamp out=outp,outn
 Vclk clks 0 {vdd}

@@ -1,20 +1,5 @@
 * ripple: disturbance of sisfeed_in's differential output y1 by supply ripple (stretch row ripple)
-* sisfeed_in alone with its loads, chopping: its own bias cell (on the same supply), C1 (265 um
-* square, as in sisfeed_amp) and S2's bypass pair (the two PMOS gates of sisfeed_sum2, 2u/4u, on a
-* resistor-fed tail: with C1 they are all that y1 drives). The inputs sit at VDD/2 through 61 Ohm,
-* the gain network's 63.2 Ohm || 2 kOhm that drives them in sisfeed (with 0.1 Ohm the input nodes'
-* time constant with the pair's gates was under a picosecond and the transient stopped there with
-* "timestep too small"). CLK is 0/VDD at 512 kHz through 1 kOhm with 5 ns edges, high at t = 0.
-* Two runs of the same circuit from the same operating point: a reference run on a clean supply,
-* then one with a 50 mV peak-to-peak, 10 MHz square ripple with 1 ns edges on VDD. Both are
-* interpolated onto one 2 ns grid (linearize), and vout_uv is the largest difference of their
-* y1 = v(y1p)-v(y1n) over 20 us after 40 us, so that the chopping ripple common to both cancels,
-* less their difference at t = 0 (I1 is an open-loop integrator: the two runs' operating points
-* agree on y1 only to Newton's tolerance, tens of uV, which then stays on C1).
-* sisfeed_in is simulated from its schematic until its layout is extracted.
-* Each run starts from a Newton-converged operating point (the nodesets are the block bench's,
-* benches/blocks/sisfeed_in_tb.sp): a log that shows 'Transient op' is a failed run. The step is
-* bounded by the clock and ripple edges and the accuracy control, not by a step cap.
+* rs 61 Ohm, the network's 63.2 Ohm || 2 kOhm: with 0.1 Ohm the run stopped (timestep too small)
 .param fchop=512k rs=61 tclk=5n c1side=265
 * VDD: dc {vdd} for the operating point; the pulse has no swing in the reference run
 Vdd vdd 0 dc {vdd} pulse({vdd} {vdd} 0 1n 1n 49n 100n)
@@ -51,9 +36,7 @@ xlr vdd ls 0 rhigh w=0.5u l=60u
 .control
 set wr_singlescale
 tran 2n 60u 0 1u
-* the choppers' phases in the reference run, at the third CLK edges (near 4.1 and 5.1 us), read at
-* VDD/2: the demodulators' overlap (both sets conduct: make before break) and the input chopper's
-* non-overlap (neither conducts: break before make), the smallest of the four of each
+* the demodulators' overlap and the input chopper's non-overlap at the third CLK edges
 let vh = v(vdd)[0]/2
 set vhs = "$&vh"
 meas tran dr1 when v(x1.pd1)=$vhs rise=3
@@ -99,6 +82,7 @@ meas tran vdd_pp pp v(vdd) from=40u to=41u
 let rpp = vdd_pp*1e3
 echo "ripple_pp_mv = $&rpp"
 linearize v(y1p) v(y1n)
+* less the difference at t = 0: the runs' operating points agree on y1 only to Newton's tolerance
 let d0 = (v(y1p)-v(y1n)) - {$refplot}.y1ref
 let d = d0 - d0[0]
 meas tran dmax max d from=40u to=60u
