@@ -1,9 +1,5 @@
 sisfeed_bias block bench
-* Each IB* port is loaded as the receiving blocks load it: a diode-connected PMOS from VDD
-* (8u/2u, as in the receivers), through a 0 V ammeter. VCM drives 0.8 pF of cap_cmim (the CMFB
-* gates). VDD is {vdd} for the operating point and a 0 -> {vdd} ramp of 1 us in the transient.
-* Prints each port current, VCM, the cell's own supply current, the supply sensitivity of the
-* port current (VDD 3.0 to 3.6 V) and the start-up time after the ramp.
+* each port loaded as its receiver (8u/2u diode), VCM by 0.8 pF (the CMFB gates)
 .include $ROOT/build/netlists/sisfeed_bias.spice
 .param tramp=1u
 vdd vdd 0 dc {vdd} pwl(0 0 {tramp} {vdd})
@@ -67,8 +63,7 @@ let ib_hi = -i(v.xl2.vm)[1]
 let ib_supply_pct_per_v = 100*(ib_hi-ib_lo)/(0.6*$ib0)
 let vcm_supply_mv_per_v = 1000*(v(vcm)[1]-v(vcm)[0])/0.6
 print ib_supply_pct_per_v vcm_supply_mv_per_v
-* start-up from VDD = 0, ramp {tramp}: time at which every port current is within 5 % of the
-* operating-point value and VCM within 1 % (checked from the end of the run backwards)
+* start-up: every port current within 5 % and VCM within 1 %, from the end backwards
 tran 20n 40u
 let ilo = 0.95*$ib0
 let ihi = 1.05*$ib0

@@ -1,25 +1,6 @@
 sisfeed_in block bench
-* I1 alone, fed by the bias cell (sisfeed_bias: IBIAS sinks 5 uA, VCM about 1.48 V; its other
-* outputs sink from VDD). INP/INN sit at VDD/2 behind 10 Ohm a side; the differential drive vdp is
-* in the INP leg. OUTP-OUTN carries C1 (cap_cmim 200u x 200u, about 60 pF) and a stand-in of S2's
-* bypass pair (two PMOS gates, 10u/2u, on a resistor-fed tail). CLK comes through 1 kOhm with
-* 5 ns edges. vrcm (0 V, ac in the CMFB run only) sits between the bias cell's VCM and I1's.
-* Prints: supply current of I1 (idd_ua); C1 as measured; with CLK static high: DC gain
-* A01, own pole, g1 (from |H| at 10 kHz times 2 pi f C1), input-referred noise at 500 kHz, 1 kHz
-* and 1 Hz (total, chopped devices, unchopped devices), the CMFB loop's phase margin and unity
-* frequency (pm_cmfb_deg, fc_cmfb_hz: T = H/(1-H), H the transfer from vrcm to the output common
-* mode, as benches/cmfb.sp); the y1 clamp: y1 at +-2 mV (knee_v) and +-20 mV of input (a transient,
-* CLK high) and the clamp devices' current where y1 reaches 0.6 V; a 512 kHz chopping transient
-* with +1 mV at the input from 0.5 us: mean slope of y1 against g1 Vin/C1, the demodulators' overlap and the input
-* chopper's non-overlap at each CLK edge (phases read at VDD/2), and the excursions of y1's common
-* mode and of the folding node fa over two chop periods (largest distance from the mean). The
-* transient's step is bounded by the clock edges and the accuracy control (reltol 1e-4), not by a
-* step cap; a run with a 5 ns cap gave the same figures (tt, schematic).
-* Noise is from .noise with the clock frozen; the chopped devices' figure near 512 kHz is the
-* estimate of their density once chopped. Every analysis starts from a Newton-converged
-* operating point: a log that shows 'Transient op' is a failed run. The nodesets are a settled
-* state of this bench at ss_cold, CLK high (the transient fallback's state written out); Newton
-* converges from them at every corner, and did not from a few nodes.
+* nodesets: a settled state at ss_cold, CLK high; Newton converges from them at every corner
+* step bounded by the clock edges and reltol 1e-4: a 5 ns cap gave the same figures
 .include $ROOT/build/netlists/sisfeed_in.spice
 .include $ROOT/build/netlists/sisfeed_bias.spice
 vdd vdda 0 {vdd}
@@ -30,13 +11,10 @@ vcmi cmi 0 {vdd/2}
 vdp ipx cmi dc 0 ac 1 pwl(0 0 0.5u 0 0.52u 1m 20u 1m)
 rsp ipx inp 10
 rsn cmi inn 10
-* clock: 0/VDD, 512 kHz, 5 ns edges, through 1 kOhm; high at t = 0 and in .op, .ac and .noise,
-* first edge (falling) at 0.2 us. The clamp's transient holds it high.
+* clock: high at t = 0 and in .op, .ac and .noise; first edge at 0.2 us
 vclk cks 0 dc {vdd} pulse({vdd} 0 0.2u 5n 5n 0.97156u 1.953125u)
 rclk cks clk 1k
-* Four more corners in each edge of the chopping run's clock (below), from sources that load
-* nothing: ngspice's step restarts small at every source corner, so the edges where the clock logic
-* switches are crossed in steps of a nanosecond or less (doc/failures.md).
+* four more corners in each CLK edge: short steps where the clock logic switches (doc/failures.md)
 vedge1 edge1 0 pulse(0 1 0.201u 1n 1n 0.97556u 1.953125u)
 vedge2 edge2 0 pulse(0 1 0.203u 1n 1n 0.97556u 1.953125u)
 * bias cell: IBIN feeds I1, every other output sinks 5 uA from VDD
@@ -91,9 +69,7 @@ let c1f = mag(i(vcx))/(2*pi*10e3)
 let c1_pf = c1f*1e12
 echo "c1_pf = $&c1_pf"
 set c1s = "$&c1f"
-* --- CLK static high (every chopper direct). CLK static low (every chopper crossed) is the mirror
-* image of this state (the same figures, run at tt); its operating point is not used here, since
-* the nodesets above are of the CLK-high state.
+* --- CLK static high; low is its mirror image, and the nodesets are CLK high's
   set st = high
   op
   let y1 = v(outp)-v(outn)
@@ -123,8 +99,7 @@ set c1s = "$&c1f"
   echo "phase10k_deg_$st = $&ph10k"
   echo "fu_hz_$st = $&fu"
   set g1s = "$&g1_ms"
-* input-referred noise, CLK frozen: total; chopped devices (pair, sinks, top sources, switches);
-* the rest (cascodes, boosters, tail, CMFB, clamp, clock buffer, bias, bench stand-ins)
+* input-referred noise, CLK frozen: total, chopped devices, the rest
   noise v(outp,outn) vdp lin 1 500k 500k 1
   let h2 = (onoise_spectrum/inoise_spectrum)^2
   let pch = 0*h2
@@ -260,8 +235,7 @@ set c1s = "$&c1f"
   echo "en_chopped_1hz_nv_$st = $&en_chop"
   echo "en_unchopped_1hz_nv_$st = $&en_rest"
   echo "en_source_1hz_nv_$st = $&en_src"
-* CMFB loop: 1 V ac in series with I1's VCM input, T = H/(1-H); vrcm's + node is the bias side,
-* so I1's VCM input moves by minus the source and H is minus the output common mode
+* CMFB loop, T = H/(1-H): vrcm's + node is the bias side, so H is minus the output common mode
   alter @vdp[acmag] = 0
   alter @vrcm[acmag] = 1
   ac dec 50 1k 1g
@@ -281,10 +255,7 @@ set c1s = "$&c1f"
   echo "pm_cmfb_deg_$st = $&pmcm"
   alter @vrcm[acmag] = 0
   alter @vdp[acmag] = 1
-* --- y1 clamp, CLK static high, by a transient from the operating point (a DC sweep would need
-* an operating point on the clamp): +2 mV (y1 settles where the input pair's 2 uA flows in the
-* clamp: the knee), +20 mV, -2 mV, -20 mV; each read at the end of its step. The clamp devices'
-* current (sum of the four output devices) is read where y1 first passes 0.6 V.
+* --- y1 clamp by a transient (a DC sweep needs an operating point on the clamp); +-2 mV: the knee
 alter @vclk[pulse] = [ $vddval $vddval 0.2u 5n 5n 0.97156u 1.953125u ]
 alter @vdp[pwl] = [ 0 0 1u 2m 60u 2m 61u 20m 80u 20m 81u -2m 160u -2m 161u -20m 180u -20m ]
 tran 100n 180u 0 1u
@@ -306,13 +277,7 @@ echo "clamp_y1_at_m20mv = $&y1_m20m"
 echo "clamp_leak_at_0v6_na = $&ik06_na"
 alter @vclk[pulse] = [ $vddval 0 0.2u 5n 5n 0.97156u 1.953125u ]
 alter @vdp[pwl] = [ 0 0 0.5u 0 0.52u 1m 20u 1m ]
-* --- chopping transient: +1 mV steps in at 0.5 us; y1 means over one chop period at 1 us and 7 us.
-* CLK falls at 0.2 us + k T and rises half a period later; the third edges (near 4.1 and 5.1 us)
-* give the phase timing. Demodulators (pd1, pd2 for NMOS switches; pd1b, pd2b for PMOS switches):
-* overlap = time both sets conduct. Input chopper (pi1, pi2; pi1b, pi2b): non-overlap = time
-* neither conducts. Each is read at VDD/2, and the smallest of the four of each is printed.
-* Excursions over two chop periods from 4 us (four edges): y1's common mode and the folding node fa,
-* each as its largest distance from its mean.
+* --- chopping transient: +1 mV from 0.5 us; overlap and non-overlap at the third CLK edges
 tran 2n 8.2u 0 1u
 let vcmt = (v(outp)+v(outn))/2
 meas tran cm_max max vcmt from=4.0u to=8.0u
@@ -323,8 +288,7 @@ set cmmax = "$&cm_max"
 set cmmin = "$&cm_min"
 set famax = "$&fa_max"
 set famin = "$&fa_min"
-* means on a uniform 2 ns grid (linearize), so that their windows do not snap to the simulator's
-* own steps, which the accuracy control lets grow to hundreds of ns between edges
+* means on a 2 ns grid, not on the simulator's steps (hundreds of ns between edges)
 set tranplot = "$curplot"
 linearize v(outp) v(outn) v(inp) v(inn) v(x1.fa)
 let y1 = v(outp)-v(outn)

@@ -1,23 +1,12 @@
 sisfeed_int_tb: gm-C integrators I2 (sisfeed_int2) and I3 (sisfeed_int) with their summers
-* Run: scripts/ngsim benches/blocks/sisfeed_int_tb.sp CORNER (needs make netlists first).
-* Chain as in sisfeed_amp: I2 takes e at its through inputs and the I1 stand-in at its bypass
-* inputs; I3 takes e and I2's outputs (the chain has its own copy of the e and I1 sources); I3's outputs drive the bypass inputs of a third summer
-* (the S4 stand-in, into NMOS diodes that stand in for I4's folding nodes).
-* Beside the chain, two copies of the same integrators (summer, sisfeed_gmc, C_k) with 0 V
-* ammeters between the summer and the gmc, to read the summer's output currents (gt, gb, the
-* saturated bypass current) and the integrators' own response.
-* Bias: every IB port gets 5 uA at tt from an NMOS mirror of kit devices fed by a rhigh from VDD;
-* this reference follows rhigh and VDD (3.0 uA at ss_cold, 4.0 at ss_hot, 8.4 at ff_hot, printed
-* as bias_port_ua), so the corner figures scale with it, unlike with sisfeed_bias.
-* At ss_cold the operating point comes from the transient fallback (see run.log).
-* VCM: 1.5 V through 10 kOhm (gate-only input). Signal sources: 0.1 kOhm rsil a side.
-* Figures printed as name = number; they come from the schematics (xschem netlists).
+* the bias follows rhigh and VDD, unlike sisfeed_bias's: corner figures scale with bias_port_ua
+* at ss_cold the operating point comes from the transient fallback (see run.log)
 .include $ROOT/build/netlists/sisfeed_sum.spice
 .include $ROOT/build/netlists/sisfeed_sum2.spice
 .include $ROOT/build/netlists/sisfeed_gmc.spice
 .include $ROOT/spice/sisfeed_int.spice
 
-* C_k of 20 pF (cside 116 um), the smallest of the plan's 20-70 pF: the worst own pole.
+* C_k of 20 pF (cside 116 um), the smallest of 20-70 pF: the worst own pole
 .param cs=116
 .param ck={1.5e-15*cs*cs + 4e-17*4*cs}
 
@@ -69,8 +58,7 @@ EBN bns cmb dsb 0 -0.5
 XRBP bps b2p 0 rhigh w=1e-6 l=7e-6 m=1 b=0
 XRBN bns b2n 0 rhigh w=1e-6 l=7e-6 m=1 b=0
 
-* The chain has its own e and I1 stand-in (same circuits as above), so that the DC sweeps of the
-* copies leave it at rest: from e to y3 it has about 140 dB of DC gain.
+* the chain's own e and I1 stand-in: the copies' DC sweeps leave it (140 dB from e to y3) at rest
 Vdc dsrcc 0 dc 0 ac 1
 EEPC epsc cmi dsrcc 0 0.5
 EENC ensc cmi dsrcc 0 -0.5
@@ -119,10 +107,7 @@ set noaskquit
 let ck = 1.5e-15*116*116 + 4e-17*4*116
 set ckv = $&ck
 echo "ck_pf = $&ck"
-* ---- operating point. I2 and I3 in cascade have about 140 dB of DC gain from e to y3; their
-* operating point converges by Newton with reltol 1e-3 and abstol 0.1 nA (at 1 pA it does
-* not, and a DC sweep of e through the chain does not either: the figures below come from
-* .ac and from one transient in phases).
+* ---- operating point: abstol 0.1 nA, since at 1 pA Newton does not converge through 140 dB
 option reltol=1e-3 abstol=1e-10 itl1=300 gminsteps=50
 op
 let ycm2 = (v(y2p)+v(y2n))/2
@@ -212,11 +197,7 @@ echo "gb_over_gt_sum2 = $&ratio2"
 echo "gb_over_gt_sum3 = $&ratio3"
 echo "gt_over_gb_sum2 = $&inv2"
 echo "gt_over_gb_sum3 = $&inv3"
-* ---- transient in three phases:
-* 0-100 us: bypass inputs overdriven (S2 copy and the chain's I2: +1 V, -1 V; S3 copy +-0.6 V),
-*   e = 0: saturated bypass currents, output ramps, clamp levels, the clamp's current at 0.1 V
-* 100-400 us: bypass ramps (S2 -1.5 to 1.5 V, S3 -0.8 to 0.8 V): linear range
-* 400-500 us: bypass held (S2 +1 V, S3 +0.6 V), e ramps 0 to -30 mV: the e that cancels it
+* ---- transient: bypass overdriven (0-100 us), bypass ramps (100-400 us), e ramps (400-500 us)
 tran 0.1u 500u
 let idt2 = (i(VA2P)-i(VA2N))*1e6
 let idt3 = (i(VA3P)-i(VA3N))*1e6

@@ -1,15 +1,5 @@
 sisfeed_out with a current forced into its outputs
-* The circuit of benches/blocks/sisfeed_out_tb.sp (S5 into I5, sisfeed_bias, each output loaded by
-* 500 Ohm + 20 nF and by 2 kOhm of rsil to a virtual-ground stand-in behind 63.2 Ohm), with S5's
-* inputs in a DC loop that sets OUTP-OUTN, so that the network forces a current through each
-* output as the 30 dB network does with a differential input, and with the stand-in's voltage
-* swept about VDD/2, as the network does with a source common mode away from VCM. Writes, at each
-* DC point, the current that each output sources (i(vmp), i(vmn)), the supply current of
-* sisfeed_out (i(vddo)) and the currents of its output devices, and the bias cell's own current:
-* the class-AB law of post/health.py (CLASS_AB), derived by scripts/class_ab_table from its runs
-* at the four corners (`make block TB=benches/blocks/sisfeed_out_force.sp CORNER=...`; at ss_cold
-* the operating point needs the ramped seed: NGSIM_OP=ramp first, then NGSIM_NODESET, as make
-* crossings does). Not named *_tb.sp, so that make crossings leaves it out.
+* at ss_cold NGSIM_OP=ramp first, then NGSIM_NODESET; not *_tb.sp, so make crossings leaves it out
 .include $ROOT/build/netlists/sisfeed_bias.spice
 .include $ROOT/build/netlists/sisfeed_sum.spice
 .include $ROOT/build/netlists/sisfeed_out.spice
@@ -34,8 +24,7 @@ xl11 ibg4 vdd rx
 * VCM reaches I5 through a 0 V source that carries the AC stimulus of the CMFB measurement
 vcmac vcmb vcm dc 0 ac 0
 xs vdd vss tp tn bp bn ip in ibt5 ibb5 sisfeed_sum
-* --- S5: cells/sisfeed_sum, tails from IBT5 / IBB5 of sisfeed_bias; its through inputs in a DC
-* loop, tp-tn = vset-(OUTP-OUTN) (every stage non-inverting), so that OUTP-OUTN follows vset
+* --- S5, its through inputs in a DC loop: OUTP-OUTN follows vset
 Btp tps 0 V={vdd/2}+0.5*(v(vset)-v(outp)+v(outn))
 Btn tns 0 V={vdd/2}-0.5*(v(vset)-v(outp)+v(outn))
 xrtp tps tp vss rsil w=10e-6 l=14e-6
@@ -48,9 +37,7 @@ xo vddo vss ip in outp outn ibias vcm sisfeed_out
 * --- loads, through 0 V ammeters
 vmp outp lp 0
 vmn outn ln 0
-* The ADC's anti-alias filter is the ADC's, 500 Ohm + 20 nF a side as the specification states and
-* as the sign-off benches load sisfeed; modelled as rsil it would be about 670 Ohm at ss_hot (wcs,
-* 85 C), which alone caps the first step's current at 2.8 mA for any output stage at 3.0 V.
+* the ADC's own filter, 500 Ohm + 20 nF a side, not rsil (670 Ohm at ss_hot)
 Rlp lp cp 500
 Clp cp vss 20n
 Rln ln cn 500
@@ -65,8 +52,7 @@ xrgn vgs vgn vss rsil w=10e-6 l=90e-6
 .nodeset v(xo.gpa)=2.4 v(xo.gpb)=2.4 v(xo.gna)=0.75 v(xo.gnb)=0.75 v(ip)=0.3 v(in)=0.3 v(outp)=1.5 v(outn)=1.5
 .options method=gear reltol=1e-4
 Vset vset 0 0
-* The operating point, then OUTP-OUTN from -1.6 to 1.6 V at five stand-in voltages: every point
-* a DC solution, written to force.txt for scripts/class_ab_table.
+* OUTP-OUTN from -1.6 to 1.6 V at five stand-in voltages, for scripts/class_ab_table
 .control
 save all @n.xo.xmpoa.nsg13_hv_pmos[ids] @n.xo.xmpob.nsg13_hv_pmos[ids] @n.xo.xmnoa.nsg13_hv_nmos[ids] @n.xo.xmnob.nsg13_hv_nmos[ids]
 op

@@ -1,13 +1,5 @@
 sisfeed_out block bench
-* I5 driven by S5 (cells/sisfeed_sum: PMOS through pair and bypass pair, tails mirrored from
-* sisfeed_bias's IBT5 and IBB5); sisfeed_bias also sinks I5's IBIAS and makes VCM. The through
-* and bypass gates sit at VDD/2 through 100 Ohm (rsil) each.
-* Each output is loaded by 500 Ohm + 20 nF (the ADC's filter) to VSS and by 2 kOhm (rsil) to a
-* virtual-ground stand-in at VDD/2 behind 63.2 Ohm.
-* Prints: quiescent current of the cell, output CM, peak source/sink current per side with the
-* input overdriven (+-0.3 V steps), unity-gain frequency and phase of S5+I5 into the load (.ac),
-* and the phase margin of the output CMFB loop. The CMFB loop gain is T = H/(1-H), H being the
-* transfer from the VCM port to the output CM (the error pair takes VCM and the sensed CM alike).
+* each output: the ADC's filter, and 2 kOhm to a virtual-ground stand-in behind 63.2 Ohm
 .include $ROOT/build/netlists/sisfeed_bias.spice
 .include $ROOT/build/netlists/sisfeed_sum.spice
 .include $ROOT/build/netlists/sisfeed_out.spice
@@ -46,9 +38,7 @@ xo vddo vss ip in outp outn ibias vcm sisfeed_out
 * --- loads, through 0 V ammeters
 vmp outp lp 0
 vmn outn ln 0
-* The ADC's anti-alias filter is the ADC's, 500 Ohm + 20 nF a side as the specification states and
-* as the sign-off benches load sisfeed; modelled as rsil it would be about 670 Ohm at ss_hot (wcs,
-* 85 C), which alone caps the first step's current at 2.8 mA for any output stage at 3.0 V.
+* the ADC's own filter, 500 Ohm + 20 nF a side, not rsil (670 Ohm at ss_hot)
 Rlp lp cp 500
 Clp cp vss 20n
 Rln ln cn 500
