@@ -1,12 +1,5 @@
-* sisfeed_int, sisfeed_int2: one gm-C integrator of sisfeed's nested feedforward loop.
-* A summer (through pair driven by the error e at EP/EN, bypass pair driven by the slower
-* integrator at BP/BN) puts its drain currents into the folding nodes of sisfeed_gmc, whose
-* outputs integrate them on C_k. C_k is one cap_cmim of cside x cside um across OUTP-OUTN and
-* appears here only (never in the levels above).
-* Transfer: (OUTP-OUTN) = (gt (EP-EN) + gb (BP-BN)) / (2 s C_k), with gt, gb the summer's
-* differential transconductances d(I_OP - I_ON)/dV: the floating C_k sees half of the
-* differential current. Non-inverting from EP-EN and from BP-BN to OUTP-OUTN.
-* Needs the netlists of sisfeed_sum, sisfeed_sum2 and sisfeed_gmc (build/netlists/).
+* sisfeed_int, sisfeed_int2: a summer into sisfeed_gmc, a gm-C integrator
+* (OUTP-OUTN) = (gt (EP-EN) + gb (BP-BN)) / (2 s C_k): the floating C_k sees half the current
 
 * I3, I4 (and I2 if it takes the S3-S5 summer): summer sisfeed_sum, gb/gt about 1/18 (tail ratio 1/8).
 .subckt sisfeed_int VDD VSS EP EN BP BN OUTP OUTN IBT IBB IBIAS VCM cside=100
