@@ -1,5 +1,4 @@
-"""Tests of the operating-point health (post/health.py) and of the run mechanism's deck handling
-(post/twopass.py): known answers, the worst picked in both orders, missing and garbled input."""
+"""Tests of post/health.py and of post/twopass.py's deck handling."""
 
 import pytest
 
@@ -41,8 +40,7 @@ def test_healthy_known_answer():
     assert found["ib_dev_pct"] == pytest.approx(0.0)
     assert found["cm_y1_mv"] == pytest.approx(10.0)
     assert found["y1_v"] == pytest.approx(0.002)
-    # 165 uA into the outputs from the common source: each sinks 82.5 uA, -16.5 bias units, where
-    # its supply-side device carries 9.79 + 0.35 (13.16 - 9.79) = 10.97 units of 18.69.
+    # each output sinks 82.5 uA, -16.5 units: 9.79 + 0.35 (13.16 - 9.79) = 10.97 units of 18.69
     assert found["iout_p_ua"] == pytest.approx(-82.5) and found["iout_n_ua"] == pytest.approx(-82.5)
     per_side = 9.79 + 0.35 * (13.16 - 9.79) - 18.69
     assert found["idd_expected_ua"] == pytest.approx(5 * (160.33 + 2 * per_side), rel=1e-6)
@@ -113,8 +111,7 @@ def test_differential_forced_current_known_answer_both_signs():
     down = 7.62 + 0.16 * (6.12 - 7.62)       # 7.38 units at -31.6
     assert found["iout_p_ua"] == pytest.approx(-158.0) and found["iout_n_ua"] == pytest.approx(158.0)
     assert found["idd_expected_ua"] == pytest.approx(5 * (160.33 + up + down - 2 * 18.69), rel=1e-9)
-    # about 13.9 units (69 uA) more than the budget: the supply that the old rule took for 10 %
-    # too high (the overload bench's 20 mV operating point) is expected here
+    # about 13.9 units (69 uA) over the budget, as at the overload bench's 20 mV operating point
     assert 60 < found["idd_expected_ua"] - 5 * 160.33 < 80
     assert found["idd_dev_pct"] == pytest.approx(100 * (160.33 / (160.33 + up + down - 2 * 18.69) - 1))
     # the other sign, and the two sides swapped with unequal currents: the same expectation
@@ -316,9 +313,7 @@ def test_shared_seed_key_drops_only_the_mismatch_draw(tmp_path):
 
 
 def fake_ngspice(monkeypatch, failing):
-    """Stands in for twopass.simulate: the runs whose names start with one of `failing` stop, the
-    others write the files that ngspice would (an operating point, a ramped run's end, a settling
-    run's end)."""
+    """Stands in for twopass.simulate: runs named with a prefix in `failing` stop."""
     runs = {}
 
     def simulate(place, name, lines, allow_fallback=False):
@@ -348,8 +343,7 @@ def test_a_state_whose_runs_stop_is_settled_from_the_other_state(tmp_path, monke
     points = twopass.own_points(tmp_path, ["* start"], CHOPPED, probe, states, "/nonexistent", {})
     assert {state: route for state, (_, route) in points.items()} == {"high": "settle", "low": "ramp"}
     assert points["high"][0] == {"a": 1.5, "b": 2.5}
-    # plain Newton from ngspice's own start is not tried (PLAIN_NEWTON), nor Newton from the other
-    # state where that has no point yet
+    # no plain Newton (PLAIN_NEWTON), no other state without a point
     assert not any(name.startswith(("newton_", "other_")) for name in runs)
     assert list(runs).index("ramp1_low") > list(runs).index("ramp3_high")
     # the settling run starts in the low state and switches CLK to high; Newton then holds it high
@@ -364,8 +358,7 @@ def test_the_second_state_starts_from_the_first_in_either_order(tmp_path, monkey
     states, probe, _ = twopass.directives(CHOPPED)
     points = twopass.own_points(tmp_path, ["* start"], CHOPPED, probe, states, "/nonexistent", {})
     assert {state: route for state, (_, route) in points.items()} == {"high": "ramp", "low": "other"}
-    # the ramp's end seeded Newton, and stays the nodeset; the mirrored seed that converged for
-    # low is low's nodeset
+    # each state's nodeset is the seed that converged
     assert ".nodeset v(a)=1.45" in (tmp_path / "nodeset_high.inc").read_text()
     assert (tmp_path / "nodeset_low.inc").read_text() == (tmp_path / "mirrored1_low.inc").read_text()
     assert f".include {tmp_path / 'mirrored1_low.inc'}" in runs["other1_low"]
@@ -388,8 +381,7 @@ def test_the_other_state_mirrors_the_clock_logic_alone():
     got = {line.split("=")[0][len(".nodeset v("):-1]: float(line.split("=")[1]) for line in lines}
     assert got == pytest.approx({"vdd": 3.3, "clks": 3.3, "clk": 0.0, "xi1.ck1": 3e-10, "xi1.ck0b": 3.3 - 9e-10,
                                  "y1p": 1.49, "px1": 3.3 - 8.7e-8, "f1": 1.3e-7, "xr1.dt": 0.0}, abs=1e-15)
-    # a tighter bound leaves the node 9e-10 V from ground alone; the supply is the highest node,
-    # whichever comes first
+    # a tighter bound leaves 9e-10 V alone; the supply is the highest node in either order
     tight = twopass.mirrored(dict(reversed(list(values.items()))), 5e-10, {"vdd", "clks"})[::-1]
     assert [line for line in tight if line not in lines] == [".nodeset v(xi1.ck0b)=9e-10"]
     with pytest.raises(MeasureError):
@@ -509,8 +501,7 @@ def test_samples_start_from_the_shared_mismatch_free_point(tmp_path, monkeypatch
     first, second = tmp_path / "sample1", tmp_path / "sample2"
     first.mkdir(), second.mkdir()
     points = twopass.operating_points(first, [f".include {header}"], CHOPPED, probe, states, str(header), seeds, "k")
-    # the first run finds the mismatch-free points (high by a ramp, low from high), shares them,
-    # and converges its own sample by Newton from them
+    # the first run finds and shares the mismatch-free points, then converges its sample from them
     assert list(runs) == ["ramp1_nominal_high", "seeded_nominal_high", "other1_nominal_low", "shared_high", "shared_low"]
     assert str(first / "nominal_header.spice") in runs["ramp1_nominal_high"][0]
     assert {state: route for state, (_, route) in points.items()} == {"high": "shared", "low": "shared"}
@@ -540,8 +531,7 @@ def test_a_sample_where_newton_from_the_shared_point_fails_takes_its_own_routes(
         points = twopass.operating_points(place, [f".include {header}"], CHOPPED, probe, states, str(header), seeds, "k")
         assert {state: route for state, (_, route) in points.items()} == routes
         assert not any("nominal" in name for name in runs) or failing == ("shared_low", "shared2_low")
-    # Newton from the converged point fails, from the seed it converged from it converges, and
-    # that seed is the state's nodeset
+    # Newton from the converged point fails, from its seed it converges: the seed is the nodeset
     runs = fake_ngspice(monkeypatch, ("shared_low",))
     place = tmp_path / "second_seed"
     place.mkdir()

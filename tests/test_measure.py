@@ -196,8 +196,7 @@ def test_loop_margins_unaffected_by_whole_turns():
 
 
 def test_middlebrook_recovers_a_loaded_loop():
-    # Forward side of input impedance za, return side of output impedance zn, open gain a:
-    # tv = a + zn/za, ti = (1 + a) za/zn, and the loaded loop gain is a za/(za + zn).
+    # tv = a + zn/za, ti = (1 + a) za/zn; loaded loop gain a za/(za + zn)
     a, za, zn = 1e3 * np.exp(-1j * 1.2), 50e3 - 2e3j, 1e3 + 10j
     tv, ti = a + zn / za, (1 + a) * za / zn
     assert measure.middlebrook(tv, ti) == pytest.approx(a * za / (za + zn))

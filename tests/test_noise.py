@@ -1,6 +1,4 @@
-"""Tests of post/noise.py: a known answer with the worse CLK state picked in both orders, the
-chopped devices told apart by the nets they touch under schematic and extracted naming, and
-missing or garbled input, which must fail."""
+"""Tests of post/noise.py."""
 
 import math
 import shutil
@@ -39,8 +37,7 @@ def noise_folder(tmp_path, chopped_low=3e-9, netlist="sisfeed_in_schematic.spice
     band_f, chop_f = np.array([1.0, 10.0, 100.0, 1e3]), np.array([496e3, 512e3, 528e3])
     gain = 31.62
     for clk, pair in (("high", 3e-9), ("low", chopped_low)):
-        # Input-referred: the I2 sink 4 nV at 1 Hz, 6 nV at 1 kHz; a resistor 2 nV and I1's
-        # cascode 3 nV flat; the pair (chopped) 50 nV, which must not count in band.
+        # input-referred: sink 4 nV at 1 Hz, 6 at 1 kHz; resistor 2, cascode 3; the chopped pair's 50 not in band
         sink = np.array([4e-9, 4.5e-9, 5e-9, 6e-9]) * gain
         resistor = np.full(4, 2e-9) * gain
         cascode = np.full(4, 3e-9) * gain
@@ -52,8 +49,7 @@ def noise_folder(tmp_path, chopped_low=3e-9, netlist="sisfeed_in_schematic.spice
             cascode_path: cascode,
             "onoise_n.xdut.xamp.xi2.xg.xmn1.nsg13_hv_nmos": sink,
             "onoise_r1": resistor, "onoise_r1_thermal": resistor})
-        # At y1, 512 kHz: I1's gain y1/e is 3, so a chopped device of `pair` V at its input gives
-        # 3 pair. The unchopped cascode's 40 nV there must not count as chopped.
+        # at y1, 512 kHz: I1's gain 3; the unchopped cascode's 40 nV must not count as chopped
         i1_gain = 3.0
         referred = i1_gain / (1 + 63.16 / 2000)
         chop_total = np.full(3, pair * referred)

@@ -1,5 +1,4 @@
-"""Tests of the benches' post scripts: each run on a folder written here with a known answer, with
-the worse of two states picked in both orders, and on missing or garbled input, which must fail."""
+"""Tests of the benches' post scripts."""
 
 import math
 import os
@@ -96,9 +95,7 @@ def test_gain_missing_file_fails(tmp_path):
 # ---- loop ----
 
 def loop_table(path, beta, unity, corners, flip_path=None):
-    """A loop bench's table for the plan's nested integrators, each with a 1 Hz own pole and
-    a 1 MHz through-path unity frequency: y_k = t_k (1 + (w_(k-1)/s) y_(k-1)/t_(k-1)).
-    flip_path gives the bypass input of that stage the wrong sign."""
+    """A loop bench's table: y_k = t_k (1 + (w_(k-1)/s) y_(k-1)/t_(k-1)); flip_path flips a bypass."""
     f = np.logspace(2, 9, 141)
     s = 2j * np.pi * f
     p = 2 * np.pi * 1.0
@@ -117,8 +114,7 @@ def loop_table(path, beta, unity, corners, flip_path=None):
     for wk in w[1:]:
         nested = 1 + wk / (s + p) * nested
     loop = beta * 2 * np.pi * unity / (s + p) * nested
-    # The break point seen by the injections: the network's output impedance against the input
-    # pair's gates, a = zn/za, rising with frequency; the open gain is then loop (1 + a).
+    # a = zn/za at the break, rising with frequency; the open gain is loop (1 + a)
     a = 60 * 2j * np.pi * f * 2e-12
     gain = loop * (1 + a)
     tv, ti = gain + a, (1 + gain) / a
@@ -258,8 +254,7 @@ def test_overload_sustained_oscillation_fails(tmp_path):
 
 
 def test_overload_small_oscillation_fails_against_a_settling_reference(tmp_path):
-    # 0.5 mV at 40 kHz, sustained: 1 mV peak-to-peak over 2 mV of chop ripple. The reference still
-    # settles in its last 100 us (2 mV at 50 us, tau 8 us), but not in its last 20 us.
+    # 0.5 mV at 40 kHz, sustained; the reference settles within its last 20 us only
     code, _, error = run_post("overload.py", overload_folder(tmp_path, oscillation=0.5e-3, frequency=40e3, ref_tau=8e-6))
     assert code == 1 and "oscillation" in error
     code, figures, error = run_post("overload.py", overload_folder(tmp_path, ref_tau=8e-6))
@@ -405,8 +400,7 @@ IDS = [f"@n.xdut.xamp.xbias.xmo{k}.nsg13_hv_nmos[ids]" for k in range(1, 14)]
 
 
 def startup_folder(tmp_path, t_bias, t_load, end=300e-6, tramp=1e-6):
-    """VDD ramps in tramp; the bias currents reach 5 uA at t_bias, the load voltage falls from 50 mV
-    to zero at t_load."""
+    """VDD ramps in tramp; bias currents at 5 uA from t_bias, load voltage at zero from t_load."""
     t = np.linspace(0, end, int(end / 10e-9) + 1)
     vdd = np.minimum(t / tramp, 1) * 3.3
     ids = np.where(t < t_bias, 3e-6, 5e-6)
@@ -422,8 +416,7 @@ def startup_folder(tmp_path, t_bias, t_load, end=300e-6, tramp=1e-6):
 
 
 def test_startup_known_answer_latest_criterion_in_both_orders(tmp_path):
-    # The supply reaches 90% at 0.9 us; the later criterion is met at 80 us, so sisfeed has started at
-    # the end of the first whole chop period after the one that holds 80 us.
+    # 90% at 0.9 us; started at the end of the first chop period after the one that holds 80 us
     for t_bias, t_load in ((40e-6, 80e-6), (80e-6, 40e-6)):
         code, figures, error = run_post("startup.py", startup_folder(tmp_path, t_bias, t_load))
         assert code == 0, error
@@ -460,8 +453,7 @@ def test_startup_below_full_supply_fails(tmp_path):
 
 
 def test_startup_periods_count_from_the_ramp_end(tmp_path):
-    # a 1 ms ramp along which every criterion holds from 10 us: 20 held periods before the ramp's end
-    # do not count, so a record that ends 10 periods after the ramp fails and one 20 after passes
+    # held periods before the ramp's end do not count: 10 after it fail, 20 pass
     period = 1 / 512e3
     code, _, error = run_post("startup.py", startup_folder(tmp_path, 10e-6, 10e-6, end=1e-3 + 10.5 * period, tramp=1e-3))
     assert code == 1 and "20" in error

@@ -160,10 +160,7 @@ def test_a_stopping_record_joins_to_the_uninterrupted_one(tmp_path):
     assert joined["time"][-1] == pytest.approx(20e-6)
     assert np.all(np.diff(joined["time"]) > 0)
     chop = 1 / 512e3
-    # the sine's and the ramp's low passes within 2 uV; the clock's within 0.2 mV, where a clock
-    # continued 1 ns late would move the chop-period mean by 1.7 mV (3.3 V x 1 ns / 1.95 us): two
-    # uninterrupted runs differ by a few uV in how their steps sample the clock's edges, and the
-    # bridges, by gear, by up to 75 uV in how they integrate them
+    # the clock's mean within 0.2 mV: 1 ns late would move it 1.7 mV; gear bridges move it up to 75 uV
     for name, within in (("v(s1)", 2e-6), ("v(p1)", 2e-6), ("v(c1)", 200e-6)):
         _, ref = measure.period_means(whole["time"], whole[name], chop, 0.0, 20e-6)
         _, got = measure.period_means(joined["time"], joined[name], chop, 0.0, 20e-6)
@@ -203,8 +200,7 @@ def test_a_record_goes_on_until_done_and_no_further_than_upto(tmp_path):
 
 
 def test_a_record_ending_just_after_a_checkpoint_time_finishes(tmp_path):
-    # the designated time after the last checkpoint falls 0.1 us before the end, inside the two
-    # step caps kept clear: no pause may be set there, or the run never reaches its end
+    # the next designated time falls inside the two step caps before the end: no pause there
     end = 0.75 / 512e3 + 9 / 512e3 + 0.1e-6
     runs, table = record(tmp_path, fault=False, end=end)
     assert runs == 1 and table["time"][-1] == pytest.approx(end)
