@@ -1,23 +1,4 @@
-"""The model's command benches: `python3 model/bench.py model` and `python3 model/bench.py thd`.
-
-Both run, in $SIGNOFF_DIR on the signed-off netlist and corner, the noise bench (post/twopass.py
-benches/noise.sp: the input noise density that the model's noise takes), then the block runs
-that give the model's parameters at this corner (model/extract.py), seeded from the amplifier's
-converged operating point, and write them to sisfeed_params.svh; then they run the model in
-Icarus (model/sisfeed.sv, model/measure_tb.sv).
-
-model: each integrator's bandwidth f1..f5 (the nested bypass corners w_k/2 pi of doc/design.md),
-failing when they do not rise from f1 to f5, which the nested loop needs (each bypassed
-integrator slower than the one that bypasses it); then the loop bench on the transistors
-(post/twopass.py benches/loop.sp), and the model's loop gain at 1 kHz with CLK static high,
-then low: T = (OUTP - OUTN)/(INP - INN) Rin/(Rin + Rf), from the fundamentals of a 1 kHz sine
-over two periods after 2 ms. Prints lg_err_db, the model's worse state minus the transistors'
-worse state (the row model_loop_gain).
-
-thd: the model at 18 dB (its input resistors 252 Ohm, scaled as the corner scales 63.2 Ohm), a
-50 Hz sine of 200 mVp differential, CLK at 512 kHz, a 20 ns step, its input noise left out;
-harmonics 2 to 10 of OUTP - OUTN over two periods after one. Prints thd_db.
-"""
+"""The model's command benches: `python3 model/bench.py model|thd`."""
 
 import math
 import os

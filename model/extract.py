@@ -1,12 +1,4 @@
-"""The model's parameter file for one corner, from the block runs of model/blocks/ on the signed-off
-netlist and corner: `parameters(place, header, netlist, op)` runs them in the folder and returns
-{name: value}; `svh(values, corner)` writes them as SystemVerilog localparams (sisfeed_params.svh).
-
-Each block run starts beside the whole amplifier's Newton-converged operating point of the same
-corner and CLK state (op: {state: path of ngspice's `print all` of it}), its nodes taken over by
-name ('*> seed' in the deck: an instance or net of the deck, = the one of sisfeed_amp it stands
-for), and must converge by Newton: a log that shows the transient fallback fails.
-"""
+"""The model's parameters at one corner, from the block runs of model/blocks/."""
 
 import math
 import re
@@ -28,6 +20,8 @@ CL_ADC = 20e-9
 # where a free integrator's capacitor is read: above every own pole, below the next poles
 C_AT = 1e3
 STATES = ("high", "low")
+# a leak that the fit finds none of
+NO_LEAK = 1e15
 
 
 def capacitor_sides():
@@ -144,8 +138,9 @@ def parameters(place, header, netlist, op, noise_nv):
                                  ("out_x0.txt", "out_xp.txt", "out_xn.txt"), None, p, n, ("v(x5p)", "v(x5n)"), None)
     op_out = printed(folder / "out_op.txt")
     rin, rf = 0.1 / abs(op_out["i(vti)"]), 0.1 / abs(op_out["i(vtf)"])
-    w, a0, ro = fit.output_stage(folder / "out_free_e.txt", "v(inp)", "v(inn)", "v(outp)", "v(outn)", rf, RL_ADC, CL_ADC)
-    values.update({"GT5": gt, "IT5": it, "GB5": gb, "IB5": ib, "EOS5": eos, "C5": gt / w, "R5": a0 / gt, "RO5": ro,
+    w, a, b, ro = fit.output_stage(folder / "out_free_e.txt", "v(inp)", "v(inn)", "v(outp)", "v(outn)", rf, RL_ADC, CL_ADC)
+    values.update({"GT5": gt, "IT5": it, "GB5": gb, "IB5": ib, "EOS5": eos, "C5": gt / w,
+                   "R5": 1 / (gt * a) if a > 0 else NO_LEAK, "G5": 1 / (gt * b) if b > 0 else NO_LEAK, "RO5": ro,
                    "VSW": min(fit.swing(folder / "out_swp.txt", "v(inp)", "v(inn)", "v(outp)", "v(outn)"),
                               fit.swing(folder / "out_swn.txt", "v(inp)", "v(inn)", "v(outp)", "v(outn)")),
                    "VCM_OUT": op_out["vcmo"], "RIN": rin, "RF": rf,

@@ -1,4 +1,4 @@
-"""The model's parameters from the block runs (model/blocks/*.sp), and the model's own figures."""
+"""Measurements of the block runs and of the model's records."""
 
 import math
 import sys
@@ -119,38 +119,40 @@ def capacitance(path, plus, minus, out_p, out_n, g, at):
     return float(c), float(r)
 
 
-def output_stage(path, plus, minus, out_p, out_n, rf, rl, cl, band=(1e3, 1e5)):
-    """(w, A0, Ro) of the Miller output stage from its ac transfer H = (out_p - out_n)/(plus - minus)
-    with its load on: H = A0/(1 + j f A0 / (w / 2 pi)) Zd/(Zd + Ro), Zd the differential load, two
-    sides of Rf (to the network's held input) parallel with rl + 1/(j 2 pi f cl). Ro from a search
-    over 0.1 Ohm to 100 kOhm (601 points a log grid), w the mean of 2 pi f / Im(Zd/((Zd + Ro) H)) over
-    the band, A0 from the lowest frequency; the fit minimising the rms log error over the band. A fit
-    that misses |H| by more than 5 % there fails."""
+def output_stage(path, plus, minus, out_p, out_n, rf, rl, cl, top=1e6):
+    """(w, a, b, Ro) of the Miller output stage from its ac transfer H = (out_p - out_n)/(plus - minus)
+    with its load on, fitted to 1/H = (j 2 pi f / w + a)(1 + Ro/Zd) + b/Zd up to `top`: Zd the
+    differential load (two sides of Rf to the network's held input, parallel with rl + 1/(j 2 pi f
+    cl)), w the unity gain (rad/s), a its own leak (1/(gt R)), b the leak that the load current
+    draws (1/(gt G)), Ro its output resistance. For each Ro of a log grid from 0.1 Ohm to 100 kOhm
+    (601 points) the rest by least squares weighted by 1/|H|; the fit of least rms log error, none
+    of w, a, b negative. A fit that misses |H| by more than 5 % fails."""
     table = measure.read_table(path)
     f = measure.vector(table, "frequency").real
     h = (measure.vector(table, out_p) - measure.vector(table, out_n)) / (measure.vector(table, plus) - measure.vector(table, minus))
-    band_mask = (f >= band[0]) & (f <= band[1])
-    if band_mask.sum() < 3 or f[0] >= band[0]:
-        raise MeasureError(f"{path}: too few points in {band[0]:g} to {band[1]:g} Hz, or none below")
+    keep = f <= top
+    if keep.sum() < 6:
+        raise MeasureError(f"{path}: too few points up to {top:g} Hz")
+    f, h = f[keep], h[keep]
     omega = 2 * np.pi * f
     zd = 2 / (1 / rf + 1 / (rl + 1 / (1j * omega * cl)))
+    inverse = 1 / h
+    weight = np.concatenate([1 / np.abs(inverse), 1 / np.abs(inverse)])
     best = None
     for ro in np.logspace(-1, 5, 601):
-        share = zd / (zd + ro)
-        inverse = share / h
-        if np.any(inverse.imag[band_mask] <= 0) or inverse[0].real <= 0:
+        basis = np.column_stack([1j * omega * (1 + ro / zd), 1 + ro / zd, 1 / zd])
+        rows = np.vstack([basis.real, basis.imag]) * weight[:, None]
+        p, *_ = np.linalg.lstsq(rows, np.concatenate([inverse.real, inverse.imag]) * weight, rcond=None)
+        if p[0] <= 0 or p[1] < 0 or p[2] < 0:
             continue
-        w = float(np.mean(omega[band_mask] / inverse.imag[band_mask]))
-        a0 = float(1 / inverse[0].real)
-        fitted = a0 / (1 + 1j * omega * a0 / w) * share
-        error = float(np.sqrt(np.mean(np.abs(np.log(fitted[band_mask] / h[band_mask])) ** 2)))
+        error = float(np.sqrt(np.mean(np.abs(np.log((basis @ p) * h)) ** 2)))
         if best is None or error < best[0]:
-            best = (error, w, a0, float(ro))
+            best = (error, float(1 / p[0]), float(p[1]), float(p[2]), float(ro))
     if best is None:
-        raise MeasureError(f"{path}: the transfer is not an integrator's at any output resistance")
+        raise MeasureError(f"{path}: the transfer fits no Miller stage with positive terms")
     if best[0] > 0.05:
         raise MeasureError(f"{path}: the output stage's fit misses by {best[0]:.1%}")
-    return best[1], best[2], best[3]
+    return best[1:]
 
 
 def swing(path, plus, minus, out_p, out_n):

@@ -1,8 +1,5 @@
-// The model bench's runs of the model (model/bench.py): sisfeed driven by a differential sine
-// about VDD/2, CLK static or at 512 kHz, its samples written to a file from +from_us on, one every
-// +every_ns, until +to_us.
-//   +freq=HZ +amp=V (peak, differential) +clk=high|low|run +file=NAME
-// Columns: t (s), vin = VIP - VIN, e = INP - INN, vout = OUTP - OUTN, vload (the load capacitors').
+// measure_tb: the model bench's runs of the model
+// +freq +amp (differential peak) +clk=high|low|run +file +from_us +to_us +every_ns
 
 `timescale 1ns / 1ps
 

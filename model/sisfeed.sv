@@ -1,16 +1,4 @@
-// sisfeed: real-number, timed model of the chopper-stabilised five-stage nested feedforward
-// amplifier in its 30 dB network, for chip simulation.
-//
-//   e    = INP - INN, from VIP - VIN (plus input noise) and OUTP - OUTN through Rin and Rf
-//   I1   C1 dy1/dt = I1max tanh(g1 (e + eos1 + ps1 dVDD) / I1max) - y1/R1 - clamp1(y1)
-//        g1, eos1, ps1, R1, C1, clamp1 of CLK's present state: the choppers' sign is in eos1
-//   Ik   Ck dyk/dt = Itk tanh(gtk (e + eosk) / Itk) + Ibk tanh(gbk y(k-1) / Ibk) - yk/Rk - clampk(yk)
-//   I5   C5 dym/dt = It5 tanh(gt5 (e + eos5) / It5) + Ib5 tanh(gb5 y4 / Ib5) - ym/R5
-//        ym the Miller stage's ideal output, OUTP - OUTN = ym less Ro5 times the load current,
-//        within the swing +-VSW; the load is the specification's, RL_ADC + CL_ADC a side
-//
-// Parameters: sisfeed_params.svh of the corner (model/extract.py, from the block runs). Forward
-// Euler at a fixed step DT_NS, well inside every time constant of the loop at 30 dB and 0 dB.
+// sisfeed: real-number, timed model; parameters of the corner in sisfeed_params.svh
 
 `timescale 1ns / 1ps
 
@@ -39,7 +27,7 @@ module sisfeed #(
   real rin, e, inp, inn, vn;
   real y1, y2, y3, y4, ym, vout, vload;
   real g1, eos1, i1max, r1, c1, vk1, gk1, ps1;
-  real i1, i2, i3, i4, i5;
+  real i1, i2, i3, i4, i5, is;
   integer seed;
 
   function automatic real clamp(input real y, input real knee, input real g);
@@ -88,7 +76,9 @@ module sisfeed #(
     y4 += DT / C4 * (i4 - y4 / R4 - clamp(y4, VK4, GK4));
     // the output: ym behind Ro5 into the load (the network's Rf to INN/INP, RL_ADC + CL_ADC a side);
     // at the swing the Miller stage saturates with its output
-    ym += DT / C5 * (i5 - ym / R5);
+    // the load's current a side: RL_ADC + CL_ADC, and Rf to INN/INP
+    is = (vout - vload) / (2.0 * RL_ADC) + (vout + e) / (2.0 * RF);
+    ym += DT / C5 * (i5 - ym / R5 - is / G5);
     vout = (ym + RO5 * vload / (2.0 * RL_ADC) - RO5 * e / (2.0 * RF)) / load;
     if (vout > VSW || vout < -VSW) begin
       vout = limited(vout, VSW);

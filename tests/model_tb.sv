@@ -1,15 +1,4 @@
-// Self-checking bench of the model (model/sisfeed.sv) with the parameters of
-// tests/cases/model/sisfeed_params.svh; one check a run, +test=NAME:
-//   gain         CLK at 512 kHz, 1 kHz, 10 mVp: gain Rf/Rin within 0.02 dB, phase 180 +- 0.5 deg
-//   loop         CLK high: loop gain at 1 kHz within 0.5 dB of the model's own equations
-//   offset_high  CLK high, inputs at VDD/2: input-referred offset EOS1_H within 2 %
-//   offset_chop  CLK at 512 kHz, duty +duty (0.5 unless given): offset D EOS1_H + (1 - D) EOS1_L
-//                within 0.2 uV
-//   psrr         CLK high, 10 mV at 1 kHz on VDD: input-referred ripple PS1_H times it, within 2 %
-//   overload     CLK at 512 kHz, 150 mV held 300 us, then 20 mV: the output at its swing VSW
-//                while held; the load's chop-period mean settles within 0.01 % in 50 to 200 us;
-//                final value -20 mV Rf/Rin within 0.5 %; no sustained oscillation
-// Ends with BENCH PASS, or $fatal (exit code 1) on a miss or on an output that is not a number.
+// model_tb: self-checking bench of the model; +test=gain|loop|offset_high|offset_chop|psrr|overload [+duty=D]
 
 `timescale 1ns / 1ps
 
@@ -38,30 +27,42 @@ module model_tb;
     $display("%s = %g (expected %g +- %g)", what, got, expected, tolerance);
   endtask
 
+  // complex products and quotients on (re, im) pairs
+  task automatic cmul(input real ar, ai, br, bi, output real r, i);
+    r = ar * br - ai * bi;
+    i = ar * bi + ai * br;
+  endtask
+
+  task automatic cdiv(input real ar, ai, br, bi, output real r, i);
+    real m;
+    m = br * br + bi * bi;
+    r = (ar * br + ai * bi) / m;
+    i = (ai * br - ar * bi) / m;
+  endtask
+
   // the model's own small-signal equations: (re, im) of (OUTP - OUTN)/(INP - INN) at f, CLK high
   task automatic equations(input real freq, output real re, output real im);
-    real w, dr, di, hr, hi, nr, ni, zr, zi, ar, ai, m;
+    real w, hr, hi, nr, ni, zr, zi, yr, yi, dr, di, tr, ti, ur, ui;
     w = 2.0 * PI * freq;
-    // y1/e = g1 / (1/R1 + j w C1)
-    dr = 1.0 / R1_H; di = w * C1_H; m = dr * dr + di * di;
-    hr = G1_H * dr / m; hi = -G1_H * di / m;
-    // yk/e = (gtk + gbk y(k-1)/e) / (1/Rk + j w Ck), k = 2..4, then ym/e with C5, R5
-    nr = GT2 + GB2 * hr; ni = GB2 * hi; dr = 1.0 / R2; di = w * C2; m = dr * dr + di * di;
-    hr = (nr * dr + ni * di) / m; hi = (ni * dr - nr * di) / m;
-    nr = GT3 + GB3 * hr; ni = GB3 * hi; dr = 1.0 / R3; di = w * C3; m = dr * dr + di * di;
-    hr = (nr * dr + ni * di) / m; hi = (ni * dr - nr * di) / m;
-    nr = GT4 + GB4 * hr; ni = GB4 * hi; dr = 1.0 / R4; di = w * C4; m = dr * dr + di * di;
-    hr = (nr * dr + ni * di) / m; hi = (ni * dr - nr * di) / m;
-    nr = GT5 + GB5 * hr; ni = GB5 * hi; dr = 1.0 / R5; di = w * C5; m = dr * dr + di * di;
-    hr = (nr * dr + ni * di) / m; hi = (ni * dr - nr * di) / m;
-    // vout (1 + Ro/(2 RL) (1 - 1/(1 + j w RL CL)) + Ro/(2 Rf)) = ym - Ro e/(2 Rf)
-    m = 1.0 + (w * RL_ADC * CL_ADC) ** 2;
-    zr = 1.0 + RO5 / (2.0 * RL_ADC) * (1.0 - 1.0 / m) + RO5 / (2.0 * RF);
-    zi = RO5 / (2.0 * RL_ADC) * (w * RL_ADC * CL_ADC / m);
-    ar = hr - RO5 / (2.0 * RF); ai = hi;
-    m = zr * zr + zi * zi;
-    re = (ar * zr + ai * zi) / m;
-    im = (ai * zr - ar * zi) / m;
+    // y1/e = g1 / (1/R1 + j w C1), then yk/e = (gtk + gbk y(k-1)/e) / (1/Rk + j w Ck)
+    cdiv(G1_H, 0.0, 1.0 / R1_H, w * C1_H, hr, hi);
+    cdiv(GT2 + GB2 * hr, GB2 * hi, 1.0 / R2, w * C2, hr, hi);
+    cdiv(GT3 + GB3 * hr, GB3 * hi, 1.0 / R3, w * C3, hr, hi);
+    cdiv(GT4 + GB4 * hr, GB4 * hi, 1.0 / R4, w * C4, hr, hi);
+    // i5/e
+    nr = GT5 + GB5 * hr;
+    ni = GB5 * hi;
+    // 1/Zd: the load a side, Rf parallel with RL + 1/(j w CL), two sides in series
+    cdiv(1.0, 0.0, RL_ADC, -1.0 / (w * CL_ADC), yr, yi);
+    yr = (yr + 1.0 / RF) / 2.0;
+    yi = yi / 2.0;
+    // vout [(1 + Ro/Zd)(1/R5 + j w C5) + 1/(G5 Zd)] = i5 - e/(2 Rf G5) - (1/R5 + j w C5) Ro e/(2 Rf)
+    cmul(1.0 + RO5 * yr, RO5 * yi, 1.0 / R5, w * C5, tr, ti);
+    dr = tr + yr / G5;
+    di = ti + yi / G5;
+    ur = nr - 1.0 / (2.0 * RF * G5) - RO5 / (2.0 * RF * R5);
+    ui = ni - w * C5 * RO5 / (2.0 * RF);
+    cdiv(ur, ui, dr, di, re, im);
   endtask
 
   function automatic real db(input real c, input real s);

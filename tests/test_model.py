@@ -109,17 +109,24 @@ def test_capacitance_of_an_integrator(tmp_path):
 
 
 def test_output_stage(tmp_path):
-    w, a0, ro, rf, rl, cl = 75e6, 3e4, 720.0, 2000.0, 500.0, 20e-9
-    f = np.logspace(0, 6, 61)
+    w, a, b, ro, rf, rl, cl = 82e6, 1.1e-5, 0.107, 870.0, 2000.0, 500.0, 20e-9
+    f = np.logspace(0, 7, 71)
     omega = 2 * np.pi * f
     zd = 2 / (1 / rf + 1 / (rl + 1 / (1j * omega * cl)))
-    h = a0 / (1 + 1j * omega * a0 / w) * zd / (zd + ro)
+    h = 1 / ((1j * omega / w + a) * (1 + ro / zd) + b / zd)
     wrdata(tmp_path / "out.txt", {"frequency": f, "v(inp)": 0.5 + 0j * f, "v(inn)": -0.5 + 0j * f,
                                   "v(outp)": h / 2, "v(outn)": -h / 2})
-    got_w, got_a0, got_ro = fit.output_stage(tmp_path / "out.txt", "v(inp)", "v(inn)", "v(outp)", "v(outn)", rf, rl, cl)
-    assert got_w == pytest.approx(w, rel=0.02)
-    assert got_a0 == pytest.approx(a0, rel=0.02)
-    assert got_ro == pytest.approx(ro, rel=0.03)
+    got_w, got_a, got_b, got_ro = fit.output_stage(tmp_path / "out.txt", "v(inp)", "v(inn)", "v(outp)", "v(outn)", rf, rl, cl)
+    # w and Ro trade against each other above the load's corner: the fitted transfer is what counts
+    fitted = 1 / ((1j * omega / got_w + got_a) * (1 + got_ro / zd) + got_b / zd)
+    band = f <= 1e6
+    assert np.max(np.abs(fitted[band] / h[band] - 1)) < 0.01
+    assert abs(fitted[0]) == pytest.approx(abs(h[0]), rel=0.01)
+    # an inverting stage fits no Miller stage with positive terms
+    wrdata(tmp_path / "inv.txt", {"frequency": f, "v(inp)": 0.5 + 0j * f, "v(inn)": -0.5 + 0j * f,
+                                  "v(outp)": -h / 2, "v(outn)": h / 2})
+    with pytest.raises(MeasureError):
+        fit.output_stage(tmp_path / "inv.txt", "v(inp)", "v(inn)", "v(outp)", "v(outn)", rf, rl, cl)
 
 
 def test_swing(tmp_path):

@@ -1,9 +1,5 @@
-* i1: the input stage I1 (sisfeed_in) for the model's parameters, CLK frozen
-* Loaded as in sisfeed_amp: C1 across y1 and summer S2's bypass pair (into its gm-C load). First
-* y1 is held at VCM, vd across it: I1's output current against e (its transconductance and tail
-* limit), against vd (its output resistance and clamp), at e = 0 (its raw offset) and against VDD
-* (its supply gain). Then y1 is let go and e set to cancel the raw offset: the ac transfer
-* e -> y1 gives C1 as the stage sees it.
+* i1: the input stage I1 for the model's parameters, CLK frozen
+* held at VCM: current against e, vd, VDD; then let go: ac transfer for C1
 *> seed xbias xi1 xi2 ibin ibt2 ibb2 ibg2 vcm y1p y1n y2p y2n
 .param rs=0.1
 * Newton's iteration limits of the operating point and of each DC sweep point

@@ -1,9 +1,5 @@
-* int: the gm-C integrators I2, I3, I4 (summer, sisfeed_gmc, C_k) for the model's parameters
-* Each loaded by the next summer's bypass pair (a copy of the next integrator, biased by a second
-* bias cell). First each output pair is held at VCM, vd across it: the summer's output current
-* against e (through pair: transconductance and tail limit), against its bypass input x (bypass
-* pair), and against vd (the gm-C load's output resistance and clamp). Then each is let go, its
-* bypass input set to cancel its offset: the ac transfer e -> y_k gives C_k as the stage sees it.
+* int: the gm-C integrators I2, I3, I4 for the model's parameters
+* held at VCM: current against e, x, vd; then let go: ac transfer for C_k
 *> seed xbias xi2 xi3 xi4 xbl=xbias xl2=xi3 xl3=xi4 xl4=xi4 ibt2 ibb2 ibg2 ibt3 ibb3 ibg3 ibt4 ibb4 ibg4 vcm y2p y2n y3p y3n y4p y4n
 .param rs=0.1
 * Newton's iteration limits of the operating point and of each DC sweep point

@@ -1,11 +1,5 @@
-* out: summer S5 into the class-AB Miller stage I5 (sisfeed_out), and the gain network, for the
-* model's parameters
-* I5 drives what it drives in sisfeed: 500 Ohm + 20 nF a side and the 30 dB network (its input
-* nodes held at the source's common mode). A copy of S5, its outputs held at the folding nodes'
-* common mode, gives S5's transconductances and tail limits (through input e, bypass input x).
-* The chain S5 -> I5, its bypass input set to cancel its offset, gives I5's ac transfer from e
-* and from x, and its output swing (e swept). Two more copies of the network, driven 0.1 V at one
-* end, give Rin and Rf.
+* out: summer S5 into the output stage I5, and the gain network, for the model's parameters
+* a held copy of S5: current against e, x; the chain, offset cancelled: ac transfers and swing
 *> seed xbias xs5 xo5 xs5h=xs5 xbl=xbias ibout ibt5 ibb5 vcm f5p f5n outp outn
 .param rs=0.1
 * Newton's iteration limits of the operating point and of each DC sweep point
