@@ -2,7 +2,8 @@ Design review: findings, the runs that answer them, and their state
 ====================================================================
 
 Each finding of the plan's reviews (R1 to R15, second-review cases, F1 to F7 on the first
-circuit, L1 to L5 on the drawn input stage), the bench or run that answers it, and its state.
+circuit, L1 to L5 on the drawn input stage, M1 to M4 on the model and the planted faults), the
+bench or run that answers it, and its state.
 Figures are from the schematic unless they say the extraction.
 
 .. list-table::
@@ -91,7 +92,7 @@ Figures are from the schematic unless they say the extraction.
    * - F6
      - schematics written by generators
      - redraw by hand in xschem
-     - sisfeed_in redrawn by hand (cells/sisfeed_in.sch), its netlist identical to the generated one's in every device line and order, netgen LVS: circuits match uniquely (doc/design.md, sisfeed_in schematic); the other leaf cells open
+     - fixed: every leaf cell drawn by hand in xschem (sisfeed_in first; then sisfeed_bias, sisfeed_sum, sisfeed_sum2, sisfeed_gmc, sisfeed_out, sisfeed_gain30, sisfeed_gain0), each new netlist's sorted device lines identical to the generated one's and netgen: circuits match uniquely; the generators removed
    * - F7
      - review table in the wrong file
      - this file
@@ -180,3 +181,19 @@ Figures are from the schematic unless they say the extraction.
      - one PSP instance a finger makes every record dearer
      - layout/merge_fingers.py (tests/test_merge_fingers.py): the project's extraction, Magic's with each device's fingers merged; signoff checks it against the schematic and Magic's capacitance
      - fixed: power record at tt 50.6 s of CPU against 87.3 s with one device a finger and 48.5 s on the schematic; 220.2 CPU-minutes of ngspice in the whole sign-off run of 55aad0a against 234.4 in facdd5b's (gain at chgtol 1e-12 included)
+   * - M1
+     - the model must agree with the transistors on loop gain at 1 kHz (within 3 dB), its parameters from block runs of the same corner
+     - model bench (model/bench.py): block runs of model/blocks/ seeded from the amplifier's converged operating point, model/extract.py, Icarus; row model_loop_gain
+     - MODEL_STATE
+   * - M2
+     - a model with no bench around it can drift from its own equations
+     - tests/model_tb.sv (make test, in CI): closed-loop gain and sign, loop gain against the model's small-signal equations, offset with CLK static and at duty 48, 50 and 52 %, supply rejection, overload recovery; exits non-zero on a miss or a non-number
+     - built: every check passes (tests/test_model.py)
+   * - M3
+     - planted faults and the runs that catch them
+     - [[fault]] entries: miller_unloaded (cells/sisfeed_out.sch, Miller capacitors at twice their area) caught by pm_30db; c1_side_halved (spice/sisfeed_amp.spice, C1 at half its side) caught by the model bench's check that f1 to f5 rise (row model_loop_gain); pair_drain_crossed (layout/sisfeed_in.tcl) caught by lvs of signoff/sisfeed_in.toml
+     - FAULT_STATE
+   * - M4
+     - sisfeed_bias's MP9, drawn as a diode in the size note, has its gate on the higher end (found when the schematic was redrawn)
+     - doc/failures.md, sisfeed_bias (one operating point at tt, schematic)
+     - open: VCM 1.42 to 1.48 V at the four corners through a junction drop; drawn as a diode VCM rose to 1.53 to 1.63 V (bias bench, schematic), reverted until a whole sign-off at ss_cold (signoff/pending)

@@ -125,11 +125,12 @@ def thd_bench(place):
     write_params(place, header, netlist, noise_nv)
     period_us = 1e6 / THD_FREQ
     # distortion alone: the input noise left out (a THD+N figure would be the noise's)
-    icarus(place, [plusargs(THD_FREQ, 0.2, "run", "thd.txt", period_us, 3 * period_us, 1000)],
+    # one period after half a period
+    icarus(place, [plusargs(THD_FREQ, 0.2, "run", "thd.txt", period_us / 2, 1.5 * period_us, 1000)],
            scale=THD_RIN / GAIN30_RIN, dt_ns=20.0, noise=0.0)
     samples = fit.read_samples(place / "thd.txt", ["t", "vout"])
     t0 = samples["t"][0]
-    common.figure("thd_db", fit.thd_db(samples["t"], samples["vout"], THD_FREQ, t0, t0 + 2 / THD_FREQ))
+    common.figure("thd_db", fit.thd_db(samples["t"], samples["vout"], THD_FREQ, t0, t0 + 1 / THD_FREQ))
 
 
 def main():

@@ -60,6 +60,15 @@ def seed_lines(deck, op_path):
     return opnodes.nodeset_lines(taken)
 
 
+def folding(op_path):
+    """The common mode of I5's folding nodes f5p, f5n in the amplifier's operating point."""
+    values = health.read_print(op_path)
+    for prefix in ("xamp.", "xdut.xamp."):
+        if f"{prefix}f5p" in values and f"{prefix}f5n" in values:
+            return (values[f"{prefix}f5p"] + values[f"{prefix}f5n"]) / 2
+    raise MeasureError(f"{op_path}: no f5p, f5n of a sisfeed_amp")
+
+
 def run(place, name, deck, header, netlist, op_path, params):
     lines = [f"* {name}", f'.include "{header}"', f'.include "{netlist}"',
              f".include {ROOT / 'spice' / 'sisfeed_int.spice'}",
@@ -85,7 +94,7 @@ def held(folder, file, plus, minus, p, n):
     return fit.held(folder / file, plus, minus, p, n)
 
 
-def summer(folder, k, through, bypass, vd, p, n, x_names, y_names):
+def summer(folder, through, bypass, p, n, x_names):
     """A summer into its held output: (gt, It, gb, Ib, input offset at the through input)."""
     e0 = held(folder, through[0], "v(inp)", "v(inn)", p, n)
     gt, i0 = fit.slope(*e0)
@@ -120,22 +129,22 @@ def parameters(place, header, netlist, op, noise_nv):
         supply = fit.supply_gain(folder / "i1_vdd.txt", "v(vdd)", p, n)
         values[f"PS1_{tag}"] = supply / g
     # I2..I4
-    folder = run(place, "int", BLOCKS / "int.sp", header, netlist, op["high"], sides)
+    folder = run(place, "int", BLOCKS / "int.sp", header, netlist, op["high"], {**sides, "vf5": folding(op["high"])})
     for k in (2, 3, 4):
         p, n = f"i(vh{k})", f"i(eh{k})"
-        gt, it, gb, ib, eos = summer(folder, k, ("int_e0.txt", "int_ep.txt", "int_en.txt"),
-                                     (f"int{k}_x0.txt", f"int{k}_xp.txt", f"int{k}_xn.txt"), None, p, n,
-                                     (f"v(x{k}p)", f"v(x{k}n)"), None)
+        gt, it, gb, ib, eos = summer(folder, ("int_e0.txt", "int_ep.txt", "int_en.txt"),
+                                     (f"int{k}_x0.txt", f"int{k}_xp.txt", f"int{k}_xn.txt"), p, n,
+                                     (f"v(x{k}p)", f"v(x{k}n)"))
         r, knee, gk = fit.resistance_and_clamp(*fit.joined(held(folder, f"int{k}_vp.txt", f"v(y{k}p)", f"v(y{k}n)", p, n),
                                                             held(folder, f"int{k}_vn.txt", f"v(y{k}p)", f"v(y{k}n)", p, n)))
         c, _ = fit.capacitance(folder / "int_free.txt", "v(inp)", "v(inn)", f"v(y{k}p)", f"v(y{k}n)", gt, C_AT)
         values.update({f"GT{k}": gt, f"IT{k}": it, f"GB{k}": gb, f"IB{k}": ib, f"EOS{k}": eos,
                        f"R{k}": r, f"VK{k}": knee, f"GK{k}": gk, f"C{k}": c})
-    # S5 and I5, the network
+    p, n = "i(vh5)", "i(eh5)"
+    gt, it, gb, ib, eos = summer(folder, ("int_e0.txt", "int_ep.txt", "int_en.txt"),
+                                 ("int5_x0.txt", "int5_xp.txt", "int5_xn.txt"), p, n, ("v(x5p)", "v(x5n)"))
+    # I5 and the network
     folder = run(place, "out", BLOCKS / "out.sp", header, netlist, op["high"], sides)
-    p, n = "i(vh)", "i(eh)"
-    gt, it, gb, ib, eos = summer(folder, 5, ("out_e0.txt", "out_ep.txt", "out_en.txt"),
-                                 ("out_x0.txt", "out_xp.txt", "out_xn.txt"), None, p, n, ("v(x5p)", "v(x5n)"), None)
     op_out = printed(folder / "out_op.txt")
     rin, rf = 0.1 / abs(op_out["i(vti)"]), 0.1 / abs(op_out["i(vtf)"])
     w, a, b, ro = fit.output_stage(folder / "out_free_e.txt", "v(inp)", "v(inn)", "v(outp)", "v(outn)", rf, RL_ADC, CL_ADC)

@@ -187,29 +187,13 @@ def thd_db(t, v, freq, t0, t1, harmonics=10):
 
 def read_samples(path, names):
     """{name: array} of a model run's sample file: a header line of names, then rows of numbers."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: no such file")
-    lines = [line for line in path.read_text(errors="replace").splitlines() if line.strip()]
-    if len(lines) < 3:
-        raise MeasureError(f"{path}: no samples")
-    header = lines[0].split()
-    missing = [name for name in names if name not in header]
+    table = measure.read_table(path)
+    missing = [name for name in names if name.lower() not in table]
     if missing:
         raise MeasureError(f"{path}: no column {', '.join(missing)}")
-    rows = []
-    for number, line in enumerate(lines[1:], 2):
-        words = line.split()
-        if len(words) != len(header):
-            raise MeasureError(f"{path}:{number}: {len(words)} columns where the header has {len(header)}")
-        try:
-            rows.append([float(word) for word in words])
-        except ValueError:
-            raise MeasureError(f"{path}:{number}: not a number: {line.strip()[:60]}") from None
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise MeasureError(f"{path}: a value is not finite")
-    return {name: data[:, header.index(name)] for name in names}
+    if len(measure.vector(table, names[0])) < 2:
+        raise MeasureError(f"{path}: no samples")
+    return {name: measure.vector(table, name).real for name in names}
 
 
 def supply_gain(path, supply, current_p, current_n):

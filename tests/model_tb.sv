@@ -90,8 +90,8 @@ module model_tb;
     clk = 1'b1;
     ci = 0.0; si = 0.0; co = 0.0; so = 0.0; ce = 0.0; se = 0.0;
     n = 0;
-    t0 = 2e-3;
-    t1 = 4e-3;
+    t0 = 1e-3;
+    t1 = 2e-3;
   end
 
   // the clock: 512 kHz at the duty asked for, or static high

@@ -690,6 +690,14 @@ blocks from their schematics), 2119 s of spec on 8 cores:
   in this run: the bound stays at 50 mV, and offset and psrr stand in signoff/pending for these
   two samples until I2's CMFB error is brought inside it (a larger CMFB loop gain in sisfeed_gmc
   or a balanced current from sisfeed_sum2 into I2).
+  Mended: S2's bypass tails are 2 x 0.47 uA where S3-S5's are 1.88 uA, so I2's gm-C load took
+  0.94 uA less than I3's and I4's, and its CMFB held y2 about 25 mV lower (-13 mV at tt against
+  +12 for y3 and y4). Two more 0.47 uA PMOS sources in sisfeed_sum2 (MCB1, MCB2, the bypass half
+  tails' size, one to OP and one to ON) give I2's load It + It/8 like the others; they add no
+  differential signal, and their mismatch reaches the input divided by I1's gain. `signoff sim`
+  of offset and psrr at ff_hot, 10 samples (work tree, extracted sisfeed_in): y2's common mode
+  -24.5 to +22.6 mV, every sample inside the health bounds; offset 3 sigma -13.50 to 10.09 uV,
+  psrr worst 114.8 dB.
 - **Offset grew on the extraction.** 3 sigma about the mean -13.36 to 11.26 uV at tt, -17.98 to
   16.18 at ss_cold, -15.95 to 14.06 at ss_hot, -11.20 to 8.66 at ff_hot (10 samples each, the two
   ff_hot samples above included), against -3.11 to 3.51 ... -4.93 to 5.37 uV on the schematic in
@@ -697,3 +705,49 @@ blocks from their schematics), 2119 s of spec on 8 cores:
   overlap, stretched from 1.9 to 5.6 ns at tt by the phase wiring (section above), lets the
   unchopped boosters' mismatch reach C1 for longer (about 1 uV a ns, doc/design.md), which fits
   the growth; the sample draws also differ from the schematic run's. Not separated in this run.
+
+## The model's block runs and fits (model/blocks, model/extract.py, model/fit.py)
+- **Block runs from zero did not converge.** The first int.sp started Newton from the default
+  guess and fell to the transient fallback (6 min 47 s at tt). Cause: the bias cell's start-up
+  loop and the free high-gain nodes. Fix: every block run starts beside the whole amplifier's
+  Newton-converged operating point of the same corner and CLK state ('*> seed', nodes taken over
+  by name); the loads' own outputs are held near VCM through 10 kOhm, so that no free high-gain
+  node is left; Newton's limits raised (itl1, itl2 500). A log that shows the fallback fails.
+- **A clamp sweep fell to the fallback.** Holding I4's output 0.25 V a side beyond its clamp
+  stopped Newton at a sweep point. Fix: the held sweeps of the gm-C stages end at 0.15 V a side
+  (0.3 V differential, past the 0.195 V knee).
+- **Clamps fold back.** Beyond about 0.26 V the gm-C clamp takes less current again (it is fed
+  from the stage's own current sources), so the slope at a sweep's end is no clamp conductance.
+  Fix: the clamp's conductance is the chord from the knee to the largest current it takes.
+- **S2's bypass pair never flattens.** Its degenerated pair is linear to 0.6 V differential, past
+  y1's clamp, so its tail limit cannot be read from the ends. Fix: each pair's limit is fitted as
+  I tanh(g x / I) over the whole sweep, g from a fine sweep about zero.
+- **A slope taken over 20 mV of a tanh pair reads 17 % low.** I1's g/I is about 63 /V. Fix: every
+  transconductance comes from a fine sweep of +-0.2 mV (tests/test_model.py).
+- **The model's loop gain read 77 dB for 165.** The model's white input noise, sampled every
+  10 ns (about 90 uV rms at 10 nV/rtHz), leaked into the 1 kHz projection of e, which is a few nV.
+  Fix: the loop-gain and THD runs leave the input noise out (parameter NOISE = 0).
+- **The output stage is no plain integrator.** Its unity-gain figure moved from 62.6e6 rad/s at
+  1 kHz to 39.8e6 at 100 kHz (tt), as the 20 nF load shorts the output above 16 kHz; at ff_hot
+  its DC gain was 70 dB against 89 at tt, and an integrator with an output resistance missed by
+  19 %. Cause: a Miller stage's DC gain and own pole follow its load. Fix: the stage's equation
+  carries a leak that the load current draws, 1/H = (j w/w5 + a)(1 + Ro/Zd) + b/Zd, fitted from
+  1 Hz to 1 MHz within 0.2 % at tt, ss_hot and ff_hot.
+- **Saturation left the output short of its swing.** Resetting the Miller state to the swing left
+  the output below it once the load current was subtracted (2.95 V for 3.0). Fix: at the swing the
+  state is set to the value that puts the output exactly there (tests/model_tb.sv, overload).
+
+## sisfeed_bias, found when its schematic was redrawn (open)
+- **MP9 is no diode.** Its netlist line is `XMP9 vc0 vc0 vc1 vc1`: the gate is on vc0, the higher
+  end, so its channel is off (Vsg = 0). One operating point at tt (sisfeed_bias loaded as in its
+  block bench, schematic): vc0 = VCM = 1.482 V, vc1 = 0.686 V; MP9's channel carries 0.27 uA of the
+  5.2 uA, the rest flows through its forward-biased drain-to-well junction. VCM is thus a junction
+  drop over MN10's Vgs, not the PMOS Vsg over it that the size note states; it holds 1.42 to
+  1.48 V over the four corners in the sign-off runs. Tried: MP9 drawn as the diode (source and
+  well on vc0, gate and drain on vc1): VCM 1.536 V at tt, 1.547 at ss_hot, 1.529 at ff_hot and
+  1.63 V at ss_cold at the end of the bias bench's start-up transient
+  (benches/blocks/sisfeed_bias_tb.sp, schematic), where the bench's own operating point fell to
+  the transient fallback (its nodesets were set for the old circuit). 1.63 V at 3.0 V takes
+  0.15 V more headroom from the summers' PMOS bypass pairs and the stages' outputs at the
+  coldest corner, so the change needs the whole sign-off at ss_cold before it lands; reverted,
+  it stands in signoff/pending.
