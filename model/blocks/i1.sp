@@ -40,9 +40,9 @@ Rhn y1n hn 1m
 .control
 set wr_singlescale
 set wr_vecnames
-dc vep 0 0.2 0.008
+dc vep 0 0.1 0.002
 wrdata i1_ep.txt v(inp) v(inn) i(vhp) i(ehn)
-dc vep 0 -0.2 -0.008
+dc vep 0 -0.1 -0.002
 wrdata i1_en.txt v(inp) v(inn) i(vhp) i(ehn)
 dc vep -0.0002 0.0002 0.00002
 wrdata i1_e0.txt v(inp) v(inn) i(vhp) i(ehn)
@@ -59,10 +59,10 @@ ac lin 1 1k 1k
 wrdata i1_vdd.txt v(vdd) i(vhp) i(ehn)
 alter @vdd[acmag] = 0
 alter @vep[acmag] = 0.5
-* let go, with e cancelling the raw offset
+* let go to 100 MOhm a side (which leaves C alone: 1/H gains a real part), e cancelling the raw offset
 alter vep dc = $null
-alter rhp = 1e12
-alter rhn = 1e12
+alter rhp = 1e8
+alter rhn = 1e8
 op
 print v(y1p)-v(y1n) > i1_free_op.txt
 ac dec 10 1 100k

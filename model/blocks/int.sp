@@ -76,39 +76,39 @@ Rh5n f5n h5n 1m
 .control
 set wr_singlescale
 set wr_vecnames
-dc vep 0 0.3 0.01
+dc vep 0 0.2 0.005
 wrdata int_ep.txt v(inp) v(inn) i(vh2) i(eh2) i(vh3) i(eh3) i(vh4) i(eh4) i(vh5) i(eh5)
-dc vep 0 -0.3 -0.01
+dc vep 0 -0.2 -0.005
 wrdata int_en.txt v(inp) v(inn) i(vh2) i(eh2) i(vh3) i(eh3) i(vh4) i(eh4) i(vh5) i(eh5)
 dc vep -0.0002 0.0002 0.00002
 wrdata int_e0.txt v(inp) v(inn) i(vh2) i(eh2) i(vh3) i(eh3) i(vh4) i(eh4) i(vh5) i(eh5)
-dc vb2 0 0.3 0.01
+dc vb2 0 0.3 0.005
 wrdata int2_xp.txt v(x2p) v(x2n) i(vh2) i(eh2)
-dc vb2 0 -0.3 -0.01
+dc vb2 0 -0.3 -0.005
 wrdata int2_xn.txt v(x2p) v(x2n) i(vh2) i(eh2)
 dc vb2 -0.002 0.002 0.0002
 wrdata int2_x0.txt v(x2p) v(x2n) i(vh2) i(eh2)
 let null2 = -(i(vh2)[10] - i(eh2)[10])/((i(vh2)[20] - i(eh2)[20]) - (i(vh2)[0] - i(eh2)[0]))*((v(x2p)[20] - v(x2n)[20]) - (v(x2p)[0] - v(x2n)[0]))/2
 set null2 = $&null2
-dc vb3 0 0.3 0.01
+dc vb3 0 0.3 0.005
 wrdata int3_xp.txt v(x3p) v(x3n) i(vh3) i(eh3)
-dc vb3 0 -0.3 -0.01
+dc vb3 0 -0.3 -0.005
 wrdata int3_xn.txt v(x3p) v(x3n) i(vh3) i(eh3)
 dc vb3 -0.002 0.002 0.0002
 wrdata int3_x0.txt v(x3p) v(x3n) i(vh3) i(eh3)
 let null3 = -(i(vh3)[10] - i(eh3)[10])/((i(vh3)[20] - i(eh3)[20]) - (i(vh3)[0] - i(eh3)[0]))*((v(x3p)[20] - v(x3n)[20]) - (v(x3p)[0] - v(x3n)[0]))/2
 set null3 = $&null3
-dc vb4 0 0.3 0.01
+dc vb4 0 0.3 0.005
 wrdata int4_xp.txt v(x4p) v(x4n) i(vh4) i(eh4)
-dc vb4 0 -0.3 -0.01
+dc vb4 0 -0.3 -0.005
 wrdata int4_xn.txt v(x4p) v(x4n) i(vh4) i(eh4)
 dc vb4 -0.002 0.002 0.0002
 wrdata int4_x0.txt v(x4p) v(x4n) i(vh4) i(eh4)
 let null4 = -(i(vh4)[10] - i(eh4)[10])/((i(vh4)[20] - i(eh4)[20]) - (i(vh4)[0] - i(eh4)[0]))*((v(x4p)[20] - v(x4n)[20]) - (v(x4p)[0] - v(x4n)[0]))/2
 set null4 = $&null4
-dc vb5 0 0.3 0.01
+dc vb5 0 0.3 0.005
 wrdata int5_xp.txt v(x5p) v(x5n) i(vh5) i(eh5)
-dc vb5 0 -0.3 -0.01
+dc vb5 0 -0.3 -0.005
 wrdata int5_xn.txt v(x5p) v(x5n) i(vh5) i(eh5)
 dc vb5 -0.002 0.002 0.0002
 wrdata int5_x0.txt v(x5p) v(x5n) i(vh5) i(eh5)
@@ -124,16 +124,16 @@ dc vh4 0 0.15 0.003
 wrdata int4_vp.txt v(y4p) v(y4n) i(vh4) i(eh4)
 dc vh4 0 -0.15 -0.003
 wrdata int4_vn.txt v(y4p) v(y4n) i(vh4) i(eh4)
-* let go, each bypass input cancelling its stage's offset
+* let go to 100 MOhm a side, each bypass input cancelling its stage's offset
 alter vb2 dc = $null2
 alter vb3 dc = $null3
 alter vb4 dc = $null4
-alter rh2p = 1e12
-alter rh2n = 1e12
-alter rh3p = 1e12
-alter rh3n = 1e12
-alter rh4p = 1e12
-alter rh4n = 1e12
+alter rh2p = 1e8
+alter rh2n = 1e8
+alter rh3p = 1e8
+alter rh3n = 1e8
+alter rh4p = 1e8
+alter rh4n = 1e8
 op
 print v(y2p)-v(y2n) v(y3p)-v(y3n) v(y4p)-v(y4n) > int_free_op.txt
 ac dec 10 1 1meg

@@ -52,7 +52,7 @@ set wr_vecnames
 op
 let vcmo = (v(outp) + v(outn))/2
 print i(vti) i(vtf) vcmo > out_op.txt
-dc vb5 -0.002 0.002 0.0002
+dc vb5 -0.0002 0.0002 0.00002
 wrdata out_x0.txt v(x5p) v(x5n) v(outp) v(outn)
 let null = -(v(outp)[10] - v(outn)[10])/((v(outp)[20] - v(outn)[20]) - (v(outp)[0] - v(outn)[0]))*((v(x5p)[20] - v(x5n)[20]) - (v(x5p)[0] - v(x5n)[0]))/2
 set null = $&null

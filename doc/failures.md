@@ -751,3 +751,24 @@ blocks from their schematics), 2119 s of spec on 8 cores:
   0.15 V more headroom from the summers' PMOS bypass pairs and the stages' outputs at the
   coldest corner, so the change needs the whole sign-off at ss_cold before it lands; reverted,
   it stands in signoff/pending.
+
+## Whole amplifier after I2's current balance (CI sign-off run of 60a52c1, extracted sisfeed_in)
+- **A bias sink at the health bound.** With two more devices in sisfeed_sum2 the mismatch draws
+  of every later device moved, and ss_cold sample 8 of offset and psrr failed the benches' own
+  operating-point health bound on the bias currents: one of sisfeed_bias's 5 uA sinks 5.05 % off
+  the cell's reference (bound +-5 %), CLK high and low alike; its own figures were inside the
+  rows (offset 8.43 uV, psrr 114.6 dB). I2's common mode held inside its bound in every sample
+  (the ff_hot samples that had failed it passed). Not mended in this run: the bound stays; the
+  sinks' matching is set by their area (a larger unit in sisfeed_bias), which moves every
+  operating point and comes with a whole sign-off run; offset and psrr stand in signoff/pending.
+- **A model block run fell to the transient fallback at ss_cold.** The first sweep of I1's input
+  stepped e by 16 mV from its operating point, a step that Newton could not take at -40 C, and
+  the released I1 (open, 141 dB of DC gain) was as hard. Fix: e stepped by 4 mV; the released
+  stages held through 100 MOhm a side (which adds only a real part to 1/H, so C is read the same:
+  C1 108.88 pF at tt before and after); the output chain's null sought over +-0.2 mV of its
+  bypass input, where +-2 mV drove it into its rails at ss_cold.
+- **CI's time.** The run of 60a52c1 took its sign-off of signoff/sisfeed.toml 2530 s, against 2119
+  s before the model benches: the start-up records, queued after the offset and supply-rejection
+  samples, end the run, and the model and THD benches, queued after them, took cores from them.
+  Fix: the model's runs at a lower priority (os.nice), and CI runs the tests and
+  signoff/sisfeed_in.toml beside signoff/sisfeed.toml at a lower priority.
