@@ -762,9 +762,9 @@ blocks from their schematics), 2119 s of spec on 8 cores:
   sinks' matching is set by their area (a larger unit in sisfeed_bias), which moves every
   operating point and comes with a whole sign-off run; offset and psrr stand in signoff/pending.
 - **A model block run fell to the transient fallback at ss_cold.** The first sweep of I1's input
-  stepped e by 16 mV from its operating point, a step that Newton could not take at -40 C, and
-  the released I1 (open, 141 dB of DC gain) was as hard. Fix: e stepped by 4 mV; the released
-  stages held through 100 MOhm a side (which adds only a real part to 1/H, so C is read the same:
+  stepped e by 16 mV from its operating point, a step that Newton could not take at -40 C. Fix: e
+  stepped by 4 mV; the released stages held through 100 MOhm a side, so that no open stage of
+  141 dB is left to Newton (which adds only a real part to 1/H, so C is read the same:
   C1 108.88 pF at tt before and after); the output chain's null sought over +-0.2 mV of its
   bypass input, where +-2 mV drove it into its rails at ss_cold.
 - **CI's time.** The run of 60a52c1 took its sign-off of signoff/sisfeed.toml 2530 s, against 2119
