@@ -137,8 +137,6 @@ def main():
     if len(sys.argv) != 2 or sys.argv[1] not in ("model", "thd"):
         print("usage: python3 model/bench.py model|thd", file=sys.stderr)
         sys.exit(2)
-    # beside a sign-off's chopping records, the model's runs take the cores that those leave idle
-    os.nice(10)
     common.main(model_bench if sys.argv[1] == "model" else thd_bench)
 
 

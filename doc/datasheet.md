@@ -50,13 +50,12 @@ and the internal common mode VCM.
 
 Every figure holds at every corner unless the row says otherwise: tt (3.3 V, 27 C), ss_cold
 (3.0 V, -40 C), ss_hot (3.0 V, 85 C), ff_hot (3.6 V, 85 C). Columns:
-- sch: every block from its schematic; clean-clone CI sign-off run of commit facdd5b;
+- sch: every block from its schematic; the clean-clone CI sign-off run of commit facdd5b, before
+  sisfeed_in was drawn and before S2's current balance (doc/failures.md);
 - ext: sisfeed_in from its drawn layout's extraction, the other blocks from their schematics;
-  sign-off run of commit 55aad0a (`signoff run signoff/sisfeed.toml`, work tree). The leaf
-  schematics were redrawn by hand since; their netlists are identical in every device line, so
-  these runs stand for the present netlists;
-- model: the SystemVerilog model (model/sisfeed.sv) with parameters from the block runs of the
-  same corner: `signoff sim signoff/sisfeed.toml model` and `thd`, MODEL_RUN.
+  the clean-clone CI sign-off run of commit RUN (`.ci/run`);
+- model: the SystemVerilog model (model/sisfeed.sv) with the parameters of the same corner, in the
+  same run (benches model and thd).
 
 | row | limit | tt sch / ext | ss_cold sch / ext | ss_hot sch / ext | ff_hot sch / ext |
 |---|---|---|---|---|---|
@@ -64,28 +63,37 @@ Every figure holds at every corner unless the row says otherwise: tt (3.3 V, 27 
 | loop gain at 1 kHz, dB | at least 110 | 164.6 / 164.6 | 149.1 / 149.1 | 156.9 / 156.9 | 169.5 / 169.5 |
 | phase margin at 30 dB, deg | at least 45 | 67.2 / 67.2 | 58.8 / 58.8 | 64.0 / 64.0 | 76.2 / 76.2 |
 | phase margin at 0 dB, deg | at least 45 | 78.2 / 78.0 | 80.7 / 80.6 | 77.5 / 77.3 | 66.4 / 65.9 |
-| input noise, nV/rtHz (estimate from .noise) | at most 15 | 9.98 / 10.00 | 12.71 / 12.74 | 13.67 / 13.69 | 7.66 / 7.67 |
-| offset, uV, mean +- 3 sigma of 10 samples | within +-25 | -3.11 to 3.51 / -13.36 to 11.26 | -3.38 to 3.90 / -17.98 to 16.18 | -3.29 to 3.65 / -15.95 to 14.06 | -4.93 to 5.37 / -11.20 to 8.66 (a) |
-| supply rejection, 1 kHz, worst of 10 samples, dB | at least 90 | 116.1 / 116.5 | 113.2 / 110.1 | 114.2 / 113.7 | 115.5 / 114.7 (a) |
-| overload recovery, us | at most 200 | 108.98 / 108.98 | 116.80 / 112.89 | 112.89 / 112.89 | 108.98 / 108.98 |
+| input noise, nV/rtHz (estimate from .noise) | at most 15 | 9.98 / 9.99 | 12.71 / 12.73 | 13.67 / 13.68 | 7.66 / 7.67 |
+| offset, uV, mean +- 3 sigma of 10 samples | within +-25 | -3.11 to 3.51 / -15.33 to 12.72 | -3.38 to 3.90 / -19.27 to 17.24 (a) | -3.29 to 3.65 / -17.87 to 15.48 | -4.93 to 5.37 / -13.50 to 10.09 |
+| supply rejection, 1 kHz, worst of 10 samples, dB | at least 90 | 116.1 / 116.8 | 113.2 / 110.6 (a) | 114.2 / 114.9 | 115.5 / 114.8 |
+| overload recovery, us | at most 200 | 108.98 / 108.98 | 116.80 / 114.84 | 112.89 / 112.89 | 108.98 / 108.98 |
 | start-up, 1 us ramp, us | at most 200 | 6.91 / 6.91 | 8.86 / 8.86 | 6.90 / 6.90 | 4.96 / 4.96 |
-| CMFB phase margin, deg | at least 45 | 67.2 / 67.1 | 70.8 / 70.8 | 69.2 / 69.2 | 61.3 / 62.9 |
+| start-up, 1 ms ramp, us after the ramp | at most 200 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
+| CMFB phase margin, deg | at least 45 | 67.2 / 65.9 | 70.8 / 69.7 | 69.2 / 68.1 | 61.3 / 61.5 |
 | power, no input, mW | at most 4, tt | 2.545 / 2.561 | | | |
-| supply ripple at y1, 10 MHz, uV (stretch; sisfeed_in alone) | at most 100 | 0.04 / 1.13 | - / 0.59 | - / 0.77 | - / 0.61 |
+| supply ripple at y1, 10 MHz, uV (stretch; sisfeed_in alone) | at most 100 | 0.04 / 0.95 | - / 0.82 | - / 0.68 | - / 0.61 |
 
-(a) In the ext run ff_hot samples 5 and 6 failed the benches' operating-point health bound on
-I2's output common mode (-50.10 and -50.56 mV of +-50); their own figures are counted here.
-Both rows stand open in signoff/pending.
+(a) ss_cold sample 8 failed the benches' operating-point health bound on the bias currents (a
+sink 5.05 % off its reference, of +-5 %); its own figures, 8.43 uV and 114.6 dB, are counted
+here. Both rows stand open in signoff/pending.
 
-The model against the transistors, and the rows on the model:
+The model against the transistors, and the row on the model:
 
 | | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-MODEL_ROWS
+| loop gain at 1 kHz, model, dB | | LGM |
+| loop gain at 1 kHz, transistors, dB | | 164.55 | 149.08 | 156.91 | 169.49 |
+| model less transistors, dB | -3 to 3 | LGE |
+| THD, 18 dB, 50 Hz, 200 mVp, dB (stretch) | at most -105 | THD |
+| bandwidths f1 / f2 / f3 / f4 kHz, f5 MHz | rising | FBW |
+
+The model's THD is that of what it models (the summers' tanh, the clamps, the output swing), its
+input noise left out; it carries no crossover distortion of the class-AB output and no voltage
+coefficient of the resistors, so it is a lower bound of the circuit's.
 
 Common-mode rejection at 1 kHz, input-referred (the closed-loop gain over the differential
-output per volt of input common mode), chopper frozen, worse of CLK high and low, under mismatch:
-CMRR_TEXT
+output per volt of input common mode), chopper frozen, worse of CLK high and low, 10 mismatch
+samples at tt (`make cmrr`, CMRR_RUN): CMRR_TEXT
 
 ## Curves
 
@@ -107,11 +115,12 @@ Residual offset of each mismatch sample, chopping, mean of 20 chop periods after
 
 ![offset](datasheet_offset.png)
 
-sisfeed_in drawn in Magic (211 x 382 um; zero DRC errors in the kit's KLayout deck, LVS match):
+sisfeed_in drawn in Magic (211 x 382 um; zero DRC errors in the kit's KLayout deck, LVS match,
+in the same CI run):
 
 ![sisfeed_in layout](sisfeed_in_layout.png)
 
-The curves are drawn by scripts/plots (`make plots`) from the ext run's folders; the layout
+The curves are drawn by scripts/plots (`make plots`) from the folders of the ext run; the layout
 picture by layout/png.py from the GDS.
 
 ## Model

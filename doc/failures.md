@@ -770,5 +770,7 @@ blocks from their schematics), 2119 s of spec on 8 cores:
 - **CI's time.** The run of 60a52c1 took its sign-off of signoff/sisfeed.toml 2530 s, against 2119
   s before the model benches: the start-up records, queued after the offset and supply-rejection
   samples, end the run, and the model and THD benches, queued after them, took cores from them.
-  Fix: the model's runs at a lower priority (os.nice), and CI runs the tests and
-  signoff/sisfeed_in.toml beside signoff/sisfeed.toml at a lower priority.
+  Tried: the model's runs, the tests and signoff/sisfeed_in.toml at a lower priority (nice 10)
+  beside signoff/sisfeed.toml: starved, sisfeed_in's ripple deck passed signoff's 30-minute
+  time-out at three corners (SIGNOFF FAIL). Now CI runs the tests and signoff/sisfeed_in.toml
+  beside signoff/sisfeed.toml at the same priority.
