@@ -176,7 +176,7 @@ Figures are from the schematic unless they say the extraction.
    * - L4
      - I2's output common mode at ff_hot under mismatch reaches the benches' 50 mV health bound
      - post/health.py's bound on every stage's common mode; offset and psrr samples at ff_hot
-     - open: -18.2 to -50.6 mV over ten ff_hot samples, two outside (sign-off run of 55aad0a); the bound stays, the mend is in I2's CMFB (doc/failures.md)
+     - fixed: S2 gives I2's load the current that S3-S5 give theirs (MCB1, MCB2 in sisfeed_sum2); y2's common mode -24.5 to +30.2 mV over the 80 offset and psrr samples of the CI sign-off run of 60a52c1 (it had been -18.2 to -50.6 mV at ff_hot in the run of 55aad0a); offset and psrr stay open for one ss_cold sample at the bias-current bound (signoff/pending)
    * - L5
      - one PSP instance a finger makes every record dearer
      - layout/merge_fingers.py (tests/test_merge_fingers.py): the project's extraction, Magic's with each device's fingers merged; signoff checks it against the schematic and Magic's capacitance
@@ -184,15 +184,15 @@ Figures are from the schematic unless they say the extraction.
    * - M1
      - the model must agree with the transistors on loop gain at 1 kHz (within 3 dB), its parameters from block runs of the same corner
      - model bench (model/bench.py): block runs of model/blocks/ seeded from the amplifier's converged operating point, model/extract.py, Icarus; row model_loop_gain
-     - MODEL_STATE
+     - met: model less transistors 2.13 / 0.17 / 0.83 / 2.62 dB at tt / ss_cold / ss_hot / ff_hot (CI sign-off run of 1491abc, extracted sisfeed_in); THD on the model -219.8 to -225.2 dB
    * - M2
      - a model with no bench around it can drift from its own equations
      - tests/model_tb.sv (make test, in CI): closed-loop gain and sign, loop gain against the model's small-signal equations, offset with CLK static and at duty 48, 50 and 52 %, supply rejection, overload recovery; exits non-zero on a miss or a non-number
      - built: every check passes (tests/test_model.py)
    * - M3
      - planted faults and the runs that catch them
-     - [[fault]] entries: miller_unloaded (cells/sisfeed_out.sch, Miller capacitors at twice their area) caught by pm_30db; c1_side_halved (spice/sisfeed_amp.spice, C1 at half its side) caught by the model bench's check that f1 to f5 rise (row model_loop_gain); pair_drain_crossed (layout/sisfeed_in.tcl) caught by lvs of signoff/sisfeed_in.toml
-     - FAULT_STATE
+     - [[fault]] entries: miller_unloaded (cells/sisfeed_out.sch, Miller capacitors at twice their area) caught by pm_30db; c1_side_halved (spice/sisfeed_amp.spice, C1 at half its side) caught by the project row model_nesting of the model bench (the model's f1 to f5 rise stage by stage); pair_drain_crossed (layout/sisfeed_in.tcl) caught by lvs of signoff/sisfeed_in.toml
+     - caught in the CI sign-off run of 1491abc: miller_unloaded and c1_side_halved by signoff/sisfeed.toml's faults check, pair_drain_crossed by signoff/sisfeed_in.toml's
    * - M4
      - sisfeed_bias's MP9, drawn as a diode in the size note, has its gate on the higher end (found when the schematic was redrawn)
      - doc/failures.md, sisfeed_bias (one operating point at tt, schematic)

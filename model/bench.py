@@ -100,10 +100,8 @@ def model_bench(place):
     corners = bandwidths(values)
     for k, value in enumerate(corners, 1):
         common.figure(f"f{k}_khz", value / 1e3)
-    falling = [f"f{k} {corners[k - 1] / 1e3:.3g} kHz >= f{k + 1} {corners[k] / 1e3:.3g} kHz"
-               for k in range(1, 5) if corners[k - 1] >= corners[k]]
-    if falling:
-        raise MeasureError("the integrators' bandwidths do not rise stage by stage: " + "; ".join(falling))
+    # the nested loop needs each bypassed integrator slower than the one that bypasses it
+    common.figure("f_rise_min", min(corners[k] / corners[k - 1] for k in range(1, 5)))
     loop = twopass(place, "benches/loop.sp", "post/loop.py")
     if "lg_1k_db" not in loop:
         raise MeasureError("the loop bench printed no lg_1k_db")

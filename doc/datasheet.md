@@ -81,11 +81,11 @@ The model against the transistors, and the row on the model:
 
 | | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| loop gain at 1 kHz, model, dB | | LGM |
+| loop gain at 1 kHz, model, dB | | 166.69 | 149.25 | 157.75 | 172.11 |
 | loop gain at 1 kHz, transistors, dB | | 164.55 | 149.08 | 156.91 | 169.49 |
-| model less transistors, dB | -3 to 3 | LGE |
-| THD, 18 dB, 50 Hz, 200 mVp, dB (stretch) | at most -105 | THD |
-| bandwidths f1 / f2 / f3 / f4 kHz, f5 MHz | rising | FBW |
+| model less transistors, dB | -3 to 3 | 2.13 | 0.17 | 0.83 | 2.62 |
+| THD, 18 dB, 50 Hz, 200 mVp, dB (stretch) | at most -105 | -219.8 | -225.2 | -224.5 | -223.6 |
+| bandwidths f1 / f2 / f3 / f4 kHz, f5 MHz | rising | 11.7 / 21.9 / 43.1 / 68.6, 6.28 | 7.6 / 15.1 / 29.4 / 46.8, 3.37 | 9.9 / 17.6 / 34.5 / 55.0, 4.57 | 18.7 / 34.2 / 68.7 / 109.5, 13.2 |
 
 The model's THD is that of what it models (the summers' tanh, the clamps, the output swing), its
 input noise left out; it carries no crossover distortion of the class-AB output and no voltage
@@ -162,11 +162,11 @@ sections "Amplifier Architecture" and "Summary of Results") to 3.0-3.6 V SG13G2:
 | | original | sisfeed (model bench, tt; PORT_RUN) |
 |---|---|---|
 | integrators | 5 | 5 |
-| I1 (bypass corner behind its attenuator) | 20 kHz | F1 |
-| I2 | 100 kHz | F2 |
-| I3 | 30 kHz | F3 |
-| I4 | 60 kHz | F4 |
-| I5 (unity gain, loaded) | 5 MHz | F5 |
+| I1 (bypass corner behind its attenuator) | 20 kHz | 11.7 kHz (7.6 to 18.7 over the corners) |
+| I2 | 100 kHz | 21.9 kHz (15.1 to 34.2) |
+| I3 | 30 kHz | 43.1 kHz (29.4 to 68.7) |
+| I4 | 60 kHz | 68.6 kHz (46.8 to 109.5) |
+| I5 (unity gain, loaded) | 5 MHz | 6.3 MHz (3.4 to 13.2) |
 | input range | 0.9 to 3.1 V at 5 V | 1.0 to VDD - 1.2 V (target; 1.0 to 1.8 V at 3.0 V) |
 | supply, power | 5 V, 14 mW | 3.3 V, 2.56 mW (ext, tt) |
 | noise | 7 nV/rtHz | 10.0 nV/rtHz (ext, tt; estimate) |
