@@ -50,7 +50,12 @@ with its reason, in signoff/pending.
 
 ## State
 
-CI_STATE
+Clean-clone CI run of CI_COMMIT: CI_VERDICT. signoff/sisfeed_in.toml: SIGNOFF PASS (zero DRC
+errors, LVS match, ripple and the choppers' timing rows on the extraction, its layout fault
+caught). signoff/sisfeed.toml: SIGNOFF OPEN, every row met at every corner but offset and psrr,
+where one ss_cold mismatch sample fails the benches' own bias-current health bound (5.05 % of
++-5 %); the model agrees with the transistors on loop gain at 1 kHz within 0.17 to 2.62 dB; the
+planted faults CI_FAULTS. Figures per corner: doc/datasheet.md.
 
 Open items, each with its reason: signoff/pending. Design failures and attempts:
 doc/failures.md. Review findings, the runs that answer them and the planted faults:
@@ -58,7 +63,31 @@ doc/design_review.rst.
 
 ## Run time
 
-RUN_TIME
+CI_TIME The sign-off of signoff/sisfeed.toml dominates; signoff/sisfeed_in.toml and the tests
+run beside it. CI is over its 45-minute bound by about a minute and over the 240 CPU-minutes aimed
+at, so a 2-core machine would take about 160 minutes, past CI's limit of 120: open
+(signoff/pending, ci_time). The ngspice runs of signoff/sisfeed.toml's benches in the CI run of
+1491abc (sums of their cpu.txt files, CPU-minutes; CPU time grew with the load of the machine:
+offset took 71.5 in the run of 55aad0a with the same records):
+
+| bench | runs | CPU-minutes |
+|---|---|---|
+| offset | 40 | 113.2 |
+| startup | 8 | 60.9 |
+| overload | 4 | 48.2 |
+| gain | 4 | 16.3 |
+| psrr | 40 | 6.0 |
+| model | 4 | 5.2 |
+| thd | 4 | 4.3 |
+| noise | 4 | 2.4 |
+| loop, loop0 | 8 | 4.0 |
+| cmfb | 4 | 1.5 |
+| power | 1 | 1.1 |
+| all | 125 | 263.0 |
+
+The model and thd benches also run Icarus (about 15 s and 25 s a corner), and signoff's start-up
+records, queued by the order of the locked rows after the offset and supply-rejection samples,
+end the run.
 
 ## Where things are
 

@@ -53,7 +53,8 @@ Every figure holds at every corner unless the row says otherwise: tt (3.3 V, 27 
 - sch: every block from its schematic; the clean-clone CI sign-off run of commit facdd5b, before
   sisfeed_in was drawn and before S2's current balance (doc/failures.md);
 - ext: sisfeed_in from its drawn layout's extraction, the other blocks from their schematics;
-  the clean-clone CI sign-off run of commit RUN (`.ci/run`);
+  the clean-clone CI sign-off run of commit 1491abc (`.ci/run`; the CI run of 60a52c1, the same
+  netlists, gave the same figures);
 - model: the SystemVerilog model (model/sisfeed.sv) with the parameters of the same corner, in the
   same run (benches model and thd).
 
@@ -93,7 +94,11 @@ coefficient of the resistors, so it is a lower bound of the circuit's.
 
 Common-mode rejection at 1 kHz, input-referred (the closed-loop gain over the differential
 output per volt of input common mode), chopper frozen, worse of CLK high and low, 10 mismatch
-samples at tt (`make cmrr`, CMRR_RUN): CMRR_TEXT
+samples at tt (`make cmrr` in the work tree before S2's current balance, extracted sisfeed_in):
+77.2 to 107.8 dB over the 8 samples inside the benches' operating-point health bounds; sample 3
+parked y1 at -0.63 V (bound +-0.6 V) and sample 6 y2's common mode at -50.5 mV (bound +-50 mV,
+the fault that S2's current balance mends), their own figures 80.6 and 86.7 dB. Not rerun on the
+present netlists.
 
 ## Curves
 
@@ -120,7 +125,7 @@ in the same CI run):
 
 ![sisfeed_in layout](sisfeed_in_layout.png)
 
-The curves are drawn by scripts/plots (`make plots`) from the folders of the ext run; the layout
+The curves are drawn by scripts/plots (`make plots`) from the folders of the ext run (1491abc); the layout
 picture by layout/png.py from the GDS.
 
 ## Model
@@ -159,7 +164,7 @@ From the 5 V, 0.6 um original (A. Thomsen, D. Kasha, W. Lee, "A Five Stage Chopp
 Instrumentation Amplifier Using Feedforward Compensation", Symposium on VLSI Circuits 1998;
 sections "Amplifier Architecture" and "Summary of Results") to 3.0-3.6 V SG13G2:
 
-| | original | sisfeed (model bench, tt; PORT_RUN) |
+| | original | sisfeed (model bench of the CI run of 1491abc, tt) |
 |---|---|---|
 | integrators | 5 | 5 |
 | I1 (bypass corner behind its attenuator) | 20 kHz | 11.7 kHz (7.6 to 18.7 over the corners) |

@@ -773,4 +773,7 @@ blocks from their schematics), 2119 s of spec on 8 cores:
   Tried: the model's runs, the tests and signoff/sisfeed_in.toml at a lower priority (nice 10)
   beside signoff/sisfeed.toml: starved, sisfeed_in's ripple deck passed signoff's 30-minute
   time-out at three corners (SIGNOFF FAIL). Now CI runs the tests and signoff/sisfeed_in.toml
-  beside signoff/sisfeed.toml at the same priority.
+  beside signoff/sisfeed.toml at the same priority: the CI run of 1491abc took 2741 s (45.7
+  minutes) and 321.9 CPU-minutes, the offset records 113 CPU-minutes of it (71.5 in the run of
+  55aad0a with the same records: the CPU time of each run grows with the machine's load). Still
+  over the bound by about a minute: open (signoff/pending, ci_time).
