@@ -50,12 +50,13 @@ with its reason, in signoff/pending.
 
 ## State
 
-Clean-clone CI run of CI_COMMIT: CI_VERDICT. signoff/sisfeed_in.toml: SIGNOFF PASS (zero DRC
+Clean-clone CI run of 72c7230 (the last change of circuits, benches and configuration). signoff/sisfeed_in.toml: SIGNOFF PASS (zero DRC
 errors, LVS match, ripple and the choppers' timing rows on the extraction, its layout fault
 caught). signoff/sisfeed.toml: SIGNOFF OPEN, every row met at every corner but offset and psrr,
 where one ss_cold mismatch sample fails the benches' own bias-current health bound (5.05 % of
 +-5 %); the model agrees with the transistors on loop gain at 1 kHz within 0.17 to 2.62 dB; the
-planted faults CI_FAULTS. Figures per corner: doc/datasheet.md.
+planted faults miller_unloaded (pm_30db), c1_side_halved (model_nesting) and
+pair_drain_crossed (lvs) are caught. Figures per corner: doc/datasheet.md.
 
 Open items, each with its reason: signoff/pending. Design failures and attempts:
 doc/failures.md. Review findings, the runs that answer them and the planted faults:
@@ -63,7 +64,8 @@ doc/design_review.rst.
 
 ## Run time
 
-CI_TIME The sign-off of signoff/sisfeed.toml dominates; signoff/sisfeed_in.toml and the tests
+The clean-clone CI run of 1491abc took 2741 s on 8 cores (45.7 minutes) and 321.9 CPU-minutes
+of its whole process tree. The sign-off of signoff/sisfeed.toml dominates; signoff/sisfeed_in.toml and the tests
 run beside it. CI is over its 45-minute bound by about a minute and over the 240 CPU-minutes aimed
 at, so a 2-core machine would take about 160 minutes, past CI's limit of 120: open
 (signoff/pending, ci_time). The ngspice runs of signoff/sisfeed.toml's benches in the CI run of
