@@ -192,7 +192,7 @@ Figures are from the schematic unless they say the extraction.
    * - M3
      - planted faults and the runs that catch them
      - [[fault]] entries: miller_unloaded (cells/sisfeed_out.sch, Miller capacitors at twice their area) caught by pm_30db; c1_side_halved (spice/sisfeed_amp.spice, C1 at half its side) caught by the project row model_nesting of the model bench (the model's f1 to f5 rise stage by stage); pair_drain_crossed (layout/sisfeed_in.tcl) caught by lvs of signoff/sisfeed_in.toml
-     - caught in the CI sign-off run of 1491abc: miller_unloaded and c1_side_halved by signoff/sisfeed.toml's faults check, pair_drain_crossed by signoff/sisfeed_in.toml's
+     - miller_unloaded and pair_drain_crossed caught (CI run of 72c7230); c1_side_halved open: model_nesting fails at tt (f1 42.5 kHz past f2 21.9 kHz) but the fault copy's ss_cold I1 block run fell to the transient fallback, so signoff counts no catch (signoff/pending)
    * - M4
      - sisfeed_bias's MP9, drawn as a diode in the size note, has its gate on the higher end (found when the schematic was redrawn)
      - doc/failures.md, sisfeed_bias (one operating point at tt, schematic)

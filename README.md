@@ -50,13 +50,15 @@ with its reason, in signoff/pending.
 
 ## State
 
-Clean-clone CI run of 72c7230 (the last change of circuits, benches and configuration). signoff/sisfeed_in.toml: SIGNOFF PASS (zero DRC
+Clean-clone CI run of 72c7230 (the last change of circuits, benches and configuration): rc 1,
+2828 s and 330.4 CPU-minutes; SIGNOFF FAIL on the faults check alone (c1_side_halved gave no value
+at ss_cold in its copy; now listed in signoff/pending, not rerun since). signoff/sisfeed_in.toml: SIGNOFF PASS (zero DRC
 errors, LVS match, ripple and the choppers' timing rows on the extraction, its layout fault
 caught). signoff/sisfeed.toml: SIGNOFF OPEN, every row met at every corner but offset and psrr,
 where one ss_cold mismatch sample fails the benches' own bias-current health bound (5.05 % of
 +-5 %); the model agrees with the transistors on loop gain at 1 kHz within 0.17 to 2.62 dB; the
-planted faults miller_unloaded (pm_30db), c1_side_halved (model_nesting) and
-pair_drain_crossed (lvs) are caught. Figures per corner: doc/datasheet.md.
+planted faults miller_unloaded (pm_30db) and pair_drain_crossed (lvs) are caught; c1_side_halved
+fails model_nesting at tt but its ss_cold block run fell to the transient fallback (open). Figures per corner: doc/datasheet.md.
 
 Open items, each with its reason: signoff/pending. Design failures and attempts:
 doc/failures.md. Review findings, the runs that answer them and the planted faults:
