@@ -42,9 +42,7 @@ def seed_lines(deck, op_path):
         raise MeasureError(f"{deck}: no '*> seed' line")
     pairs = [(word.split("=")[0].lower(), word.split("=")[-1].lower()) for word in found[1].split()]
     values = health.read_print(op_path)
-    prefix = next((p for p in ("xamp.", "xdut.xamp.") if any(k.startswith(p) for k in values)), None)
-    if prefix is None:
-        raise MeasureError(f"{op_path}: no node of a sisfeed_amp (xamp.*)")
+    prefix = amp_prefix(values, op_path)
     taken = {}
     for name, value in values.items():
         if not name.startswith(prefix):
@@ -60,13 +58,21 @@ def seed_lines(deck, op_path):
     return opnodes.nodeset_lines(taken)
 
 
+def amp_prefix(values, op_path):
+    """The path of the sisfeed_amp in an operating point: xamp. (loop bench) or xdut.xamp."""
+    prefix = next((p for p in ("xamp.", "xdut.xamp.") if any(k.startswith(p) for k in values)), None)
+    if prefix is None:
+        raise MeasureError(f"{op_path}: no node of a sisfeed_amp (xamp.*)")
+    return prefix
+
+
 def folding(op_path):
     """The common mode of I5's folding nodes f5p, f5n in the amplifier's operating point."""
     values = health.read_print(op_path)
-    for prefix in ("xamp.", "xdut.xamp."):
-        if f"{prefix}f5p" in values and f"{prefix}f5n" in values:
-            return (values[f"{prefix}f5p"] + values[f"{prefix}f5n"]) / 2
-    raise MeasureError(f"{op_path}: no f5p, f5n of a sisfeed_amp")
+    prefix = amp_prefix(values, op_path)
+    if f"{prefix}f5p" not in values or f"{prefix}f5n" not in values:
+        raise MeasureError(f"{op_path}: no f5p, f5n of a sisfeed_amp")
+    return (values[f"{prefix}f5p"] + values[f"{prefix}f5n"]) / 2
 
 
 def run(place, name, deck, header, netlist, op_path, params):
@@ -83,11 +89,6 @@ def run(place, name, deck, header, netlist, op_path, params):
     with open(place / "cpu.txt", "a") as record:
         record.write((folder / "cpu.txt").read_text())
     return folder
-
-
-def printed(path):
-    """{name: value} of an ngspice `print ... > FILE`."""
-    return health.read_print(path)
 
 
 def held(folder, file, plus, minus, p, n):
@@ -145,7 +146,7 @@ def parameters(place, header, netlist, op, noise_nv):
                                  ("int5_x0.txt", "int5_xp.txt", "int5_xn.txt"), p, n, ("v(x5p)", "v(x5n)"))
     # I5 and the network
     folder = run(place, "out", BLOCKS / "out.sp", header, netlist, op["high"], sides)
-    op_out = printed(folder / "out_op.txt")
+    op_out = health.read_print(folder / "out_op.txt")
     rin, rf = 0.1 / abs(op_out["i(vti)"]), 0.1 / abs(op_out["i(vtf)"])
     w, a, b, ro = fit.output_stage(folder / "out_free_e.txt", "v(inp)", "v(inn)", "v(outp)", "v(outn)", rf, RL_ADC, CL_ADC)
     values.update({"GT5": gt, "IT5": it, "GB5": gb, "IB5": ib, "EOS5": eos, "C5": gt / w,
